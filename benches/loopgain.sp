@@ -1,7 +1,15 @@
 Atigm loop gain with 3 pF across R_B, double injection between pd and pg
 
-* core and sinks as leaves, each output loaded as the next stage would
-xcore vdd 0 rng trim0 trim1 trim2 trim3 trim4 pg pd nb rb vcs nbo atigm_core
+* leaves of atigm with its estimated wire loads, each output loaded as the next stage would
+xcore vdd 0 rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp atigm_core
+xcasbias vdd 0 pg nb vcn vcp vcs nbo atigm_casbias
+xc1 pg vdd atigm_c1
+cwpg pg 0 15f
+cwnb nb 0 10f
+cwvcn vcn 0 10f
+cwvcp vcp 0 10f
+cwnbo nbo 0 40f
+cwvcs vcs 0 40f
 xsink0 iout0 nbo vcs 0 atigm_sink
 xsink1 iout1 nbo vcs 0 atigm_sink
 xsink2 iout2 nbo vcs 0 atigm_sink
@@ -28,6 +36,11 @@ vtrim3 trim3_drive 0 0
 rtrim3 trim3_drive trim3 1k
 vtrim4 trim4_drive 0 0
 rtrim4 trim4_drive trim4 1k
+
+* test access at vss, as in use
+rtst tst 0 1k
+rtg tg 0 1k
+rtd td 0 1k
 
 * Tian probe in the wire from pd to pg. Both sources are zero at DC, so the loop stays closed
 * for the operating point and each side keeps its own load.

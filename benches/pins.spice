@@ -17,3 +17,8 @@ rtrim2 ptrim2 trim2 1k
 rtrim3 ptrim3 trim3 1k
 rtrim4 ptrim4 trim4 1k
 
+
+* test access at vss, as in use
+rtst tst 0 1k
+rtg tg 0 1k
+rtd td 0 1k

@@ -69,12 +69,15 @@ class Deck:
         setup = self.setup
         lines = [f"* Atigm {setup.name} bench",
                  f'.include "{setup.header}"', f'.include "{setup.netlist}"', f'.include "{setup.top}"',
-                 "xdut vdd 0 rng trim0 trim1 trim2 trim3 trim4 iout0 iout1 iout2 iout3 atigm",
+                 "xdut vdd 0 rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 atigm",
                  "vdd vdd 0 {vdd}", "vload vload 0 {vdd}"]
 
         # pins through 1 kOhm
         for pin in ["rng", *PINS]:
             lines += [f"v{pin} {pin}_drive 0 0", f"r{pin} {pin}_drive {pin} 1k"]
+
+        # test access at vss, as in use
+        lines += [f"r{pin} {pin} 0 1k" for pin in ("tst", "tg", "td")]
 
         # each output into a diode-connected PMOS on its own supply
         lines += [f"xload{index} iout{index} iout{index} vload vload {LOAD}" for index in range(4)]

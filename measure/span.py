@@ -5,6 +5,7 @@ import re
 import sys
 
 from measure import cli
+from measure.gm import check_log_file
 
 CODES = (16, 17, 18, 20, 24, 0, 31)
 RANGES = ("low", "high")
@@ -51,6 +52,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log")
     args = parser.parse_args(argv)
+    check_log_file(args.log)
     with open(args.log) as handle:
         table = read_log(handle.read())
     for name, value in figures(table):

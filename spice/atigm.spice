@@ -1,7 +1,9 @@
-* atigm: core and four sinks; include atigm_core.spice and atigm_sink.spice before this file
-.subckt atigm vdd vss rng trim0 trim1 trim2 trim3 trim4 iout0 iout1 iout2 iout3
+* atigm: core, cascode bias generator, C1 and four sinks; include the leaf cells before this file
+.subckt atigm vdd vss rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3
 * the PMOS diode of the loop closes here (pd joined to pg)
-xcore vdd vss rng trim0 trim1 trim2 trim3 trim4 pg pg nb rb vcs nbo atigm_core
+xcore vdd vss rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pg nb rb vcn vcp atigm_core
+xcasbias vdd vss pg nb vcn vcp vcs nbo atigm_casbias
+xc1 pg vdd atigm_c1
 
 * four separate sinks, so each draws its own mismatch
 xsink0 iout0 nbo vcs vss atigm_sink
@@ -9,7 +11,11 @@ xsink1 iout1 nbo vcs vss atigm_sink
 xsink2 iout2 nbo vcs vss atigm_sink
 xsink3 iout3 nbo vcs vss atigm_sink
 
-* estimated wire loads of the sink bias lines
+* estimated wire loads between the leaf cells
+cwpg pg vss 15f
+cwnb nb vss 10f
+cwvcn vcn vss 10f
+cwvcp vcp vss 10f
 cwnbo nbo vss 40f
 cwvcs vcs vss 40f
 .ends atigm

@@ -1,6 +1,6 @@
 * Atigm constant-gm loop
 
-.subckt atigm_loop vdd vss pg pd nb rb vcn vcp
+.subckt atigm_loop vdd vss pg pd nb rb vcn vcp tst tg td
 
 * unit NMOS, wide-swing cascoded diode
 * M1: gm/ID 9.0 at 22.2 uA for 200 uS (tt), 60 um2 of gate for the 6 % mismatch budget
@@ -29,5 +29,14 @@ xmp1c nb vcp p1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.5
 xmp2 p2 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * matches MP1c, so p2 follows p1
 xmp2c pd vcp p2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* test access
+* MR: one unit of M1 with its gate on the pin tg, in M1's matched row, for the tester's gm
+xmr dr tg vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* MRc: a copy of M1c on vcn, so MR's drain follows M1's
+xmrc td vcn dr vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* Only a voltmeter reads nb through this switch, so its resistance adds no error. L = 1 keeps
+* its leakage out of nb when tg is held at vss in use.
+xmt nb tst tg vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends atigm_loop

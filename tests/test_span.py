@@ -38,3 +38,9 @@ def test_cli_prints_every_figure(capsys):
     assert lines[0] == "span_pct = 30"
     assert sum(line.startswith("span_pct") for line in lines) == 4
     assert len(lines) == 14
+
+
+def test_transient_op_fallback_fails(entry, fails_quietly):
+    done = entry("span", CASES / "rspan_fallback.log")
+    fails_quietly(done)
+    assert "transient" in done.stderr

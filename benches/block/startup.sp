@@ -2,6 +2,8 @@ Atigm start-up from zero at the crossings of the corners
 * Run from a folder that holds corner.spice (scripts/block.py writes it).
 .include corner.spice
 .include ../../../spice/atigm_core.spice
+.include ../../../spice/atigm_casbias.spice
+.include ../../../spice/atigm_c1.spice
 .include ../../../spice/atigm_sink.spice
 .include ../../../spice/atigm.spice
 .param rng=1 code=31 tramp=10u

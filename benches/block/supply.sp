@@ -2,6 +2,8 @@ Atigm gm of M1 and the bias voltages against supply
 * Run from a folder that holds corner.spice (scripts/block.py writes it).
 .include corner.spice
 .include ../../../spice/atigm_core.spice
+.include ../../../spice/atigm_casbias.spice
+.include ../../../spice/atigm_c1.spice
 .include ../../../spice/atigm_sink.spice
 .include ../../../spice/atigm.spice
 .param rng=1 code=16 tramp=10u
@@ -20,8 +22,8 @@ foreach range 0 1
     op
     let gm = @m.xdut.xcore.xloop.xm1.msky130_fd_pr__nfet_01v8[gm]
     let id = @m.xdut.xcore.xloop.xm1.msky130_fd_pr__nfet_01v8[id]
-    let vcn = v(xdut.xcore.vcn)
-    let vcp = v(vdd) - v(xdut.xcore.vcp)
+    let vcn = v(xdut.vcn)
+    let vcp = v(vdd) - v(xdut.vcp)
     let d1 = v(xdut.xcore.xloop.d1)
     let d2 = v(xdut.xcore.xloop.d2) - v(xdut.rb)
     let p1 = v(vdd) - v(xdut.xcore.xloop.p1)
