@@ -32,10 +32,12 @@ def read_log(text):
 
 
 def figures(table):
-    """Span of each range up (code 0) and down (code 31) in percent of code 16, and each bit's step."""
+    """Span of each range up (code 0) and down (code 31) in percent of code 16, each bit's step, and
+    R_B at code 16."""
     result = []
     for name in RANGES:
         middle = table[(name, 16)]
+        result.append((f"rb16_{name}_ohm", middle))
         up = 100 * (table[(name, 0)] / middle - 1)
         down = 100 * (1 - table[(name, 31)] / middle)
         result += [("span_pct", up), ("span_pct", down)]
