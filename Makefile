@@ -4,6 +4,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 CONFIG := signoff/atigm.toml
+CORE_CONFIG := signoff/atigm_core.toml
 BENCHES := trim supply drift sink startup loopgain iq rspan
 export PATH := $(abspath $(BIN)):$(PATH)
 export PIP_NO_CACHE_DIR := 1
@@ -35,6 +36,7 @@ pytest: setup
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
