@@ -11,15 +11,18 @@ ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "spice" / "atigm_rtrim.spice"
 LIB = "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
 
-# res_high_po at nominal sheet resistance (body 325 ohm/sq, head 345.8 ohm per um of width)
-BODY_SHEET = 325.0
-HEAD = 345.8312
-LENGTH_BIAS = 0.247
-WIDTH_BIAS = 0.1558
+# The layout draws each unit with the kit's res_high_po generator, which makes a 5.73 um wide
+# resistor a res_high_po_5p73 with l on a 0.01 um grid, so the schematic uses that device too.
+DEVICE = "sky130_fd_pr__res_high_po_5p73"
+UNIT_WIDTH = 5.73
+LENGTH_GRID = 0.01
+
+# res_high_po_5p73 at nominal sheet resistance: both heads, then the body per um of length
+HEAD = 68.05
+BODY = 56.46
 
 # unit of string A, one LSB. Its width keeps the head's mismatch small.
-UNIT_WIDTH = 5.73
-UNIT_LENGTH_A = 1.675
+UNIT_OHMS_A = 167.8
 
 # String A at code 16 is 40 fixed units plus segments 8, 4, 2 and 1 (one LSB is 1.8 %).
 FIXED_UNITS = 40
@@ -32,16 +35,28 @@ SHIM_PARALLEL = 10
 ALPHA = 0.82
 
 SWITCH_LENGTH = 0.15
+# drawn as fingers of one width on the 0.01 um grid
+SWITCH_FINGERS = 8
 # switch on-resistance is sized at its worst case (ss, 85 C, 1.62 V), source near 0.2 V
 SWITCH_CORNER = ("ss", 85, 1.62, 0.2)
 
 
-def unit_ohms(length, width=UNIT_WIDTH):
-    return HEAD / (width + WIDTH_BIAS) + BODY_SHEET * (length + LENGTH_BIAS) / width
+def unit_ohms(length):
+    return HEAD + BODY * length
 
 
-def length_for(ohms, width=UNIT_WIDTH):
-    return (ohms - HEAD / (width + WIDTH_BIAS)) * width / BODY_SHEET - LENGTH_BIAS
+def length_for(ohms):
+    """The length on the layout's grid that comes nearest to OHMS."""
+    return round(round((ohms - HEAD) / BODY / LENGTH_GRID) * LENGTH_GRID, 2)
+
+
+UNIT_LENGTH_A = length_for(UNIT_OHMS_A)
+UNIT_LENGTH_B = length_for(ALPHA * unit_ohms(UNIT_LENGTH_A))
+
+
+def drawn_width(width):
+    """Total width of a switch drawn as SWITCH_FINGERS fingers on the 0.01 um grid."""
+    return SWITCH_FINGERS * round(width / SWITCH_FINGERS, 2)
 
 
 def switch_ohm_um(workdir):
@@ -70,7 +85,7 @@ def switch_ohm_um(workdir):
 
 def string(name, length, switch_width, bottom):
     """One string: fixed part, then segments 16, 8, 4, 2, 1 from rb down, each shunted by its switch."""
-    unit = f"vss sky130_fd_pr__res_high_po w={UNIT_WIDTH} l={length:.3f}"
+    unit = f"vss {DEVICE} w={UNIT_WIDTH} l={length:.2f}"
     diffusion = 0.29 * switch_width
     switch = (f"sky130_fd_pr__nfet_01v8 w={switch_width:.2f} l={SWITCH_LENGTH} "
               f"ad={diffusion:.3f} as={diffusion:.3f} pd={2 * (switch_width + 0.29):.2f} ps={2 * (switch_width + 0.29):.2f}")
@@ -91,10 +106,9 @@ def string(name, length, switch_width, bottom):
 
 def netlist(ron_um):
     unit_a = unit_ohms(UNIT_LENGTH_A)
-    unit_b = ALPHA * unit_a
-    length_b = length_for(unit_b)
-    width_a = ron_um / (unit_a / SHIM_PARALLEL)
-    width_b = width_a / ALPHA
+    unit_b = unit_ohms(UNIT_LENGTH_B)
+    width_a = drawn_width(ron_um / (unit_a / SHIM_PARALLEL))
+    width_b = drawn_width(ron_um / (unit_b / SHIM_PARALLEL))
     code16 = unit_a * (FIXED_UNITS + 15 + 5 / SHIM_PARALLEL)
     lines = [
         "* R_B trim array, typed out by scripts/rtrim.py; do not edit",
@@ -105,7 +119,7 @@ def netlist(ron_um):
         *string("a", UNIT_LENGTH_A, width_a, "vss"),
         "",
         "* string B joins in the 200 uS range through its own switch on rng",
-        *string("b", length_b, width_b, "bbot"),
+        *string("b", UNIT_LENGTH_B, width_b, "bbot"),
         f"xsrng bbot rng vss vss sky130_fd_pr__nfet_01v8 w={width_b:.2f} l={SWITCH_LENGTH} "
         f"ad={0.29 * width_b:.3f} as={0.29 * width_b:.3f} pd={2 * (width_b + 0.29):.2f} ps={2 * (width_b + 0.29):.2f}",
         ".ends atigm_rtrim",
