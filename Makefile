@@ -4,12 +4,13 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 CONFIG := signoff/atigm.toml
+CORE_CONFIG := signoff/atigm_core.toml
 BENCHES := trim supply drift sink startup loopgain iq rspan
 export PATH := $(abspath $(BIN)):$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup tables build typical test pytest signoff clean
+.PHONY: setup tables build layout layout-png typical test pytest signoff clean
 
 $(BIN)/.ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -22,9 +23,18 @@ setup: $(BIN)/.ready
 tables: setup
 	$(BIN)/python scripts/gmid.py
 
-# the trim array, typed out again for signoff to compare with the committed one
+# the trim array, typed out again for signoff to compare with the committed one, and the core's layout
 build: setup
 	$(BIN)/python scripts/rtrim.py --output build/spice/atigm_rtrim.spice
+	$(MAKE) layout
+
+# the core's GDS from the kit's device generators (Magic) and layout/atigm_core.py
+layout: setup
+	$(BIN)/python layout/atigm_core.py --output build/layout/atigm_core.gds
+
+# the plan view in doc/
+layout-png: layout
+	$(BIN)/python layout/plot.py
 
 # every bench once at the typical corner
 typical: build
@@ -34,6 +44,7 @@ pytest: setup
 	$(BIN)/python -m pytest -q -rx tests
 
 signoff: build
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

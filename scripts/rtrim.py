@@ -17,9 +17,10 @@ DEVICE = "sky130_fd_pr__res_high_po_5p73"
 UNIT_WIDTH = 5.73
 LENGTH_GRID = 0.01
 
-# res_high_po_5p73 at nominal sheet resistance: both heads, then the body per um of length
-HEAD = 68.05
-BODY = 56.46
+# res_high_po_5p73 at tt, both heads and then the body per um of length, fitted to ngspice runs at
+# l = 1.23 and 1.77 with 0.1 V across. The model's rcon and rsheet alone come out 3 % low.
+HEAD = 72.77
+BODY = 56.63
 
 # unit of string A, one LSB. Its width keeps the head's mismatch small.
 UNIT_OHMS_A = 167.8
@@ -112,7 +113,7 @@ def netlist(ron_um):
     code16 = unit_a * (FIXED_UNITS + 15 + 5 / SHIM_PARALLEL)
     lines = [
         "* R_B trim array, typed out by scripts/rtrim.py; do not edit",
-        f"* unit {unit_a:.1f} ohm (A) and {unit_b:.1f} ohm (B) at nominal sheet resistance, code 16 of A {code16:.0f} ohm,",
+        f"* unit {unit_a:.1f} ohm (A) and {unit_b:.1f} ohm (B) at tt, code 16 of A {code16:.0f} ohm,",
         f"* LSB {100 * unit_a / code16:.2f} % of code 16, switch {ron_um:.0f} ohm um at ss 85 C 1.62 V",
         "",
         ".subckt atigm_rtrim rb vss rng trim0 trim1 trim2 trim3 trim4",

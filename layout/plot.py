@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Makes doc/atigm_core_layout.png, a plan view of build/layout/atigm_core.gds drawn by layer."""
+
+import argparse
+from pathlib import Path
+
+import gdstk
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.collections import PolyCollection  # noqa: E402
+from matplotlib.patches import Patch  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# bottom to top; contacts and implants are left out
+LAYERS = [
+    ((64, 20), "nwell", "#d8d0a0"),
+    ((65, 20), "diff", "#5fa35f"),
+    ((65, 44), "tap", "#9bcf9b"),
+    ((86, 20), "poly resistor", "#f0b0c0"),
+    ((66, 20), "poly", "#c03030"),
+    ((67, 20), "li", "#8060c0"),
+    ((68, 20), "met1", "#3070d0"),
+    ((69, 20), "met2", "#d08020"),
+]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "layout" / "atigm_core.gds")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "atigm_core_layout.png")
+    args = parser.parse_args()
+
+    cell = gdstk.read_gds(str(args.gds))["atigm_core"]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    shapes = {}
+    for polygon in cell.get_polygons():
+        shapes.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points)
+
+    figure, axes = plt.subplots(figsize=(4.2, 4.2 * (y1 - y0) / (x1 - x0) * 0.92 + 0.6), dpi=110)
+    handles = []
+    for layer, name, colour in LAYERS:
+        if layer in shapes:
+            axes.add_collection(PolyCollection(shapes[layer], facecolors=colour, edgecolors="none", alpha=0.6))
+            handles.append(Patch(color=colour, label=name))
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title(f"atigm_core, {x1 - x0:.0f} x {y1 - y0:.0f} um", fontsize=9)
+    axes.tick_params(labelsize=7)
+    axes.legend(handles=handles, fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0), frameon=False)
+    figure.tight_layout()
+    figure.savefig(args.output)
+    print(f"wrote {args.output}")
+
+
+if __name__ == "__main__":
+    main()
