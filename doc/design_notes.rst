@@ -70,3 +70,33 @@ measurement scripts quoted ngspice lines and netlist parameters (``w=7.5``) in t
 messages, and a traceback quotes source lines full of assignments, so a failing measurement could
 print a figure after all. Every entry point now goes through ``measure.cli.run``, which turns each
 ``=`` into ``: `` and exits 1, and the tests check each failure for lines of that shape.
+
+Resistor units need 0.84 um between their implants
+--------------------------------------------------
+
+The first layout overlapped the guard rings of neighbouring units in a row, as it does for the
+MOS rows. The kit's KLayout deck then found 264 violations of rpm.2 (``signoff run
+signoff/atigm_core.toml --only drc,lvs``): the poly-resistor implant of each unit reaches 0.58 um
+beyond its body, so shared rings leave only 0.73 um between implants. The units now keep their own
+rings, 0.6 um apart, and only identical MOS devices share theirs.
+
+Gate pad of the fingered trim switches
+--------------------------------------
+
+The trim switches are drawn as eight fingers of L = 0.15 um, whose gate contacts alternate top and
+bottom and are joined on met1 around the right-hand side. A 0.33 um pad for the via on the top gate
+bar stuck out 0.05 um below the bar and came within 0.11 um of the source and drain strips, which
+both decks flagged as met1 spacing (m1.2 and met1.2, same command). The pad now sits 0.05 um higher,
+flush with the bottom of the bar.
+
+The res_high_po_5p73 unit read 3 % high
+---------------------------------------
+
+The layout's generator makes a 5.73 um wide res_high_po a res_high_po_5p73, so the trim array was
+typed out with that device. The first cut took its unit length from the model's head and sheet
+values (rcon 68.05 ohm, rsheet 56.46 ohm per um), which gave l = 1.77 um for the 167.8 ohm unit. At
+tt the model adds its variation terms to both, and the unit came out at 173 ohm, so gm_center at
+code 16 fell to -3.99 % and -3.24 % (``signoff sim signoff/atigm.toml trim --corner tt``, schematic).
+The head and body per um are now fitted to two ngspice runs at tt (72.77 ohm and 56.63 ohm per um),
+which puts string A at l = 1.68 um and string B at 1.15 um. The same command then gives -1.41 % and
+-0.67 %.

@@ -39,7 +39,8 @@ def main():
     for polygon in cell.get_polygons():
         shapes.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points)
 
-    figure, axes = plt.subplots(figsize=(4.2, 4.2 * (y1 - y0) / (x1 - x0) * 0.92 + 0.6), dpi=110)
+    width = 3.2
+    figure, axes = plt.subplots(figsize=(width, 0.8 * width * (y1 - y0) / (x1 - x0) + 1.0), dpi=110)
     handles = []
     for layer, name, colour in LAYERS:
         if layer in shapes:
@@ -51,7 +52,7 @@ def main():
     axes.set_xlabel("um")
     axes.set_title(f"atigm_core, {x1 - x0:.0f} x {y1 - y0:.0f} um", fontsize=9)
     axes.tick_params(labelsize=7)
-    axes.legend(handles=handles, fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0), frameon=False)
+    axes.legend(handles=handles, fontsize=6, ncol=4, loc="upper center", bbox_to_anchor=(0.5, -0.03), frameon=False)
     figure.tight_layout()
     figure.savefig(args.output)
     print(f"wrote {args.output}")
