@@ -105,6 +105,7 @@ class Device:
         self.ring_x = (left[0][0] + left[1][0]) / 2
         self.ring_top = snap(max(b[1][1] for b in boxes(cell, TAP)) - 0.085)
         self.extra = []
+        self.bars = []
 
     @property
     def width(self):
@@ -182,7 +183,7 @@ def draw_pin(top, x, y, kind):
 class Layout:
     def __init__(self, top):
         self.top = top
-        self.rows = []        # (placed devices, channel tracks {net: y}, pins)
+        self.rows = []        # (devices, pins, x span of each net, bottom of the channel)
         self.y = 0.0
 
     def row(self, items, shared=False):
@@ -219,6 +220,7 @@ class Layout:
         self.rows.append((items, pins, spans, self.y + GAP))
 
     def route(self, labels):
+        """Channel tracks by the left-edge rule, then every row moved up by the channels below it."""
         rows = self.rows
         count = {}
         for _, pins, spans, _ in rows:
@@ -231,9 +233,8 @@ class Layout:
                     raise SystemExit(f"net {net} has one pin")
 
         # channel tracks, then the rows' final heights
-        tracks, shift = {}, 0.0
         placed_rows = []
-        for index, (items, pins, spans, channel) in enumerate(rows):
+        for items, pins, spans, channel in rows:
             ends = []
             order = sorted(spans, key=lambda net: (-1e9 if net in spine else spans[net][0], net))
             assignment = {}
@@ -276,7 +277,7 @@ class Layout:
                         square(top, MET2, item.x + px, item.y + py, WIRE)
                     else:
                         square(top, layer, item.x + px, item.y + py, WIRE)
-                for layer, bx0, by0, bx1, by1 in getattr(device, "bars", []):
+                for layer, bx0, by0, bx1, by1 in device.bars:
                     rect(top, layer, item.x + bx0, item.y + by0, item.x + bx1, item.y + by1)
             if any(item.device.cell.name.startswith("sky130_fd_pr__pfet") for item in items):
                 low = min(item.y + item.device.y0 for item in items)
