@@ -100,3 +100,14 @@ code 16 fell to -3.99 % and -3.24 % (``signoff sim signoff/atigm.toml trim --cor
 The head and body per um are now fitted to two ngspice runs at tt (72.77 ohm and 56.63 ohm per um),
 which puts string A at l = 1.68 um and string B at 1.15 um. The same command then gives -1.41 % and
 -0.67 %.
+
+Schematic-only faults and the extracted core
+--------------------------------------------
+
+Once atigm_core got its layout key, every bench of signoff/atigm.toml simulates the netlist
+extracted from the GDS, and a patch to spice/atigm_startup.spice alone no longer reaches the
+simulation. With the startup_injector_drain patch applied to a scratch copy, the startup bench
+still settled at once (``signoff sim signoff/atigm.toml startup --corner tt``). The patch now makes
+the same slip in layout/atigm_core.py, and its fault entry remakes the GDS with ``make layout``.
+The bench then reads 50 us, a miss of the startup row. A fault inside the core must change both
+views from now on.
