@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim bench: the 27 C trim search in both ranges, then gm at the corner's supply."""
+"""Trim bench: the tester's 27 C trim in both ranges, then gm of M1 at the corner's supply."""
 
 import sys
 from pathlib import Path
@@ -11,6 +11,7 @@ from measure.trim import MID_CODE, TARGETS, error_pct  # noqa: E402
 
 NAMES = {0: "gm_error_low_pct", 1: "gm_error_high_pct"}
 VALUES = {0: "gm_low_us", 1: "gm_high_us"}
+REPLICA = {0: "replica_error_low_pct", 1: "replica_error_high_pct"}
 
 
 def measure(setup):
@@ -22,15 +23,18 @@ def measure(setup):
     deck.run()
 
     rows = deck.rows()
-    errors, codes, mids, values = [], [], [], []
+    errors, codes, mids, values, replicas = [], [], [], [], []
     for rng in (0, 1):
-        chosen, searched = deck.trim(rows, rng)
+        trim = deck.trim(rows, rng)
         (_, _, gm), = deck.reads(rows, rng)
         errors.append((NAMES[rng], error_pct(gm, TARGETS[rng])))
         values.append((VALUES[rng], gm * 1e6))
-        codes.append(("trim_code", chosen))
-        mids.append(("gm_mid_error_pct", error_pct(searched[MID_CODE], TARGETS[rng])))
-    return errors + codes + mids + values
+        codes.append(("trim_code", trim.code))
+        mids.append(("gm_mid_error_pct", error_pct(trim.m1[MID_CODE], TARGETS[rng])))
+
+        # the tester's gm against M1's at the chosen code
+        replicas.append((REPLICA[rng], error_pct(trim.tester[trim.code], trim.m1[trim.code])))
+    return errors + codes + mids + values + replicas
 
 
 if __name__ == "__main__":
