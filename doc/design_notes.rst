@@ -70,3 +70,87 @@ measurement scripts quoted ngspice lines and netlist parameters (``w=7.5``) in t
 messages, and a traceback quotes source lines full of assignments, so a failing measurement could
 print a figure after all. Every entry point now goes through ``measure.cli.run``, which turns each
 ``=`` into ``: `` and exits 1, and the tests check each failure for lines of that shape.
+
+The trim from the test access
+-----------------------------
+
+The trim bench now chooses each range's code from what a tester reads at tst, tg and td, and
+M1's @m[gm] only judges the result. The tester sits in the bench deck: tst is a logic level
+through 1 kOhm, tg is a 1 GOhm voltmeter with tst at 1 and a voltage source with tst at 0, and
+td is a source at 1 V whose current is read. ``measure/tester.py`` rounds every reading to the
+instrument's resolution, and ngspice runs the same arithmetic in its control section. A binary
+search over the codes (gm rises with the code) keeps the two codes around the target and picks the
+nearer. The figures below come from ``signoff sim signoff/atigm.toml trim --corner tt -j 2`` and
+from ``python3 scripts/trim_check.py`` on the 30 tt samples of that run (schematic).
+
+**The replica reads gm 1.7 % low.** The first trim from the tester left M1 about 1.7 % above
+100 uS. With mismatch off and ideal instruments the tester's gm is below M1's @m[gm] by 1.66 % in
+the 100 uS range and 0.92 % in the 200 uS range at tt (1.56 and 0.87 % at ss, 1.75 and 0.96 % at
+ff, all at 27 C). MR's cascode MRc holds MR's drain only as well as its own transconductance
+allows. When the step raises MR's current, MR's drain falls by the current over gm of MRc, and
+MR's output conductance takes back gds/gm of that current. At tt, code 16, gds of MR is 2.95 uS
+and gm plus gmbs of MRc is 168 uS, which gives 1.75 %. M1 sits at 0.18 V of drain voltage, close
+to saturation, so its gds is large, and MR must stay an exact copy of M1. The fix is in the
+procedure. The tester trims each range to a tester gm of 98.3 uS and 198.2 uS. What is left is
+the spread of this ratio over process, within 0.1 %.
+
+**The plain procedure depends on the voltmeter's offset.** gm rises by 0.79 % per mV of gate
+voltage in the 100 uS range and 0.35 % per mV in the 200 uS range (the mean shift of the 30 tt
+samples when the voltmeter reads 1 mV high), not the 2 to 3 % that the inversion level suggested.
+A plain V0 +- 5 mV step therefore needs the voltmeter to agree with the source within about
+0.1 mV. With a 1 mV offset it moved M1's gm after trim by -0.79 % on average and changed the code in 15 of
+30 samples (7 of 30 in the 200 uS range). The bench uses the matched procedure instead. The tester
+first moves tg until the td current equals the one read with tst at 1, and steps around that
+point. Only the ammeter then decides where the step is taken, and the same ammeter reads both
+currents, so its offset cancels. The bench keeps a 1 mV voltmeter offset in its tester model to
+show that the result does not depend on it.
+
+**Binary search.** On the 30 tt samples the binary search and the full search over 32 codes chose
+the same code in every sample and range. A trim run takes about 3.4 s of CPU time (60 operating
+points), as the old search over 64 did.
+
+Datasheet trim procedure
+------------------------
+
+Trim at 27 C and vdd = 1.8 V, in each range separately, with rng set to that range. Hold td at
+1 V with a source that measures its current, and keep every step below for each code visited:
+
+1. Set the trim pins to the code. Set tst = 1, and read V0 at tg with a voltmeter of at least
+   1 GOhm input resistance, and read I0 at td.
+2. Set tst = 0. Force tg at V0 - 5 mV, V0 + 5 mV and V0, reading the td current at each. The
+   first two give the slope S, and the third gives I.
+3. Force tg at V1 = V0 + (I0 - I)/S, then at V1 - 5 mV and V1 + 5 mV. gm is the difference of the
+   td currents at the last two over 10 mV.
+4. Start at code 16. While codes remain between the last code below the target and the first at
+   or above it, go halfway between them. gm rises with the code. Keep the nearer of the two, and
+   on a tie the code nearer 16. The tester's target is 98.3 uS for the 100 uS range and 198.2 uS
+   for the 200 uS range.
+
+Afterwards tst, tg and td return to vss.
+
+The procedure needs these instruments:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instrument
+     - Requirement
+     - Error it adds to gm
+   * - Ammeter on td
+     - 1 nA resolution, gain within 0.1 %
+     - up to 0.10 % (sigma 0.04 %) at 100 uS, up to 0.04 % (sigma 0.02 %) at 200 uS, from the
+       resolution. The gain error adds itself
+   * - Source on tg
+     - 50 uV resolution, the 10 mV step within 10 uV
+     - 0.1 % for 10 uV of step error
+   * - Voltmeter on tg
+     - 0.1 mV resolution, input at least 1 GOhm, offset against the source up to 1 mV
+     - none seen with the matched procedure, which removes the offset. The bench models the
+       1 GOhm input behind the switch
+
+The resolution figures compare the bench's tester model (0.1 mV voltmeter with a 1 mV offset,
+50 uV source, 1 nA ammeter) with ideal instruments on the 30 tt samples
+(``python3 scripts/trim_check.py``). Both chose the same codes in every sample. The replica's own
+error against M1 has a sigma of 0.375 % in the 100 uS range and 0.18 % in the 200 uS range at tt
+(0.385 and 0.184 % at ss, 0.373 and 0.18 % at ff, 30 samples each), which is the datasheet's budget
+for the replica.
