@@ -1,4 +1,4 @@
-Atigm loop gain with 3 pF across R_B, double injection between pd and pg
+Atigm loop gain and compensation criterion with 3 pF across R_B, double injection between pd and pg
 
 * leaves of atigm with its estimated wire loads, each output loaded as the next stage would
 xcore vdd 0 rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp atigm_core
@@ -52,7 +52,10 @@ cb rb 0 3p
 
 .control
 set num_threads=1
-save v(pd) i(vi)
+save v(pd) i(vi) v(rb)
+
+* Each setting first writes the criterion's operating point: gm of MP2 (the diode on pd), v(rb),
+* the current in M2, whose ratio is R_B with its switches, and the capacitance across R_B.
 
 * range 0, code 0
 alter vrng dc=0
@@ -61,6 +64,11 @@ alter vtrim1 dc=0
 alter vtrim2 dc=0
 alter vtrim3 dc=0
 alter vtrim4 dc=0
+op
+let gm_diode = @m.xcore.xloop.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm]
+let i_m2 = @m.xcore.xloop.xm2a.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xloop.xm2b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xloop.xm2c.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xloop.xm2d.msky130_fd_pr__nfet_01v8[id]
+let c_b = @cb[capacitance]
+wrdata loopgain_r0_c0_op.txt gm_diode v(rb) i_m2 c_b
 alter vi acmag=1
 alter ii acmag=0
 ac dec 40 1 10g
@@ -76,6 +84,11 @@ alter vtrim1 dc=@vdd[dc]
 alter vtrim2 dc=@vdd[dc]
 alter vtrim3 dc=@vdd[dc]
 alter vtrim4 dc=@vdd[dc]
+op
+let gm_diode = @m.xcore.xloop.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm]
+let i_m2 = @m.xcore.xloop.xm2a.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xloop.xm2b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xloop.xm2c.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xloop.xm2d.msky130_fd_pr__nfet_01v8[id]
+let c_b = @cb[capacitance]
+wrdata loopgain_r0_c31_op.txt gm_diode v(rb) i_m2 c_b
 alter vi acmag=1
 alter ii acmag=0
 ac dec 40 1 10g
@@ -87,6 +100,11 @@ wrdata loopgain_r0_c31_i.txt v(pd) i(vi)
 
 * range 1, code 31
 alter vrng dc=@vdd[dc]
+op
+let gm_diode = @m.xcore.xloop.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm]
+let i_m2 = @m.xcore.xloop.xm2a.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xloop.xm2b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xloop.xm2c.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xloop.xm2d.msky130_fd_pr__nfet_01v8[id]
+let c_b = @cb[capacitance]
+wrdata loopgain_r1_c31_op.txt gm_diode v(rb) i_m2 c_b
 alter vi acmag=1
 alter ii acmag=0
 ac dec 40 1 10g
@@ -102,6 +120,11 @@ alter vtrim1 dc=0
 alter vtrim2 dc=0
 alter vtrim3 dc=0
 alter vtrim4 dc=0
+op
+let gm_diode = @m.xcore.xloop.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm]
+let i_m2 = @m.xcore.xloop.xm2a.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xloop.xm2b.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xloop.xm2c.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xloop.xm2d.msky130_fd_pr__nfet_01v8[id]
+let c_b = @cb[capacitance]
+wrdata loopgain_r1_c0_op.txt gm_diode v(rb) i_m2 c_b
 alter vi acmag=1
 alter ii acmag=0
 ac dec 40 1 10g

@@ -70,3 +70,65 @@ measurement scripts quoted ngspice lines and netlist parameters (``w=7.5``) in t
 messages, and a traceback quotes source lines full of assignments, so a failing measurement could
 print a figure after all. Every entry point now goes through ``measure.cli.run``, which turns each
 ``=`` into ``: `` and exits 1, and the tests check each failure for lines of that shape.
+
+Reading the compensation criterion from the probe
+-------------------------------------------------
+
+The specification's criterion, wp2 at or below wz1 with 3 pF across R_B, is printed by the loopgain
+bench as ``wp2_over_wz1 = gm R_B Cb / C_node`` for both ranges at codes 0 and 31
+(``measure/criterion.py``). gm is MP2's own ``@m[gm]`` at the operating point, since MP2 is the
+diode on the mirror node. R_B is v(rb) over the sum of the four M2 units' drain currents, so the
+switches and the fixed part count as they are biased. Cb is read from the bench's own 3 pF
+capacitor. The bench writes these four values just before each pair of AC runs.
+
+C_node has to be everything on pd and pg together, and it is read from the Tian probe's two AC
+runs. The probe sits in the wire from pd to pg, so the runs give the admittance of each side of the
+break on its own: Yy = i(vi)/v(pg) is the pg side (C1, MP1 and the bias copies' gates, the start-up
+injector, wiring), and KCL at pd in both runs gives the pd side Yx (MP2's diode, the drains of MP2c
+and M2's cascode) with the loop's transfer from pg to pd split out. We take C_node as the mean of
+Im(Yx + Yy)/w from a decade below wz1 up to wz1, because wp2 has to lie there for the criterion to
+hold. The reading fails when Im(Y)/w moves more than 5 % across that band, when the band holds fewer
+than five points, and when M2 carries under 1 uA (the zero-current state would read a ratio near 0).
+
+Splitting the sides matters. The node admittance with the loop closed, Im(1/v(pd))/w of the current
+run, moves from 11.0 to 12.5 pF between 1 and 10 MHz at tt, because the loop's transfer through nb
+has its own phase there. Yx and Yy summed stay within 0.2 % of 11.64 pF from 1 Hz to about 30 MHz
+(range 0, code 0), and rise only above 100 MHz, where MP2c no longer shields MP2's gate-drain
+capacitance. The test deck ``tests/cases/criterion_node.sp`` holds two nodes of 10 pF each behind
+loops with a pole at 8 MHz, where the closed-node reading is 8 to 12 pF and the split reads 10.0 pF.
+
+The reading sees the C1 that is there. With C1 at its nominal six plates the node holds 11.64 pF
+(tt, range 0, code 0), and with the c1_tenth fault applied to a copy it holds 1.88 pF, a difference
+of 9.77 pF, which is nine tenths of 10.85 pF. gm from the operating point (66.1 uS) is 5 % above
+the real part of Yx at low frequency (62.6 uS), so the criterion errs on the safe side. In the runs
+below (``signoff sim signoff/atigm.toml loopgain --corner CORNER -j 2``, schematic) the criterion
+holds with a factor of four to spare, and the fault fails it at every corner. The columns are
+range 0 code 0, range 0 code 31, range 1 code 0 and range 1 code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wp2/wz1
+     - C_node (pF)
+     - Loop-gain peak
+     - wp2/wz1 with C1 at a tenth
+   * - tt
+     - 0.204, 0.201, 0.201, 0.214
+     - 11.64, 11.74, 11.78, 11.95
+     - 0.448, 0.519, 0.553, 0.650
+     - 1.267, 1.197, 1.176, 1.174
+   * - ss
+     - 0.190, 0.189, 0.189, 0.193
+     - 12.91, 12.98, 13.02, 13.17
+     - 0.426, 0.487, 0.515, 0.596
+     - 1.233, 1.193, 1.175, 1.131
+   * - ff
+     - 0.226, 0.220, 0.220, 0.246
+     - 10.46, 10.61, 10.70, 11.07
+     - 0.470, 0.554, 0.596, 0.696
+     - 1.317, 1.200, 1.160, 1.132
+
+The fault column comes from the same command in a copy of the project with
+``tests/faults/c1_tenth.patch`` applied. With C1 at a tenth the loop-gain peak still reads at most
+0.80 (ff), so that fault stays a listed miss against loop_gain and is caught by comp_criterion.
