@@ -91,9 +91,9 @@ hold. The reading fails when Im(Y)/w moves more than 5 % across that band, when 
 than five points, and when M2 carries under 1 uA (the zero-current state would read a ratio near 0).
 
 Splitting the sides matters. The node admittance with the loop closed, Im(1/v(pd))/w of the current
-run, moves from 11.0 to 12.5 pF between 1 and 10 MHz at tt, because the loop's transfer through nb
-has its own phase there. Yx and Yy summed stay within 0.2 % of 11.64 pF from 1 Hz to about 30 MHz
-(range 0, code 0), and rise only above 100 MHz, where MP2c no longer shields MP2's gate-drain
+run, moves from 11.1 to 12.2 pF between 1 and 10 MHz (tt, range 0, code 0), because the loop's
+transfer through nb has its own phase there. Yx and Yy summed stay within 0.3 % of 11.64 pF from
+1 Hz to about 30 MHz at the same point, and rise only above 100 MHz, where MP2c no longer shields MP2's gate-drain
 capacitance. The test deck ``tests/cases/criterion_node.sp`` holds two nodes of 10 pF each behind
 loops with a pole at 8 MHz, where the closed-node reading is 8 to 12 pF and the split reads 10.0 pF.
 
