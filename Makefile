@@ -9,7 +9,7 @@ export PATH := $(abspath $(BIN)):$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup tables build typical test pytest signoff clean
+.PHONY: setup tables build typical test pytest signoff crossings supply-sweep clean
 
 $(BIN)/.ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -39,6 +39,14 @@ signoff: build
 	@cat signoff/pending
 
 test: pytest signoff
+
+# short benches at the crossings the sign-off corners leave out, nominal sample only (not in CI)
+crossings: build
+	$(BIN)/python scripts/crossings.py crossings
+
+# lowest supply at which start-up, trim and the sinks hold, at ss and tt (not in CI)
+supply-sweep: build
+	$(BIN)/python scripts/crossings.py supply
 
 clean:
 	rm -rf build $(VENV)

@@ -132,3 +132,162 @@ range 0 code 0, range 0 code 31, range 1 code 0 and range 1 code 31.
 The fault column comes from the same command in a copy of the project with
 ``tests/faults/c1_tenth.patch`` applied. With C1 at a tenth the loop-gain peak still reads at most
 0.80 (ff), so that fault stays a listed miss against loop_gain and is caught by comp_criterion.
+
+MP2c at ff, 85 C is out of reach of the bias generator
+------------------------------------------------------
+
+At ff and 85 C in the 200 uS range MP2c sits 0.10 to 0.11 V below its BSIM vdsat at code 16 and
+up to 0.21 V below at code 31 (``python3 scripts/block.py benches/block/margins.sp ff``). We first
+checked whether vdsat is the right test there. It is: at that point the loop PMOS run at gm/ID of
+about 6.3, in strong inversion, and MP2c's gm/gds is 2.0 against 41 for MP1c at the same current
+(scratch copy of the margins deck printing gm, gds, vds and vdsat, ff, 1.62 V). MP2c is in triode.
+
+The cause is the wide-swing constraint of MP2's own diode. MP2c's source-drain voltage is MP2's VSG
+less MP2's VSD, so both are saturated only while VSG(MP2) exceeds vdsat(MP2) plus vdsat(MP2c). At
+ff and 85 C the lvt threshold drops to 0.27 V while the 200 uS range carries 35 uA at code 16, so
+VSG(MP2) is 0.579 V against 0.293 + 0.307 = 0.600 V. The vcp self-cascode only shares that voltage
+between MP2 and MP2c. It cannot make both saturated at once.
+
+What the split costs was read from the mirror itself (I(MP2)/I(MP1) - 1, same scratch deck). A scan
+of the vcp generator (xmpt 20, 30 and 40 um, xmpb 1.0, 1.5 and 2.0 um) moved MP2c's worst margin at
+ff from -0.37 to -0.09 V, but the worst split at ff only from 1.05 % to 0.91 %, while MP1 and MP2 at
+ss, -40 C and 1.45 V fell from 84 mV to 13 mV. The split is mostly not MP2c's triode. In the 100 uS
+range, where MP2c sits within 25 mV of its edge, the split is still 0.47 to 0.56 % at ff. It comes from
+the two cascodes working at different VSD (MP1c at 0.4 to 0.9 V, MP2c at 0.2 V), so DIBL in MP1c
+lowers p1 and gives MP1 more VSD than MP2. At ss the split is 0.12 % or less, and at tt the 27 C trim
+absorbs it, so it reaches the rows only as part of the drift at ff.
+
+The bias generator is left as it is, because every scanned change that helps ff takes the ss margins
+below the 50 mV that the plan asks for. A change that does help needs stronger cascodes in the loop, not wider MP1 and MP2, which lower
+VSG(MP2) as much as its vdsat:
+MP1c and MP2c at 80 um (xmpt and xmpoc at 40 um to keep their densities) with xmpb at 2.0 um bring
+MP2c to -17 to -20 mV at ff, code 16, halve the split to 0.28 to 0.34 %, and keep MP1 and MP2 at 46
+mV or more at ss and 1.45 V (scratch scan, not built). That changes the drawn loop and still leaves
+MP2c short of vdsat, so it stays an open item.
+
+Saturation margins at the three corners
+---------------------------------------
+
+Each figure is the worst vds - vdsat in mV over both ranges and codes 16, 22 and 31, at 1.62 and
+1.98 V (and at 1.45 V for ss), with the point where it falls (range, code, supply).
+Command: ``python3 scripts/block.py benches/block/margins.sp CORNER`` (schematic, CORNER tt, ss and
+ff of scripts/block.py). The triode halves of the self-cascodes (xmnb, xmpb, xmsb) and the start-up's
+sense device are below vdsat by design and are left out. The ss trim picks code 23 (trim bench at
+ss), so code 31 is a harder point than the trimmed one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss
+     - ss at 1.45 V
+     - ff
+   * - M1
+     - 53 (r0, 16, 1.62 V)
+     - 50 (r0, 16, 1.62 V)
+     - 49 (r0, 16, 1.45 V)
+     - 58 (r0, 16, 1.62 V)
+   * - M1c
+     - 280 (r1, 31, 1.98 V)
+     - 438 (r1, 31, 1.98 V)
+     - 445 (r1, 31, 1.45 V)
+     - 92 (r1, 31, 1.98 V)
+   * - M2 (unit a)
+     - 91 (r0, 16, 1.62 V)
+     - 76 (r0, 16, 1.62 V)
+     - 74 (r0, 16, 1.45 V)
+     - 111 (r0, 16, 1.62 V)
+   * - M2c (unit a)
+     - 303 (r1, 31, 1.62 V)
+     - 373 (r1, 31, 1.62 V)
+     - 207 (r1, 31, 1.45 V)
+     - 172 (r1, 31, 1.62 V)
+   * - MP1
+     - 59 (r0, 16, 1.62 V)
+     - 49 (r0, 16, 1.62 V)
+     - 47 (r0, 16, 1.45 V)
+     - 68 (r0, 16, 1.62 V)
+   * - MP1c
+     - 149 (r1, 31, 1.62 V)
+     - 387 (r1, 31, 1.62 V)
+     - 221 (r1, 31, 1.45 V)
+     - -177 (r1, 31, 1.62 V)
+   * - MP2
+     - 56 (r0, 16, 1.62 V)
+     - 48 (r0, 16, 1.62 V)
+     - 47 (r0, 16, 1.45 V)
+     - 60 (r0, 16, 1.62 V)
+   * - MP2c
+     - 112 (r1, 31, 1.98 V)
+     - 433 (r1, 31, 1.98 V)
+     - 440 (r1, 31, 1.45 V)
+     - -214 (r1, 31, 1.98 V)
+   * - xmnt (vcn diode)
+     - 578 (r0, 16, 1.62 V)
+     - 636 (r0, 16, 1.62 V)
+     - 635 (r0, 16, 1.45 V)
+     - 535 (r0, 16, 1.62 V)
+   * - xmnp (vcp sink)
+     - 146 (r1, 31, 1.62 V)
+     - 264 (r1, 31, 1.62 V)
+     - 98 (r1, 31, 1.45 V)
+     - -63 (r1, 31, 1.62 V)
+   * - xmpn (vcn source)
+     - 150 (r1, 31, 1.62 V)
+     - 393 (r1, 31, 1.62 V)
+     - 227 (r1, 31, 1.45 V)
+     - -140 (r1, 31, 1.62 V)
+   * - xmpt (vcp diode)
+     - 488 (r0, 16, 1.62 V)
+     - 694 (r0, 16, 1.62 V)
+     - 693 (r0, 16, 1.45 V)
+     - 307 (r0, 16, 1.62 V)
+   * - xmps (vcs source)
+     - 383 (r1, 31, 1.62 V)
+     - 532 (r1, 31, 1.62 V)
+     - 364 (r1, 31, 1.45 V)
+     - 142 (r1, 31, 1.62 V)
+   * - xmst (vcs diode)
+     - 555 (r0, 16, 1.62 V)
+     - 618 (r0, 16, 1.62 V)
+     - 617 (r0, 16, 1.45 V)
+     - 506 (r0, 16, 1.62 V)
+   * - xmpo (nbo source)
+     - 59 (r0, 16, 1.62 V)
+     - 49 (r0, 16, 1.62 V)
+     - 47 (r0, 16, 1.45 V)
+     - 69 (r0, 16, 1.62 V)
+   * - xmpoc (nbo cascode)
+     - 281 (r1, 31, 1.62 V)
+     - 469 (r1, 31, 1.62 V)
+     - 303 (r1, 31, 1.45 V)
+     - 29 (r1, 31, 1.62 V)
+   * - xmoc (nbo cascode)
+     - 345 (r1, 31, 1.98 V)
+     - 467 (r1, 31, 1.98 V)
+     - 471 (r1, 31, 1.45 V)
+     - 207 (r1, 31, 1.98 V)
+   * - xmob (nbo diode)
+     - 51 (r0, 16, 1.62 V)
+     - 56 (r0, 16, 1.62 V)
+     - 55 (r0, 16, 1.45 V)
+     - 49 (r0, 16, 1.62 V)
+   * - sink bottom
+     - 53 (r0, 16, 1.62 V)
+     - 57 (r0, 16, 1.62 V)
+     - 55 (r0, 16, 1.45 V)
+     - 52 (r0, 16, 1.62 V)
+   * - sink cascode
+     - 516 (r1, 31, 1.62 V)
+     - 509 (r1, 31, 1.62 V)
+     - 341 (r1, 31, 1.45 V)
+     - 424 (r1, 31, 1.62 V)
+
+At ss, -40 C and 1.45 V, the 100 uS range at code 16 leaves MP1, MP2 and M1 at 47 to 49 mV, just
+under 50 mV. At code 22, nearer the ss trim, they are at 50 to 51 mV. At tt, xmnp, xmpn and MP1c
+reach -6 to 1 mV only at code 31 in the 200 uS range at 1.45 V, below the specification's supply.
+At ff the
+failures are MP2c (above) and, at code 31 in the 200 uS range, MP1c, xmpn and xmnp, which carry 69
+uA there. The trim at ff picks code 7 (trim bench at ff), so code 31 at ff is reached only by the
+loop-gain bench, which still meets its rows there.

@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+"""Run the short benches through signoff sim at the crossings, or down a supply sweep, and tabulate what signoff printed."""
+
+import argparse
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CROSSINGS = "crossings/atigm_crossings.toml"
+SIGNOFF = "signoff/atigm.toml"
+BENCHES = ["trim", "sink", "loopgain", "startup"]
+SWEEP_BENCHES = ["startup", "trim", "sink"]
+SWEEP_CORNERS = ["ss", "tt"]
+SWEEP_SUPPLIES = [1.62, 1.58, 1.54, 1.50, 1.46, 1.42, 1.38, 1.34, 1.30]
+# what decides, at each supply, that a bench still holds
+SWEEP_ROWS = {"startup": ["startup"], "trim": ["trim_reach"], "sink": ["iout_swing"]}
+
+ROW = re.compile(r"^row (\w+), (met|missed|not measured)\b(.*)$")
+
+
+def simulate(config, bench, corner, extra):
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "2", *extra]
+    start = time.monotonic()
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    seconds = time.monotonic() - start
+    lines = (done.stdout + done.stderr).splitlines()
+    rows = {}
+    for line in lines:
+        match = ROW.match(line)
+        if match:
+            rows[match.group(1)] = (match.group(2), match.group(3).strip(" :"))
+    # one line for the corner itself and one for each point of a row's "at" (the trim's 27 C)
+    figures = " | ".join(line for line in lines if line.startswith(f"{bench} {corner}") and ": " in line)
+    return {"command": " ".join(command), "code": done.returncode, "rows": rows, "figures": figures,
+            "seconds": seconds, "output": "\n".join(lines)}
+
+
+def within_trim_limit(bench, figures):
+    """Below the supply range no row judges trimmed gm with one sample, so the sweep holds it to the specification's 4 %."""
+    if bench != "trim":
+        return True
+    at_27 = [line for line in figures.split(" | ") if " temp=27" in line.split(":")[0]]
+    if len(at_27) != 1:
+        return False
+    errors = [float(value) for _, value in re.findall(r"(gm_error_\w+_pct)=([-\d.e+]+)", at_27[0])]
+    return len(errors) == 2 and all(abs(error) <= 4.0 for error in errors)
+
+
+def crossing_corners():
+    with open(ROOT / CROSSINGS, "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def run_crossings(out):
+    report, log, failed = [], [], 0
+    for corner in crossing_corners():
+        for bench in BENCHES:
+            result = simulate(CROSSINGS, bench, corner, [])
+            log.append(f"$ {result['command']}\n{result['output']}\n")
+            verdicts = "; ".join(f"{row} {verdict}" for row, (verdict, _) in sorted(result["rows"].items()))
+            if not result["rows"] or any(verdict != "met" for verdict, _ in result["rows"].values()):
+                failed += 1
+            report.append(f"{corner}\t{bench}\t{result['seconds']:.0f} s\t{verdicts or 'no row judged'}\t{result['figures']}")
+            print(report[-1], flush=True)
+    write(out / "crossings.log", "\n".join(log))
+    write(out / "crossings.tsv", "\n".join(report) + "\n")
+    return failed
+
+
+def run_sweep(out):
+    report, log = [], []
+    lowest = {}
+    for corner in SWEEP_CORNERS:
+        for bench in SWEEP_BENCHES:
+            holding = True
+            for supply in SWEEP_SUPPLIES:
+                result = simulate(SIGNOFF, bench, corner, ["--at", f"vdd={supply}"])
+                log.append(f"$ {result['command']}\n{result['output']}\n")
+                verdicts = [result["rows"].get(row, ("not judged", ""))[0] for row in SWEEP_ROWS[bench]]
+                holds = all(verdict == "met" for verdict in verdicts) and within_trim_limit(bench, result["figures"])
+                if holds and holding:
+                    lowest[(corner, bench)] = supply
+                holding = holding and holds
+                report.append(f"{corner}\t{bench}\t{supply}\t{'holds' if holds else 'fails'}\t"
+                              f"{', '.join(f'{row} {verdict}' for row, verdict in zip(SWEEP_ROWS[bench], verdicts))}\t"
+                              f"{result['figures']}")
+                print(report[-1], flush=True)
+    summary = [f"{corner}\t{bench}\tlowest supply that holds: {lowest.get((corner, bench), 'none')}"
+               for corner in SWEEP_CORNERS for bench in SWEEP_BENCHES]
+    print("\n".join(summary))
+    write(out / "supply.log", "\n".join(log))
+    write(out / "supply.tsv", "\n".join(report + summary) + "\n")
+    return 0 if all((corner, bench) in lowest for corner in SWEEP_CORNERS for bench in SWEEP_BENCHES) else 1
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("what", choices=["crossings", "supply"])
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
+    args = parser.parse_args()
+    if args.what == "crossings":
+        failed = run_crossings(args.out)
+        print(f"{failed} bench runs with a row not met or not judged; tables in {args.out}")
+        return 1 if failed else 0
+    return run_sweep(args.out)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
