@@ -1,0 +1,273 @@
+Crossings and supply sweep
+==========================
+
+The sign-off corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and C) and ff (85 C, 1.98 V,
+low R and C). The crossings below are the ones those three leave out. Each was run once, outside
+CI, with the short benches (trim, sink, loopgain with the compensation criterion, startup) on the
+schematic with estimated wire loads and no mismatch sample.
+
+Crossings
+---------
+
+``make crossings`` runs ``signoff sim crossings/atigm_crossings.toml BENCH --corner CROSSING
+--samples 0 -j 2`` for each bench and crossing through ``scripts/crossings.py``, and leaves the
+whole output in ``build/crossings/crossings.log``. The configuration includes signoff/atigm.toml and
+adds the crossings as corners. It took 6 min 8 s (48 bench runs, two cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Temperature
+     - Resistors and capacitors
+   * - sf, fs
+     - sf, fs
+     - 27 C
+     - typical
+   * - ss_rlow
+     - ss
+     - -40 C
+     - low
+   * - ff_rhigh
+     - ff
+     - 85 C
+     - high
+   * - ss_hot
+     - ss
+     - 85 C
+     - high
+   * - ff_cold
+     - ff
+     - -40 C
+     - low
+
+Each runs at 1.62 and 1.98 V (suffix 1v62 and 1v98). The trim bench trims at 27 C and 1.8 V, as the
+datasheet's procedure does, and reads gm at the crossing's supply both at 27 C (the column that the
+gm_trimmed rows judge) and at the crossing's own temperature (drift from the 27 C trim). The other
+benches run at the crossing's own temperature. Ranges are given as the spread over both ranges and,
+for the loop gain, codes 0 and 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Trim code
+     - gm error at 27 C, 100 / 200 uS (%)
+     - gm at the crossing's own temperature, 100 / 200 uS (%)
+     - Output change 0.4 to 1.4 V (%)
+     - Loop-gain peak
+     - wp2/wz1
+     - Start-up (us)
+   * - sf_1v62
+     - 16 to 17
+     - -0.75 / 0.38
+     - -0.75 / 0.38
+     - 0.19 to 0.35
+     - 0.451 to 0.651
+     - 0.213 to 0.227
+     - 0.00
+   * - sf_1v98
+     - 16 to 17
+     - -0.40 / 0.56
+     - -0.40 / 0.56
+     - 0.19 to 0.34
+     - 0.452 to 0.650
+     - 0.213 to 0.228
+     - 0.00
+   * - fs_1v62
+     - 16 to 17
+     - -0.57 / 0.41
+     - -0.57 / 0.41
+     - 0.18 to 0.31
+     - 0.445 to 0.652
+     - 0.186 to 0.197
+     - 0.00
+   * - fs_1v98
+     - 16 to 17
+     - -0.27 / 0.60
+     - -0.27 / 0.60
+     - 0.18 to 0.30
+     - 0.447 to 0.653
+     - 0.186 to 0.197
+     - 0.00
+   * - ss_rlow_1v62
+     - 7 to 8
+     - -0.57 / -0.06
+     - 2.53 / 4.63
+     - 0.16 to 0.32
+     - 0.454 to 0.634
+     - 0.236 to 0.246
+     - 0.00
+   * - ss_rlow_1v98
+     - 7 to 8
+     - -0.21 / 0.11
+     - 2.99 / 4.86
+     - 0.16 to 0.31
+     - 0.456 to 0.634
+     - 0.236 to 0.247
+     - 0.00
+   * - ff_rhigh_1v62
+     - 23
+     - 0.39 / -0.14
+     - -2.10 / -3.35
+     - 0.23 to 0.37
+     - 0.436 to 0.654
+     - 0.176 to 0.185
+     - 0.00
+   * - ff_rhigh_1v98
+     - 23
+     - 0.73 / 0.04
+     - -1.78 / -3.15
+     - 0.23 to 0.35
+     - 0.438 to 0.655
+     - 0.177 to 0.185
+     - 0.00
+   * - ss_hot_1v62
+     - 23
+     - 0.43 / -0.23
+     - -2.30 / -3.99
+     - 0.20 to 0.30
+     - 0.445 to 0.659
+     - 0.191 to 0.203
+     - 0.00 to 0.46
+   * - ss_hot_1v98
+     - 23
+     - 0.81 / -0.00
+     - -1.97 / -3.78
+     - 0.19 to 0.29
+     - 0.446 to 0.659
+     - 0.192 to 0.203
+     - 0.00
+   * - ff_cold_1v62
+     - 7 to 8
+     - -0.63 / -0.04
+     - 2.52 / 4.56
+     - 0.19 to 0.39
+     - 0.443 to 0.625
+     - 0.213 to 0.221
+     - 0.00
+   * - ff_cold_1v98
+     - 7 to 8
+     - -0.29 / 0.13
+     - 2.96 / 4.79
+     - 0.18 to 0.38
+     - 0.445 to 0.626
+     - 0.213 to 0.221
+     - 0.00
+
+Every row that signoff judged at these crossings was met: trim_reach, iout_swing, loop_gain,
+comp_criterion and startup. gm_center was printed as missed at every crossing except sf and fs,
+because it reads gm at code 16 before trim (up to +13.5 % at ss_rlow and ff_cold, -11.2 % at
+ff_rhigh and ss_hot). The specification
+holds that row at tt alone, and the trim reaches each of these crossings with codes 7 to 23. The gm
+at the crossing's own temperature is the drift from a 27 C trim and stays within the specification's
+±10 % (largest +4.9 % at ss_rlow_1v98 and -4.0 % at ss_hot_1v62, both in the 200 uS range). No mismatch
+sample was run here, so the gm_trimmed rows were not judged at the crossings.
+
+Supply sweep
+------------
+
+``make supply-sweep`` runs ``signoff sim signoff/atigm.toml BENCH --corner CORNER --samples 0 --at
+vdd=SUPPLY -j 2`` for start-up, trim and sink at ss (-40 C) and tt, from 1.62 V down to 1.30 V in
+40 mV steps, through ``scripts/crossings.py``, and leaves the output in ``build/crossings/supply.log``.
+It took 8 min 33 s. A supply holds when signoff reports startup, trim_reach and iout_swing met
+there and, for the trim, the gm error at 27 C stays within the specification's ±4 % (no row judges
+one sample below the supply range, so the script does).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply (V)
+     - ss start-up (us)
+     - ss gm error after trim, 27 C (%)
+     - ss gm at -40 C against 27 C target (%)
+     - ss output change (%)
+     - tt start-up (us)
+     - tt gm error after trim (%)
+     - tt output change (%)
+   * - 1.62
+     - 0.00 to 0.07
+     - 0.43 / -0.23
+     - 3.62 / 4.54
+     - 0.19 to 0.36
+     - 0.00
+     - -0.69 / 0.31
+     - 0.19 to 0.33
+   * - 1.58
+     - 0.17 to 0.27
+     - 0.38 / -0.26
+     - 3.55 / 4.50
+     - 0.19 to 0.36
+     - 0.00
+     - -0.74 / 0.28
+     - 0.19 to 0.33
+   * - 1.54
+     - 0.37 to 0.47
+     - 0.32 / -0.30
+     - 3.49 / 4.46
+     - 0.19 to 0.36
+     - 0.00 to 0.19
+     - -0.78 / 0.25
+     - 0.19 to 0.34
+   * - 1.50
+     - 0.61 to 0.68
+     - 0.27 / -0.34
+     - 3.42 / 4.41
+     - 0.19 to 0.36
+     - 0.03 to 0.37
+     - -0.82 / 0.21
+     - 0.19 to 0.34
+   * - 1.46
+     - 0.86 to 0.91
+     - 0.21 / -0.39
+     - 3.35 / 4.37
+     - 0.20 to 0.36
+     - 0.24 to 0.57
+     - -0.87 / 0.17
+     - 0.19 to 0.34
+   * - 1.42
+     - 1.15 to 50.00 (fails)
+     - 0.15 / -0.46
+     - 3.27 / 4.31
+     - 0.20 to 0.36
+     - 0.45 to 0.78
+     - -0.91 / 0.12
+     - 0.19 to 0.34
+   * - 1.38
+     - 1.43 to 1.53
+     - 0.09 / -0.54
+     - 3.20 / 4.25
+     - 0.20 to 0.37
+     - 0.68 to 1.01
+     - -0.96 / 0.04
+     - 0.19 to 0.34
+   * - 1.34
+     - 1.73 to 1.95
+     - 0.01 / -0.66
+     - 3.11 / 4.17
+     - 0.20 to 0.37
+     - 0.92 to 1.25
+     - -1.01 / -0.06
+     - 0.19 to 0.34
+   * - 1.30
+     - 2.08 to 2.43
+     - -0.06 / -0.85
+     - 3.02 / 4.08
+     - 0.20 to 0.37
+     - 1.17 to 1.51
+     - -1.07 / -0.23
+     - 0.19 to 0.35
+
+The trim and the sinks hold at every supply of the sweep, at both corners, so their lowest supply is
+1.30 V or below (the sweep stops there). At tt start-up holds down to 1.30 V as well. At ss and
+-40 C start-up holds down to 1.46 V and fails at 1.42 V, where the 100 uS range settles 0.52 % away
+from its operating point after 50 us against the 0.5 % that the settle measurement allows. It holds
+again at 1.38 to 1.30 V. The lowest supply that holds without a gap is therefore 1.46 V at ss, -40 C.
+
+At 1.38 to 1.42 V the output current keeps drifting after the ramp, by -0.3 % to +0.5 % over 50 us
+with a time constant of some tens of microseconds, while at 1.46 V and above it stays within 0.05 %
+of the operating point (scratch reads of the startup bench's waveforms at ss). The slow node behind
+this has not been found yet. It is below the specification's 1.62 V. The design review saw the ss,
+-40 C loop start only once a ramping supply passed about 1.49 V; with the supply held at its final
+value the loop starts at every point of this sweep.
