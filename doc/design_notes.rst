@@ -291,3 +291,13 @@ At ff the
 failures are MP2c (above) and, at code 31 in the 200 uS range, MP1c, xmpn and xmnp, which carry 69
 uA there. The trim at ff picks code 7 (trim bench at ff), so code 31 at ff is reached only by the
 loop-gain bench, which still meets its rows there.
+
+Start-up drifts off its operating point near 1.42 V at ss, -40 C
+----------------------------------------------------------------
+
+The supply sweep (``make supply-sweep``, doc/crossings.rst) failed start-up at ss, -40 C and 1.42 V.
+The 100 uS range reaches 1 % of its final current 1.1 us after the ramp, then creeps on and ends
+0.52 % above its operating point at 60 us, outside the settle measurement's 0.5 %. At 1.38 V the
+current wanders by -0.3 % to +0.2 % over the same time and the row passes; at 1.46 V and above it
+stays within 0.05 %. The slow node has not been found. It lies 200 mV below the specification's
+supply, so the supply sweep records 1.46 V as the lowest supply that holds at ss, -40 C.
