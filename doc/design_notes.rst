@@ -171,6 +171,40 @@ Afterwards tst, tg and td return to vss.
 
 The procedure needs these instruments:
 
+Reading the compensation criterion from the probe
+-------------------------------------------------
+
+The specification's criterion, wp2 at or below wz1 with 3 pF across R_B, is printed by the loopgain
+bench as ``wp2_over_wz1 = gm R_B Cb / C_node`` for both ranges at codes 0 and 31
+(``measure/criterion.py``). gm is MP2's own ``@m[gm]`` at the operating point, since MP2 is the
+diode on the mirror node. R_B is v(rb) over the sum of the four M2 units' drain currents, so the
+switches and the fixed part count as they are biased. Cb is read from the bench's own 3 pF
+capacitor. The bench writes these four values just before each pair of AC runs.
+
+C_node has to be everything on pd and pg together, and it is read from the Tian probe's two AC
+runs. The probe sits in the wire from pd to pg, so the runs give the admittance of each side of the
+break on its own: Yy = i(vi)/v(pg) is the pg side (C1, MP1 and the bias copies' gates, the start-up
+injector, wiring), and KCL at pd in both runs gives the pd side Yx (MP2's diode, the drains of MP2c
+and M2's cascode) with the loop's transfer from pg to pd split out. We take C_node as the mean of
+Im(Yx + Yy)/w from a decade below wz1 up to wz1, because wp2 has to lie there for the criterion to
+hold. The reading fails when Im(Y)/w moves more than 5 % across that band, when the band holds fewer
+than five points, and when M2 carries under 1 uA (the zero-current state would read a ratio near 0).
+
+Splitting the sides matters. The node admittance with the loop closed, Im(1/v(pd))/w of the current
+run, moves from 11.1 to 12.2 pF between 1 and 10 MHz (tt, range 0, code 0), because the loop's
+transfer through nb has its own phase there. Yx and Yy summed stay within 0.3 % of 11.64 pF from
+1 Hz to about 30 MHz at the same point, and rise only above 100 MHz, where MP2c no longer shields MP2's gate-drain
+capacitance. The test deck ``tests/cases/criterion_node.sp`` holds two nodes of 10 pF each behind
+loops with a pole at 8 MHz, where the closed-node reading is 8 to 12 pF and the split reads 10.0 pF.
+
+The reading sees the C1 that is there. With C1 at its nominal six plates the node holds 11.64 pF
+(tt, range 0, code 0), and with the c1_tenth fault applied to a copy it holds 1.88 pF, a difference
+of 9.77 pF, which is nine tenths of 10.85 pF. gm from the operating point (66.1 uS) is 5 % above
+the real part of Yx at low frequency (62.6 uS), so the criterion errs on the safe side. In the runs
+below (``signoff sim signoff/atigm.toml loopgain --corner CORNER -j 2``, schematic) the criterion
+holds with a factor of four to spare, and the fault fails it at every corner. The columns are
+range 0 code 0, range 0 code 31, range 1 code 0 and range 1 code 31.
+
 .. list-table::
    :header-rows: 1
 
@@ -195,3 +229,197 @@ The resolution figures compare the bench's tester model (0.1 mV voltmeter with a
 error against M1 has a sigma of 0.375 % in the 100 uS range and 0.18 % in the 200 uS range at tt
 (0.385 and 0.184 % at ss, 0.373 and 0.18 % at ff, 30 samples each), which is the datasheet's budget
 for the replica.
+
+   * - Corner
+     - wp2/wz1
+     - C_node (pF)
+     - Loop-gain peak
+     - wp2/wz1 with C1 at a tenth
+   * - tt
+     - 0.204, 0.201, 0.201, 0.214
+     - 11.64, 11.74, 11.78, 11.95
+     - 0.448, 0.519, 0.553, 0.650
+     - 1.267, 1.197, 1.176, 1.174
+   * - ss
+     - 0.190, 0.189, 0.189, 0.193
+     - 12.91, 12.98, 13.02, 13.17
+     - 0.426, 0.487, 0.515, 0.596
+     - 1.233, 1.193, 1.175, 1.131
+   * - ff
+     - 0.226, 0.220, 0.220, 0.246
+     - 10.46, 10.61, 10.70, 11.07
+     - 0.470, 0.554, 0.596, 0.696
+     - 1.317, 1.200, 1.160, 1.132
+
+The fault column comes from the same command in a copy of the project with
+``tests/faults/c1_tenth.patch`` applied. With C1 at a tenth the loop-gain peak still reads at most
+0.80 (ff), so that fault stays a listed miss against loop_gain and is caught by comp_criterion.
+
+MP2c at ff, 85 C is out of reach of the bias generator
+------------------------------------------------------
+
+At ff and 85 C in the 200 uS range MP2c sits 0.10 to 0.11 V below its BSIM vdsat at code 16 and
+up to 0.21 V below at code 31 (``python3 scripts/block.py benches/block/margins.sp ff``). We first
+checked whether vdsat is the right test there. It is: at that point the loop PMOS run at gm/ID of
+about 6.3, in strong inversion, and MP2c's gm/gds is 2.0 against 41 for MP1c at the same current
+(scratch copy of the margins deck printing gm, gds, vds and vdsat, ff, 1.62 V). MP2c is in triode.
+
+The cause is the wide-swing constraint of MP2's own diode. MP2c's source-drain voltage is MP2's VSG
+less MP2's VSD, so both are saturated only while VSG(MP2) exceeds vdsat(MP2) plus vdsat(MP2c). At
+ff and 85 C the lvt threshold drops to 0.27 V while the 200 uS range carries 35 uA at code 16, so
+VSG(MP2) is 0.579 V against 0.293 + 0.307 = 0.600 V. The vcp self-cascode only shares that voltage
+between MP2 and MP2c. It cannot make both saturated at once.
+
+What the split costs was read from the mirror itself (I(MP2)/I(MP1) - 1, same scratch deck). A scan
+of the vcp generator (xmpt 20, 30 and 40 um, xmpb 1.0, 1.5 and 2.0 um) moved MP2c's worst margin at
+ff from -0.37 to -0.09 V, but the worst split at ff only from 1.05 % to 0.91 %, while MP1 and MP2 at
+ss, -40 C and 1.45 V fell from 84 mV to 13 mV. The split is mostly not MP2c's triode. In the 100 uS
+range, where MP2c sits within 25 mV of its edge, the split is still 0.47 to 0.56 % at ff. It comes from
+the two cascodes working at different VSD (MP1c at 0.4 to 0.9 V, MP2c at 0.2 V), so DIBL in MP1c
+lowers p1 and gives MP1 more VSD than MP2. At ss the split is 0.12 % or less, and at tt the 27 C trim
+absorbs it, so it reaches the rows only as part of the drift at ff.
+
+The bias generator is left as it is, because every scanned change that helps ff takes the ss margins
+below the 50 mV that the plan asks for. A change that does help needs stronger cascodes in the loop, not wider MP1 and MP2, which lower
+VSG(MP2) as much as its vdsat:
+MP1c and MP2c at 80 um (xmpt and xmpoc at 40 um to keep their densities) with xmpb at 2.0 um bring
+MP2c to -17 to -20 mV at ff, code 16, halve the split to 0.28 to 0.34 %, and keep MP1 and MP2 at 46
+mV or more at ss and 1.45 V (scratch scan, not built). That changes the drawn loop and still leaves
+MP2c short of vdsat, so it stays an open item.
+
+Saturation margins at the three corners
+---------------------------------------
+
+Each figure is the worst vds - vdsat in mV over both ranges and codes 16, 22 and 31, at 1.62 and
+1.98 V (and at 1.45 V for ss), with the point where it falls (range, code, supply).
+Command: ``python3 scripts/block.py benches/block/margins.sp CORNER`` (schematic, CORNER tt, ss and
+ff of scripts/block.py). The triode halves of the self-cascodes (xmnb, xmpb, xmsb) and the start-up's
+sense device are below vdsat by design and are left out. The ss trim picks code 23 (trim bench at
+ss), so code 31 is a harder point than the trimmed one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss
+     - ss at 1.45 V
+     - ff
+   * - M1
+     - 53 (r0, 16, 1.62 V)
+     - 50 (r0, 16, 1.62 V)
+     - 49 (r0, 16, 1.45 V)
+     - 58 (r0, 16, 1.62 V)
+   * - M1c
+     - 280 (r1, 31, 1.98 V)
+     - 438 (r1, 31, 1.98 V)
+     - 445 (r1, 31, 1.45 V)
+     - 92 (r1, 31, 1.98 V)
+   * - M2 (unit a)
+     - 91 (r0, 16, 1.62 V)
+     - 76 (r0, 16, 1.62 V)
+     - 74 (r0, 16, 1.45 V)
+     - 111 (r0, 16, 1.62 V)
+   * - M2c (unit a)
+     - 303 (r1, 31, 1.62 V)
+     - 373 (r1, 31, 1.62 V)
+     - 207 (r1, 31, 1.45 V)
+     - 172 (r1, 31, 1.62 V)
+   * - MP1
+     - 59 (r0, 16, 1.62 V)
+     - 49 (r0, 16, 1.62 V)
+     - 47 (r0, 16, 1.45 V)
+     - 68 (r0, 16, 1.62 V)
+   * - MP1c
+     - 149 (r1, 31, 1.62 V)
+     - 387 (r1, 31, 1.62 V)
+     - 221 (r1, 31, 1.45 V)
+     - -177 (r1, 31, 1.62 V)
+   * - MP2
+     - 56 (r0, 16, 1.62 V)
+     - 48 (r0, 16, 1.62 V)
+     - 47 (r0, 16, 1.45 V)
+     - 60 (r0, 16, 1.62 V)
+   * - MP2c
+     - 112 (r1, 31, 1.98 V)
+     - 433 (r1, 31, 1.98 V)
+     - 440 (r1, 31, 1.45 V)
+     - -214 (r1, 31, 1.98 V)
+   * - xmnt (vcn diode)
+     - 578 (r0, 16, 1.62 V)
+     - 636 (r0, 16, 1.62 V)
+     - 635 (r0, 16, 1.45 V)
+     - 535 (r0, 16, 1.62 V)
+   * - xmnp (vcp sink)
+     - 146 (r1, 31, 1.62 V)
+     - 264 (r1, 31, 1.62 V)
+     - 98 (r1, 31, 1.45 V)
+     - -63 (r1, 31, 1.62 V)
+   * - xmpn (vcn source)
+     - 150 (r1, 31, 1.62 V)
+     - 393 (r1, 31, 1.62 V)
+     - 227 (r1, 31, 1.45 V)
+     - -140 (r1, 31, 1.62 V)
+   * - xmpt (vcp diode)
+     - 488 (r0, 16, 1.62 V)
+     - 694 (r0, 16, 1.62 V)
+     - 693 (r0, 16, 1.45 V)
+     - 307 (r0, 16, 1.62 V)
+   * - xmps (vcs source)
+     - 383 (r1, 31, 1.62 V)
+     - 532 (r1, 31, 1.62 V)
+     - 364 (r1, 31, 1.45 V)
+     - 142 (r1, 31, 1.62 V)
+   * - xmst (vcs diode)
+     - 555 (r0, 16, 1.62 V)
+     - 618 (r0, 16, 1.62 V)
+     - 617 (r0, 16, 1.45 V)
+     - 506 (r0, 16, 1.62 V)
+   * - xmpo (nbo source)
+     - 59 (r0, 16, 1.62 V)
+     - 49 (r0, 16, 1.62 V)
+     - 47 (r0, 16, 1.45 V)
+     - 69 (r0, 16, 1.62 V)
+   * - xmpoc (nbo cascode)
+     - 281 (r1, 31, 1.62 V)
+     - 469 (r1, 31, 1.62 V)
+     - 303 (r1, 31, 1.45 V)
+     - 29 (r1, 31, 1.62 V)
+   * - xmoc (nbo cascode)
+     - 345 (r1, 31, 1.98 V)
+     - 467 (r1, 31, 1.98 V)
+     - 471 (r1, 31, 1.45 V)
+     - 207 (r1, 31, 1.98 V)
+   * - xmob (nbo diode)
+     - 51 (r0, 16, 1.62 V)
+     - 56 (r0, 16, 1.62 V)
+     - 55 (r0, 16, 1.45 V)
+     - 49 (r0, 16, 1.62 V)
+   * - sink bottom
+     - 53 (r0, 16, 1.62 V)
+     - 57 (r0, 16, 1.62 V)
+     - 55 (r0, 16, 1.45 V)
+     - 52 (r0, 16, 1.62 V)
+   * - sink cascode
+     - 516 (r1, 31, 1.62 V)
+     - 509 (r1, 31, 1.62 V)
+     - 341 (r1, 31, 1.45 V)
+     - 424 (r1, 31, 1.62 V)
+
+At ss, -40 C and 1.45 V, the 100 uS range at code 16 leaves MP1, MP2 and M1 at 47 to 49 mV, just
+under 50 mV. At code 22, nearer the ss trim, they are at 50 to 51 mV. At tt, xmnp, xmpn and MP1c
+reach -6 to 1 mV only at code 31 in the 200 uS range at 1.45 V, below the specification's supply.
+At ff the
+failures are MP2c (above) and, at code 31 in the 200 uS range, MP1c, xmpn and xmnp, which carry 69
+uA there. The trim at ff picks code 7 (trim bench at ff), so code 31 at ff is reached only by the
+loop-gain bench, which still meets its rows there.
+
+Start-up drifts off its operating point near 1.42 V at ss, -40 C
+----------------------------------------------------------------
+
+The supply sweep (``make supply-sweep``, doc/crossings.rst) failed start-up at ss, -40 C and 1.42 V.
+The 100 uS range reaches 1 % of its final current 1.1 us after the ramp, then creeps on and ends
+0.52 % above its operating point at 60 us, outside the settle measurement's 0.5 %. At 1.38 V the
+current wanders by -0.3 % to +0.2 % over the same time and the row passes; at 1.46 V and above it
+stays within 0.05 %. The slow node has not been found. It lies 200 mV below the specification's
+supply, so the supply sweep records 1.46 V as the lowest supply that holds at ss, -40 C.
