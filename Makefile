@@ -46,7 +46,6 @@ pytest: setup
 signoff: build
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
-	signoff run $(CORE_CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
