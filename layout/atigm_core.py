@@ -39,6 +39,7 @@ DEVICES = {
     "unit": dict(generator="sky130_fd_pr__nfet_01v8", w=7.5, l=4, nf=1),
     "cascode": dict(generator="sky130_fd_pr__nfet_01v8", w=7.5, l=1, nf=1),
     "mirror": MIRROR,
+    "mirror_cascode": dict(generator="sky130_fd_pr__pfet_01v8_lvt", w=20, l=2, nf=1),
     "switch_test": dict(generator="sky130_fd_pr__nfet_01v8", w=1, l=1, nf=1),
     "sense": dict(generator="sky130_fd_pr__nfet_01v8", w=2, l=1, nf=1),
     "injector": dict(generator="sky130_fd_pr__nfet_01v8", w=0.42, l=4, nf=1),
@@ -423,15 +424,16 @@ def main():
                 mos("injector", "pg", "xstartup_kick", "vss"),
                 mos("injector", "vcp", "xstartup_kick", "vss")])
 
-    # MP1 and MP2 interdigitated, four fingers each, then their cascodes
+    # MP1 and MP2 interdigitated, four fingers each, then their cascodes in ten fingers each
     p1 = ("mirror", "xloop_p1", "pg", "vdd")
     p2 = ("mirror", "xloop_p2", "pd", "vdd")
     dummy = ("mirror", "vdd", "vdd", "vdd")
-    layout.row([pmos(*item) for item in [dummy, p1, p2, p2, p1, p1, p2, p2, p1, dummy]], shared=True)
-    c1 = ("mirror", "nb", "vcp", "xloop_p1")
-    c2 = ("mirror", "pd", "vcp", "xloop_p2")
-    layout.row([pmos(*item) for item in [dummy, c1, c2, c2, c1, c1, c2, c2, c1, dummy]]
+    layout.row([pmos(*item) for item in [dummy, p1, p2, p2, p1, p1, p2, p2, p1, dummy]]
                + [pmos("pullup", "xstartup_kick", "vss", "vdd")], shared=True)
+    c1 = ("mirror_cascode", "nb", "vcp", "xloop_p1")
+    c2 = ("mirror_cascode", "pd", "vcp", "xloop_p2")
+    dummy = ("mirror_cascode", "vdd", "vdd", "vdd")
+    layout.row([pmos(*item) for item in [dummy] + [c1, c2, c2, c1] * 5 + [dummy]], shared=True)
 
     labels = PORTS + PROBES
     final, spine = layout.route(labels)

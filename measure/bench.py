@@ -225,18 +225,8 @@ class Deck:
         self.control += ["dc temp -40 85 5", f"wrdata {path} {' '.join(self.probe.columns)}"]
 
     def run(self):
-        """ngspice once, in batch mode. Its log is checked before any figure is read."""
-        deck = self.setup.folder / f"{self.setup.name}.spice"
-        log = self.setup.folder / f"{self.setup.name}.log"
-        deck.write_text("\n".join([f"* Atigm {self.setup.name} bench", f'.include "{self.circuit}"', ".control",
-                                   *self.control, ".endc", ".end"]) + "\n")
         self.points.unlink(missing_ok=True)
-        with open(self.setup.folder / f"{self.setup.name}.out", "w") as output:
-            done = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=self.setup.folder,
-                                  stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        if done.returncode != 0:
-            raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
-        check_log_file(log)
+        simulate(self.setup, self.circuit, self.control)
 
     def rows(self):
         data = wrdata.table(self.points)
@@ -300,6 +290,21 @@ class Deck:
         temps = columns[0][0]
         values = np.array([value for _, value in columns]).T
         return [(temp, self.probe.read(row, f"range {rng} at {temp:g} C")) for temp, row in zip(temps, values)]
+
+
+def simulate(setup, circuit, control):
+    """ngspice once, in batch mode, on the circuit file and control lines. Its log is checked before
+    any figure is read."""
+    deck = setup.folder / f"{setup.name}.spice"
+    log = setup.folder / f"{setup.name}.log"
+    deck.write_text("\n".join([f"* Atigm {setup.name} bench", f'.include "{circuit}"', ".control",
+                               *control, ".endc", ".end"]) + "\n")
+    with open(setup.folder / f"{setup.name}.out", "w") as output:
+        done = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=setup.folder,
+                              stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
+    check_log_file(log)
 
 
 def main(name, measure):

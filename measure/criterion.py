@@ -8,12 +8,14 @@ capacitance.
 """
 
 import argparse
+import re
 import sys
 
 import numpy as np
 
 from measure import cli, tian, wrdata
 from measure.gm import check_log_file
+from measure.netlist import Netlist, normal
 
 # C_node is read from a decade below wz1 up to wz1, where wp2 must lie for the criterion to hold
 BAND_DECADES = 1.0
@@ -22,6 +24,36 @@ FLATNESS = 0.05
 BAND_POINTS = 5
 # below this the loop has not left its zero-current state
 LEAST_CURRENT = 1e-6
+
+
+PMOS = re.compile(r"^sky130_fd_pr__pfet_\w+$")
+NMOS = re.compile(r"^sky130_fd_pr__nfet_\w+$")
+
+
+class LocateError(RuntimeError):
+    pass
+
+
+def locate(netlist, core="xcore"):
+    """Fingers of the PMOS diode MP2 (gate pd, source vdd) and of M2 (gate nb, source rb) inside the
+    core, found by their nets so that the schematic and the extracted core read alike."""
+    if not isinstance(netlist, Netlist):
+        netlist = Netlist(*netlist)
+    pd, vdd, nb, rb = (normal(netlist.net(core, name)) for name in ("pd", "vdd", "nb", "rb"))
+    diode, m2 = [], []
+    for device in netlist.devices:
+        if not (device.path == core or device.path.startswith(core + ".")) or len(device.nets) != 4:
+            continue
+        drain, gate, source, _ = (normal(net) for net in device.nets)
+        if PMOS.match(device.cell) and gate == pd and vdd in (drain, source):
+            diode.append(device)
+        if NMOS.match(device.cell) and gate == nb and rb in (drain, source):
+            m2.append(device)
+    if not diode:
+        raise LocateError(f"no PMOS in {core} with gate {pd} and source {vdd}: the mirror diode MP2 not found")
+    if not m2:
+        raise LocateError(f"no NMOS in {core} with gate {nb} and source {rb}: M2 not found")
+    return diode, m2
 
 
 def admittances(v1, i1, v2, i2):

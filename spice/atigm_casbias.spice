@@ -17,10 +17,10 @@ xmnb sn vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 * half of M1, so this branch sinks I_ref/2
 xmnp vcp nb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * half of MP1c, at its density
-xmpt vcp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 1.41 um from the tables for 0.230 V at ss (MP1 at gm/ID 12.9), 1.5 um balances MP1 at
-* code 16 against MP1c at code 31 with low resistors (both above 75 mV at 1.45 V)
-xmpb sp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpt vcp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58
+* 2.6 um shares MP2's VSG at ff, 85 C between MP2 and MP2c (both above 50 mV at the codes the
+* trim picks) and leaves MP1 and MP2 at 50 mV or more at ss, -40 C and 1.45 V
+xmpb sp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * vcs, sink cascode gates
 xmps vcs pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -32,7 +32,8 @@ xmsb ss vcs vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 
 * nbo, sink bottom gates
 * cascoded copy like MP2, so the sinks follow I_ref over supply
 xmpo po pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpoc nbo vcp po vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* half of MP2c, at its density, so po sits at p2
+xmpoc nbo vcp po vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58
 * one sink unit, cascode on vcs and diode over both, so the sink bottom sees its own drain voltage
 xmoc nbo vcs so vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmob so nbo vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58

@@ -23,12 +23,13 @@ xm2cd pd vcn d2 vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps
 * PMOS 1:1 mirror
 * lvt for headroom at ss and -40 C (|VGS| 0.83 V at gm/ID 12.1), L = 2 for matching
 xmp1 p1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* L = 2 rather than 1 for less DIBL, because nb stays put while vdd moves
-xmp1c nb vcp p1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* L = 2 rather than 1 for less DIBL, because nb stays put while vdd moves. Five times MP1's
+* width keeps its vdsat low enough that MP2's VSG at ff, 85 C holds both MP2 and MP2c saturated.
+xmp1c nb vcp p1 vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
 * diode node inside the loop, so a probe between pd and pg opens only the mirror gates
 xmp2 p2 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * matches MP1c, so p2 follows p1
-xmp2c pd vcp p2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmp2c pd vcp p2 vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
 
 * test access
 * MR: one unit of M1 with its gate on the pin tg, in M1's matched row, for the tester's gm

@@ -5,9 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.criterion import admittances, criterion, node_capacitance, read_operating_point
+from measure.criterion import LocateError, admittances, criterion, locate, node_capacitance, read_operating_point
+from measure.netlist import Netlist
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = np.logspace(0, 9, 181)
 OMEGA = 2 * np.pi * FREQUENCY
 
@@ -131,3 +133,26 @@ def test_command_fails_on_bad_input(entry, fails_quietly, simulated, args):
     garbled[10] = garbled[10][:20] + " x" + garbled[10][22:]
     (simulated / "criterion_negative_garbled.txt").write_text("\n".join(garbled) + "\n")
     fails_quietly(entry("criterion", *(arg if arg.startswith("--") else simulated / arg for arg in args)))
+
+
+# the devices behind gm and R_B, found by their nets
+
+def test_locate_finds_the_fingers_of_the_diode_and_m2():
+    diode, m2 = locate(Netlist(CASES / "criterion_core.spice"))
+    assert sorted(device.instance for device in diode) == ["xcore.x0", "xcore.x1"]
+    assert sorted(device.instance for device in m2) == ["xcore.x4", "xcore.x5"]
+
+
+def test_locate_in_the_schematic_core(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text("\n".join([f'.include "{ROOT / "spice" / name}"' for name in ("atigm_core.spice", "atigm_casbias.spice")]
+                             + ["xcore vdd 0 rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp atigm_core",
+                                "xcasbias vdd 0 pg nb vcn vcp vcs nbo atigm_casbias"]) + "\n")
+    diode, m2 = locate(Netlist(top))
+    assert [device.instance for device in diode] == ["xcore.xloop.xmp2"]
+    assert sorted(device.instance for device in m2) == [f"xcore.xloop.xm2{unit}" for unit in "abcd"]
+
+
+def test_locate_without_the_diode_fails():
+    with pytest.raises(LocateError, match="MP2"):
+        locate(Netlist(CASES / "criterion_core_no_diode.spice"))

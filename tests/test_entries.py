@@ -36,7 +36,7 @@ def test_span_and_swing_still_print_their_figures(entry):
     assert (done.returncode, done.stdout) == (0, "iout_change_pct = 1\n")
     done = entry("span", CASES / "rspan_good.log")
     assert done.returncode == 0
-    assert done.stdout.splitlines()[0] == "span_pct = 30"
+    assert done.stdout.splitlines()[:2] == ["rb16_low_ohm = 1e+04", "span_pct = 30"]
 
 
 def test_message_with_an_equals_sign_is_quieted(capsys):

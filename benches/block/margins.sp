@@ -22,7 +22,7 @@ set startn = ( xcore.xstartup.xms xcore.xstartup.xmip xcore.xstartup.xmic )
 
 foreach range 1 0
  alterparam rng=$range
- foreach point 16 22 31
+ foreach point 3 7 11 12 16 19 20 23 26 31
   alterparam code=$point
   foreach supply 1.45 1.62 1.98
     alterparam vdd=$supply

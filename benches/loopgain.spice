@@ -1,0 +1,51 @@
+* Atigm loop gain with 3 pF across R_B: the leaves, loads, pins and Tian's probe between pd and pg
+
+* leaves of atigm with its estimated wire loads, each output loaded as the next stage would
+xcore vdd 0 rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp atigm_core
+xcasbias vdd 0 pg nb vcn vcp vcs nbo atigm_casbias
+xc1 pg vdd atigm_c1
+cwpg pg 0 15f
+cwnb nb 0 10f
+cwvcn vcn 0 10f
+cwvcp vcp 0 10f
+cwnbo nbo 0 40f
+cwvcs vcs 0 40f
+xsink0 iout0 nbo vcs 0 atigm_sink
+xsink1 iout1 nbo vcs 0 atigm_sink
+xsink2 iout2 nbo vcs 0 atigm_sink
+xsink3 iout3 nbo vcs 0 atigm_sink
+xload0 iout0 iout0 vload vload sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xload1 iout1 iout1 vload vload sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xload2 iout2 iout2 vload vload sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xload3 iout3 iout3 vload vload sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* supplies
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+
+* pins through 1 kOhm
+vrng rng_drive 0 0
+rrng rng_drive rng 1k
+vtrim0 trim0_drive 0 0
+rtrim0 trim0_drive trim0 1k
+vtrim1 trim1_drive 0 0
+rtrim1 trim1_drive trim1 1k
+vtrim2 trim2_drive 0 0
+rtrim2 trim2_drive trim2 1k
+vtrim3 trim3_drive 0 0
+rtrim3 trim3_drive trim3 1k
+vtrim4 trim4_drive 0 0
+rtrim4 trim4_drive trim4 1k
+
+* test access at vss, as in use
+rtst tst 0 1k
+rtg tg 0 1k
+rtd td 0 1k
+
+* Tian probe in the wire from pd to pg. Both sources are zero at DC, so the loop stays closed
+* for the operating point and each side keeps its own load.
+vi pd pg dc 0 ac 0
+ii 0 pd dc 0 ac 0
+
+* parasitic across R_B
+cb rb 0 3p
