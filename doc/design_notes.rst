@@ -171,6 +171,31 @@ Afterwards tst, tg and td return to vss.
 
 The procedure needs these instruments:
 
+.. list-table::
+   :header-rows: 1
+
+   * - Instrument
+     - Requirement
+     - Error it adds to gm
+   * - Ammeter on td
+     - 1 nA resolution, gain within 0.1 %
+     - up to 0.10 % (sigma 0.04 %) at 100 uS, up to 0.04 % (sigma 0.02 %) at 200 uS, from the
+       resolution. The gain error adds itself
+   * - Source on tg
+     - 50 uV resolution, the 10 mV step within 10 uV
+     - 0.1 % for 10 uV of step error
+   * - Voltmeter on tg
+     - 0.1 mV resolution, input at least 1 GOhm, offset against the source up to 1 mV
+     - none seen with the matched procedure, which removes the offset. The bench models the
+       1 GOhm input behind the switch
+
+The resolution figures compare the bench's tester model (0.1 mV voltmeter with a 1 mV offset,
+50 uV source, 1 nA ammeter) with ideal instruments on the 30 tt samples
+(``python3 scripts/trim_check.py``). Both chose the same codes in every sample. The replica's own
+error against M1 has a sigma of 0.375 % in the 100 uS range and 0.18 % in the 200 uS range at tt
+(0.385 and 0.184 % at ss, 0.373 and 0.18 % at ff, 30 samples each), which is the datasheet's budget
+for the replica.
+
 Reading the compensation criterion from the probe
 -------------------------------------------------
 
@@ -203,32 +228,12 @@ of 9.77 pF, which is nine tenths of 10.85 pF. gm from the operating point (66.1 
 the real part of Yx at low frequency (62.6 uS), so the criterion errs on the safe side. In the runs
 below (``signoff sim signoff/atigm.toml loopgain --corner CORNER -j 2``, schematic) the criterion
 holds with a factor of four to spare, and the fault fails it at every corner. The columns are
-range 0 code 0, range 0 code 31, range 1 code 0 and range 1 code 31.
+range 0 code 0, range 0 code 31, range 1 code 0 and range 1 code 31. These runs were made before the PMOS
+cascodes were widened (the note on MP2's cascode below). The figures after the change, on the
+extracted core, are in the results table of the README.
 
 .. list-table::
    :header-rows: 1
-
-   * - Instrument
-     - Requirement
-     - Error it adds to gm
-   * - Ammeter on td
-     - 1 nA resolution, gain within 0.1 %
-     - up to 0.10 % (sigma 0.04 %) at 100 uS, up to 0.04 % (sigma 0.02 %) at 200 uS, from the
-       resolution. The gain error adds itself
-   * - Source on tg
-     - 50 uV resolution, the 10 mV step within 10 uV
-     - 0.1 % for 10 uV of step error
-   * - Voltmeter on tg
-     - 0.1 mV resolution, input at least 1 GOhm, offset against the source up to 1 mV
-     - none seen with the matched procedure, which removes the offset. The bench models the
-       1 GOhm input behind the switch
-
-The resolution figures compare the bench's tester model (0.1 mV voltmeter with a 1 mV offset,
-50 uV source, 1 nA ammeter) with ideal instruments on the 30 tt samples
-(``python3 scripts/trim_check.py``). Both chose the same codes in every sample. The replica's own
-error against M1 has a sigma of 0.375 % in the 100 uS range and 0.18 % in the 200 uS range at tt
-(0.385 and 0.184 % at ss, 0.373 and 0.18 % at ff, 30 samples each), which is the datasheet's budget
-for the replica.
 
    * - Corner
      - wp2/wz1
@@ -255,47 +260,64 @@ The fault column comes from the same command in a copy of the project with
 ``tests/faults/c1_tenth.patch`` applied. With C1 at a tenth the loop-gain peak still reads at most
 0.80 (ff), so that fault stays a listed miss against loop_gain and is caught by comp_criterion.
 
-MP2c at ff, 85 C is out of reach of the bias generator
-------------------------------------------------------
+The criterion read device names that extraction renumbers
+--------------------------------------------------------
 
-At ff and 85 C in the 200 uS range MP2c sits 0.10 to 0.11 V below its BSIM vdsat at code 16 and
-up to 0.21 V below at code 31 (``python3 scripts/block.py benches/block/margins.sp ff``). We first
-checked whether vdsat is the right test there. It is: at that point the loop PMOS run at gm/ID of
-about 6.3, in strong inversion, and MP2c's gm/gds is 2.0 against 41 for MP1c at the same current
-(scratch copy of the margins deck printing gm, gds, vds and vdsat, ff, 1.62 V). MP2c is in triode.
+The first loopgain bench was a plain deck that read ``@m.xdut.xcore.xloop.xmp2...[gm]`` and the
+drain currents of M2's four units by their schematic names. Extraction renumbers devices and
+splits them into fingers, so once atigm_core got its layout key those names no longer existed in
+the netlist that every bench simulates. The bench is now a command bench, ``benches/loopgain.py``, with its circuit in
+``benches/loopgain.spice``. It finds every finger of MP2 (PMOS, gate pd, source vdd) and of M2
+(NMOS, gate nb, source or drain rb) inside the core by their nets (``measure.criterion.locate``),
+sums gm and drain current over them, and fails when either is missing. The tests read a small core
+netlist written as extraction writes it, with fingers, swapped drains and sources and other
+devices on nb (``tests/cases/criterion_core.spice``), and one without the diode, which must fail.
+
+MP2's cascode left saturation at ff, 85 C
+-----------------------------------------
+
+At ff and 85 C in the 200 uS range MP2c sat 0.10 to 0.11 V below its BSIM vdsat at code 16 and
+up to 0.21 V below at code 31 (``python3 scripts/block.py benches/block/margins.sp ff``, with MP1c
+and MP2c at W = 40 um). vdsat is the right test there: the loop PMOS run at gm/ID of about 6.3, in
+strong inversion, and MP2c's gm/gds was 2.0 against 41 for MP1c at the same current (scratch copy
+of the margins deck printing gm, gds, vds and vdsat, ff, 1.62 V). MP2c was in triode, and the
+mirror split the currents of MP1 and MP2 by about 0.6 %.
 
 The cause is the wide-swing constraint of MP2's own diode. MP2c's source-drain voltage is MP2's VSG
 less MP2's VSD, so both are saturated only while VSG(MP2) exceeds vdsat(MP2) plus vdsat(MP2c). At
 ff and 85 C the lvt threshold drops to 0.27 V while the 200 uS range carries 35 uA at code 16, so
-VSG(MP2) is 0.579 V against 0.293 + 0.307 = 0.600 V. The vcp self-cascode only shares that voltage
-between MP2 and MP2c. It cannot make both saturated at once.
+VSG(MP2) was 0.579 V against 0.293 + 0.307 = 0.600 V. The vcp self-cascode only shares that voltage
+between MP2 and MP2c, and cannot make both saturated at once. Wider MP1 and MP2 do not help either,
+because they lower VSG(MP2) as much as its vdsat. A scan of the vcp generator alone (xmpt 20 to
+40 um, xmpb 1.0 to 2.0 um) moved MP2c's worst margin at ff from -0.37 to -0.09 V but took MP1 and
+MP2 at ss, -40 C and 1.45 V from 84 mV down to 13 mV.
 
-What the split costs was read from the mirror itself (I(MP2)/I(MP1) - 1, same scratch deck). A scan
-of the vcp generator (xmpt 20, 30 and 40 um, xmpb 1.0, 1.5 and 2.0 um) moved MP2c's worst margin at
-ff from -0.37 to -0.09 V, but the worst split at ff only from 1.05 % to 0.91 %, while MP1 and MP2 at
-ss, -40 C and 1.45 V fell from 84 mV to 13 mV. The split is mostly not MP2c's triode. In the 100 uS
-range, where MP2c sits within 25 mV of its edge, the split is still 0.47 to 0.56 % at ff. It comes from
-the two cascodes working at different VSD (MP1c at 0.4 to 0.9 V, MP2c at 0.2 V), so DIBL in MP1c
-lowers p1 and gives MP1 more VSD than MP2. At ss the split is 0.12 % or less, and at tt the 27 C trim
-absorbs it, so it reaches the rows only as part of the drift at ff.
-
-The bias generator is left as it is, because every scanned change that helps ff takes the ss margins
-below the 50 mV that the plan asks for. A change that does help needs stronger cascodes in the loop, not wider MP1 and MP2, which lower
-VSG(MP2) as much as its vdsat:
-MP1c and MP2c at 80 um (xmpt and xmpoc at 40 um to keep their densities) with xmpb at 2.0 um bring
-MP2c to -17 to -20 mV at ff, code 16, halve the split to 0.28 to 0.34 %, and keep MP1 and MP2 at 46
-mV or more at ss and 1.45 V (scratch scan, not built). That changes the drawn loop and still leaves
-MP2c short of vdsat, so it stays an open item.
+The fix is the cascodes' own vdsat. MP1c and MP2c went to W = 200 um at L = 2 um, five times MP1,
+which takes their vdsat down by more than 0.1 V at that current. Their bias copies keep the
+density of the devices they copy: xmpt and xmpoc went to 100 um, and the triode device xmpb under
+the vcp diode to 2.6 um, which shares VSG(MP2) between MP2 and MP2c at ff and still leaves MP1 and
+MP2 at 57 mV or more at ss, -40 C and 1.45 V. The layout draws MP1c and MP2c as one interdigitated
+row of 20 um fingers beside MP1 and MP2. The table below gives the margins after the fix: MP2c now
+keeps 49 mV at ff at code 16 and 281 mV or more at tt. On the extracted core the mirror node
+holds 11.7 to 12.0 pF at tt, against 11.6 to 12.0 pF on the schematic before the change, and the
+compensation criterion reads 0.20 to 0.21 (``signoff sim signoff/atigm.toml loopgain --corner
+tt``).
 
 Saturation margins at the three corners
 ---------------------------------------
 
-Each figure is the worst vds - vdsat in mV over both ranges and codes 16, 22 and 31, at 1.62 and
-1.98 V (and at 1.45 V for ss), with the point where it falls (range, code, supply).
-Command: ``python3 scripts/block.py benches/block/margins.sp CORNER`` (schematic, CORNER tt, ss and
-ff of scripts/block.py). The triode halves of the self-cascodes (xmnb, xmpb, xmsb) and the start-up's
-sense device are below vdsat by design and are left out. The ss trim picks code 23 (trim bench at
-ss), so code 31 is a harder point than the trimmed one.
+Each figure is the worst vds - vdsat in mV, with the point where it falls (range, code, supply),
+over both ranges, the supplies 1.62 and 1.98 V, and the codes of the margins deck (3, 7, 11, 12,
+16, 19, 20, 23, 26 and 31) that bracket the codes the trim picked at that corner over its 30
+mismatch samples on the extracted core: 15 to 21 at tt, 21 to 27 at ss and 6 to 12 at ff
+(``signoff sim signoff/atigm.toml trim --corner CORNER``). The column "ss at 1.45 V" adds that
+supply, the plan's headroom point. The triode halves of the self-cascodes (xmnb, xmpb, xmsb) and
+the start-up devices are below vdsat by design or off, and are left out.
+
+Commands, on the schematic with the sizes of this version:
+``python3 scripts/block.py benches/block/margins.sp CORNER`` for CORNER tt, ss and ff, then
+``python3 -m measure.margins --skip xcasbias.xmnb,xcasbias.xmpb,xcasbias.xmsb,xcore.xstartup.xms,xcore.xstartup.xmip,xcore.xstartup.xmic --vdd-min 1.6 build/block/margins_tt/run.log:12-23 build/block/margins_ss/run.log:20-31 build/block/margins_ff/run.log:3-16``,
+and once more on the ss run with codes 20 to 31 and no --vdd-min for the 1.45 V column.
 
 .. list-table::
    :header-rows: 1
@@ -306,113 +328,112 @@ ss), so code 31 is a harder point than the trimmed one.
      - ss at 1.45 V
      - ff
    * - M1
-     - 53 (r0, 16, 1.62 V)
-     - 50 (r0, 16, 1.62 V)
-     - 49 (r0, 16, 1.45 V)
-     - 58 (r0, 16, 1.62 V)
+     - 51 (r0, 12, 1.62 V)
+     - 51 (r0, 20, 1.62 V)
+     - 49 (r0, 20, 1.45 V)
+     - 50 (r0, 3, 1.62 V)
    * - M1c
-     - 280 (r1, 31, 1.98 V)
-     - 438 (r1, 31, 1.98 V)
-     - 445 (r1, 31, 1.45 V)
-     - 92 (r1, 31, 1.98 V)
+     - 317 (r1, 23, 1.98 V)
+     - 436 (r1, 31, 1.98 V)
+     - 436 (r1, 31, 1.98 V)
+     - 204 (r1, 16, 1.98 V)
    * - M2 (unit a)
-     - 91 (r0, 16, 1.62 V)
-     - 76 (r0, 16, 1.62 V)
-     - 74 (r0, 16, 1.45 V)
-     - 111 (r0, 16, 1.62 V)
+     - 88 (r0, 12, 1.62 V)
+     - 78 (r0, 20, 1.62 V)
+     - 75 (r0, 20, 1.45 V)
+     - 98 (r0, 3, 1.62 V)
    * - M2c (unit a)
-     - 303 (r1, 31, 1.62 V)
-     - 373 (r1, 31, 1.62 V)
-     - 207 (r1, 31, 1.45 V)
-     - 172 (r1, 31, 1.62 V)
+     - 428 (r1, 23, 1.62 V)
+     - 372 (r1, 31, 1.62 V)
+     - 206 (r1, 31, 1.45 V)
+     - 449 (r1, 16, 1.62 V)
    * - MP1
-     - 59 (r0, 16, 1.62 V)
-     - 49 (r0, 16, 1.62 V)
-     - 47 (r0, 16, 1.45 V)
-     - 68 (r0, 16, 1.62 V)
+     - 63 (r0, 12, 1.62 V)
+     - 59 (r0, 20, 1.62 V)
+     - 57 (r0, 20, 1.45 V)
+     - 65 (r0, 3, 1.62 V)
    * - MP1c
-     - 149 (r1, 31, 1.62 V)
-     - 387 (r1, 31, 1.62 V)
-     - 221 (r1, 31, 1.45 V)
-     - -177 (r1, 31, 1.62 V)
+     - 409 (r1, 23, 1.62 V)
+     - 485 (r1, 31, 1.62 V)
+     - 318 (r1, 31, 1.45 V)
+     - 306 (r1, 16, 1.62 V)
    * - MP2
-     - 56 (r0, 16, 1.62 V)
-     - 48 (r0, 16, 1.62 V)
-     - 47 (r0, 16, 1.45 V)
-     - 60 (r0, 16, 1.62 V)
+     - 60 (r0, 12, 1.62 V)
+     - 58 (r0, 20, 1.62 V)
+     - 57 (r0, 20, 1.45 V)
+     - 59 (r0, 3, 1.62 V)
    * - MP2c
-     - 112 (r1, 31, 1.98 V)
-     - 433 (r1, 31, 1.98 V)
-     - 440 (r1, 31, 1.45 V)
-     - -214 (r1, 31, 1.98 V)
+     - 281 (r1, 23, 1.98 V)
+     - 532 (r1, 31, 1.98 V)
+     - 532 (r1, 31, 1.98 V)
+     - 49 (r1, 16, 1.98 V)
    * - xmnt (vcn diode)
-     - 578 (r0, 16, 1.62 V)
-     - 636 (r0, 16, 1.62 V)
-     - 635 (r0, 16, 1.45 V)
-     - 535 (r0, 16, 1.62 V)
+     - 574 (r0, 12, 1.62 V)
+     - 639 (r0, 20, 1.62 V)
+     - 638 (r0, 20, 1.45 V)
+     - 522 (r0, 3, 1.62 V)
    * - xmnp (vcp sink)
-     - 146 (r1, 31, 1.62 V)
-     - 264 (r1, 31, 1.62 V)
-     - 98 (r1, 31, 1.45 V)
-     - -63 (r1, 31, 1.62 V)
+     - 460 (r1, 23, 1.62 V)
+     - 402 (r1, 31, 1.62 V)
+     - 234 (r1, 31, 1.45 V)
+     - 481 (r1, 16, 1.62 V)
    * - xmpn (vcn source)
-     - 150 (r1, 31, 1.62 V)
-     - 393 (r1, 31, 1.62 V)
-     - 227 (r1, 31, 1.45 V)
-     - -140 (r1, 31, 1.62 V)
+     - 287 (r1, 23, 1.62 V)
+     - 392 (r1, 31, 1.62 V)
+     - 226 (r1, 31, 1.45 V)
+     - 152 (r1, 16, 1.62 V)
    * - xmpt (vcp diode)
-     - 488 (r0, 16, 1.62 V)
-     - 694 (r0, 16, 1.62 V)
-     - 693 (r0, 16, 1.45 V)
-     - 307 (r0, 16, 1.62 V)
+     - 434 (r0, 12, 1.62 V)
+     - 652 (r0, 20, 1.62 V)
+     - 651 (r0, 20, 1.45 V)
+     - 242 (r0, 3, 1.62 V)
    * - xmps (vcs source)
-     - 383 (r1, 31, 1.62 V)
-     - 532 (r1, 31, 1.62 V)
-     - 364 (r1, 31, 1.45 V)
-     - 142 (r1, 31, 1.62 V)
+     - 478 (r1, 23, 1.62 V)
+     - 531 (r1, 31, 1.62 V)
+     - 363 (r1, 31, 1.45 V)
+     - 402 (r1, 16, 1.62 V)
    * - xmst (vcs diode)
-     - 555 (r0, 16, 1.62 V)
-     - 618 (r0, 16, 1.62 V)
-     - 617 (r0, 16, 1.45 V)
-     - 506 (r0, 16, 1.62 V)
+     - 551 (r0, 12, 1.62 V)
+     - 620 (r0, 20, 1.62 V)
+     - 620 (r0, 20, 1.45 V)
+     - 494 (r0, 3, 1.62 V)
    * - xmpo (nbo source)
-     - 59 (r0, 16, 1.62 V)
-     - 49 (r0, 16, 1.62 V)
-     - 47 (r0, 16, 1.45 V)
-     - 69 (r0, 16, 1.62 V)
+     - 64 (r0, 12, 1.62 V)
+     - 60 (r0, 20, 1.62 V)
+     - 58 (r0, 20, 1.45 V)
+     - 65 (r0, 3, 1.62 V)
    * - xmpoc (nbo cascode)
-     - 281 (r1, 31, 1.62 V)
-     - 469 (r1, 31, 1.62 V)
-     - 303 (r1, 31, 1.45 V)
-     - 29 (r1, 31, 1.62 V)
+     - 517 (r1, 23, 1.62 V)
+     - 567 (r1, 31, 1.62 V)
+     - 399 (r1, 31, 1.45 V)
+     - 445 (r1, 16, 1.62 V)
    * - xmoc (nbo cascode)
-     - 345 (r1, 31, 1.98 V)
+     - 367 (r1, 23, 1.98 V)
      - 467 (r1, 31, 1.98 V)
-     - 471 (r1, 31, 1.45 V)
-     - 207 (r1, 31, 1.98 V)
+     - 467 (r1, 31, 1.98 V)
+     - 277 (r1, 16, 1.98 V)
    * - xmob (nbo diode)
-     - 51 (r0, 16, 1.62 V)
-     - 56 (r0, 16, 1.62 V)
-     - 55 (r0, 16, 1.45 V)
-     - 49 (r0, 16, 1.62 V)
+     - 50 (r0, 12, 1.62 V)
+     - 56 (r0, 20, 1.62 V)
+     - 55 (r0, 20, 1.45 V)
+     - 46 (r0, 3, 1.62 V)
    * - sink bottom
-     - 53 (r0, 16, 1.62 V)
-     - 57 (r0, 16, 1.62 V)
-     - 55 (r0, 16, 1.45 V)
-     - 52 (r0, 16, 1.62 V)
+     - 52 (r0, 12, 1.62 V)
+     - 57 (r0, 20, 1.62 V)
+     - 55 (r0, 20, 1.45 V)
+     - 49 (r0, 3, 1.62 V)
    * - sink cascode
-     - 516 (r1, 31, 1.62 V)
+     - 609 (r1, 23, 1.62 V)
      - 509 (r1, 31, 1.62 V)
      - 341 (r1, 31, 1.45 V)
-     - 424 (r1, 31, 1.62 V)
+     - 677 (r1, 16, 1.62 V)
 
-At ss, -40 C and 1.45 V, the 100 uS range at code 16 leaves MP1, MP2 and M1 at 47 to 49 mV, just
-under 50 mV. At code 22, nearer the ss trim, they are at 50 to 51 mV. At tt, xmnp, xmpn and MP1c
-reach -6 to 1 mV only at code 31 in the 200 uS range at 1.45 V, below the specification's supply.
-At ff the
-failures are MP2c (above) and, at code 31 in the 200 uS range, MP1c, xmpn and xmnp, which carry 69
-uA there. The trim at ff picks code 7 (trim bench at ff), so code 31 at ff is reached only by the
-loop-gain bench, which still meets its rows there.
+Every loop and bias device keeps 46 mV or more at the codes the trim reaches, at every corner and
+supply of the specification. The smallest are the devices that run at the edge by design (M1,
+MP1, MP2, xmob and the sink bottom, all near 50 mV at their weakest code). Code 31 at ff is
+reached only by the loop-gain bench, never by a trimmed part: there, in the 200 uS range at 69 uA,
+MP1c keeps 13 mV, MP2c 6 mV and xmpn falls 136 mV below saturation (same command, ff run, codes
+31 to 31). The loop gain still meets its row at that point.
 
 Start-up drifts off its operating point near 1.42 V at ss, -40 C
 ----------------------------------------------------------------

@@ -4,8 +4,10 @@ Design review
 The plan of Atigm was reviewed before any circuit was built, by reading and hand arithmetic with
 the kit's model figures, and a second reading of the plan and the specification followed. The table
 keeps each finding that held, in our own words, with what was done about it and the run or test
-that covers it. Findings N1 and N2 were met later, when the first circuit was simulated. "Pending"
-means the item stands in ``signoff/pending``.
+that covers it. Findings N1 and N2 were met later, when the first circuit was simulated. T1 and T2
+come from a second reading of the plan, and D1 to D4 from a review of the first circuit, both in
+"Design review of the Atigm plan" (sections "Second review of the plan: cases on trimming" and
+"Review of the first circuit"). "Pending" means the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -94,17 +96,22 @@ means the item stands in ``signoff/pending``.
        output current leaves the square root of a current-factor shift (about 5 % for 10 %), and
        trimming R_B leaves the device mismatch.
      - serious
-     - Not fixed yet. A test access (a replica of M1 with its gate and drain on pads, and a switch
-       that puts nb on the replica) would let gm be measured as a small-signal current ratio, and
-       the trim bench would then choose codes from that measurement alone.
-     - Pending as ``trim_access``.
+     - A replica MR of M1 (one unit in M1's common-centroid row, its own cascode on vcn, gate on
+       tg, drain on td) and a switch from nb to tg on tst. The trim bench models the tester's
+       instruments in the deck and chooses each range's code from their readings alone, by the
+       procedure in the design notes ("Datasheet trim procedure"). @m[gm] of M1 only judges the
+       result.
+     - ``gm_trimmed_low`` and ``gm_trimmed_high`` with 30 samples at every corner, on the extracted
+       core in ``signoff run signoff/atigm.toml``. Tests of the tester model in
+       ``tests/test_bench_trim.py``.
    * - T2
      - The trim pins are shared, but each range needs its own code. A code found in one range
        leaves about 3 % in the other.
-     - minor
+     - serious
      - The port table in the README says that each range has its own code, found in that range,
-       and that the pins must change with rng. The datasheet's trim procedure will say the same.
-     - The trim bench searches each range on its own. The datasheet is pending.
+       and that the pins must change with rng. The trim procedure in the design notes trims each
+       range separately with rng set to it, and the datasheet will say the same.
+     - The trim bench, which searches each range on its own. The datasheet is pending.
    * - N1
      - Tian's probe between pd and pg, with MP2's gate on pg, opened MP2's own diode connection
        as well, so the return ratio read 200 to 980 instead of the loop's 0.45 to 0.65 (loopgain
@@ -118,6 +125,43 @@ means the item stands in ``signoff/pending``.
        gm1/C2 near the zero 1/(R_B·Cp). With C1 at a tenth the peak rises only from 0.70 to 0.80
        at ff (the fault run of ``signoff run``), so the C1 fault cannot fail ``loop_gain``.
      - minor
-     - None. C1 stays at 10.8 pF, which meets the specification's criterion on its own, and the
-       design is not weakened to make the fault visible.
-     - The ``c1_tenth`` fault, pending with its figure.
+     - None against loop_gain. C1 stays at 10.8 pF, and the design is not weakened to make the
+       fault visible. The specification's criterion is now a row (D1), and it catches the fault.
+     - The ``c1_tenth`` fault, a listed miss in ``signoff/pending``. The ``c1_tenth_criterion``
+       fault, caught by ``comp_criterion``.
+   * - D1
+     - The specification's compensation criterion, wp2 at most wz1 with 3 pF across R_B, had no
+       row, and the loop-gain peak alone does not catch C1 at a tenth.
+     - serious
+     - The loopgain bench prints wp2_over_wz1 = gm of MP2 × R_B × 3 pF / C_node for both ranges
+       at codes 0 and 31. gm and R_B (switches counted) come from the operating point and C_node
+       from the Tian probe's two AC runs. It finds MP2 and M2 by their nets, so it reads the
+       extracted core. A second fault entry with the same C1 patch names comp_criterion.
+     - ``comp_criterion`` at every corner (0.19 to 0.25 on the schematic, 4 to 5 times inside the
+       limit) and the ``c1_tenth_criterion`` fault (1.13 to 1.32 with C1 at a tenth, design
+       notes, "Reading the compensation criterion from the probe"). Tests in
+       ``tests/test_criterion.py``.
+   * - D2
+     - A replica at a fixed drain voltage reads gm about 3 % off M1, because M1 runs close to its
+       saturation edge.
+     - serious
+     - MR has its own cascode on vcn, so its drain follows M1's, and it sits in M1's matched row.
+       Nothing is forced into nb: the switch only lets a voltmeter read it. The replica's
+       remaining systematic error (-1.7 % and -0.9 %, from its cascode's finite gm) is taken out
+       by the tester's targets, 98.3 µS and 198.2 µS.
+     - The trim bench prints replica_error_low_pct and replica_error_high_pct. On the extracted
+       core at tt their sigmas are 0.54 % and 0.25 % over 30 samples
+       (``signoff sim signoff/atigm.toml trim --corner tt``), and ``gm_trimmed_low`` and
+       ``gm_trimmed_high`` hold with them at every corner.
+   * - D3
+     - At ss, -40 C the loop starts only when the ramping supply reaches about 1.49 V.
+     - minor
+     - None needed for the rows. ``make supply-sweep`` records the lowest supply at which start-up,
+       trim reach and the sink still hold, at ss, -40 C and at tt, and the datasheet will state it.
+     - ``make supply-sweep``, recorded with its failures in doc/crossings.rst.
+   * - D4
+     - R_B at code 16 is about 9.3 kΩ and 4.2 kΩ, not 10 kΩ and 5 kΩ, because M2's body effect
+       makes gm·R_B about 0.92 and 0.84.
+     - minor
+     - None in the circuit. The datasheet (pending) gives R_B at code 16 in each range and why.
+     - ``rspan``, which prints rb16_low_ohm and rb16_high_ohm.

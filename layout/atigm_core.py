@@ -87,6 +87,23 @@ def square(cell, layer, x, y, size):
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+def left_edge(intervals):
+    """Tracks by the left-edge rule: intervals {net: (low, high)} taken by their low ends, each on
+    the first track whose last wire ends a wire and a space before it. Returns ({net: track}, tracks)."""
+    ends, slots = [], {}
+    for net in sorted(intervals, key=lambda net: (intervals[net][0], net)):
+        low, high = intervals[net]
+        for slot, end in enumerate(ends):
+            if end + WIRE + 0.3 < low:
+                break
+        else:
+            slot = len(ends)
+            ends.append(None)
+        ends[slot] = high
+        slots[net] = slot
+    return slots, len(ends)
+
+
 @dataclass
 class Pin:
     x: float
@@ -236,20 +253,10 @@ class Layout:
         # channel tracks, then the rows' final heights
         placed_rows = []
         for items, pins, spans, channel in rows:
-            ends = []
-            order = sorted(spans, key=lambda net: (-1e9 if net in spine else spans[net][0], net))
-            assignment = {}
-            for net in order:
-                low = -1e9 if net in spine else spans[net][0]
-                for slot, end in enumerate(ends):
-                    if end + WIRE + 0.3 < low:
-                        break
-                else:
-                    slot = len(ends)
-                    ends.append(None)
-                ends[slot] = spans[net][1]
-                assignment[net] = slot
-            placed_rows.append((items, pins, spans, channel, assignment, len(ends)))
+            # spine nets run the whole channel, so they take the first tracks
+            intervals = {net: (-1e9 if net in spine else low, high) for net, (low, high) in spans.items()}
+            assignment, used = left_edge(intervals)
+            placed_rows.append((items, pins, spans, channel, assignment, used))
 
         # rows were placed on channels of no height; move each row up by the channels below it
         extra = 0.0
@@ -293,17 +300,8 @@ class Layout:
                 if net in spine:
                     low, high = extent.get(net, (y, y))
                     extent[net] = (min(low, y), max(high, y))
-        columns, trunk_x = [], {}
-        for net in sorted(extent, key=lambda net: (extent[net][0], net)):
-            low, high = extent[net]
-            for slot, end in enumerate(columns):
-                if end + WIRE + 0.3 < low:
-                    break
-            else:
-                slot = len(columns)
-                columns.append(None)
-            columns[slot] = high
-            trunk_x[net] = round(-TRUNK_GAP - slot * PITCH, 3)
+        columns, _ = left_edge(extent)
+        trunk_x = {net: round(-TRUNK_GAP - slot * PITCH, 3) for net, slot in columns.items()}
         for net, (low, high) in extent.items():
             x = trunk_x[net]
             rect(top, MET2, x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2)

@@ -102,15 +102,93 @@ def run_sweep(out):
     return 0 if all((corner, bench) in lowest for corner in SWEEP_CORNERS for bench in SWEEP_BENCHES) else 1
 
 
+def figure(figures, name, label=""):
+    """The value, or low..high range, of one figure in the line whose label ends in label."""
+    for line in figures.split(" | "):
+        head, _, values = line.partition(": ")
+        if head.endswith(label):
+            found = re.search(rf"\b{name}=([-\d.e+]+(?:\.\.[-\d.e+]+)?)", values)
+            if found:
+                return found.group(1)
+    raise SystemExit(f"no {name} in {figures[:80]!r}")
+
+
+def span(value, digits=2):
+    low, _, high = value.partition("..")
+    low = f"{float(low):.{digits}f}"
+    high = f"{float(high):.{digits}f}" if high else low
+    return low if low == high else f"{low} to {high}"
+
+
+def rst(rows):
+    """A list-table of rows of cells, header first."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        lines += [f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(row)]
+    return "\n".join(lines) + "\n"
+
+
+def crossings_table(tsv):
+    runs = {}
+    for line in tsv.read_text().splitlines():
+        corner, bench, _, _, figures = line.split("\t")
+        runs[corner, bench] = figures
+    rows = [["Crossing", "Trim code", "gm error at 27 C, 100 / 200 uS (%)",
+             "gm at the crossing's own temperature, 100 / 200 uS (%)", "Output change 0.4 to 1.4 V (%)",
+             "Loop-gain peak", "wp2/wz1", "Start-up (us)"]]
+    for corner in crossing_corners():
+        trim, at_27 = runs[corner, "trim"], f"{corner} temp=27"
+        rows.append([corner, span(figure(trim, "trim_code", at_27), 0),
+                     f"{span(figure(trim, 'gm_error_low_pct', at_27))} / {span(figure(trim, 'gm_error_high_pct', at_27))}",
+                     f"{span(figure(trim, 'gm_error_low_pct', corner))} / {span(figure(trim, 'gm_error_high_pct', corner))}",
+                     span(figure(runs[corner, "sink"], "iout_change_pct")),
+                     span(figure(runs[corner, "loopgain"], "loop_gain_peak"), 3),
+                     span(figure(runs[corner, "loopgain"], "wp2_over_wz1"), 3),
+                     span(figure(runs[corner, "startup"], "settle_us"))])
+    return rst(rows)
+
+
+def supply_table(tsv):
+    runs = {}
+    for line in tsv.read_text().splitlines():
+        fields = line.split("\t")
+        if len(fields) == 6:
+            corner, bench, supply, verdict, _, figures = fields
+            runs[corner, bench, supply] = (verdict, figures)
+    rows = [["Supply (V)", "ss start-up (us)", "ss gm error after trim, 27 C (%)",
+             "ss gm at -40 C against 27 C target (%)", "ss output change (%)", "tt start-up (us)",
+             "tt gm error after trim (%)", "tt output change (%)"]]
+    for supply in map(str, SWEEP_SUPPLIES):
+        row = [supply]
+        for corner in SWEEP_CORNERS:
+            verdict, startup = runs[corner, "startup", supply]
+            row.append(span(figure(startup, "settle_us")) + ("" if verdict == "holds" else " (fails)"))
+            _, trim = runs[corner, "trim", supply]
+            at_27 = f"{corner} temp=27"
+            row.append(f"{span(figure(trim, 'gm_error_low_pct', at_27))} / {span(figure(trim, 'gm_error_high_pct', at_27))}")
+            if corner == "ss":
+                row.append(f"{span(figure(trim, 'gm_error_low_pct', corner))} / "
+                           f"{span(figure(trim, 'gm_error_high_pct', corner))}")
+            verdict, sink = runs[corner, "sink", supply]
+            row.append(span(figure(sink, "iout_change_pct")) + ("" if verdict == "holds" else " (fails)"))
+        rows.append(row)
+    return rst(rows)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["crossings", "supply"])
+    parser.add_argument("what", choices=["crossings", "supply", "tables"])
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
     args = parser.parse_args()
     if args.what == "crossings":
         failed = run_crossings(args.out)
         print(f"{failed} bench runs with a row not met or not judged; tables in {args.out}")
         return 1 if failed else 0
+    if args.what == "tables":
+        # the tables of doc/crossings.rst, from the last runs' tab-separated reports
+        print(crossings_table(args.out / "crossings.tsv"))
+        print(supply_table(args.out / "supply.tsv"))
+        return 0
     return run_sweep(args.out)
 
 

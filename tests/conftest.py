@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -46,3 +47,11 @@ def wrdata_file(tmp_path):
         path.write_text("".join(" " + " ".join(f"{value: .8e}" for value in row) + " \n" for row in rows))
         return path
     return write
+
+
+def run_deck(folder, deck):
+    """Run an ngspice deck in batch in folder, as a test's fixture of known answers; fails if ngspice is missing."""
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    subprocess.run(["ngspice", "-b", "-o", "run.log", str(deck)], cwd=folder, check=True,
+                   stdin=subprocess.DEVNULL, capture_output=True, timeout=60)
+    return folder

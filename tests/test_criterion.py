@@ -1,9 +1,8 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import run_deck
 
 from measure.criterion import LocateError, admittances, criterion, locate, node_capacitance, read_operating_point
 from measure.netlist import Netlist
@@ -83,11 +82,7 @@ def test_operating_point_of_three_vectors_fails(wrdata_file):
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    folder = tmp_path_factory.mktemp("criterion")
-    subprocess.run(["ngspice", "-b", "-o", "run.log", str(CASES / "criterion_node.sp")], cwd=folder, check=True,
-                   stdin=subprocess.DEVNULL, capture_output=True, timeout=60)
-    return folder
+    return run_deck(tmp_path_factory.mktemp("criterion"), CASES / "criterion_node.sp")
 
 
 def files(folder, loop):

@@ -1,9 +1,8 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import run_deck
 
 from measure.tian import loop_gain, peak, read_runs
 
@@ -50,11 +49,7 @@ def test_empty_or_non_finite_gain_fails(gain):
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    folder = tmp_path_factory.mktemp("tian")
-    subprocess.run(["ngspice", "-b", "-o", "run.log", str(CASES / "tian_loops.sp")], cwd=folder, check=True,
-                   stdin=subprocess.DEVNULL, capture_output=True, timeout=60)
-    return folder
+    return run_deck(tmp_path_factory.mktemp("tian"), CASES / "tian_loops.sp")
 
 
 @pytest.mark.parametrize("loop, expected", [("positive", -0.67), ("negative", 2.0)])

@@ -7,83 +7,120 @@ the rng pin, so LNA and mixer gain track one on-chip resistor instead of process
 cascode bias generator biases the loop's cascodes and four cascoded NMOS sinks, which hand copies of
 the unit current to the blocks that use it. A MIM capacitor C1 at the PMOS mirror node keeps the
 positive-feedback loop stable with 3 pF across R_B, and a start-up circuit pulls every branch out of
-the zero-current state.
+the zero-current state. A replica of M1 on three test pins lets a tester measure gm and choose each
+range's trim code at 27 C.
 
-Everything here is still schematic. The circuit is first-cut transistors, sized from gm/ID tables of
-the kit's models and simulated with junction areas and estimated wire loads.
+The core (loop, test access, R_B trim array and start-up) is drawn, passes DRC in KLayout and
+Magic and LVS, and every bench simulates its extracted netlist (capacitance only). The cascode bias
+generator, C1 and the sinks are still schematic leaf cells, with estimated wire loads between them.
+The Verilog-A model and the datasheet are not built yet (see Open items).
 
 ## Block diagram
 
 ```
- vdd ──┬───────────────────────────────────────────────────────────────┐
-       │ atigm_core                                                    │
-       │   start-up: sense on nb, injectors pull pg and vcp low        │
-       │   C1 (cap_mim_m3_1, 10.8 pF) from pg to vdd                   │
-       │   loop: MP1, MP2 1:1 pfet_01v8_lvt, cascoded on vcp           │
-       │         M1 (1 unit) : M2 (4 units), cascoded on vcn           │
-       │         MP2's diode node leaves as pd and returns as pg       │
-       │   M2's source on rb ── trim array: string A ‖ (rng) string B  │
-       │         fixed part + segments of 16, 8, 4, 2, 1 LSB,          │
-       │         each shunted by an NMOS switch on trim4..trim0        │
-       │   cascode bias generator: vcn, vcp, vcs, nbo                  │
-       └──────┬────────────────────────────────────────────────────────┘
-              nbo, vcs ──► 4 × atigm_sink ──► iout0 .. iout3
- atigm (top netlist): pd joined to pg, core and four sinks
+ vdd ──┬───────────────────────────────────────────────────────────────────┐
+       │ atigm_core (drawn)                                                │
+       │   loop: MP1, MP2 1:1 pfet_01v8_lvt, cascoded on vcp               │
+       │         M1 (1 unit) : M2 (4 units), cascoded on vcn               │
+       │         MP2's diode node leaves as pd and returns as pg           │
+       │   test access: replica MR of M1, gate on tg, cascode on vcn,      │
+       │         drain on td; switch from nb to tg, gate on tst            │
+       │   M2's source on rb ── trim array: string A ‖ (rng) string B      │
+       │         fixed part + segments of 16, 8, 4, 2, 1 LSB,              │
+       │         each shunted by an NMOS switch on trim4..trim0            │
+       │   start-up: sense on nb, injectors pull pg and vcp low            │
+       ├───────────────────────────────────────────────────────────────────┤
+       │ atigm_casbias (schematic): vcn, vcp, vcs, nbo from copies on pg   │
+       │ atigm_c1 (schematic): cap_mim_m3_1, 10.8 pF, from pg to vdd       │
+       └──────┬────────────────────────────────────────────────────────────┘
+              nbo, vcs ──► 4 × atigm_sink (schematic) ──► iout0 .. iout3
+ atigm (top netlist): pd joined to pg, the leaves above and estimated wire loads between them
 ```
 
 | Cell | Contents | View |
 |---|---|---|
-| atigm_core | loop, trim array, start-up, cascode bias generator, C1 | hand-written SPICE, one block a file in spice/, trim array typed out by scripts/rtrim.py |
+| atigm_core | loop with the test access, trim array, start-up | hand-written SPICE, one block a file in spice/ (trim array typed out by scripts/rtrim.py); layout drawn by layout/atigm_core.py into build/layout/atigm_core.gds |
+| atigm_casbias | wide-swing cascode bias generator | hand-written SPICE |
+| atigm_c1 | C1, six 30 × 30 µm MIM plates | hand-written SPICE |
 | atigm_sink | one cascoded NMOS sink | hand-written SPICE |
-| atigm | the core and four separate sink instances | netlist that the benches include |
+| atigm | the core, the bias generator, C1, four separate sink instances and the estimated wire loads between them | netlist that the benches include |
+
+![atigm_core layout](doc/atigm_core_layout.png)
+
+The core's plan view, drawn by `make layout-png` (layout/plot.py) from the GDS. From the bottom: the
+R_B trim array, with strings A and B interleaved row by row, a dummy at each end of every row and
+each switch at the end of the row that holds the middle of its segment; then M1, the replica MR and
+M2's four units in one common-centroid row with dummies, their cascodes in the row above it, the
+test switch and the start-up, MP1 and MP2 interdigitated, and the PMOS cascodes MP1c and MP2c
+interdigitated on top. 120.3 × 389.3 µm, 46,831 µm² (`signoff run signoff/atigm_core.toml`).
 
 ## Ports
 
-| Port | Direction | Description |
-|---|---|---|
-| vdd | supply | 1.62 to 1.98 V |
-| vss | ground | substrate and all sources |
-| rng | input | 0 selects 100 µS, 1 selects 200 µS |
-| trim0 … trim4 | input | R_B trim code, trim4 is the MSB. A 1 shorts its segment, so a higher code gives a lower R_B and a higher gm. Code 16 is nominal |
-| iout0 … iout3 | output | NMOS sinks, each one unit current into a load held between 0.4 and 1.4 V |
+| Port | Direction | State in use | Description |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | |
+| vss | ground | 0 V | substrate and all sources |
+| rng | input | static | 0 selects 100 µS, 1 selects 200 µS |
+| trim0 … trim4 | input | static | R_B trim code, trim4 is the MSB. A 1 shorts its segment, so a higher code gives a lower R_B and a higher gm. Code 16 is nominal |
+| iout0 … iout3 | output | into a load between 0.4 and 1.4 V | NMOS sinks, each one unit current |
+| tst | input (test) | tied to vss | 1 joins nb to tg, so that a voltmeter on tg reads M1's gate voltage |
+| tg | analog (test) | tied to vss | gate of the replica MR. The tester reads nb here with tst = 1, then forces it a few mV either side with tst = 0 |
+| td | analog (test) | tied to vss | drain of MR through its cascode. The tester holds it at 1 V and reads its current |
 
 The pins are static CMOS levels at vdd and drive the switch gates directly. Each range has its own
 trim code, found by trimming in that range, so the trim pins must change together with rng. A code
-found in one range leaves an error of about 3 % in the other at the fast corner.
+found in one range leaves an error of about 3 % in the other at the fast corner. With tst, tg and
+td at vss the test switch is off and the replica carries no current. Every bench except the trim
+bench ties the three test pins to vss through 1 kΩ.
+
+## Trim
+
+The trim bench chooses each range's code only from what a tester reads at tst, tg and td, and
+@m[gm] of M1 only judges the result. For each code of a binary search from code 16, the tester
+reads V0 on tg with tst = 1 and I0 at td, then with tst = 0 finds the tg voltage at which the td
+current equals I0 and takes gm from a 10 mV step around it. It trims to a tester gm of 98.3 µS and
+198.2 µS, which corrects the replica's systematic reading (-1.7 % and -0.9 %: its cascode holds its
+drain less firmly than M1's diode does). The instruments it needs: an ammeter on td with 1 nA
+resolution, a source on tg with 50 µV resolution and a 10 mV step within 10 µV, and a voltmeter on
+tg of 0.1 mV resolution and at least 1 GΩ input (an offset of 1 mV against the source is removed by
+the procedure). The procedure, the instruments' error budget and the replica's error are in
+doc/design_notes.rst ("The trim from the test access", "Datasheet trim procedure").
+
+On the extracted core at tt the trim picks code 17 in the 100 µS range and 16 in the 200 µS range,
+for 99.3 µS and 200.4 µS, and code 16 before trim gives -1.4 % and -0.7 %
+(`signoff sim signoff/atigm.toml trim --corner tt`, which `make typical` runs). Over the 30
+mismatch samples the trimmed codes span 15 to 21 at tt, 21 to 27 at ss and 6 to 12 at ff (same
+command at each corner). The replica's error against M1 has a sigma of 0.54 % in the 100 µS range and
+0.25 % in the 200 µS range at tt on the extracted core, the largest term of the trimmed-gm budget.
 
 ## Results
 
-Every figure below is the worst over the corners that the row names, from `signoff run
-signoff/atigm.toml` in the CI run on a clean clone (schematic, with estimated wire loads). The
-corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and C) and ff (85 C, 1.98 V, low R and C).
-The gm_trimmed rows are trimmed at 27 C and 1.8 V and read at 27 C and each supply, with 30
-mismatch samples.
+The extracted column is the worst figure over the corners that each row names, from `signoff run
+signoff/atigm.toml` in the CI run on a clean clone (atigm_core extracted, the other leaves
+schematic with estimated wire loads), and trim_span also from `signoff run
+signoff/atigm_core.toml` on the core alone. The schematic column comes from `signoff sim
+signoff/atigm.toml trim drift supply sink startup loopgain iq rspan --schematic -j 4` on the same
+version. The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and C) and ff (85 C, 1.98 V,
+low R and C). The gm_trimmed rows are trimmed at 27 C and 1.8 V by the tester's procedure and read at
+27 C and each supply, with 30 mismatch samples.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| gm_trimmed_low (100 µS, 3σ) | ±4 % | 1.69 % | ss, 1.98 V | met |
-| gm_trimmed_high (200 µS, 3σ) | ±4 % | 1.67 % | ss, 1.98 V | met |
-| gm_center (code 16, before trim) | ±3 % | -1.21 % | tt, 100 µS | met |
-| trim_reach (27 C trim code) | 2 to 29 | 7 to 23 | ff and ss | met |
-| gm_drift_low (-40 to 85 C) | ±10 % (stretch ±5 %) | 3.27 % | ff | met, stretch met |
-| gm_drift_high (-40 to 85 C) | ±10 % (stretch ±5 %) | 4.77 % | ss | met, stretch met |
-| iout_swing (0.4 to 1.4 V) | < 2 % | 0.36 % | ss, codes 16 and 31 | met |
-| startup (after a 10 µs ramp) | ≤ 20 µs | 0.07 µs | ss | met |
-| loop_gain (3 pF across R_B) | < 0.9 | 0.70 | ff, codes 0 and 31 | met |
-| gm_supply (1.62 to 1.98 V) | < 1 % | 0.33 % | tt | met |
-| iq_high (200 µS, outputs excluded) | ≤ 150 µA | 91.3 µA | tt | met |
-| trim_span (switches counted) | ≥ 20 % | 27.2 % | ff | met |
-| model_gm | ±2 % | none | | pending, the model is not built yet |
+RESULTS_TABLE
 
-At tt the trim picks code 17 in the 100 µS range and code 16 in the 200 µS range, for 99.5 µS and
-200.8 µS (`signoff sim signoff/atigm.toml trim --corner tt`, which `make typical` runs). Before trim, code 16 gives -1.2 % and -0.5 %. At code 16 each
-output delivers 6.88 µA in the 100 µS range and 22.3 µA in the 200 µS range at tt (operating point
-of the startup bench at tt, also run by `make typical`).
+Figures not listed in a row: at code 16 each output delivers EXTRA. The layout passes DRC (KLayout
+deck and Magic), LVS and capacitance-only extraction in `signoff run signoff/atigm_core.toml`.
 
-Open items stand in `signoff/pending`: the model and its fault, the drawn core and its fault, the
-datasheet, a test access for trimming gm, the remaining crossing runs, and the C1 fault, which the
-loop_gain row does not catch (with C1 at a tenth the peak rises from 0.70 to 0.80 at ff, still
-under 0.9).
+The shortest benches also ran outside CI at the crossings that the three corners leave out, and
+down a supply sweep at ss, -40 C and at tt (`make crossings`, `make supply-sweep`). Every judged row
+held at every crossing, and the lowest supplies that hold are given in doc/crossings.rst.
+
+## Open items
+
+`signoff/pending`, which CI prints, lists what is not met or not built:
+
+- model_gm, the model and the model fault: the Verilog-A model of gm and its bench are not built.
+- the datasheet, with the trim procedure of doc/design_notes.rst.
+- the c1_tenth fault against loop_gain, a listed miss: with C1 at a tenth the loop-gain peak rises
+  only to about 0.8. The same patch fails comp_criterion, and that entry is caught.
 
 ## Set-up and commands
 
@@ -91,30 +128,34 @@ The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
   means that everything that failed stands in `signoff/pending`.
-- ngspice, and the SKY130 PDK (sky130A) under `$PDK_ROOT`.
-- Python 3 with venv. The Python packages (numpy, pytest, matplotlib) go into `.venv` from
+- ngspice, Magic and Netgen, and the SKY130 PDK (sky130A) under `$PDK_ROOT`. Magic generates the
+  kit's devices for the layout script and extracts the core; Netgen compares it with the schematic.
+- KLayout, for the kit's DRC deck (`.ci/run` installs it from Debian if it is missing).
+- Python 3 with venv. The Python packages (numpy, pytest, matplotlib, gdstk) go into `.venv` from
   `requirements.txt`.
 
-Two commands do all the set-up on a fresh machine:
-
 ```
-make typical    # main job: every bench once at the typical corner, with trim codes and gm of both ranges
-make test       # the tests: pytest on the measurement code, then signoff run on signoff/atigm.toml
+make typical       # main job: every bench once at the typical corner, with trim codes and gm of both ranges
+make test          # the tests: pytest on the measurement code, then signoff run on the core and on the whole IP
+make layout        # the core's GDS into build/layout/
+make layout-png    # the plan view in doc/
+make crossings     # short benches at the crossings, outside CI
+make supply-sweep  # lowest supply at which start-up, trim and the sinks hold, outside CI
 ```
 
-`.ci/run` installs what is missing and calls `make test`. The whole CI run took 171 to 181 s on 8 cores in
-three runs on a clean clone. The spec check took 131 to 136 s of it, and by count of ngspice runs most of that is the trim bench (one
-nominal run and 90 mismatch runs at each of the three corners).
+`.ci/run` installs what is missing and calls `make test`. CI_TIME
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | spice/ | the circuit, one block a file |
-| scripts/ | gm/ID tables (gmid.py), loop and C1 sizing (size_loop.py), bias sizing (size_bias.py), trim array (rtrim.py) |
+| layout/ | the core's layout script, the Magic device generator call and the plan-view plot |
+| scripts/ | gm/ID tables (gmid.py), loop and C1 sizing (size_loop.py), bias sizing (size_bias.py), trim array (rtrim.py), block runs (block.py), crossings and supply sweep (crossings.py), tester check (trim_check.py) |
 | sizing/ | gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt, made by scripts/gmid.py |
-| benches/ | ngspice decks and the command benches trim, drift and supply |
-| measure/ | the measurements that turn simulation output into figures |
+| benches/ | ngspice decks, the command benches trim, drift, supply and loopgain, and block decks in benches/block/ |
+| measure/ | the measurements that turn simulation output into figures, and the tester model |
 | tests/ | pytest tests of the measurements, their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | signoff's configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| signoff/ | signoff's configurations, the locked limits and the pending list |
+| crossings/ | the crossings as corners, for `make crossings` |
+| doc/ | design review, design notes, crossings and the layout plot |
