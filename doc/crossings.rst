@@ -4,7 +4,9 @@ Crossings and supply sweep
 The sign-off corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and C) and ff (85 C, 1.98 V,
 low R and C). The crossings below are the ones those three leave out. Each was run once, outside
 CI, with the short benches (trim, sink, loopgain with the compensation criterion, startup) on the
-schematic with estimated wire loads and no mismatch sample.
+extracted core (atigm_core's layout key in signoff/atigm.toml; the bias generator, C1 and the sinks
+schematic) and no mismatch sample. These runs were made on the version with the widened PMOS
+cascodes (design notes, "MP2's cascode left saturation at ff, 85 C"), in a clean clone.
 
 Crossings
 ---------
@@ -12,7 +14,10 @@ Crossings
 ``make crossings`` runs ``signoff sim crossings/atigm_crossings.toml BENCH --corner CROSSING
 --samples 0 -j 2`` for each bench and crossing through ``scripts/crossings.py``, and leaves the
 whole output in ``build/crossings/crossings.log``. The configuration includes signoff/atigm.toml and
-adds the crossings as corners. It took 6 min 8 s (48 bench runs, two cores).
+adds the crossings as corners. The 48 bench runs took 19 min 16 s on two cores each, one after
+another; the sink bench, four .dc sweeps of the extracted core, took 11 min 13 s of it.
+The two results tables are printed by ``python3 scripts/crossings.py tables`` from the reports
+that the two targets leave in ``build/crossings/``.
 
 .. list-table::
    :header-rows: 1
@@ -61,109 +66,110 @@ for the loop gain, codes 0 and 31.
      - Start-up (us)
    * - sf_1v62
      - 16 to 17
-     - -0.75 / 0.38
-     - -0.75 / 0.38
+     - -0.84 / 0.21
+     - -0.84 / 0.21
      - 0.19 to 0.35
-     - 0.451 to 0.651
-     - 0.213 to 0.227
+     - 0.474 to 0.649
+     - 0.212 to 0.224
      - 0.00
    * - sf_1v98
      - 16 to 17
-     - -0.40 / 0.56
-     - -0.40 / 0.56
-     - 0.19 to 0.34
-     - 0.452 to 0.650
-     - 0.213 to 0.228
+     - -0.46 / 0.42
+     - -0.46 / 0.42
+     - 0.18 to 0.34
+     - 0.474 to 0.649
+     - 0.212 to 0.225
      - 0.00
    * - fs_1v62
      - 16 to 17
-     - -0.57 / 0.41
-     - -0.57 / 0.41
+     - -0.84 / -0.01
+     - -0.84 / -0.01
      - 0.18 to 0.31
-     - 0.445 to 0.652
-     - 0.186 to 0.197
+     - 0.466 to 0.650
+     - 0.184 to 0.196
      - 0.00
    * - fs_1v98
      - 16 to 17
-     - -0.27 / 0.60
-     - -0.27 / 0.60
+     - -0.49 / 0.19
+     - -0.49 / 0.19
      - 0.18 to 0.30
-     - 0.447 to 0.653
-     - 0.186 to 0.197
+     - 0.467 to 0.650
+     - 0.185 to 0.196
      - 0.00
    * - ss_rlow_1v62
      - 7 to 8
-     - -0.57 / -0.06
-     - 2.53 / 4.63
+     - -0.74 / -0.30
+     - 2.35 / 4.40
      - 0.16 to 0.32
-     - 0.454 to 0.634
-     - 0.236 to 0.246
+     - 0.478 to 0.633
+     - 0.233 to 0.242
      - 0.00
    * - ss_rlow_1v98
      - 7 to 8
-     - -0.21 / 0.11
-     - 2.99 / 4.86
-     - 0.16 to 0.31
-     - 0.456 to 0.634
-     - 0.236 to 0.247
+     - -0.35 / -0.11
+     - 2.85 / 4.67
+     - 0.16 to 0.30
+     - 0.479 to 0.633
+     - 0.234 to 0.243
      - 0.00
    * - ff_rhigh_1v62
      - 23
-     - 0.39 / -0.14
-     - -2.10 / -3.35
+     - 0.25 / -0.36
+     - -2.48 / -4.08
      - 0.23 to 0.37
-     - 0.436 to 0.654
-     - 0.176 to 0.185
+     - 0.459 to 0.651
+     - 0.176 to 0.186
      - 0.00
    * - ff_rhigh_1v98
      - 23
-     - 0.73 / 0.04
-     - -1.78 / -3.15
+     - 0.63 / -0.16
+     - -2.14 / -3.88
      - 0.23 to 0.35
-     - 0.438 to 0.655
-     - 0.177 to 0.185
+     - 0.460 to 0.651
+     - 0.176 to 0.186
      - 0.00
    * - ss_hot_1v62
      - 23
-     - 0.43 / -0.23
-     - -2.30 / -3.99
-     - 0.20 to 0.30
-     - 0.445 to 0.659
-     - 0.191 to 0.203
-     - 0.00 to 0.46
+     - 0.25 / -0.47
+     - -2.48 / -4.27
+     - 0.19 to 0.30
+     - 0.467 to 0.659
+     - 0.190 to 0.201
+     - 0.12 to 0.51
    * - ss_hot_1v98
      - 23
-     - 0.81 / -0.00
-     - -1.97 / -3.78
+     - 0.66 / -0.23
+     - -2.13 / -4.05
      - 0.19 to 0.29
-     - 0.446 to 0.659
-     - 0.192 to 0.203
+     - 0.468 to 0.658
+     - 0.191 to 0.202
      - 0.00
    * - ff_cold_1v62
-     - 7 to 8
-     - -0.63 / -0.04
-     - 2.52 / 4.56
+     - 8
+     - 0.50 / -0.26
+     - 3.68 / 4.39
      - 0.19 to 0.39
-     - 0.443 to 0.625
-     - 0.213 to 0.221
+     - 0.467 to 0.625
+     - 0.210 to 0.220
      - 0.00
    * - ff_cold_1v98
-     - 7 to 8
-     - -0.29 / 0.13
-     - 2.96 / 4.79
+     - 8
+     - 0.86 / -0.07
+     - 4.16 / 4.67
      - 0.18 to 0.38
-     - 0.445 to 0.626
-     - 0.213 to 0.221
+     - 0.468 to 0.626
+     - 0.211 to 0.221
      - 0.00
 
 Every row that signoff judged at these crossings was met: trim_reach, iout_swing, loop_gain,
 comp_criterion and startup. gm_center was printed as missed at every crossing except sf and fs,
-because it reads gm at code 16 before trim (up to +13.5 % at ss_rlow and ff_cold, -11.2 % at
-ff_rhigh and ss_hot). The specification
-holds that row at tt alone, and the trim reaches each of these crossings with codes 7 to 23. The gm
-at the crossing's own temperature is the drift from a 27 C trim and stays within the specification's
-±10 % (largest +4.9 % at ss_rlow_1v98 and -4.0 % at ss_hot_1v62, both in the 200 uS range). No mismatch
-sample was run here, so the gm_trimmed rows were not judged at the crossings.
+because ``signoff sim --corner`` judges each row at the corner it is given, and gm_center reads gm
+at code 16 before trim (+12.0 to +13.4 % at ss_rlow and ff_cold, -11.0 to -11.4 % at ff_rhigh and
+ss_hot). The specification holds that row at tt alone, and the trim reaches each of these
+crossings with codes 7 to 23. The gm at the crossing's own temperature is the drift from a 27 C
+trim and stays within the specification's ±10 % (largest +4.7 % at ss_rlow_1v98 and
+ff_cold_1v98 and -4.3 % at ss_hot_1v62, all in the 200 uS range). No mismatch sample was run here,
+so the gm_trimmed rows were not judged at the crossings.
 
 Supply sweep
 ------------

@@ -193,8 +193,13 @@ The resolution figures compare the bench's tester model (0.1 mV voltmeter with a
 50 uV source, 1 nA ammeter) with ideal instruments on the 30 tt samples
 (``python3 scripts/trim_check.py``). Both chose the same codes in every sample. The replica's own
 error against M1 has a sigma of 0.375 % in the 100 uS range and 0.18 % in the 200 uS range at tt
-(0.385 and 0.184 % at ss, 0.373 and 0.18 % at ff, 30 samples each), which is the datasheet's budget
-for the replica.
+(0.385 and 0.184 % at ss, 0.373 and 0.18 % at ff, 30 samples each), on the schematic. On the
+extracted core, with the cascodes widened, the same figures are 0.535 and 0.248 % at tt, 0.526 and
+0.253 % at ss and 0.525 and 0.254 % at ff (``signoff sim signoff/atigm.toml trim --corner
+CORNER``), and these are the datasheet's budget for the replica. The layout draws each unit as two
+7.5 um fingers, each with its own mismatch draw, where the schematic has one 15 um device; why
+that reads about 40 % larger has not been run down. The trimmed-gm rows hold with it (3 sigma at
+most 2.61 % at ss on the extracted core).
 
 Reading the compensation criterion from the probe
 -------------------------------------------------
