@@ -177,7 +177,8 @@ Supply sweep
 ``make supply-sweep`` runs ``signoff sim signoff/atigm.toml BENCH --corner CORNER --samples 0 --at
 vdd=SUPPLY -j 2`` for start-up, trim and sink at ss (-40 C) and tt, from 1.62 V down to 1.30 V in
 40 mV steps, through ``scripts/crossings.py``, and leaves the output in ``build/crossings/supply.log``.
-It took 8 min 33 s. A supply holds when signoff reports startup, trim_reach and iout_swing met
+Both targets, run one after the other in a clean clone with its set-up, took 50 min 14 s, of which
+the crossings' bench runs took 19 min 16 s and the sweep's 54 bench runs most of the rest. A supply holds when signoff reports startup, trim_reach and iout_swing met
 there and, for the trim, the gm error at 27 C stays within the specification's ±4 % (no row judges
 one sample below the supply range, so the script does).
 
@@ -193,87 +194,91 @@ one sample below the supply range, so the script does).
      - tt gm error after trim (%)
      - tt output change (%)
    * - 1.62
-     - 0.00 to 0.07
-     - 0.43 / -0.23
-     - 3.62 / 4.54
-     - 0.19 to 0.36
-     - 0.00
-     - -0.69 / 0.31
-     - 0.19 to 0.33
-   * - 1.58
-     - 0.17 to 0.27
-     - 0.38 / -0.26
-     - 3.55 / 4.50
-     - 0.19 to 0.36
-     - 0.00
-     - -0.74 / 0.28
-     - 0.19 to 0.33
-   * - 1.54
-     - 0.37 to 0.47
-     - 0.32 / -0.30
-     - 3.49 / 4.46
-     - 0.19 to 0.36
      - 0.00 to 0.19
-     - -0.78 / 0.25
+     - 0.25 / -0.47
+     - 3.43 / 4.30
+     - 0.19 to 0.36
+     - 0.00
+     - -0.84 / 0.09
+     - 0.18 to 0.33
+   * - 1.58
+     - 0.00 to 0.40
+     - 0.20 / -0.51
+     - 3.36 / 4.25
+     - 0.19 to 0.36
+     - 0.00
+     - -0.89 / 0.07
+     - 0.18 to 0.33
+   * - 1.54
+     - 0.00 to 0.62
+     - 0.14 / -0.55
+     - 3.29 / 4.21
+     - 0.19 to 0.36
+     - 0.00 to 0.22
+     - -0.93 / 0.03
      - 0.19 to 0.34
    * - 1.50
-     - 0.61 to 0.68
-     - 0.27 / -0.34
-     - 3.42 / 4.41
+     - 0.20 to 0.84
+     - 0.08 / -0.59
+     - 3.22 / 4.16
      - 0.19 to 0.36
-     - 0.03 to 0.37
-     - -0.82 / 0.21
+     - 0.18 to 0.45
+     - -0.98 / -0.00
      - 0.19 to 0.34
    * - 1.46
-     - 0.86 to 0.91
-     - 0.21 / -0.39
-     - 3.35 / 4.37
-     - 0.20 to 0.36
-     - 0.24 to 0.57
-     - -0.87 / 0.17
+     - 1.07 to 50.00 (fails)
+     - 0.02 / -0.64
+     - 3.14 / 4.11
+     - 0.19 to 0.37
+     - 0.40 to 0.67
+     - -1.03 / -0.04
      - 0.19 to 0.34
    * - 1.42
-     - 1.15 to 50.00 (fails)
-     - 0.15 / -0.46
-     - 3.27 / 4.31
-     - 0.20 to 0.36
-     - 0.45 to 0.78
-     - -0.91 / 0.12
+     - 1.17 to 1.36
+     - -0.04 / -0.70
+     - 3.06 / 4.05
+     - 0.19 to 0.37
+     - 0.63 to 0.90
+     - -1.08 / -0.09
      - 0.19 to 0.34
    * - 1.38
-     - 1.43 to 1.53
-     - 0.09 / -0.54
-     - 3.20 / 4.25
-     - 0.20 to 0.37
-     - 0.68 to 1.01
-     - -0.96 / 0.04
+     - 1.62 to 50.00 (fails)
+     - -0.11 / -0.77
+     - 2.98 / 3.99
+     - 0.19 to 0.37
+     - 0.86 to 1.14
+     - -1.13 / -0.15
      - 0.19 to 0.34
    * - 1.34
-     - 1.73 to 1.95
-     - 0.01 / -0.66
-     - 3.11 / 4.17
-     - 0.20 to 0.37
-     - 0.92 to 1.25
-     - -1.01 / -0.06
-     - 0.19 to 0.34
+     - 1.95 to 2.13
+     - -0.18 / -0.86
+     - 2.89 / 3.92
+     - 0.19 to 0.37
+     - 1.11 to 1.40
+     - -1.18 / -0.22
+     - 0.19 to 0.35
    * - 1.30
-     - 2.08 to 2.43
-     - -0.06 / -0.85
-     - 3.02 / 4.08
+     - 2.34 to 2.69
+     - -0.26 / -1.00
+     - 2.79 / 3.83
      - 0.20 to 0.37
-     - 1.17 to 1.51
-     - -1.07 / -0.23
+     - 1.38 to 1.67
+     - -1.24 / -0.33
      - 0.19 to 0.35
 
 The trim and the sinks hold at every supply of the sweep, at both corners, so their lowest supply is
 1.30 V or below (the sweep stops there). At tt start-up holds down to 1.30 V as well. At ss and
--40 C start-up holds down to 1.46 V and fails at 1.42 V, where the 100 uS range settles 0.52 % away
-from its operating point after 50 us against the 0.5 % that the settle measurement allows. It holds
-again at 1.38 to 1.30 V. The lowest supply that holds without a gap is therefore 1.46 V at ss, -40 C.
+-40 C start-up holds down to 1.50 V and fails at 1.46 V and at 1.38 V, where the 100 uS range ends
+more than 0.5 % away from its operating point 50 us after the ramp, which the settle measurement
+prints as the whole 50 us. It holds at 1.42, 1.34 and 1.30 V. The lowest supply that holds without
+a gap is therefore 1.50 V at ss, -40 C, 120 mV below the specification's 1.62 V.
 
-At 1.38 to 1.42 V the output current keeps drifting after the ramp, by -0.3 % to +0.5 % over 50 us
-with a time constant of some tens of microseconds, while at 1.46 V and above it stays within 0.05 %
-of the operating point (scratch reads of the startup bench's waveforms at ss). The slow node behind
-this has not been found yet. It is below the specification's 1.62 V. The design review saw the ss,
--40 C loop start only once a ramping supply passed about 1.49 V; with the supply held at its final
-value the loop starts at every point of this sweep.
+Before the PMOS cascodes were widened the same sweep failed only at 1.42 V and held from 1.46 V up
+(schematic with estimated wire loads). In both versions the current keeps drifting after the ramp
+at these supplies, by some tenths of a percent over 50 us with a time constant of some tens of
+microseconds, while at the higher supplies it stays within 0.05 % of the operating point (scratch
+reads of the startup bench's waveforms at ss, first version). The slow node behind this has not
+been found. It lies below the specification's supply, and the datasheet will give 1.50 V as the
+lowest supply at which start-up holds at ss, -40 C. The design review saw the ss, -40 C loop start
+only once a ramping supply passed about 1.49 V. The trim and sink benches, whose operating points
+are solved at the final supply, find the loop running at every point of this sweep.

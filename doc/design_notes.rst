@@ -440,12 +440,15 @@ reached only by the loop-gain bench, never by a trimmed part: there, in the 200 
 MP1c keeps 13 mV, MP2c 6 mV and xmpn falls 136 mV below saturation (same command, ff run, codes
 31 to 31). The loop gain still meets its row at that point.
 
-Start-up drifts off its operating point near 1.42 V at ss, -40 C
-----------------------------------------------------------------
+Start-up drifts off its operating point below 1.50 V at ss, -40 C
+-----------------------------------------------------------------
 
-The supply sweep (``make supply-sweep``, doc/crossings.rst) failed start-up at ss, -40 C and 1.42 V.
-The 100 uS range reaches 1 % of its final current 1.1 us after the ramp, then creeps on and ends
-0.52 % above its operating point at 60 us, outside the settle measurement's 0.5 %. At 1.38 V the
-current wanders by -0.3 % to +0.2 % over the same time and the row passes; at 1.46 V and above it
-stays within 0.05 %. The slow node has not been found. It lies 200 mV below the specification's
-supply, so the supply sweep records 1.46 V as the lowest supply that holds at ss, -40 C.
+The supply sweep (``make supply-sweep``, doc/crossings.rst) first failed start-up at ss, -40 C and
+1.42 V, on the schematic before the PMOS cascodes were widened. The 100 uS range reached 1 % of its
+final current 1.1 us after the ramp, then crept on and ended 0.52 % above its operating point at
+60 us, outside the settle measurement's 0.5 %. At 1.38 V the current wandered by -0.3 % to +0.2 %
+over the same time and the row passed; at 1.46 V and above it stayed within 0.05 %. After the
+cascodes were widened, on the extracted core, the sweep fails at 1.46 V and 1.38 V and holds at
+1.50 V and above and at 1.42, 1.34 and 1.30 V. The slow node has not been found, so this note has
+no fix yet. It lies 120 mV or more below the specification's supply, and the sweep records 1.50 V
+as the lowest supply that holds at ss, -40 C.

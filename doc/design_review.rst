@@ -123,7 +123,8 @@ come from a second reading of the plan, and D1 to D4 from a review of the first 
    * - N2
      - With unit devices of 60 µm², the gate capacitance on nb (about 2.5 pF) puts the pole
        gm1/C2 near the zero 1/(R_B·Cp). With C1 at a tenth the peak rises only from 0.70 to 0.80
-       at ff (the fault run of ``signoff run``), so the C1 fault cannot fail ``loop_gain``.
+       at ff on the schematic, and to 0.75 on the extracted core (the fault runs of ``signoff
+       run``), so the C1 fault cannot fail ``loop_gain``.
      - minor
      - None against loop_gain. C1 stays at 10.8 pF, and the design is not weakened to make the
        fault visible. The specification's criterion is now a row (D1), and it catches the fault.
@@ -137,10 +138,9 @@ come from a second reading of the plan, and D1 to D4 from a review of the first 
        at codes 0 and 31. gm and R_B (switches counted) come from the operating point and C_node
        from the Tian probe's two AC runs. It finds MP2 and M2 by their nets, so it reads the
        extracted core. A second fault entry with the same C1 patch names comp_criterion.
-     - ``comp_criterion`` at every corner (0.19 to 0.25 on the schematic, 4 to 5 times inside the
-       limit) and the ``c1_tenth_criterion`` fault (1.13 to 1.32 with C1 at a tenth, design
-       notes, "Reading the compensation criterion from the probe"). Tests in
-       ``tests/test_criterion.py``.
+     - ``comp_criterion`` at every corner (0.19 to 0.25 on the extracted core, four times inside
+       the limit) and the ``c1_tenth_criterion`` fault (1.07 to 1.30 with C1 at a tenth), both in
+       ``signoff run signoff/atigm.toml``. Tests in ``tests/test_criterion.py``.
    * - D2
      - A replica at a fixed drain voltage reads gm about 3 % off M1, because M1 runs close to its
        saturation edge.

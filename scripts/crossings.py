@@ -159,16 +159,16 @@ def supply_table(tsv):
              "ss gm at -40 C against 27 C target (%)", "ss output change (%)", "tt start-up (us)",
              "tt gm error after trim (%)", "tt output change (%)"]]
     for supply in map(str, SWEEP_SUPPLIES):
-        row = [supply]
+        row = [f"{float(supply):.2f}"]
         for corner in SWEEP_CORNERS:
             verdict, startup = runs[corner, "startup", supply]
             row.append(span(figure(startup, "settle_us")) + ("" if verdict == "holds" else " (fails)"))
             _, trim = runs[corner, "trim", supply]
-            at_27 = f"{corner} temp=27"
+            at_27, own = f"{corner} temp=27 vdd={supply}", f"{corner} vdd={supply}"
             row.append(f"{span(figure(trim, 'gm_error_low_pct', at_27))} / {span(figure(trim, 'gm_error_high_pct', at_27))}")
             if corner == "ss":
-                row.append(f"{span(figure(trim, 'gm_error_low_pct', corner))} / "
-                           f"{span(figure(trim, 'gm_error_high_pct', corner))}")
+                row.append(f"{span(figure(trim, 'gm_error_low_pct', own))} / "
+                           f"{span(figure(trim, 'gm_error_high_pct', own))}")
             verdict, sink = runs[corner, "sink", supply]
             row.append(span(figure(sink, "iout_change_pct")) + ("" if verdict == "holds" else " (fails)"))
         rows.append(row)

@@ -79,8 +79,8 @@ The trim bench chooses each range's code only from what a tester reads at tst, t
 @m[gm] of M1 only judges the result. For each code of a binary search from code 16, the tester
 reads V0 on tg with tst = 1 and I0 at td, then with tst = 0 finds the tg voltage at which the td
 current equals I0 and takes gm from a 10 mV step around it. It trims to a tester gm of 98.3 µS and
-198.2 µS, which corrects the replica's systematic reading (-1.7 % and -0.9 %: its cascode holds its
-drain less firmly than M1's diode does). The instruments it needs: an ammeter on td with 1 nA
+198.2 µS, which corrects the replica's systematic reading (-1.7 % and -0.9 %, from the finite gm
+of its cascode). The instruments it needs: an ammeter on td with 1 nA
 resolution, a source on tg with 50 µV resolution and a 10 mV step within 10 µV, and a voltmeter on
 tg of 0.1 mV resolution and at least 1 GΩ input (an offset of 1 mV against the source is removed by
 the procedure). The procedure, the instruments' error budget and the replica's error are in
@@ -104,14 +104,44 @@ version. The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and C) and 
 low R and C). The gm_trimmed rows are trimmed at 27 C and 1.8 V by the tester's procedure and read at
 27 C and each supply, with 30 mismatch samples.
 
-RESULTS_TABLE
+| Row | Limit | Schematic: worst, where | Extracted core: worst, where | Status |
+|---|---|---|---|---|
+| gm_trimmed_low (100 µS, 3σ) | ±4 % | -2.04 %, tt, 1.62 V | -2.61 %, ss, 1.62 V | met |
+| gm_trimmed_high (200 µS, 3σ) | ±4 % | -1.75 %, ss, 1.62 V | -1.88 %, ss, 1.62 V | met |
+| gm_center (code 16, before trim) | ±3 % | -1.38 %, tt | -1.41 %, tt | met |
+| trim_reach (27 C trim code) | 2 to 29 | 8 to 23, ff and ss | 8 to 23, ff and ss | met |
+| gm_drift_low (-40 to 85 C) | ±10 % (stretch ±5 %) | 3.27 %, ff | 3.27 %, ff | met, stretch met |
+| gm_drift_high (-40 to 85 C) | ±10 % (stretch ±5 %) | 4.77 %, ss | 4.79 %, ss | met, stretch met |
+| iout_swing (0.4 to 1.4 V) | < 2 % | 0.36 %, ss | 0.36 %, ss | met |
+| startup (after a 10 µs ramp) | ≤ 20 µs | 0.07 µs, ss | 0.19 µs, ss | met |
+| loop_gain (3 pF across R_B) | < 0.9 | 0.693, ff | 0.694, ff | met |
+| comp_criterion (wp2/wz1) | ≤ 1 | 0.251, ff | 0.249, ff | met |
+| gm_supply (1.62 to 1.98 V) | < 1 % | 0.37 %, tt | 0.36 %, tt | met |
+| iq_high (200 µS, outputs excluded) | ≤ 150 µA | 91.1 µA, tt | 91.6 µA, tt | met |
+| trim_span (switches counted) | ≥ 20 % | 27.2 %, ff | 27.2 %, ff (also on the core alone) | met |
+| model_gm | ±2 % | none | none | pending, the model is not built yet |
 
-Figures not listed in a row: at code 16 each output delivers EXTRA. The layout passes DRC (KLayout
-deck and Magic), LVS and capacitance-only extraction in `signoff run signoff/atigm_core.toml`.
+At code 16 each output delivers 6.94 µA in the 100 µS range and 22.5 µA in the 200 µS range at
+tt on the extracted core (operating point of the startup bench in the same CI run). The layout
+passes DRC (KLayout deck and Magic), LVS and capacitance-only extraction in `signoff run
+signoff/atigm_core.toml`, and the planted missing contact on one R_B segment fails its LVS.
+
+The planted faults of `signoff run signoff/atigm.toml` in the same run: with C1 at a tenth,
+comp_criterion reads 1.07 to 1.30 over the corners, codes and ranges, and fails; the loop-gain peak
+reaches only 0.75 (ff), so the same patch against loop_gain stays a listed miss. With the start-up
+injector's drain on nb, in the schematic and the layout alike, the output never settles and
+startup reads the whole 50 µs at every corner.
+
+Every loop and bias device keeps 46 mV or more of vds - vdsat at the codes the trim reaches at tt,
+ss and ff (table in doc/design_notes.rst, "Saturation margins at the three corners", schematic).
 
 The shortest benches also ran outside CI at the crossings that the three corners leave out, and
-down a supply sweep at ss, -40 C and at tt (`make crossings`, `make supply-sweep`). Every judged row
-held at every crossing, and the lowest supplies that hold are given in doc/crossings.rst.
+down a supply sweep at ss, -40 C and at tt (`make crossings`, `make supply-sweep`, on the extracted
+core without mismatch samples). trim_reach, iout_swing, loop_gain, comp_criterion and startup held
+at every crossing. gm_center, which the specification holds at tt alone, printed as missed where the
+crossing moves gm at code 16 by 11 to 13 %, and the trim reaches those crossings with codes 7 to
+23. The trim and the sinks hold down to 1.30 V at ss and tt, and start-up down to 1.30 V at tt and
+1.50 V at ss, -40 C (doc/crossings.rst).
 
 ## Open items
 
@@ -120,7 +150,12 @@ held at every crossing, and the lowest supplies that hold are given in doc/cross
 - model_gm, the model and the model fault: the Verilog-A model of gm and its bench are not built.
 - the datasheet, with the trim procedure of doc/design_notes.rst.
 - the c1_tenth fault against loop_gain, a listed miss: with C1 at a tenth the loop-gain peak rises
-  only to about 0.8. The same patch fails comp_criterion, and that entry is caught.
+  only to 0.75. The same patch fails comp_criterion, and that entry is caught.
+
+Below the specification's supply, start-up at ss, -40 C holds only from 1.50 V up (it fails at
+1.46 and 1.38 V, where the current drifts for tens of microseconds after the ramp; design notes,
+"Start-up drifts off its operating point below 1.50 V at ss, -40 C"). The slow node is not found
+yet.
 
 ## Set-up and commands
 
@@ -143,7 +178,12 @@ make crossings     # short benches at the crossings, outside CI
 make supply-sweep  # lowest supply at which start-up, trim and the sinks hold, outside CI
 ```
 
-`.ci/run` installs what is missing and calls `make test`. CI_TIME
+`.ci/run` installs what is missing and calls `make test`. The whole CI run took 448 s on 8 cores on
+a clean clone with an empty HOME (one run, SIGNOFF PASS for atigm_core, SIGNOFF OPEN for atigm with
+exactly the items of `signoff/pending`). The spec check of signoff/atigm.toml took 366 s of it, and
+the trim bench most of that: 273 ngspice runs of the extracted core (a nominal run and 90 mismatch
+runs at each corner) over about 300 s. The sink bench, a .dc sweep of the extracted core, is the
+next at about 75 s.
 
 ## Layout of the repository
 
