@@ -268,17 +268,59 @@ one sample below the supply range, so the script does).
 
 The trim and the sinks hold at every supply of the sweep, at both corners, so their lowest supply is
 1.30 V or below (the sweep stops there). At tt start-up holds down to 1.30 V as well. At ss and
--40 C start-up holds down to 1.50 V and fails at 1.46 V and at 1.38 V, where the 100 uS range ends
+-40 C start-up held down to 1.50 V and failed at 1.46 V and at 1.38 V, where the 100 uS range ended
 more than 0.5 % away from its operating point 50 us after the ramp, which the settle measurement
-prints as the whole 50 us. It holds at 1.42, 1.34 and 1.30 V. The lowest supply that holds without
-a gap is therefore 1.50 V at ss, -40 C, 120 mV below the specification's 1.62 V.
+prints as the whole 50 us. It held at 1.42, 1.34 and 1.30 V. Before the PMOS cascodes were widened
+the same sweep failed only at 1.42 V (schematic with estimated wire loads).
 
-Before the PMOS cascodes were widened the same sweep failed only at 1.42 V and held from 1.46 V up
-(schematic with estimated wire loads). In both versions the current keeps drifting after the ramp
-at these supplies, by some tenths of a percent over 50 us with a time constant of some tens of
-microseconds, while at the higher supplies it stays within 0.05 % of the operating point (scratch
-reads of the startup bench's waveforms at ss, first version). The slow node behind this has not
-been found. It lies below the specification's supply, and the datasheet will give 1.50 V as the
-lowest supply at which start-up holds at ss, -40 C. The design review saw the ss, -40 C loop start
-only once a ramping supply passed about 1.49 V. The trim and sink benches, whose operating points
-are solved at the final supply, find the loop running at every point of this sweep.
+The cause was the simulator's tolerance, not the circuit (design notes, "Start-up's settle check
+read the simulator's tolerance"). At ss, -40 C and 1.46 V every node of the core, the bias
+generator and the sink sat within a few microvolts of its operating point from 12 us on, while the
+current through the output's 0 V probe crept by 0.6 % (scratch copy of the startup bench saving
+those nodes). With ``.option reltol=1e-5`` in the startup and iq decks the same run stays within
+0.02 % of the operating point. With that fix the start-up column was run again, by
+
+``signoff sim signoff/atigm.toml startup --corner CORNER --samples 0 -j 2 --at
+vdd=1.62,1.58,1.54,1.50,1.46,1.42,1.38,1.34,1.30``
+
+for CORNER ss and tt (extracted core), and start-up now holds at every supply of the sweep at both
+corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply (V)
+     - ss start-up (us)
+     - tt start-up (us)
+   * - 1.62
+     - 0.00 to 0.19
+     - 0.00
+   * - 1.58
+     - 0.00 to 0.40
+     - 0.00
+   * - 1.54
+     - 0.00 to 0.62
+     - 0.00 to 0.22
+   * - 1.50
+     - 0.20 to 0.84
+     - 0.18 to 0.45
+   * - 1.46
+     - 0.63 to 1.07
+     - 0.40 to 0.68
+   * - 1.42
+     - 1.14 to 1.32
+     - 0.63 to 0.91
+   * - 1.38
+     - 1.62
+     - 0.86 to 1.15
+   * - 1.34
+     - 1.96 to 2.08
+     - 1.11 to 1.40
+   * - 1.30
+     - 2.34 to 2.56
+     - 1.38 to 1.67
+
+The lowest supply at which start-up, trim reach and the sinks hold is therefore 1.30 V or below at
+ss, -40 C and at tt, where the sweep stops. The design review saw the ss, -40 C loop start only once
+a ramping supply passed about 1.49 V; here the ramp ends at the supply itself, and the loop still
+starts within 2.6 us after it at 1.30 V.

@@ -440,15 +440,25 @@ reached only by the loop-gain bench, never by a trimmed part: there, in the 200 
 MP1c keeps 13 mV, MP2c 6 mV and xmpn falls 136 mV below saturation (same command, ff run, codes
 31 to 31). The loop gain still meets its row at that point.
 
-Start-up drifts off its operating point below 1.50 V at ss, -40 C
------------------------------------------------------------------
+Start-up's settle check read the simulator's tolerance
+------------------------------------------------------
 
 The supply sweep (``make supply-sweep``, doc/crossings.rst) first failed start-up at ss, -40 C and
-1.42 V, on the schematic before the PMOS cascodes were widened. The 100 uS range reached 1 % of its
+1.42 V, on the schematic before the PMOS cascodes were widened: the 100 uS range reached 1 % of its
 final current 1.1 us after the ramp, then crept on and ended 0.52 % above its operating point at
-60 us, outside the settle measurement's 0.5 %. At 1.38 V the current wandered by -0.3 % to +0.2 %
-over the same time and the row passed; at 1.46 V and above it stayed within 0.05 %. After the
-cascodes were widened, on the extracted core, the sweep fails at 1.46 V and 1.38 V and holds at
-1.50 V and above and at 1.42, 1.34 and 1.30 V. The slow node has not been found, so this note has
-no fix yet. It lies 120 mV or more below the specification's supply, and the sweep records 1.50 V
-as the lowest supply that holds at ss, -40 C.
+60 us, outside the settle measurement's 0.5 %. After the cascodes were widened, on the extracted
+core, the sweep failed at 1.46 V and 1.38 V and held at 1.42 V, a pattern no circuit node explains.
+
+A scratch copy of the startup bench that also saved kick, pg, nb, vcp, vcn, nbo, vcs, rb, iout0,
+the sink's middle node, vload and vdd (``signoff sim signoff/atigm.toml startup --corner ss --at
+vdd=1.46 --samples 0``) showed every one of them within a few microvolts of its operating point from
+12 us on, while the current through the 0 V probe vout0 crept from -4.919 to -4.952 uA. A current
+that moves by 0.6 % at fixed terminal voltages is not the circuit. At the default reltol of 1e-3,
+ngspice accepts a branch current that far off once the time step grows after the ramp. With
+``.option reltol=1e-4`` the creep fell to 0.16 %, and with 1e-5 the current stayed within 0.02 % of
+the operating point, in the same time.
+
+The fix is ``.option reltol=1e-5`` in the startup deck and in the iq deck, which compares its
+transient with the operating point in the same way. iq_high at tt is unchanged (91.64 uA), and the
+startup row still reads 0.19 us at ss and 0 at tt and ff. The supply sweep of start-up now holds
+down to 1.30 V at ss, -40 C and at tt (doc/crossings.rst).

@@ -140,8 +140,9 @@ down a supply sweep at ss, -40 C and at tt (`make crossings`, `make supply-sweep
 core without mismatch samples). trim_reach, iout_swing, loop_gain, comp_criterion and startup held
 at every crossing. gm_center, which the specification holds at tt alone, printed as missed where the
 crossing moves gm at code 16 by 11 to 13 %, and the trim reaches those crossings with codes 7 to
-23. The trim and the sinks hold down to 1.30 V at ss and tt, and start-up down to 1.30 V at tt and
-1.50 V at ss, -40 C (doc/crossings.rst).
+23. Start-up, the trim and the sinks hold down to 1.30 V at ss, -40 C and at tt, where the sweep
+stops (doc/crossings.rst; the start-up column re-run after its bench's tolerance was fixed, design
+notes, "Start-up's settle check read the simulator's tolerance").
 
 ## Open items
 
@@ -151,11 +152,6 @@ crossing moves gm at code 16 by 11 to 13 %, and the trim reaches those crossings
 - the datasheet, with the trim procedure of doc/design_notes.rst.
 - the c1_tenth fault against loop_gain, a listed miss: with C1 at a tenth the loop-gain peak rises
   only to 0.75. The same patch fails comp_criterion, and that entry is caught.
-
-Below the specification's supply, start-up at ss, -40 C holds only from 1.50 V up (it fails at
-1.46 and 1.38 V, where the current drifts for tens of microseconds after the ramp; design notes,
-"Start-up drifts off its operating point below 1.50 V at ss, -40 C"). The slow node is not found
-yet.
 
 ## Set-up and commands
 
