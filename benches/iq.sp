@@ -6,9 +6,9 @@ Atigm quiescent current of its own supply, outputs on their own supply
 vout0 iout0 l0 0
 xload0 l0 l0 vload vload sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* iq is printed only once iout0 agrees with the operating point within 0.5 %. At the default
-* reltol of 1e-3 the probe's current wandered up to 0.6 % once the time step grew after the ramp
-* (ss, -40 C, 1.46 V), with every node at its operating point; 1e-5 holds it within 0.02 %.
+* iq is printed only once iout0 agrees with the operating point within 0.5 %. The same probe in
+* the startup deck wandered up to 0.6 % at the default reltol of 1e-3 with every node at its
+* operating point (ss, -40 C, 1.46 V), so this deck gets the startup deck's 1e-5.
 .option reltol=1e-5
 
 .control
