@@ -117,8 +117,8 @@ A fault patch stopped applying after an edit beside it
 
 The commit that widened the PMOS cascodes also reworded the comment on the row of MP1 and MP2 in
 layout/atigm_core.py, which was the last context line of the startup_injector_drain patch's layout
-hunk. ``git apply --check tests/faults/startup_injector_drain.patch`` then failed, and signoff's
-fault run would have counted a patch that does not apply as no catch. The patch was made again
+hunk. ``git apply --check tests/faults/startup_injector_drain.patch`` then failed, so signoff's
+fault run could not have planted it. The patch was made again
 from the current files. Every edit to the layout script near the start-up row or an R_B segment
 needs ``git apply --check`` on both layout patches before it is committed.
 
