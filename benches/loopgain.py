@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import criterion, tian  # noqa: E402
-from measure.bench import PINS, main, simulate  # noqa: E402
+from measure.bench import main, pin_lines, simulate  # noqa: E402
 from measure.netlist import Netlist  # noqa: E402
 
 CIRCUIT = Path(__file__).resolve().parent / "loopgain.spice"
@@ -21,8 +21,7 @@ def control(setup, diode, m2):
     current = " + ".join(f"@{device.vector}[id]" for device in m2)
     for rng, code in CASES:
         stem = f"loopgain_r{rng}_c{code}"
-        lines.append(f"alter vrng dc={setup.vdd * rng:g}")
-        lines += [f"alter v{pin} dc={setup.vdd * (code >> bit & 1):g}" for bit, pin in enumerate(PINS)]
+        lines += pin_lines(rng, code, setup.vdd)
 
         # criterion's operating point: R_B with its switches is v(rb) over the current in M2
         lines += ["op", f"let gm_diode = {gm}", f"let i_m2 = {current}", "let c_b = @cb[capacitance]",

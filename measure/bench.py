@@ -33,6 +33,11 @@ class BenchError(RuntimeError):
     pass
 
 
+def pin_lines(rng, code, vdd):
+    """ngspice lines that set rng and the trim pins' sources to a range and a numbered code."""
+    return [f"alter vrng dc={vdd * rng:g}"] + [f"alter v{pin} dc={vdd * (code >> bit & 1):g}" for bit, pin in enumerate(PINS)]
+
+
 @dataclass
 class Setup:
     name: str
@@ -111,13 +116,10 @@ class Deck:
         self.control += [f"option temp={temp:g}", f"alter vdd dc={vdd:g}", f"alter vload dc={vdd:g}"]
 
     def pins(self, rng, code, vdd):
-        """Pins to a code given as a number or as the name of a vector in the search plot."""
+        """Pins to the code held in the named vector of the search plot."""
         self.control.append(f"alter vrng dc={vdd * rng:g}")
         for bit, pin in enumerate(PINS):
-            if isinstance(code, int):
-                self.control.append(f"alter v{pin} dc={vdd * (code >> bit & 1):g}")
-            else:
-                self.control.append(f"alter v{pin} dc = {vdd:g} * (floor({code} / {2 ** bit}) - 2 * floor({code} / {2 ** (bit + 1)}))")
+            self.control.append(f"alter v{pin} dc = {vdd:g} * (floor({code} / {2 ** bit}) - 2 * floor({code} / {2 ** (bit + 1)}))")
 
     def in_use(self):
         """tst, tg and td at vss through 1 kOhm."""
