@@ -174,13 +174,13 @@ make crossings     # short benches at the crossings, outside CI
 make supply-sweep  # lowest supply at which start-up, trim and the sinks hold, outside CI
 ```
 
-`.ci/run` installs what is missing and calls `make test`. The whole CI run took 441 s on 8 cores on
-a clean clone with an empty HOME (the last run, of this version; one before it, without the
-tighter tolerance of the startup and iq decks, took 448 s). It ends with SIGNOFF PASS for
-atigm_core and SIGNOFF OPEN for atigm with exactly the items of `signoff/pending`. The spec check
-of signoff/atigm.toml took 362 s of it, and the trim bench most of that: 273 ngspice runs of the
-extracted core (a nominal run and 90 mismatch runs at each corner) over about 295 s. The sink
-bench, a .dc sweep of the extracted core, is the next at about 75 s.
+`.ci/run` installs what is missing and calls `make test`. The whole CI run took 410 s on 8 cores on
+a clean clone with an empty HOME (the last run, of this version; two before it took 448 and 441 s).
+It ends with SIGNOFF PASS for atigm_core and SIGNOFF OPEN for atigm with exactly the items of
+`signoff/pending`, and its figures are those of the results table. The spec check of
+signoff/atigm.toml took 340 s of it, and the trim bench most of that: 273 ngspice runs of the
+extracted core (a nominal run and 90 mismatch runs at each corner) over about 276 s. The sink
+bench, a .dc sweep of the extracted core, is the next at about 70 s.
 
 ## Layout of the repository
 
