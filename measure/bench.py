@@ -20,7 +20,8 @@ TRIM_TEMP = 27.0
 ORDER = sorted(range(32), key=lambda code: (abs(code - MID_CODE), code))
 LOAD = "sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58"
 # Row of the points file ahead of the device parameters
-KEYS = ["row_phase", "row_range", "row_code", "row_vdd", "row_temp", "row_step", "row_source", "row_volts", "row_amps"]
+KEYS = ["row_phase", "row_range", "row_code", "row_vdd", "row_temp", "row_step", "row_source", "row_volts", "row_amps",
+        "row_load"]
 SEARCH, READ = 0, 1
 PROCEDURE = "matched"
 PIN_OHMS = 1e3
@@ -89,7 +90,7 @@ class Deck:
         self.circuit = setup.folder / f"{setup.name}_circuit.spice"
         self.circuit.write_text("\n".join(self._circuit()) + "\n")
         self.probe = locate(Netlist(self.circuit))
-        saved = ["v(tg)", "i(vtd)", *self.probe.columns]
+        saved = ["v(tg)", "i(vtd)", "i(vload)", *self.probe.columns]
         self.control = ["set num_threads=1", "set appendwrite", "set numdgt=15", "save " + " ".join(saved),
                         "setplot new", "set search = $curplot"]
 
@@ -138,7 +139,8 @@ class Deck:
                          f"let row_phase = {phase}", f"let row_range = {rng}", f"let row_code = {code}",
                          f"let row_vdd = {vdd:g}", f"let row_temp = {temp:g}",
                          f"let row_step = {step}", f"let row_source = {source}",
-                         "let row_volts = {$last}.v(tg)", "let row_amps = -{$last}.i(vtd)"]
+                         "let row_volts = {$last}.v(tg)", "let row_amps = -{$last}.i(vtd)",
+                         "let row_load = -{$last}.i(vload)"]
         names = []
         for index, column in enumerate(self.probe.columns):
             self.control.append(f"let p{index} = {column}")
@@ -212,12 +214,16 @@ class Deck:
 
     def read(self, rng, vdd, temp):
         """gm at the chosen code of the range, at other conditions, with the test pins as in use."""
+        self.point(READ, rng, f"chosen_{rng}", vdd, temp)
+
+    def point(self, phase, rng, code, vdd, temp):
+        """One operating point at a code, numbered or held in a vector, with the test pins as in use."""
         self.in_use()
         self.conditions(vdd, temp)
         self.control.append("setplot $search")
-        self.pins(rng, f"chosen_{rng}", vdd)
+        self.pins(rng, code, vdd)
         self.control.append("op")
-        self._record(READ, rng, f"chosen_{rng}", vdd, temp, -1, 0)
+        self._record(phase, rng, code, vdd, temp, -1, 0)
 
     def sweep(self, rng, vdd, path):
         """gm from -40 to 85 C in one temperature sweep at the chosen code."""

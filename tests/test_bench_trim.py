@@ -14,6 +14,8 @@ class Device:
 INSTRUMENTS = tester.TESTER
 NB = 0.65
 CURRENT = 6e-6
+# the four loads' current, which the trim never reads
+LOAD = 28e-6
 
 
 def replica_gm(code):
@@ -43,7 +45,7 @@ def code_rows(code, rng=0, procedure="matched"):
         return CURRENT + gm * (volts - NB)
 
     def row(step, setting, volts):
-        return [SEARCH, rng, code, 1.8, 27, step, setting, volts, amps(volts), m1_gm(code), CURRENT, 0.0]
+        return [SEARCH, rng, code, 1.8, 27, step, setting, volts, amps(volts), LOAD, m1_gm(code), CURRENT, 0.0]
 
     rows = [row(tester.READ, 0.0, NB)]
     read = INSTRUMENTS.volts(NB)
@@ -65,7 +67,7 @@ def code_rows(code, rng=0, procedure="matched"):
 
 
 def read_row(code, rng=0):
-    return [READ, rng, code, 1.8, 27, -1, 0, 0, 0, m1_gm(code), CURRENT, 0.0]
+    return [READ, rng, code, 1.8, 27, -1, 0, 0, 0, LOAD, m1_gm(code), CURRENT, 0.0]
 
 
 def table(codes, chosen, procedure="matched"):

@@ -1,0 +1,131 @@
+// Atigm behavioural model: reference gm against temperature, range and trim code, for OpenVAF
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module atigm(vdd, vss, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, iout0, iout1, iout2, iout3);
+    inout vdd, vss, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, iout0, iout1, iout2, iout3;
+    electrical vdd, vss, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, iout0, iout1, iout2, iout3;
+
+    // trim array as drawn
+    parameter integer n_fixed = 40 from [1:inf);
+    parameter real shim = 10 from (0:inf);
+    parameter real length_a = 1.68 from (0:inf);
+    parameter real length_b = 1.15 from (0:inf);
+    parameter real width_a = 78.40 from (0:inf);
+    parameter real width_b = 95.44 from (0:inf);
+
+    // resistor unit: heads (ohm) and body (ohm/um) at 27 C, and their temperature coefficients
+    parameter real head = 72.77 from (0:inf);
+    parameter real head_tc1 = 0;
+    parameter real head_tc2 = 0;
+    parameter real body = 56.63 from (0:inf);
+    parameter real body_tc1 = 0;
+    parameter real body_tc2 = 0;
+
+    // switch on-resistance times width (ohm um) at 27 C
+    parameter real ron = 1000 from (0:inf);
+    parameter real ron_tc1 = 0;
+    parameter real ron_tc2 = 0;
+
+    // loop term f = gm R_B of each range
+    parameter real f0_low = 0.92 from (0:inf);
+    parameter real a1_low = 0;
+    parameter real a2_low = 0;
+    parameter real p_low = 0.09;
+    parameter real f0_high = 0.84 from (0:inf);
+    parameter real a1_high = 0;
+    parameter real a2_high = 0;
+    parameter real p_high = 0.09;
+
+    // output current over gm of each range (V)
+    parameter real v0_low = 0.07 from (0:inf);
+    parameter real b1_low = 0;
+    parameter real b2_low = 0;
+    parameter real q_low = 0;
+    parameter real qt_low = 0;
+    parameter real q2_low = 0;
+    parameter real v0_high = 0.11 from (0:inf);
+    parameter real b1_high = 0;
+    parameter real b2_high = 0;
+    parameter real q_high = 0;
+    parameter real qt_high = 0;
+    parameter real q2_high = 0;
+
+    // pins, supply and sinks
+    parameter real v_edge = 0.05 from (0:inf);
+    parameter real vdd_min = 1.3 from (0:inf);
+    parameter real v_knee = 0.08 from (0:inf);
+
+    (* desc = "reference gm", units = "S" *) real gm;
+    (* desc = "R_B, switches counted", units = "Ohm" *) real rb;
+    (* desc = "R_B at code 16", units = "Ohm" *) real rb16;
+    (* desc = "unit current of each sink", units = "A" *) real iref;
+
+    real dt, unit_a, unit_b, r_on, r_rng;
+    real s0, s1, s2, s3, s4, s_rng, on;
+    real string_a, string_b, string_a16, string_b16, g_branch, g_branch16;
+    real f_low, f_high, v_low, v_high, vdd_now, x;
+
+    // one segment of WEIGHT units plus its shim, shunted by a switch that is on by S
+    analog function real segment;
+        input weight, unit, r_switch, s, shim_count;
+        real weight, unit, r_switch, s, shim_count;
+        begin
+            segment = 1.0 / (1.0 / (weight * unit + unit / shim_count) + s / r_switch);
+        end
+    endfunction
+
+    analog begin
+        dt = $temperature - (27.0 + `P_CELSIUS0);
+        vdd_now = V(vdd, vss);
+
+        // a pin is on above half the supply
+        s0 = 0.5 * (1.0 + tanh((V(trim0, vss) - 0.5 * vdd_now) / v_edge));
+        s1 = 0.5 * (1.0 + tanh((V(trim1, vss) - 0.5 * vdd_now) / v_edge));
+        s2 = 0.5 * (1.0 + tanh((V(trim2, vss) - 0.5 * vdd_now) / v_edge));
+        s3 = 0.5 * (1.0 + tanh((V(trim3, vss) - 0.5 * vdd_now) / v_edge));
+        s4 = 0.5 * (1.0 + tanh((V(trim4, vss) - 0.5 * vdd_now) / v_edge));
+        s_rng = 0.5 * (1.0 + tanh((V(rng, vss) - 0.5 * vdd_now) / v_edge));
+
+        // unit resistors and switches at this temperature
+        unit_a = head * (1.0 + head_tc1 * dt + head_tc2 * dt * dt) + body * (1.0 + body_tc1 * dt + body_tc2 * dt * dt) * length_a;
+        unit_b = head * (1.0 + head_tc1 * dt + head_tc2 * dt * dt) + body * (1.0 + body_tc1 * dt + body_tc2 * dt * dt) * length_b;
+        r_on = ron * (1.0 + ron_tc1 * dt + ron_tc2 * dt * dt) / width_a;
+        r_rng = ron * (1.0 + ron_tc1 * dt + ron_tc2 * dt * dt) / width_b;
+
+        // R_B: string A, with string B and its series switch in parallel in the 200 uS range
+        string_a = n_fixed * unit_a + segment(16, unit_a, r_on, s4, shim) + segment(8, unit_a, r_on, s3, shim)
+            + segment(4, unit_a, r_on, s2, shim) + segment(2, unit_a, r_on, s1, shim) + segment(1, unit_a, r_on, s0, shim);
+        string_b = n_fixed * unit_b + segment(16, unit_b, r_rng, s4, shim) + segment(8, unit_b, r_rng, s3, shim)
+            + segment(4, unit_b, r_rng, s2, shim) + segment(2, unit_b, r_rng, s1, shim) + segment(1, unit_b, r_rng, s0, shim);
+        g_branch = s_rng / (s_rng * string_b + r_rng);
+        rb = 1.0 / (1.0 / string_a + g_branch);
+
+        // the same at code 16
+        string_a16 = n_fixed * unit_a + segment(16, unit_a, r_on, 1, shim) + segment(8, unit_a, r_on, 0, shim)
+            + segment(4, unit_a, r_on, 0, shim) + segment(2, unit_a, r_on, 0, shim) + segment(1, unit_a, r_on, 0, shim);
+        string_b16 = n_fixed * unit_b + segment(16, unit_b, r_rng, 1, shim) + segment(8, unit_b, r_rng, 0, shim)
+            + segment(4, unit_b, r_rng, 0, shim) + segment(2, unit_b, r_rng, 0, shim) + segment(1, unit_b, r_rng, 0, shim);
+        g_branch16 = s_rng / (s_rng * string_b16 + r_rng);
+        rb16 = 1.0 / (1.0 / string_a16 + g_branch16);
+
+        // gm R_B rises with R_B as the loop's inversion level falls
+        f_low = f0_low * (1.0 + a1_low * dt + a2_low * dt * dt) * pow(rb / rb16, p_low);
+        f_high = f0_high * (1.0 + a1_high * dt + a2_high * dt * dt) * pow(rb / rb16, p_high);
+        x = ln(rb / rb16);
+        v_low = v0_low * (1.0 + b1_low * dt + b2_low * dt * dt) * exp((q_low + qt_low * dt) * x + q2_low * x * x);
+        v_high = v0_high * (1.0 + b1_high * dt + b2_high * dt * dt) * exp((q_high + qt_high * dt) * x + q2_high * x * x);
+
+        // the loop runs above its lowest supply
+        on = 0.5 * (1.0 + tanh((vdd_now - vdd_min) / 0.02));
+        gm = on * ((1.0 - s_rng) * f_low + s_rng * f_high) / rb;
+        iref = gm * ((1.0 - s_rng) * v_low + s_rng * v_high);
+
+        // four sinks, which need a few hundred mV to carry their current
+        I(iout0, vss) <+ iref * tanh(V(iout0, vss) / v_knee);
+        I(iout1, vss) <+ iref * tanh(V(iout1, vss) / v_knee);
+        I(iout2, vss) <+ iref * tanh(V(iout2, vss) / v_knee);
+        I(iout3, vss) <+ iref * tanh(V(iout3, vss) / v_knee);
+    end
+endmodule
