@@ -15,44 +15,47 @@ module atigm(vdd, vss, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, iout
     parameter real width_a = 78.40 from (0:inf);
     parameter real width_b = 95.44 from (0:inf);
 
+    // Fitted parameters. The defaults are the fit at tt on the extracted core (signoff sim model
+    // --corner tt), which the model bench redoes at each corner.
+
     // resistor unit: heads (ohm) and body (ohm/um) at 27 C, and their temperature coefficients
-    parameter real head = 72.77 from (0:inf);
-    parameter real head_tc1 = 0;
-    parameter real head_tc2 = 0;
-    parameter real body = 56.63 from (0:inf);
-    parameter real body_tc1 = 0;
-    parameter real body_tc2 = 0;
+    parameter real head = 72.758 from (0:inf);
+    parameter real head_tc1 = 0.0001005;
+    parameter real head_tc2 = 2.7688e-7;
+    parameter real body = 56.642 from (0:inf);
+    parameter real body_tc1 = 0.00050465;
+    parameter real body_tc2 = 1.1808e-6;
 
     // switch on-resistance times width (ohm um) at 27 C
-    parameter real ron = 1000 from (0:inf);
-    parameter real ron_tc1 = 0;
-    parameter real ron_tc2 = 0;
+    parameter real ron = 755.25 from (0:inf);
+    parameter real ron_tc1 = 0.0030805;
+    parameter real ron_tc2 = -2.7418e-6;
 
     // loop term f = gm R_B of each range
-    parameter real f0_low = 0.92 from (0:inf);
-    parameter real a1_low = 0;
-    parameter real a2_low = 0;
-    parameter real p_low = 0.09;
-    parameter real f0_high = 0.84 from (0:inf);
-    parameter real a1_high = 0;
-    parameter real a2_high = 0;
-    parameter real p_high = 0.09;
+    parameter real f0_low = 0.9239 from (0:inf);
+    parameter real a1_low = -0.00014812;
+    parameter real a2_low = 7.1977e-7;
+    parameter real p_low = 0.12098;
+    parameter real f0_high = 0.82976 from (0:inf);
+    parameter real a1_high = -0.0003537;
+    parameter real a2_high = 9.9354e-7;
+    parameter real p_high = 0.13821;
 
-    // output current over gm of each range (V)
-    parameter real v0_low = 0.07 from (0:inf);
-    parameter real b1_low = 0;
-    parameter real b2_low = 0;
-    parameter real q_low = 0;
-    parameter real qt_low = 0;
-    parameter real q2_low = 0;
-    parameter real v0_high = 0.11 from (0:inf);
-    parameter real b1_high = 0;
-    parameter real b2_high = 0;
-    parameter real q_high = 0;
-    parameter real qt_high = 0;
-    parameter real q2_high = 0;
+    // sink current over gm of each range (V), whose power of R_B/R_B16 drifts with temperature and bends
+    parameter real v0_low = 0.069931 from (0:inf);
+    parameter real b1_low = 0.0030738;
+    parameter real b2_low = 1.3859e-6;
+    parameter real q_low = -0.42546;
+    parameter real qt_low = -0.00046925;
+    parameter real q2_low = 0.17721;
+    parameter real v0_high = 0.11387 from (0:inf);
+    parameter real b1_high = 0.0039311;
+    parameter real b2_high = 2.5596e-6;
+    parameter real q_high = -0.85211;
+    parameter real qt_high = -0.0021772;
+    parameter real q2_high = 0.36577;
 
-    // pins, supply and sinks
+    // pin threshold width, lowest supply of the supply sweep, sink knee
     parameter real v_edge = 0.05 from (0:inf);
     parameter real vdd_min = 1.3 from (0:inf);
     parameter real v_knee = 0.08 from (0:inf);

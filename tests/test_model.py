@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -120,3 +121,12 @@ def test_shaped_loop_fit_returns_the_loop_it_was_made_from():
     assert model.fit_loop(points).at(-40.0, 1.29) != pytest.approx(loop.at(-40.0, 1.29), rel=1e-3)
     with pytest.raises(model.ModelError):
         model.fit_loop([point for point in points if point[0] != 1.0], shaped=True)
+
+
+def test_module_defaults_are_the_drawn_array():
+    source = (Path(__file__).resolve().parent.parent / "model" / "atigm.va").read_text()
+    defaults = dict(re.findall(r"parameter (?:real|integer) (\w+) = ([-0-9.e]+)", source))
+    array = model.array_from_netlist(Path(__file__).resolve().parent.parent / "spice" / "atigm_rtrim.spice")
+    for name, value in (("n_fixed", array.fixed), ("shim", array.shim), ("length_a", array.length_a),
+                        ("length_b", array.length_b), ("width_a", array.width_a), ("width_b", array.width_b)):
+        assert float(defaults[name]) == pytest.approx(value), name
