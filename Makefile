@@ -46,6 +46,8 @@ pytest: setup
 signoff: build
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
+	@echo "Model against the extracted core at tt (model bench):"
+	@$(BIN)/python -m measure.model build/signoff/atigm/spec/model/tt/model_compare.txt
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 from dataclasses import dataclass, fields
 from pathlib import Path
 
@@ -236,3 +237,67 @@ def error_pct(model, transistors):
     if not transistors > 0:
         raise ModelError(f"transistor gm {transistors}")
     return 100 * (model / transistors - 1)
+
+
+COMPARE_HEADER = ["range", "code", "temp_c", "gm_transistor_s", "gm_model_s", "error_pct"]
+
+
+def read_compare(path):
+    """(range, code, temperature, transistor gm, model gm, error) from the model bench's comparison table."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].lstrip("# ").split() != COMPARE_HEADER:
+        raise ModelError(f"{path}: the first line is not '# {' '.join(COMPARE_HEADER)}'")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            rng, code, temp, transistors, fitted, error = (float(word) for word in words)
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not six numbers: {line.strip()[:80]}") from None
+        if rng not in RANGES or not math.isfinite(error):
+            raise ModelError(f"{path}:{number}: range {rng:g}, error {error}")
+        rows.append((int(rng), int(code), temp, transistors, fitted, error))
+    if not rows:
+        raise ModelError(f"{path}: no comparison")
+    return rows
+
+
+def report(rows):
+    """The comparison as text: each range's codes at 27 C, its swept codes over temperature, and the worst."""
+    lines = []
+    for rng in RANGES:
+        found = [row for row in rows if row[0] == rng]
+        if not found:
+            raise ModelError(f"no comparison in range {rng}")
+        lines.append(f"range {rng} ({100 * (rng + 1)} uS), model gm against the transistors in %")
+        flat = sorted((code, error) for code, temp, error in ((r[1], r[2], r[5]) for r in found) if temp == REFERENCE_TEMP)
+        for start in range(0, len(flat), 8):
+            lines.append("  27 C  " + "  ".join(f"{code:2d}: {error:+.2f}" for code, error in flat[start:start + 8]))
+        temps = sorted({row[2] for row in found if row[2] != REFERENCE_TEMP})
+        swept = sorted({row[1] for row in found if row[2] != REFERENCE_TEMP})
+        if swept:
+            errors = {(row[1], row[2]): row[5] for row in found}
+            lines.append("  code " + "".join(f"{temp:>8g} C" for temp in temps))
+            for code in swept:
+                lines.append(f"  {code:4d} " + "".join(f"{errors[(code, temp)]:>+10.2f}" if (code, temp) in errors else f"{'':>10}"
+                                                       for temp in temps))
+    worst = max(rows, key=lambda row: abs(row[5]))
+    lines.append(f"worst {worst[5]:+.3f} % in range {worst[0]} at code {worst[1]}, {worst[2]:g} C, of {len(rows)} comparisons")
+    return lines
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(prog="python3 -m measure.model", description="Print the model bench's comparison.")
+    parser.add_argument("table")
+    args = parser.parse_args(argv)
+    print("\n".join(report(read_compare(args.table))))
+    return 0
+
+
+if __name__ == "__main__":
+    from measure import cli
+    sys.exit(cli.run("model", main))

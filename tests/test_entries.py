@@ -26,6 +26,9 @@ SIGNOFF = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "S
     ("settle", []),
     ("tian", []),
     ("iq", []),
+    ("model", ["model_compare_garbled.txt"]),
+    ("model", ["no_such.txt"]),
+    ("model", []),
 ])
 def test_failing_entry_prints_no_figure(entry, fails_quietly, name, args):
     fails_quietly(entry(name, *(CASES / arg for arg in args)))

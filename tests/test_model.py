@@ -130,3 +130,28 @@ def test_module_defaults_are_the_drawn_array():
     for name, value in (("n_fixed", array.fixed), ("shim", array.shim), ("length_a", array.length_a),
                         ("length_b", array.length_b), ("width_a", array.width_a), ("width_b", array.width_b)):
         assert float(defaults[name]) == pytest.approx(value), name
+
+
+def test_comparison_report_names_the_worst_in_either_order():
+    rows = model.read_compare(CASES / "model_compare.txt")
+    assert len(rows) == 5
+    assert rows[1] == (0, 0, -40.0, 8e-5, 7.96e-5, -0.5)
+    lines = model.report(rows)
+    assert lines[-1].startswith("worst -0.500 % in range 0 at code 0, -40 C")
+    assert "+0.25" in "\n".join(lines) and "+0.40" in "\n".join(lines)
+    assert model.report(list(reversed(rows)))[-1] == lines[-1]
+    larger = rows[:4] + [(1, 31, -40.0, 2.6e-4, 2.6156e-4, 0.6)]
+    assert model.report(larger)[-1].startswith("worst +0.600 % in range 1 at code 31")
+    assert model.report(list(reversed(larger)))[-1].startswith("worst +0.600 % in range 1 at code 31")
+
+
+def test_comparison_report_of_a_garbled_or_missing_table(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_compare(CASES / "model_compare_garbled.txt")
+    with pytest.raises(model.ModelError):
+        model.read_compare(tmp_path / "no_such.txt")
+    (tmp_path / "headless.txt").write_text("0 16 27 1e-4 1.001e-4 0.1\n")
+    with pytest.raises(model.ModelError):
+        model.read_compare(tmp_path / "headless.txt")
+    with pytest.raises(model.ModelError):
+        model.report([row for row in model.read_compare(CASES / "model_compare.txt") if row[0] == 0])
