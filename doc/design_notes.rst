@@ -472,3 +472,29 @@ The fix is ``.option reltol=1e-5`` in the startup deck and in the iq deck, which
 transient with the operating point in the same way. iq_high at tt is unchanged (91.64 uA), and the
 startup row still reads 0.19 us at ss and 0 at tt and ff. The supply sweep of start-up now holds
 down to 1.30 V at ss, -40 C and at tt (doc/crossings.rst).
+
+The model deck read numpy's numbers as text
+-------------------------------------------
+
+The first run of the model bench (``signoff sim signoff/atigm.toml model --corner tt``) stopped in
+ngspice on the model card: "Cannot compute substitute". The fitted values left numpy's least-squares
+solver as numpy scalars, whose repr is ``np.float64(72.758...)``, and the bench wrote that repr into
+the ``.model`` line. The fit now hands the bench plain floats, and the card carries only numbers.
+
+One power of R_B missed the sinks' current by 4 %
+-------------------------------------------------
+
+The model gives each sink a current of gm times a voltage fitted in the same form as gm·R_B, a
+level that is quadratic in temperature times a power of R_B/R_B16. gm came out within ±0.63 % at
+once, but the sink current missed the transistors by -4.4 to +3.2 % (same command). The 27 C codes
+showed a bend: in the 200 uS range the model read 2.2 % high at code 16 and 0.9 to 1.3 % low at
+codes 0 and 31, because the current over gm grows faster than a power of R_B as the inversion level
+rises. A bend term (the square of ln(R_B/R_B16)) brought the 27 C codes within 0.5 %, but the ends
+still missed by -3.6 to +3.9 % at -40 and 85 C, with opposite signs at codes 0 and 31. The power
+itself changes with temperature there (from about -0.7 at -40 C to -1.0 at 85 C in the 200 uS
+range). With a power that drifts linearly with temperature as well as the bend, both fitted from
+the same nine loop runs per range, the current is within ±1.1 % at every comparison point.
+
+The gm term keeps the single power that the design review asked for. Its worst points (-0.63 % and
++0.61 %) are at codes 0 and 31 at the ends of the temperature range, and come from the same
+drift of the power with temperature, which is small for gm.

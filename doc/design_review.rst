@@ -41,8 +41,13 @@ come from a second reading of the plan, and D1 to D4 from a review of the first 
    * - R4
      - A model with gm·R_B fitted at code 16 alone misses 2 % at codes 0 and 31.
      - serious
-     - The model term (R_B/R_B16)^p, fitted at codes 0, 16 and 31.
-     - ``model_gm`` (pending, the model is not built yet).
+     - The model term (R_B/R_B16)^p, fitted with a level quadratic in temperature from the loop
+       at codes 0, 16 and 31 and -40, 27 and 85 C. On the extracted core at tt, p is 0.121 in the
+       100 µS range and 0.138 in the 200 µS range, against the review's 0.09.
+     - ``model_gm`` at tt on the extracted core, at every code at 27 C and at codes 0, 4, 10, 22,
+       28 and 31 from -40 to 85 C in both ranges: -0.63 to +0.61 % (``signoff sim
+       signoff/atigm.toml model --corner tt``). The ``trim_gate_neighbour`` fault moves it to -7.95
+       to +7.18 %.
    * - R5
      - Codes 2 to 29 with a 1.6 % LSB do not reach the untrimmed spread.
      - serious
