@@ -39,6 +39,8 @@ layout-png: layout
 # every bench once at the typical corner
 typical: build
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@echo "Model against the extracted core at tt (model bench):"
+	@$(BIN)/python -m measure.model build/signoff/atigm.sim.model/spec/model/tt/model_compare.txt
 
 pytest: setup
 	$(BIN)/python -m pytest -q -rx tests

@@ -13,7 +13,8 @@ range's trim code at 27 C.
 The core (loop, test access, R_B trim array and start-up) is drawn, passes DRC in KLayout and
 Magic and LVS, and every bench simulates its extracted netlist (capacitance only). The cascode bias
 generator, C1 and the sinks are still schematic leaf cells, with estimated wire loads between them.
-The Verilog-A model and the datasheet are not built yet (see Open items).
+A Verilog-A model of gm against temperature, range and trim code, fitted
+from block runs at each corner, stands for the IP in system simulations.
 
 ## Block diagram
 
@@ -93,6 +94,36 @@ mismatch samples the trimmed codes span 15 to 21 at tt, 21 to 27 at ss and 6 to 
 command at each corner). The replica's error against M1 has a sigma of 0.54 % in the 100 µS range and
 0.25 % in the 200 µS range at tt on the extracted core, the largest term of the trimmed-gm budget.
 
+## Model
+
+model/atigm.va is a Verilog-A module for OpenVAF with the IP's ports. It computes R_B from the
+pins as the array is drawn (40 fixed units and segments of 16, 8, 4, 2 and 1 units, each with a
+shim of a tenth of a unit and shunted by its switch, string B in parallel through its own switch in
+the 200 µS range), with the units' heads and body and the switches' on-resistance each scaled by
+their own temperature coefficients. The reference gm is then
+
+    gm = f0·(1 + a1·ΔT + a2·ΔT²)·(R_B/R_B16)^p / R_B
+
+for each range, with ΔT from 27 C and R_B16 the array at code 16 at the same temperature. gm, R_B
+and R_B16 are operating-point values of the instance (`@n1[gm]` in ngspice), and each of the four
+sinks carries gm times a fitted voltage whose power of R_B/R_B16 drifts with temperature. The
+model is continuous-time only.
+
+The model bench (`signoff sim signoff/atigm.toml model --corner tt`, command bench
+benches/model.py) fits the model at the corner it runs at. It forces the loop's current into rb
+with the core unpowered at codes 0, 16 and 31 in both ranges at -40, 27 and 85 C, and fits the
+unit's heads and body (from the two strings' unit lengths), the switches and their temperature
+coefficients. It then runs the whole IP at the same codes and temperatures and fits f0, a1, a2 and
+p of each range. It compiles the model with openvaf, runs it in ngspice and compares it with M1's
+gm at every code at 27 C and at codes 0, 4, 10, 22, 28 and 31 from -40 to 85 C in both ranges. Each
+of the 136 comparisons is printed as gm_model_error_pct, and `make typical` and `make test` print
+them as a table. The bench takes about 25 s on the extracted core.
+
+At tt on the extracted core the model is within -0.63 to +0.61 % of the transistors, worst at codes
+0 and 31 at the ends of the temperature range (`signoff sim signoff/atigm.toml model --corner tt`).
+The fitted p is 0.121 in the 100 µS range and 0.138 in the 200 µS range, and gm·R_B at code 16 and
+27 C is 0.924 and 0.830. The sinks' current is within ±1.1 %.
+
 ## Results
 
 The extracted column is the worst figure over the corners that each row names, from `signoff run
@@ -119,7 +150,7 @@ low R and C). The gm_trimmed rows are trimmed at 27 C and 1.8 V by the tester's 
 | gm_supply (1.62 to 1.98 V) | < 1 % | 0.37 %, tt | 0.36 %, tt | met |
 | iq_high (200 µS, outputs excluded) | ≤ 150 µA | 91.1 µA, tt | 91.6 µA, tt | met |
 | trim_span (switches counted) | ≥ 20 % | 27.2 %, ff | 27.2 %, ff (also on the core alone) | met |
-| model_gm | ±2 % | none | none | pending, the model is not built yet |
+| model_gm (tt, -40 to 85 C, codes, both ranges) | ±2 % | -0.63 %, tt (model bench alone) | -0.63 %, tt | met |
 
 At code 16 each output delivers 6.94 µA in the 100 µS range and 22.5 µA in the 200 µS range at
 tt on the extracted core (operating point of the startup bench in the same CI run). The layout
@@ -130,7 +161,11 @@ The planted faults of `signoff run signoff/atigm.toml` in the same run: with C1 
 comp_criterion reads 1.07 to 1.30 over the corners, codes and ranges, and fails; the loop-gain peak
 reaches only 0.75 (ff), so the same patch against loop_gain stays a listed miss. With the start-up
 injector's drain on nb, in the schematic and the layout alike, the output never settles and
-startup reads the whole 50 µs at every corner.
+startup reads the whole 50 µs at every corner. With string A's segment-4 switch gated by trim3 instead of trim2
+(the patch changes scripts/rtrim.py and the schematic it types out, and the layout script takes the
+switch's gate net from the same script, so LVS still matches), codes 0, 16 and 31, where the model
+is fitted, are unchanged and model_gm reads -7.95 to +7.18 % (`signoff sim` of the model bench on
+a patched copy).
 
 Every loop and bias device keeps 46 mV or more of vds - vdsat at the codes the trim reaches at tt,
 ss and ff (table in doc/design_notes.rst, "Saturation margins at the three corners", schematic).
@@ -148,7 +183,6 @@ notes, "Start-up's settle check read the simulator's tolerance").
 
 `signoff/pending`, which CI prints, lists what is not met or not built:
 
-- model_gm, the model and the model fault: the Verilog-A model of gm and its bench are not built.
 - the datasheet, with the trim procedure of doc/design_notes.rst.
 - the c1_tenth fault against loop_gain, a listed miss: with C1 at a tenth the loop-gain peak rises
   only to 0.75. The same patch fails comp_criterion, and that entry is caught.
@@ -195,4 +229,5 @@ bench, a .dc sweep of the extracted core, is the next at about 70 s.
 | tests/ | pytest tests of the measurements, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | signoff's configurations, the locked limits and the pending list |
 | crossings/ | the crossings as corners, for `make crossings` |
+| model/ | the Verilog-A model of gm |
 | doc/ | design review, design notes, crossings and the layout plot |
