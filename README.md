@@ -121,8 +121,8 @@ them as a table. The bench takes about 25 s on the extracted core.
 
 At tt on the extracted core the model is within -0.63 to +0.61 % of the transistors, worst at codes
 0 and 31 at the ends of the temperature range (`signoff sim signoff/atigm.toml model --corner tt`).
-The fitted p is 0.121 in the 100 µS range and 0.138 in the 200 µS range, and gm·R_B at code 16 and
-27 C is 0.924 and 0.830. The sinks' current is within ±1.1 %.
+The fitted p is 0.121 in the 100 µS range and 0.138 in the 200 µS range, and the fitted f0 (gm·R_B
+at code 16 and 27 C) is 0.924 and 0.830. The sinks' current is within ±1.1 %.
 
 ## Results
 
@@ -150,7 +150,7 @@ low R and C). The gm_trimmed rows are trimmed at 27 C and 1.8 V by the tester's 
 | gm_supply (1.62 to 1.98 V) | < 1 % | 0.37 %, tt | 0.36 %, tt | met |
 | iq_high (200 µS, outputs excluded) | ≤ 150 µA | 91.1 µA, tt | 91.6 µA, tt | met |
 | trim_span (switches counted) | ≥ 20 % | 27.2 %, ff | 27.2 %, ff (also on the core alone) | met |
-| model_gm (tt, -40 to 85 C, codes, both ranges) | ±2 % | -0.63 %, tt (model bench alone) | -0.63 %, tt | met |
+| model_gm (tt, -40 to 85 C, codes, both ranges) | ±2 % | -0.63 %, tt (`signoff sim signoff/atigm.toml model --corner tt --schematic`) | -0.63 %, tt | met |
 
 At code 16 each output delivers 6.94 µA in the 100 µS range and 22.5 µA in the 200 µS range at
 tt on the extracted core (operating point of the startup bench in the same CI run). The layout
