@@ -10,7 +10,7 @@ export PATH := $(abspath $(BIN)):$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup tables build layout layout-png typical test pytest signoff crossings supply-sweep clean
+.PHONY: setup tables build layout layout-png typical test pytest signoff crossings supply-sweep datasheet clean
 
 $(BIN)/.ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -58,6 +58,10 @@ crossings: build
 # lowest supply at which start-up, trim and the sinks hold, at ss and tt (not in CI)
 supply-sweep: build
 	$(BIN)/python scripts/crossings.py supply
+
+# the datasheet's plots in doc/, from signoff sim runs kept in build/datasheet/ (not in CI)
+datasheet: build
+	$(BIN)/python scripts/datasheet.py
 
 clean:
 	rm -rf build $(VENV)
