@@ -1,0 +1,390 @@
+Atigm datasheet
+===============
+
+Atigm is a constant-gm bias generator for SKY130 at 1.8 V. A beta-multiplier loop with a 1:4 NMOS
+pair forces the transconductance of its unit NMOS M1 to 1/R_B, where R_B is a trimmed res_high_po
+network. The reference gm is 100 µS or 200 µS, chosen by the rng pin, so the gain of an LNA or a
+mixer biased from Atigm tracks one on-chip resistor instead of process. Four cascoded NMOS sinks
+hand copies of M1's current (the unit current I_ref) to the blocks that use it. A 5-bit code on the
+trim pins sets R_B, and a replica of M1 on three test pins lets a tester measure gm and choose each
+range's code at 27 C.
+
+Block diagram
+-------------
+
+::
+
+   vdd ──┬──────────────────────────────────────────────────────────────┐
+         │ atigm_core (drawn)                                           │
+         │   loop: MP1, MP2 1:1 pfet_01v8_lvt, cascoded on vcp          │
+         │         M1 (1 unit) : M2 (4 units), cascoded on vcn          │
+         │   test access: replica MR of M1, gate on tg, drain on td;    │
+         │         switch from nb to tg, gate on tst                    │
+         │   M2's source on rb ── trim array: string A ‖ (rng) string B │
+         │         fixed part + segments of 16, 8, 4, 2, 1 LSB,         │
+         │         each shunted by an NMOS switch on trim4..trim0       │
+         │   start-up: sense on nb, injectors pull pg and vcp low       │
+         ├──────────────────────────────────────────────────────────────┤
+         │ atigm_casbias: vcn, vcp, vcs, nbo from copies on pg          │
+         │ atigm_c1: MIM capacitor, 10.8 pF, from pg to vdd             │
+         └──────┬───────────────────────────────────────────────────────┘
+                nbo, vcs ──► 4 × atigm_sink ──► iout0 .. iout3
+
+The loop's gain is positive and below one, so it settles at the one non-zero current where gm of
+M1 equals 1/R_B. C1 on the PMOS mirror node keeps it stable with up to 3 pF across R_B, and the
+start-up circuit pulls it out of the zero-current state and then turns off. The core is drawn. The
+cascode bias generator, C1 and the sinks are schematic cells in this version.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 20 54
+
+   * - Port
+     - Direction
+     - State in use
+     - Description
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     -
+   * - vss
+     - ground
+     - 0 V
+     - substrate and all sources
+   * - rng
+     - input
+     - static
+     - 0 selects 100 µS, 1 selects 200 µS
+   * - trim0 … trim4
+     - input
+     - static, the code of the range on rng
+     - R_B trim code, trim4 is the MSB. A 1 shorts its segment, so a higher code gives a lower R_B
+       and a higher gm. Code 16 is nominal
+   * - iout0 … iout3
+     - output
+     - into a load between 0.4 and 1.4 V
+     - NMOS sinks, each one unit current I_ref
+   * - tst
+     - input (test)
+     - tied to vss
+     - 1 joins nb (M1's gate) to tg, so that a voltmeter on tg reads nb
+   * - tg
+     - analog (test)
+     - tied to vss
+     - gate of the replica MR. The tester reads nb here with tst = 1, then forces it a few mV
+       either side with tst = 0
+   * - td
+     - analog (test)
+     - tied to vss
+     - drain of MR through its cascode. The tester holds it at 1 V and reads its current
+
+rng, the trim pins and tst are static CMOS levels at vdd and drive switch gates directly, with no
+buffer, register or clock. Each range has its own trim code, found by trimming in that range, so
+the trim pins must change together with rng. A code found in one range and used in the other
+leaves an error of about 3 % at the fast corner. With tst, tg and td at vss the test switch is off
+and the replica carries no current.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply vdd
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Voltage on iout0 … iout3
+     - 0.4 to 1.4 V
+   * - Trim
+     - once, at 27 C and vdd = 1.8 V, in each range
+
+Electrical characteristics
+--------------------------
+
+Each figure names its view and the run that made it. "Extracted" means the drawn core's netlist
+extracted with its capacitance, with the bias generator, C1 and the sinks as schematics and
+estimated wire loads between them. The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and
+C) and ff (85 C, 1.98 V, low R and C). A worst figure is taken over tt, ss and ff, both ranges and
+the codes that the run covers, and gives the corner where it falls. The runs are listed below the
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 22 12 20
+
+   * - Parameter
+     - Conditions
+     - Value
+     - Specification
+     - Source
+   * - Reference gm, trimmed
+     - tt, nominal sample, trimmed and read at 27 C
+     - 99.35 µS (100 µS range, code 16), 200.41 µS (200 µS range, code 17)
+     -
+     - extracted, run T
+   * - Reference gm error after the 27 C trim
+     - every corner, read at 27 C and 1.62, 1.8 and 1.98 V, mean ± 3σ of 30 mismatch samples, worse
+       side
+     - -2.61 % (100 µS, ss, 1.62 V), -1.88 % (200 µS, ss, 1.62 V)
+     - ±4 %
+     - extracted, run CI
+   * - gm at code 16 before trim
+     - 27 C, 1.8 V, nominal sample
+     - -0.65 % (100 µS) and -1.41 % (200 µS) at tt. -11.0 to -11.4 % at ss and +12.1 to +13.3 % at
+       ff (both ranges)
+     - ±3 % at tt
+     - extracted, runs T and TS
+   * - Trim code
+     - 27 C, 1.8 V, by the trim procedure below
+     - 16 (100 µS) and 17 (200 µS) at tt, 23 at ss and 8 at ff in both ranges (nominal sample).
+       Over 30 mismatch samples 15 to 21 at tt, 21 to 27 at ss and 6 to 12 at ff
+     - 2 to 29 (nominal sample)
+     - extracted, runs D and TS
+   * - gm drift after the 27 C trim
+     - -40 to 85 C, every corner at its own supply, against gm at 27 C
+     - 3.27 % (100 µS, ff), 4.79 % (200 µS, ss)
+     - ±10 %
+     - extracted, run CI
+   * - gm change with supply
+     - 1.62 to 1.98 V, 27 C, tt
+     - 0.36 %
+     - < 1 %
+     - extracted, run CI
+   * - Output current, each of iout0 … iout3
+     - tt, trimmed code, into a diode-connected PMOS load on 1.8 V
+     - 6.94 µA (100 µS, code 16), 23.20 µA (200 µS, code 17)
+     -
+     - extracted, runs S16 and S17
+   * - Ratio of the two ranges' output currents
+     - tt, each range at its trimmed code
+     - 3.34 (3.23 with both ranges at code 16)
+     -
+     - extracted, runs S16 and S17
+   * - Output current change
+     - output at 0.4 to 1.4 V, codes 16 and 31
+     - 0.36 % (ss)
+     - < 2 % at ss
+     - extracted, run CI
+   * - Headroom of the loop and bias devices
+     - vds - vdsat at the codes the trim reaches, every corner, 1.62 and 1.98 V
+     - 46 mV or more
+     -
+     - schematic, margins deck (Design notes, "Saturation margins at the three corners")
+   * - Start-up time
+     - to within 1 % of the final output current, after the end of a 10 µs supply ramp, code 16
+     - 0.19 µs (ss)
+     - ≤ 20 µs
+     - extracted, run CI
+   * - Loop-gain peak
+     - 3 pF across R_B, codes 0 and 31, all frequencies
+     - 0.694 (ff)
+     - < 0.9
+     - extracted, run CI
+   * - Compensation criterion wp2/wz1
+     - 3 pF across R_B, codes 0 and 31
+     - 0.249 (ff)
+     - ≤ 1
+     - extracted, run CI
+   * - Quiescent current
+     - tt, code 16, output currents excluded
+     - 91.6 µA (200 µS), 29.1 µA (100 µS)
+     - ≤ 150 µA (200 µS)
+     - extracted, runs CI (200 µS) and Q (100 µS)
+   * - R_B at code 16, switches counted
+     - tt, core unpowered, the range's unit current forced into rb
+     - 9.31 kΩ (100 µS), 4.20 kΩ (200 µS)
+     -
+     - extracted core, run R
+   * - gm·R_B at code 16
+     - tt, gm of run T, R_B of run R
+     - 0.925 (100 µS), 0.828 (200 µS)
+     -
+     - extracted, runs T and R
+   * - Trim span in R_B, switches counted
+     - code 0 and code 31 against code 16
+     - +28.9 % and -27.4 % at tt. At least 27.2 % either way at every corner (ff)
+     - ≥ 20 % either way
+     - extracted core, runs R and CI
+   * - Trim step (LSB)
+     - one code
+     - 1.88 % of R_B at code 16 (tt, both ranges). 1.64 % in gm from code 16 to 17 (200 µS, tt)
+     -
+     - extracted, runs R and T
+   * - Lowest working supply
+     - start-up, trim and sinks, ss at -40 C and tt, nominal sample
+     - 1.30 V or below (the sweep stops at 1.30 V)
+     -
+     - extracted, run SW
+   * - Area of the drawn core
+     - atigm_core (loop, test access, trim array, start-up)
+     - 120.3 × 389.3 µm, 46,831 µm²
+     -
+     - layout, run CI core
+   * - Model against the transistors (model_gm)
+     - tt, -40 to 85 C, codes 0 to 31, both ranges, worst error
+     - not run yet
+     - ±2 %
+     - model and extracted, run M
+
+R_B sits below the nominal 10 kΩ and 5 kΩ at code 16 because gm·R_B is below one. That comes from
+M2's body effect (its source sits on rb, above vss), and gm·R_B is lower still in the 200 µS range,
+where M1 and M2 run at a higher inversion level. The trim array's string B is a scaled copy of
+string A, so that code 16 centres both ranges. The drawn core's area leaves out the bias generator,
+C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
+
+.. list-table:: Runs
+   :header-rows: 1
+   :widths: 10 60 30
+
+   * - Run
+     - Command
+     - View
+   * - CI
+     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit 2e54472
+       (results table of the README)
+     - extracted
+   * - CI core
+     - ``signoff run signoff/atigm_core.toml`` in the same CI run
+     - drawn core, DRC, LVS and extraction
+   * - T
+     - ``signoff sim signoff/atigm.toml trim --corner tt --samples 0``
+     - extracted
+   * - TS
+     - ``signoff sim signoff/atigm.toml trim --corner CORNER`` for tt, ss and ff, with 30 mismatch
+       samples
+     - extracted
+   * - D
+     - ``signoff sim signoff/atigm.toml drift --corner CORNER`` for tt, ss and ff, run by ``make
+       datasheet``
+     - extracted
+   * - S16
+     - ``signoff sim signoff/atigm.toml startup --corner tt``, operating point before the
+       transient, run by ``make datasheet``
+     - extracted
+   * - S17
+     - ``signoff sim signoff/atigm.toml startup --corner tt --at code=17``, operating point
+     - extracted
+   * - Q
+     - ``signoff sim signoff/atigm.toml iq --corner tt``
+     - extracted
+   * - R
+     - ``signoff sim signoff/atigm.toml rspan --corner tt``
+     - extracted core alone
+   * - SW
+     - ``make supply-sweep`` and the start-up re-run after it (Crossings and supply sweep, "Supply
+       sweep")
+     - extracted
+   * - M
+     - ``signoff sim signoff/atigm.toml model --corner tt``
+     - model, fitted at the corner it runs at, against the extracted core
+
+Runs T, TS, D, S16, S17, Q and R were made on the version that added this datasheet, whose circuit
+is that of commit 2e54472.
+
+Trim procedure
+--------------
+
+Atigm is trimmed once, at 27 C and vdd = 1.8 V, with its outputs on their loads. Each range is
+trimmed on its own, with rng set to that range, and gives its own code. The tester measures gm of
+the replica MR, which sits in M1's matched row with its own cascode, so that its drain follows
+M1's. Hold td at 1 V with a source that reads its current, and take these steps for each code that
+the search visits:
+
+1. Set the trim pins to the code. Set tst = 1, then read V0 at tg with the voltmeter and I0 at td.
+2. Set tst = 0 and drive tg from the source. Force tg at V0 - 5 mV and at V0 + 5 mV and read the
+   td current at each. The slope S is their difference over 10 mV. Force tg at V0 and read the td
+   current I.
+3. Force tg at V1 = V0 + (I0 - I)/S, where the td current equals I0 again. Then force V1 - 5 mV and
+   V1 + 5 mV. The tester's gm is the difference of the td currents at these two over 10 mV.
+
+Every forced voltage is the source's setting nearest the one asked for. Step 3 takes the 10 mV
+step around the point where MR carries the current read with tst = 1, so only the ammeter decides
+where the step is taken, and an offset between the voltmeter and the source drops out.
+
+The code is found by a binary search, since gm rises with the code:
+
+1. Start with the bounds -1 and 32.
+2. While the bounds are more than one code apart, measure the code halfway between them (rounded
+   up, so the first is code 16). A gm below the target makes that code the lower bound, and any
+   other gm makes it the upper bound. At most six codes are measured.
+3. Keep whichever of the two bounds has its gm nearer the target. A bound outside 0 to 31 is never
+   kept. On a tie keep the code nearer 16.
+
+The target is the tester's gm, not the reference gm. It is 98.3 µS in the 100 µS range and
+198.2 µS in the 200 µS range. MR's cascode lets MR's drain fall a little as the step raises its
+current, so the tester reads gm 1.7 % and 0.9 % below M1's, and the targets take that out. For
+example, at tt the 100 µS range keeps code 16 (M1 at 99.35 µS) and the 200 µS range keeps code 17
+(200.41 µS, run T).
+
+Store both codes. In use, set rng and the trim pins together: the 100 µS code with rng = 0 and
+the 200 µS code with rng = 1. After the trim, tie tst, tg and td to vss.
+
+The procedure needs these instruments. The errors come from comparing the trim bench's tester model
+(0.1 mV voltmeter with a 1 mV offset, 50 µV source, 1 nA ammeter) with ideal instruments on the 30
+tt samples, on the schematic (Design notes, "Datasheet trim procedure"). Both chose the same codes
+in every sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instrument
+     - Requirement
+     - Error it adds to gm
+   * - Ammeter on td
+     - 1 nA resolution, gain within 0.1 %
+     - up to 0.10 % (σ 0.04 %) at 100 µS and 0.04 % (σ 0.02 %) at 200 µS from the resolution, plus
+       the gain error
+   * - Source on tg
+     - 50 µV resolution, the 10 mV step within 10 µV
+     - 0.1 % for each 10 µV of step error
+   * - Voltmeter on tg
+     - 0.1 mV resolution, input resistance of 1 GΩ or more, offset against the source up to 1 mV
+     - none seen, because the procedure removes the offset
+
+The replica's own mismatch against M1 remains after the trim. Its sigma is 0.54 % in the 100 µS
+range and 0.25 % in the 200 µS range at tt on the extracted core (run TS), and it is the largest
+term of the trimmed gm error in the table above.
+
+Curves
+------
+
+The plots are made by ``make datasheet`` (scripts/datasheet.py), which runs each bench with
+``signoff sim signoff/atigm.toml BENCH --corner CORNER`` and draws from what the runs leave. The
+transistor curves are on the extracted core.
+
+.. figure:: datasheet_gm_code.png
+
+   Reference gm against trim code at tt and 27 C, transistors and the model, and the model's error
+   at every code (27 C) and at codes 0, 4, 10, 22, 28 and 31 from -40 to 85 C (model bench at tt).
+
+.. figure:: datasheet_gm_temp.png
+
+   Reference gm against temperature after the 27 C trim at tt, ss and ff, each at the corner's
+   supply and at the code its trim kept (drift bench), with the model fitted at the same corner
+   (model bench at tt, ss and ff).
+
+.. figure:: datasheet_loop_gain.png
+
+   Loop-gain magnitude with 3 pF across R_B at the worst case of the loopgain bench's runs at tt,
+   ss and ff (codes 0 and 31 in both ranges), which is ff, 200 µS range, code 31 with a peak of
+   0.694.
+
+.. figure:: datasheet_startup.png
+
+   iout0 during a 10 µs supply ramp from 0 V at tt, ss and ff, code 16 (startup bench). The
+   dashed line marks the end of the ramp, and the legend gives each operating point.
+
+.. figure:: datasheet_sink.png
+
+   iout0 against its voltage at tt and ss, codes 16 and 31 (sink bench), and its change from the
+   current at 0.9 V.
+
+.. figure:: atigm_core_layout.png
+
+   Plan view of the drawn core, 120.3 × 389.3 µm (layout/plot.py, called by the generator).

@@ -10,6 +10,9 @@ positive-feedback loop stable with 3 pF across R_B, and a start-up circuit pulls
 the zero-current state. A replica of M1 on three test pins lets a tester measure gm and choose each
 range's trim code at 27 C.
 
+The [Atigm datasheet](doc/datasheet.rst) is written for users of the IP, with its characteristics,
+trim procedure and curves.
+
 The core (loop, test access, R_B trim array and start-up) is drawn, passes DRC in KLayout and
 Magic and LVS, and every bench simulates its extracted netlist (capacitance only). The cascode bias
 generator, C1 and the sinks are still schematic leaf cells, with estimated wire loads between them.
