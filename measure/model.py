@@ -1,5 +1,6 @@
 """The gm model's R_B and loop term, and their fit from block runs."""
 
+import argparse
 import math
 import re
 import sys
@@ -7,6 +8,8 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
+
+from measure import cli, tables
 
 # trim0 .. trim4
 WEIGHTS = (1, 2, 4, 8, 16)
@@ -239,32 +242,6 @@ def error_pct(model, transistors):
     return 100 * (model / transistors - 1)
 
 
-COMPARE_HEADER = ["range", "code", "temp_c", "gm_transistor_s", "gm_model_s", "error_pct"]
-
-
-def read_compare(path):
-    """(range, code, temperature, transistor gm, model gm, error) from the model bench's comparison table."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].lstrip("# ").split() != COMPARE_HEADER:
-        raise ModelError(f"{path}: the first line is not '# {' '.join(COMPARE_HEADER)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        try:
-            rng, code, temp, transistors, fitted, error = (float(word) for word in words)
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not six numbers: {line.strip()[:80]}") from None
-        if rng not in RANGES or not math.isfinite(error):
-            raise ModelError(f"{path}:{number}: range {rng:g}, error {error}")
-        rows.append((int(rng), int(code), temp, transistors, fitted, error))
-    if not rows:
-        raise ModelError(f"{path}: no comparison")
-    return rows
-
-
 def report(rows):
     """The comparison as text: each range's codes at 27 C, its swept codes over temperature, and the worst."""
     lines = []
@@ -290,14 +267,14 @@ def report(rows):
 
 
 def main(argv=None):
-    import argparse
     parser = argparse.ArgumentParser(prog="python3 -m measure.model", description="Print the model bench's comparison.")
     parser.add_argument("table")
     args = parser.parse_args(argv)
-    print("\n".join(report(read_compare(args.table))))
+    table = tables.read_compare(args.table)
+    rows = [(int(rng), int(code), *values) for rng, code, *values in zip(*(table[name] for name in tables.COMPARE))]
+    print("\n".join(report(rows)))
     return 0
 
 
 if __name__ == "__main__":
-    from measure import cli
     sys.exit(cli.run("model", main))

@@ -26,7 +26,7 @@ SIGNOFF = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "S
     ("settle", []),
     ("tian", []),
     ("iq", []),
-    ("model", ["model_compare_garbled.txt"]),
+    ("model", ["model_compare_header.txt"]),
     ("model", ["no_such.txt"]),
     ("model", []),
 ])

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from measure import model
+from measure import model, tables
 
 CASES = Path(__file__).parent / "cases"
 ARRAY = model.Array(fixed=40, shim=10, length_a=1.68, length_b=1.15, width_a=78.4, width_b=95.44)
@@ -133,25 +133,17 @@ def test_module_defaults_are_the_drawn_array():
 
 
 def test_comparison_report_names_the_worst_in_either_order():
-    rows = model.read_compare(CASES / "model_compare.txt")
-    assert len(rows) == 5
-    assert rows[1] == (0, 0, -40.0, 8e-5, 7.96e-5, -0.5)
+    table = tables.read_compare(CASES / "model_compare.txt", codes=(0, 16, 31))
+    rows = [(int(rng), int(code), *values) for rng, code, *values in zip(*(table[name] for name in tables.COMPARE))]
     lines = model.report(rows)
-    assert lines[-1].startswith("worst -0.500 % in range 0 at code 0, -40 C")
-    assert "+0.25" in "\n".join(lines) and "+0.40" in "\n".join(lines)
+    assert lines[-1].startswith("worst +1.695 % in range 0 at code 31, 85 C, of 8 comparisons")
+    assert "-1.23" in "\n".join(lines) and "16: -0.35" in "\n".join(lines)
     assert model.report(list(reversed(rows)))[-1] == lines[-1]
-    larger = rows[:4] + [(1, 31, -40.0, 2.6e-4, 2.6156e-4, 0.6)]
-    assert model.report(larger)[-1].startswith("worst +0.600 % in range 1 at code 31")
-    assert model.report(list(reversed(larger)))[-1].startswith("worst +0.600 % in range 1 at code 31")
+    larger = rows + [(1, 31, -40.0, 2.6e-4, 2.5948e-4, -2.0)]
+    assert model.report(larger)[-1].startswith("worst -2.000 % in range 1 at code 31, -40 C")
+    assert model.report(list(reversed(larger)))[-1].startswith("worst -2.000 % in range 1 at code 31, -40 C")
 
 
-def test_comparison_report_of_a_garbled_or_missing_table(tmp_path):
+def test_comparison_report_needs_both_ranges():
     with pytest.raises(model.ModelError):
-        model.read_compare(CASES / "model_compare_garbled.txt")
-    with pytest.raises(model.ModelError):
-        model.read_compare(tmp_path / "no_such.txt")
-    (tmp_path / "headless.txt").write_text("0 16 27 1e-4 1.001e-4 0.1\n")
-    with pytest.raises(model.ModelError):
-        model.read_compare(tmp_path / "headless.txt")
-    with pytest.raises(model.ModelError):
-        model.report([row for row in model.read_compare(CASES / "model_compare.txt") if row[0] == 0])
+        model.report([(0, 16, 27.0, 1e-4, 1.001e-4, 0.1)])
