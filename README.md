@@ -90,8 +90,8 @@ tg of 0.1 mV resolution and at least 1 GΩ input (an offset of 1 mV against the 
 the procedure). The procedure, the instruments' error budget and the replica's error are in
 doc/design_notes.rst ("The trim from the test access", "Datasheet trim procedure").
 
-On the extracted core at tt the trim picks code 17 in the 100 µS range and 16 in the 200 µS range,
-for 99.3 µS and 200.4 µS, and code 16 before trim gives -1.4 % and -0.7 %
+On the extracted core at tt the trim picks code 16 in the 100 µS range and 17 in the 200 µS range,
+for 99.35 µS and 200.41 µS, and code 16 before trim gives -0.65 % and -1.41 %
 (`signoff sim signoff/atigm.toml trim --corner tt`, which `make typical` runs). Over the 30
 mismatch samples the trimmed codes span 15 to 21 at tt, 21 to 27 at ss and 6 to 12 at ff (same
 command at each corner). The replica's error against M1 has a sigma of 0.54 % in the 100 µS range and
