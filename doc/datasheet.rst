@@ -227,10 +227,12 @@ table.
      -
      - layout, run CI core
    * - Model against the transistors (model_gm)
-     - tt, -40 to 85 C, codes 0 to 31, both ranges, worst error
-     - not run yet
-     - ±2 %
-     - model and extracted, run M
+     - tt, every code at 27 C and codes 0, 4, 10, 22, 28 and 31 from -40 to 85 C, both ranges,
+       136 points
+     - -0.63 % to +0.61 % (worst in the 200 µS range, code 0 at 85 C). Fitted and compared at ss
+       and ff as well: -0.68 % to +0.67 % and -0.58 % to +0.78 %
+     - ±2 % at tt
+     - model against extracted, run M
 
 R_B sits below the nominal 10 kΩ and 5 kΩ at code 16 because gm·R_B is below one. That comes from
 M2's body effect (its source sits on rb, above vss), and gm·R_B is lower still in the 200 µS range,
@@ -281,11 +283,12 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
        sweep")
      - extracted
    * - M
-     - ``signoff sim signoff/atigm.toml model --corner tt``
+     - ``signoff sim signoff/atigm.toml model --corner CORNER`` for tt, ss and ff, run by ``make
+       datasheet``
      - model, fitted at the corner it runs at, against the extracted core
 
-Runs T, TS, D, S16, S17, Q and R were made on the version that added this datasheet, whose circuit
-is that of commit 2e54472.
+Runs T, TS, D, S16, S17, Q, R and M were made on the version that added this datasheet, whose
+circuit is that of commit 2e54472.
 
 Trim procedure
 --------------
@@ -350,6 +353,66 @@ in every sample.
 The replica's own mismatch against M1 remains after the trim. Its sigma is 0.54 % in the 100 µS
 range and 0.25 % in the 200 µS range at tt on the extracted core (run TS), and it is the largest
 term of the trimmed gm error in the table above.
+
+Model
+-----
+
+model/atigm.va is a Verilog-A model of Atigm for OpenVAF, with the IP's ports. It is compiled with
+``openvaf model/atigm.va -o atigm.osdi`` and loaded in ngspice with ``pre_osdi atigm.osdi``. The
+module is named ``atigm``, and its parameter defaults are the fit at tt, so a plain ``.model
+atigm_tt atigm`` gives the typical part::
+
+   .model atigm_tt atigm
+   n1 vdd 0 rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 atigm_tt
+
+The model reads rng and the trim pins as voltages, each on above half of vdd. It builds R_B from
+the code as the array is drawn: 40 fixed units and segments of 16, 8, 4, 2 and 1 units, each with
+a shim of a tenth of a unit and shunted by its switch, and in the 200 µS range string B in parallel
+through its own switch. Each unit is its heads plus its body per µm times its length, and heads,
+body and switches each carry their own first- and second-order temperature coefficients. The
+reference gm is then
+
+.. math::
+
+   g_m = \frac{f_0 \, (1 + a_1 \Delta T + a_2 \Delta T^2) \, (R_B / R_{B16})^p}{R_B}
+
+for the selected range, with ΔT from 27 C and R_B16 the array at code 16 at the same temperature.
+gm·R_B rises with R_B because the loop runs at a lower inversion level, which the power p carries.
+Each of iout0 … iout3 sinks gm times a fitted voltage of the same form, whose power of R_B/R_B16
+also drifts with temperature and bends, and falls off below about 0.2 V. The model's gm, R_B,
+R_B16 and unit current are operating-point values of the instance (``@n1[gm]``, ``@n1[rb]``,
+``@n1[rb16]``, ``@n1[iref]``). It turns on above 1.3 V, the lowest supply of the supply sweep. It
+draws no supply current and nothing at tst, tg or td, and it does not model start-up, the loop's
+dynamics or mismatch. It is continuous-time only.
+
+The model bench fits every parameter at the corner it runs at, from block runs of the extracted
+core: R_B with the core unpowered at codes 0, 16 and 31 in both ranges at -40, 27 and 85 C, which
+sets the heads and body (from the two strings' unit lengths of 1.68 and 1.15 µm), the switches and
+their temperature coefficients, and the whole IP at the same codes and temperatures, which sets
+f0, a1, a2 and p of each range. The fit at tt (run M):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - 100 µS range
+     - 200 µS range
+   * - f0 (gm·R_B at code 16, 27 C)
+     - 0.924
+     - 0.830
+   * - a1, a2 (per C, per C²)
+     - -1.48e-4, 7.20e-7
+     - -3.54e-4, 9.94e-7
+   * - p
+     - 0.121
+     - 0.138
+
+The unit's heads are 72.8 Ω and its body 56.6 Ω/µm at 27 C, and the switches 755 Ω·µm (9.6 Ω for a
+string A switch), with first-order coefficients of 1.0e-4, 5.0e-4 and 3.1e-3 per C. The whole set,
+at each corner, is in the model bench's run folder (model_params.txt). The model's gm is within
+-0.63 % to +0.61 % of the transistors at tt and its sink current within ±1.1 %. Against the
+transistors it is best at 27 C (within ±0.22 % at every code) and worst at codes 0 and 31 at the
+ends of the temperature range, where p changes a little with temperature.
 
 Curves
 ------

@@ -115,8 +115,9 @@ come from a second reading of the plan, and D1 to D4 from a review of the first 
      - serious
      - The port table in the README says that each range has its own code, found in that range,
        and that the pins must change with rng. The trim procedure in the design notes trims each
-       range separately with rng set to it, and the datasheet will say the same.
-     - The trim bench, which searches each range on its own. The datasheet is pending.
+       range separately with rng set to it, and the datasheet's trim procedure says the same,
+       with both codes stored and set together with rng.
+     - The trim bench, which searches each range on its own, and the datasheet ("Trim procedure").
    * - N1
      - Tian's probe between pd and pg, with MP2's gate on pg, opened MP2's own diode connection
        as well, so the return ratio read 200 to 980 instead of the loop's 0.45 to 0.65 (loopgain
@@ -162,11 +163,13 @@ come from a second reading of the plan, and D1 to D4 from a review of the first 
      - At ss, -40 C the loop starts only when the ramping supply reaches about 1.49 V.
      - minor
      - None needed for the rows. ``make supply-sweep`` records the lowest supply at which start-up,
-       trim reach and the sink still hold, at ss, -40 C and at tt, and the datasheet will state it.
+       trim reach and the sink still hold, at ss, -40 C and at tt, and the datasheet states it
+       (1.30 V or below).
      - ``make supply-sweep``, recorded with its failures in doc/crossings.rst.
    * - D4
      - R_B at code 16 is about 9.3 kΩ and 4.2 kΩ, not 10 kΩ and 5 kΩ, because M2's body effect
        makes gm·R_B about 0.92 and 0.84.
      - minor
-     - None in the circuit. The datasheet (pending) gives R_B at code 16 in each range and why.
+     - None in the circuit. The datasheet gives R_B at code 16 in each range (9.31 kΩ and
+       4.20 kΩ at tt) with gm·R_B, and why.
      - ``rspan``, which prints rb16_low_ohm and rb16_high_ohm.

@@ -186,7 +186,6 @@ notes, "Start-up's settle check read the simulator's tolerance").
 
 `signoff/pending`, which CI prints, lists what is not met or not built:
 
-- the datasheet, with the trim procedure of doc/design_notes.rst.
 - the c1_tenth fault against loop_gain, a listed miss: with C1 at a tenth the loop-gain peak rises
   only to 0.75. The same patch fails comp_criterion, and that entry is caught.
 
@@ -209,6 +208,7 @@ make layout        # the core's GDS into build/layout/
 make layout-png    # the plan view in doc/
 make crossings     # short benches at the crossings, outside CI
 make supply-sweep  # lowest supply at which start-up, trim and the sinks hold, outside CI
+make datasheet     # the datasheet's plots in doc/ from signoff sim runs at tt, ss and ff, outside CI
 ```
 
 `.ci/run` installs what is missing and calls `make test`. The whole CI run took 410 s on 8 cores on
@@ -233,4 +233,4 @@ bench, a .dc sweep of the extracted core, is the next at about 70 s.
 | signoff/ | signoff's configurations, the locked limits and the pending list |
 | crossings/ | the crossings as corners, for `make crossings` |
 | model/ | the Verilog-A model of gm |
-| doc/ | design review, design notes, crossings and the layout plot |
+| doc/ | datasheet and its plots, design review, design notes, crossings |
