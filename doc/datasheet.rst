@@ -248,8 +248,9 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
      - Command
      - View
    * - CI
-     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit 2e54472
-       (results table of the README)
+     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit 6f17b02
+       (results table of the README). The run at commit 2e54472, before the model, gave the same
+       figures
      - extracted
    * - CI core
      - ``signoff run signoff/atigm_core.toml`` in the same CI run

@@ -133,8 +133,8 @@ The extracted column is the worst figure over the corners that each row names, f
 signoff/atigm.toml` in the CI run on a clean clone (atigm_core extracted, the other leaves
 schematic with estimated wire loads), and trim_span also from `signoff run
 signoff/atigm_core.toml` on the core alone. The schematic column comes from `signoff sim
-signoff/atigm.toml trim drift supply sink startup loopgain iq rspan --schematic -j 4` on the same
-version. The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and C) and ff (85 C, 1.98 V,
+signoff/atigm.toml trim drift supply sink startup loopgain iq rspan --schematic -j 4` at commit
+2e54472, whose circuit this version keeps, and the model row from its own run. The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and C) and ff (85 C, 1.98 V,
 low R and C). The gm_trimmed rows are trimmed at 27 C and 1.8 V by the tester's procedure and read at
 27 C and each supply, with 30 mismatch samples.
 
@@ -167,8 +167,8 @@ injector's drain on nb, in the schematic and the layout alike, the output never 
 startup reads the whole 50 µs at every corner. With string A's segment-4 switch gated by trim3 instead of trim2
 (the patch changes scripts/rtrim.py and the schematic it types out, and the layout script takes the
 switch's gate net from the same script, so LVS still matches), codes 0, 16 and 31, where the model
-is fitted, are unchanged and model_gm reads -7.95 to +7.18 % (`signoff sim` of the model bench on
-a patched copy).
+is fitted, are unchanged and model_gm reads -7.95 to +7.18 % with 66 of its 136 values outside
+±2 %, so the fault is caught (its fault run in the same CI run).
 
 Every loop and bias device keeps 46 mV or more of vds - vdsat at the codes the trim reaches at tt,
 ss and ff (table in doc/design_notes.rst, "Saturation margins at the three corners", schematic).
@@ -211,13 +211,14 @@ make supply-sweep  # lowest supply at which start-up, trim and the sinks hold, o
 make datasheet     # the datasheet's plots in doc/ from signoff sim runs at tt, ss and ff, outside CI
 ```
 
-`.ci/run` installs what is missing and calls `make test`. The whole CI run took 410 s on 8 cores on
-a clean clone with an empty HOME (the last run, of this version; two before it took 448 and 441 s).
-It ends with SIGNOFF PASS for atigm_core and SIGNOFF OPEN for atigm with exactly the items of
-`signoff/pending`, and its figures are those of the results table. The spec check of
-signoff/atigm.toml took 340 s of it, and the trim bench most of that: 273 ngspice runs of the
-extracted core (a nominal run and 90 mismatch runs at each corner) over about 276 s. The sink
-bench, a .dc sweep of the extracted core, is the next at about 70 s.
+`.ci/run` installs what is missing and calls `make test`. The whole CI run took 498 s on 8 cores on
+a clean clone with an empty HOME (the last run, at commit 6f17b02, whose circuit and benches this
+version keeps). It ends with SIGNOFF PASS for atigm_core and SIGNOFF OPEN for atigm with exactly the
+items of `signoff/pending`, and its figures are those of the results table. The spec check of
+signoff/atigm.toml took 402 s of it, and the trim bench most of that: 273 ngspice runs of the
+extracted core (a nominal run and 90 mismatch runs at each corner). The sink bench, a .dc sweep of
+the extracted core, is the next at about 70 s, and the model bench took 20 s. The four fault runs
+took 34 s together.
 
 ## Layout of the repository
 
