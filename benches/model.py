@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import model, wrdata  # noqa: E402
+from measure import model, tables, wrdata  # noqa: E402
 from measure.bench import KEYS, PINS, BenchError, Deck, main, pin_lines, simulate  # noqa: E402
 
 SOURCE = ROOT / "model" / "atigm.va"
@@ -32,14 +32,6 @@ def compare_points():
     points = [(rng, code, model.REFERENCE_TEMP) for rng in model.RANGES for code in range(32)]
     points += [(rng, code, temp) for rng in model.RANGES for code in SWEPT_CODES for temp in SWEPT_TEMPS]
     return points
-
-
-def vectors(path, count):
-    """The values of a file that wrdata wrote from COUNT vectors, a row for each point."""
-    data = wrdata.table(path)
-    if data.shape[1] != 2 * count:
-        raise BenchError(f"{path}: {data.shape[1]} columns where {2 * count} were expected")
-    return data[:, 1::2]
 
 
 def unpowered(setup):
@@ -66,7 +58,7 @@ def unpowered(setup):
     table_path.unlink(missing_ok=True)
     simulate(run, circuit, control)
 
-    rows = vectors(table_path, 4)
+    rows = wrdata.values(table_path, 4)
     table = {(int(rng), int(code), temp): ohms for rng, code, temp, ohms in rows}
     wanted = {(rng, code, temp) for rng in model.RANGES for code in model.FIT_CODES for temp in model.FIT_TEMPS}
     if set(table) != wanted or len(rows) != len(wanted):
@@ -158,7 +150,7 @@ def simulate_model(setup, osdi, values):
         path.unlink(missing_ok=True)
     simulate(run, circuit, control)
 
-    compared = [(int(rng), int(code), temp, gm, rb, current) for rng, code, temp, gm, rb, current in vectors(compare_path, 6)]
+    compared = [(int(rng), int(code), temp, gm, rb, current) for rng, code, temp, gm, rb, current in wrdata.values(compare_path, 6)]
     if [(rng, code, temp) for rng, code, temp, *_ in compared] != compare_points():
         raise BenchError(f"{compare_path}: the points are not those run")
 
@@ -170,10 +162,6 @@ def simulate_model(setup, osdi, values):
     curve_rows = [(rng, code, temp, gm) for (rng, code), block in zip(blocks, curves[:, 1].reshape(len(blocks), -1))
                   for temp, gm in zip(temps, block)]
     return compared, curve_rows
-
-
-def write_table(path, header, rows):
-    path.write_text("# " + " ".join(header) + "\n" + "".join(" ".join(f"{value:.9g}" for value in row) + "\n" for row in rows))
 
 
 def measure(setup):
@@ -197,9 +185,9 @@ def measure(setup):
                              f"the fit's {rb:.6g} ohm")
         rows.append((rng, code, temp, gm, gm_model, model.error_pct(gm_model, gm)))
         currents.append((rng, code, temp, current, current_model, model.error_pct(current_model, current)))
-    write_table(setup.folder / "model_compare.txt", ["range", "code", "temp_c", "gm_transistor_s", "gm_model_s", "error_pct"], rows)
-    write_table(setup.folder / "model_iout.txt", ["range", "code", "temp_c", "iout_transistor_a", "iout_model_a", "error_pct"], currents)
-    write_table(setup.folder / "model_curves.txt", ["range", "code", "temp_c", "gm_model_s"], curves)
+    tables.write(setup.folder / "model_compare.txt", tables.COMPARE, rows)
+    tables.write(setup.folder / "model_iout.txt", ["range", "code", "temp_c", "iout_transistor_a", "iout_model_a", "error_pct"], currents)
+    tables.write(setup.folder / "model_curves.txt", tables.CURVES, curves)
     (setup.folder / "model_params.txt").write_text("# name value\n" + "".join(f"{name} {value!r}\n" for name, value in values.items()))
 
     figures += [("gm_model_error_pct", row[-1]) for row in rows]

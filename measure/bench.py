@@ -237,11 +237,7 @@ class Deck:
         simulate(self.setup, self.circuit, self.control)
 
     def rows(self):
-        data = wrdata.table(self.points)
-        width = 2 * (len(KEYS) + len(self.probe.columns))
-        if data.shape[1] != width:
-            raise BenchError(f"{self.points}: {data.shape[1]} columns where {width} were expected")
-        return data[:, 1::2]
+        return wrdata.values(self.points, len(KEYS) + len(self.probe.columns))
 
     def trim(self, rows, rng):
         """Python's own search over the tester's readings, whose code ngspice's must equal."""

@@ -100,12 +100,15 @@ def read_drift(path, temps=SWEEP_TEMPS):
     return result
 
 
+def write(path, columns, rows):
+    """A table with its '# name ...' header, to nine digits."""
+    lines = ["# " + " ".join(columns)] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def write_drift(path, swept):
     """The drift bench's table from {range: (code, [(temp, gm), ...])}."""
-    lines = ["# " + " ".join(DRIFT)]
-    for rng, (code, points) in sorted(swept.items()):
-        lines += [f"{rng} {code} {round(temp, 6):g} {gm:.9e}" for temp, gm in points]
-    Path(path).write_text("\n".join(lines) + "\n")
+    write(path, DRIFT, [(rng, code, round(temp, 6), gm) for rng, (code, points) in sorted(swept.items()) for temp, gm in points])
 
 
 def read_compare(path, codes=CODES):

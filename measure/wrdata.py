@@ -63,6 +63,11 @@ def vectors(path, complex_values=False, count=None):
     return result
 
 
+def values(path, count):
+    """The values of COUNT vectors as columns, a row for each point, without their scales."""
+    return np.array([values for _, values in vectors(path, count=count)]).T
+
+
 def single(path):
     """The one value of an operating-point file that holds one vector."""
     (scale, values), = vectors(path, count=1)

@@ -59,3 +59,18 @@ def test_waveform_needs_rising_time():
     assert len(time) == len(values) == 5
     with pytest.raises(wrdata.DataError, match="does not rise"):
         wrdata.waveform(CASES / "settle_time_falls.txt")
+
+
+def test_values_of_a_wrdata_file():
+    values = wrdata.values(CASES / "model_rb.txt", 4)
+    assert values.shape == (2, 4)
+    assert list(values[1]) == [1.0, 16.0, -40.0, 4201.5]
+
+
+def test_values_of_a_garbled_or_short_file():
+    with pytest.raises(wrdata.DataError):
+        wrdata.values(CASES / "model_rb.txt", 3)
+    with pytest.raises(wrdata.DataError):
+        wrdata.values(CASES / "model_rb_garbled.txt", 4)
+    with pytest.raises(wrdata.DataError):
+        wrdata.values(CASES / "no_such.txt", 4)
