@@ -120,7 +120,7 @@ coefficients. It then runs the whole IP at the same codes and temperatures and f
 p of each range. It compiles the model with openvaf, runs it in ngspice and compares it with M1's
 gm at every code at 27 C and at codes 0, 4, 10, 22, 28 and 31 from -40 to 85 C in both ranges. Each
 of the 136 comparisons is printed as gm_model_error_pct, and `make typical` and `make test` print
-them as a table. The bench takes about 25 s on the extracted core.
+them as a table. The bench took 20 s on the extracted core in the CI run.
 
 At tt on the extracted core the model is within -0.63 to +0.61 % of the transistors, worst at codes
 0 and 31 at the ends of the temperature range (`signoff sim signoff/atigm.toml model --corner tt`).
