@@ -248,8 +248,8 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
      - Command
      - View
    * - CI
-     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit 6f17b02
-       (results table of the README). The run at commit 2e54472, before the model, gave the same
+     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit 3f7e24e
+       (results table of the README). The runs at commits 6f17b02 and 2e54472 gave the same
        figures
      - extracted
    * - CI core

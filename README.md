@@ -211,14 +211,14 @@ make supply-sweep  # lowest supply at which start-up, trim and the sinks hold, o
 make datasheet     # the datasheet's plots in doc/ from signoff sim runs at tt, ss and ff, outside CI
 ```
 
-`.ci/run` installs what is missing and calls `make test`. The whole CI run took 498 s on 8 cores on
-a clean clone with an empty HOME (the last run, at commit 6f17b02, whose circuit and benches this
-version keeps). It ends with SIGNOFF PASS for atigm_core and SIGNOFF OPEN for atigm with exactly the
-items of `signoff/pending`, and its figures are those of the results table. The spec check of
-signoff/atigm.toml took 402 s of it, and the trim bench most of that: 273 ngspice runs of the
-extracted core (a nominal run and 90 mismatch runs at each corner). The sink bench, a .dc sweep of
-the extracted core, is the next at about 70 s, and the model bench took 20 s. The four fault runs
-took 34 s together.
+`.ci/run` installs what is missing and calls `make test`. The whole CI run took 460 s on 8 cores on
+a clean clone with an empty HOME (the last run, at commit 3f7e24e; the run before it, at 6f17b02,
+took 498 s with the same figures). It ends with SIGNOFF PASS for atigm_core and SIGNOFF OPEN for
+atigm with exactly the items of `signoff/pending`, and its figures are those of the results table.
+The spec check of signoff/atigm.toml took 374 s of it, and the trim bench most of that: 273 ngspice
+runs of the extracted core (a nominal run and 90 mismatch runs at each corner). The sink bench, a
+.dc sweep of the extracted core, is the next at about 70 s, and the model bench took 20 s. The four
+fault runs took 36 s together.
 
 ## Layout of the repository
 
