@@ -1,8 +1,8 @@
 * Atigm loop gain with 3 pF across R_B: the leaves, loads, pins and Tian's probe between pd and pg
 
 * leaves of atigm with its estimated wire loads, each output loaded as the next stage would
-xcore vdd 0 rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp atigm_core
-xcasbias vdd 0 pg nb vcn vcp vcs nbo atigm_casbias
+xcore vdd 0 en enb rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp atigm_core
+xcasbias vdd 0 en enb pg nb vcn vcp vcs nbo atigm_casbias
 xc1 pg vdd atigm_c1
 cwpg pg 0 15f
 cwnb nb 0 10f
@@ -23,7 +23,9 @@ xload3 iout3 iout3 vload vload sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=1
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 
-* pins through 1 kOhm
+* pins through 1 kOhm, en at vdd
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 vrng rng_drive 0 0
 rrng rng_drive rng 1k
 vtrim0 trim0_drive 0 0

@@ -41,8 +41,8 @@ def unpowered(setup):
     table_path = run.folder / "model_rb.txt"
     lines = ["* Atigm core unpowered", f'.include "{setup.header}"', f'.include "{setup.netlist}"',
              "vdd vdd 0 0", "iforce 0 rb dc 0",
-             "xcore vdd 0 rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pg nb rb vdd vdd atigm_core"]
-    lines += [f"v{pin} {pin} 0 0" for pin in ["rng", *PINS, "tst", "tg", "td"]]
+             "xcore vdd 0 en enb rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pg nb rb vdd vdd atigm_core"]
+    lines += [f"v{pin} {pin} 0 0" for pin in ["en", "rng", *PINS, "tst", "tg", "td"]]
     circuit.write_text("\n".join(lines) + "\n")
 
     control = ["set num_threads=1", "set appendwrite", "set numdgt=15"]

@@ -98,12 +98,13 @@ class Deck:
         setup = self.setup
         lines = [f"* Atigm {setup.name} bench",
                  f'.include "{setup.header}"', f'.include "{setup.netlist}"', f'.include "{setup.top}"',
-                 "xdut vdd 0 rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 atigm",
+                 "xdut vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 atigm",
                  "vdd vdd 0 {vdd}", "vload vload 0 {vdd}"]
 
         # pins through 1 kOhm
         for pin in ["rng", *PINS, "tst"]:
             lines += [f"v{pin} {pin}_drive 0 0", f"r{pin} {pin}_drive {pin} {PIN_OHMS:g}"]
+        lines += ["ven en_drive 0 {vdd}", f"ren en_drive en {PIN_OHMS:g}"]
 
         # tg and td: the tester's instruments, which sit at vss through 1 kOhm in use
         for pin in ("tg", "td"):

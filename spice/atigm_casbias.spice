@@ -2,7 +2,13 @@
 * Each bias is a self-cascode: a diode copy of the cascode it drives, over a triode device on
 * the same gate whose drop sets the drain voltage of the device below that cascode.
 
-.subckt atigm_casbias vdd vss pg nb vcn vcp vcs nbo
+.subckt atigm_casbias vdd vss en enb pg nb vcn vcp vcs nbo
+
+* power-down: vcp to vdd, vcn, vcs and nbo to vss, so every branch and sink is off
+xmpvcp vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnvcn vcn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnvcs vcs enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnnbo nbo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcn, drain of M1 and M2
 * PMOS copy at I_ref/2: half of MP1

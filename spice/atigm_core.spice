@@ -1,10 +1,12 @@
-* atigm_core: constant-gm loop with its test access, R_B trim array and start-up (the drawn core)
+* atigm_core: constant-gm loop with its test access, R_B trim array, start-up and enable (the drawn core)
 .include atigm_loop.spice
 .include atigm_rtrim.spice
 .include atigm_startup.spice
+.include atigm_enable.spice
 
-.subckt atigm_core vdd vss rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp
-xloop vdd vss pg pd nb rb vcn vcp tst tg td atigm_loop
+.subckt atigm_core vdd vss en enb rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp
+xloop vdd vss en enb pg pd nb rb vcn vcp tst tg td atigm_loop
 xrtrim rb vss rng trim0 trim1 trim2 trim3 trim4 atigm_rtrim
-xstartup vdd vss nb pg vcp atigm_startup
+xstartup vdd vss enb nb pg vcp atigm_startup
+xenable vdd vss en enb atigm_enable
 .ends atigm_core

@@ -1,6 +1,10 @@
 * Atigm constant-gm loop
 
-.subckt atigm_loop vdd vss pg pd nb rb vcn vcp tst tg td
+.subckt atigm_loop vdd vss en enb pg pd nb rb vcn vcp tst tg td
+
+* power-down: pg to vdd and nb to vss, so neither side of the loop carries current
+xmpg pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnb nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit NMOS, wide-swing cascoded diode
 * M1: gm/ID 9.0 at 22.2 uA for 200 uS (tt), 60 um2 of gate for the 6 % mismatch budget
