@@ -96,10 +96,17 @@ The layout's generator makes a 5.73 um wide res_high_po a res_high_po_5p73, so t
 typed out with that device. The first cut took its unit length from the model's head and sheet
 values (rcon 68.05 ohm, rsheet 56.46 ohm per um), which gave l = 1.77 um for the 167.8 ohm unit. At
 tt the model adds its variation terms to both, and the unit came out at 173 ohm, so gm_center at
-code 16 fell to -3.99 % and -3.24 % (``signoff sim signoff/atigm.toml trim --corner tt``, schematic).
-The head and body per um are now fitted to two ngspice runs at tt (72.77 ohm and 56.63 ohm per um),
-which puts string A at l = 1.68 um and string B at 1.15 um. The same command then gives -1.41 % and
--0.67 %.
+code 16 fell to -3.99 % in the 200 uS range and -3.24 % in the 100 uS range (``signoff sim
+signoff/atigm.toml trim --corner tt``, schematic). The head and body per um are now fitted to two
+ngspice runs at tt (72.77 ohm and 56.63 ohm per um), which puts string A at l = 1.68 um and string
+B at 1.15 um. The same command then gives -1.41 % in the 200 uS range and -0.67 % in the 100 uS
+range.
+
+Signoff prints a figure of both ranges as one span, so the ranges of these four figures were
+taken from the bench's own output, which prints the 100 uS range first. With the model's head
+and sheet values put back into scripts/rtrim.py on a scratch copy of the issue 11 circuit, the same
+command at tt with ``--samples 0`` printed gm_mid_error_pct -3.22 % for the 100 uS range and
+-3.96 % for the 200 uS range, the same order as above.
 
 Schematic-only faults and the extracted core
 --------------------------------------------
