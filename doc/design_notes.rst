@@ -104,7 +104,7 @@ range.
 
 Signoff prints a figure of both ranges as one span, so the ranges of these four figures were
 taken from the bench's own output, which prints the 100 uS range first. With the model's head
-and sheet values put back into scripts/rtrim.py on a scratch copy of the issue 11 circuit, the same
+and sheet values put back into scripts/rtrim.py on a scratch copy of the circuit with the en pin, the same
 command at tt with ``--samples 0`` printed gm_mid_error_pct -3.22 % for the 100 uS range and
 -3.96 % for the 200 uS range, the same order as above.
 
