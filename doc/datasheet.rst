@@ -54,6 +54,11 @@ Ports
      - ground
      - 0 V
      - substrate and all sources
+   * - en
+     - input
+     - vdd while running, vss in power-down
+     - 1 runs the IP. 0 powers it down: every branch and output carries no current and the test
+       pins keep their use
    * - rng
      - input
      - static

@@ -64,6 +64,7 @@ interdigitated on top. 120.3 × 389.3 µm, 46,831 µm² (`signoff run signoff/at
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | ground | 0 V | substrate and all sources |
+| en | input | vdd while running, vss in power-down | 1 runs the IP. 0 powers it down: every branch and output carries no current, and the test pins keep their use |
 | rng | input | static | 0 selects 100 µS, 1 selects 200 µS |
 | trim0 … trim4 | input | static | R_B trim code, trim4 is the MSB. A 1 shorts its segment, so a higher code gives a lower R_B and a higher gm. Code 16 is nominal |
 | iout0 … iout3 | output | into a load between 0.4 and 1.4 V | NMOS sinks, each one unit current |
