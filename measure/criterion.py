@@ -15,7 +15,7 @@ import numpy as np
 
 from measure import cli, tian, wrdata
 from measure.gm import check_log_file
-from measure.netlist import Netlist, normal
+from measure.netlist import Netlist, mos_devices, normal
 
 # C_node is read from a decade below wz1 up to wz1, where wp2 must lie for the criterion to hold
 BAND_DECADES = 1.0
@@ -41,13 +41,13 @@ def locate(netlist, core="xcore"):
         netlist = Netlist(*netlist)
     pd, vdd, nb, rb = (normal(netlist.net(core, name)) for name in ("pd", "vdd", "nb", "rb"))
     diode, m2 = [], []
-    for device in netlist.devices:
-        if not (device.path == core or device.path.startswith(core + ".")) or len(device.nets) != 4:
+    for mos in mos_devices(netlist):
+        device = mos.device
+        if not (device.path == core or device.path.startswith(core + ".")):
             continue
-        drain, gate, source, _ = (normal(net) for net in device.nets)
-        if PMOS.match(device.cell) and gate == pd and vdd in (drain, source):
+        if PMOS.match(device.cell) and mos.gate == pd and vdd in mos.channel:
             diode.append(device)
-        if NMOS.match(device.cell) and gate == nb and rb in (drain, source):
+        if NMOS.match(device.cell) and mos.gate == nb and rb in mos.channel:
             m2.append(device)
     if not diode:
         raise LocateError(f"no PMOS in {core} with gate {pd} and source {vdd}: the mirror diode MP2 not found")

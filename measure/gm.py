@@ -4,10 +4,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from measure.netlist import Netlist, normal
+from measure.netlist import Netlist, mos_devices, normal
 
 M1_CELL = "sky130_fd_pr__nfet_01v8"
-MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 CORE = "xdut.xcore"
 # An injector that is off leaks at most this share of M1's drain current.
 LEAK = 1e-3
@@ -62,16 +61,11 @@ def locate(netlist, core=CORE):
     kick = normal(netlist.net(f"{core}.xstartup", "kick"))
 
     fingers, injectors = [], []
-    for device in netlist.devices:
-        if not MOS.match(device.cell):
-            continue
-        if len(device.nets) != 4:
-            raise GmError(f"{device.instance}: {device.cell} with {len(device.nets)} nodes")
-        nets = [normal(net) for net in device.nets]
-        if device.cell == M1_CELL and nets[1] == gate and {nets[0], nets[2]} == {drain, source}:
-            fingers.append(device)
-        if nets[1] == kick:
-            injectors.append(device)
+    for mos in mos_devices(netlist):
+        if mos.device.cell == M1_CELL and mos.gate == gate and mos.channel == {drain, source}:
+            fingers.append(mos.device)
+        if mos.gate == kick:
+            injectors.append(mos.device)
 
     if not fingers:
         raise GmError(f"no {M1_CELL} with gate {gate}, source {source} and drain {drain}: M1 not found")

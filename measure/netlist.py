@@ -11,6 +11,7 @@ class NetlistError(ValueError):
 
 
 GROUND = {"0", "gnd"}
+MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 # The kit's model files define its devices; they are leaves here and are never read.
 KIT = re.compile(r"/libs\.tech/|/sky130_fd_pr/|sky130\.lib\.spice$")
 
@@ -37,6 +38,20 @@ class Device:
     def vector(self):
         """Prefix of its parameters in ngspice, as in @PREFIX[gm]."""
         return f"m.{self.instance}.m{self.cell}"
+
+
+@dataclass
+class Mos:
+    """A MOS of the kit with its nets in normal() form."""
+    device: Device
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+    @property
+    def channel(self):
+        return {self.drain, self.source}
 
 
 def normal(net):
@@ -169,3 +184,26 @@ class Netlist:
         if not path:
             return self._net("", {}, name)
         return self._net(path, self.instances[path][1], name)
+
+    def spelled(self, path, name):
+        """net(), spelled as the devices on it have it, for v() in a deck: an extracted cell names
+        the start-up's kick xstartup_kick where the schematic has xstartup.kick."""
+        wanted = normal(self.net(path, name))
+        spellings = {net for device in self.devices for net in device.nets if normal(net) == wanted}
+        if len(spellings) != 1:
+            raise NetlistError(f"net {wanted}: {len(spellings)} spellings on the devices, where one was expected")
+        return spellings.pop()
+
+
+def mos_devices(netlist):
+    """Every MOS of the kit in the netlist with its drain, gate, source and body. A MOS with other
+    than four nets is an error, wherever it sits, so that no reader skips one another reader finds."""
+    found = []
+    for device in netlist.devices:
+        if not MOS.match(device.cell):
+            continue
+        if len(device.nets) != 4:
+            raise NetlistError(f"{device.instance}: {device.cell} with {len(device.nets)} nets, "
+                               "where a MOS has four (drain, gate, source, body)")
+        found.append(Mos(device, *(normal(net) for net in device.nets)))
+    return found
