@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+"""Sleep bench: the IP running and settled, then en from 1 to 0 in 10 ns, in both ranges at codes 16 and 31."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import powerdown, sleep  # noqa: E402
+from measure.bench import BenchError, main  # noqa: E402
+
+CASES = ((0, 16), (0, 31), (1, 16), (1, 31))
+# en rises with the supply and falls 20 us after the ramp; the run goes on 10 us past the edge
+EDGE_AT = 30e-6
+END = 40e-6
+
+
+def measure(setup):
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchError("SIGNOFF_CORNER not set: the bench runs under signoff")
+    ramp = f"{powerdown.RAMP:g}"
+    circuit = powerdown.write(setup, f"dc {{vdd}} pwl(0 0 {ramp} {{vdd}} {EDGE_AT:g} {{vdd}} "
+                                     f"{EDGE_AT + powerdown.EDGE:g} 0)")
+
+    saved = [*(f"i(vout{index})" for index in range(powerdown.OUTPUTS)), f"v({circuit.kick})", *circuit.saved]
+    control = []
+    for rng, code in CASES:
+        stem = f"{setup.name}_r{rng}_c{code}"
+        control += powerdown.case_lines(rng, code, saved)
+        control += [f"tran 10n {END:g}", *powerdown.outputs(), f"let m1 = {circuit.m1}",
+                    f"let injectors = {circuit.injectors}",
+                    f"wrdata {stem}_tran.txt i0 i1 i2 i3 m1 injectors v({circuit.kick})"]
+    powerdown.run(setup, circuit, control)
+
+    return [("sleep_us", sleep.measure(setup.folder / f"{setup.name}_r{rng}_c{code}_tran.txt", EDGE_AT, corner, rng) * 1e6)
+            for rng, code in CASES]
+
+
+if __name__ == "__main__":
+    sys.exit(main("sleep", measure))

@@ -1,0 +1,85 @@
+"""The power-down command benches' circuit: supplies and pins that ramp from 0, en on a waveform of its
+own, and every output through a probe into its load. M1, the injectors and kick are found by their nets."""
+
+from dataclasses import dataclass
+
+from measure import gm
+from measure.bench import LOAD, PIN_OHMS, PINS, simulate
+from measure.netlist import Netlist
+
+OUTPUTS = 4
+RAMP = 10e-6
+EDGE = 10e-9
+
+
+@dataclass
+class Circuit:
+    path: object
+    probe: gm.Probe
+    kick: str
+
+    @property
+    def m1(self):
+        """ngspice expression of M1's drain current, all fingers."""
+        return " + ".join(f"abs(@{device.vector}[id])" for device in self.probe.fingers)
+
+    @property
+    def injectors(self):
+        return " + ".join(f"abs(@{device.vector}[id])" for device in self.probe.injectors)
+
+    @property
+    def saved(self):
+        return [f"@{device.vector}[id]" for device in self.probe.fingers + self.probe.injectors]
+
+
+def write(setup, en):
+    """The circuit file of a bench, with en's source as given (a pwl or dc text that ends the line)."""
+    lines = [f"* Atigm {setup.name} bench", f'.include "{setup.header}"', f'.include "{setup.netlist}"',
+             f'.include "{setup.top}"',
+             "xdut vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 atigm",
+             f".param rng=0 code=16 tramp={RAMP:g}",
+             ".param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}",
+             ".param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}",
+
+             # the IP's supply through 1 ohm, the loads on a source of their own
+             "vdd vdd_source 0 dc {vdd} pwl(0 0 {tramp} {vdd})", "rvdd vdd_source vdd 1",
+             "vload vload 0 dc {vdd} pwl(0 0 {tramp} {vdd})",
+             f"ven en_drive 0 {en}", f"ren en_drive en {PIN_OHMS:g}",
+             "vrng rng_drive 0 dc {rng*vdd} pwl(0 0 {tramp} {rng*vdd})", f"rrng rng_drive rng {PIN_OHMS:g}"]
+
+    # trim pins ramp with the supply
+    for bit, pin in enumerate(PINS):
+        lines += [f"v{pin} {pin}_drive 0 dc {{b{bit}*vdd}} pwl(0 0 {{tramp}} {{b{bit}*vdd}})",
+                  f"r{pin} {pin}_drive {pin} {PIN_OHMS:g}"]
+
+    # test access at vss, as in use
+    lines += [f"r{pin} {pin} 0 {PIN_OHMS:g}" for pin in ("tst", "tg", "td")]
+
+    # each output through a 0 V probe into a diode-connected PMOS
+    for index in range(OUTPUTS):
+        lines += [f"vout{index} iout{index} l{index} 0", f"xload{index} l{index} l{index} vload vload {LOAD}"]
+
+    # At the default reltol of 1e-3 the wake's iout0 ended 1 % under its operating point at ss, as the
+    # startup deck's probe did; 1e-5 is the startup deck's cure.
+    lines.append(".option reltol=1e-5")
+
+    path = setup.folder / f"{setup.name}_circuit.spice"
+    path.write_text("\n".join(lines) + "\n")
+    netlist = Netlist(path)
+    return Circuit(path, gm.locate(netlist), netlist.spelled(f"{gm.CORE}.xstartup", "kick"))
+
+
+def case_lines(rng, code, saved):
+    """Pins to a range and code. reset drops the saved device parameters, so the save follows it."""
+    return [f"alterparam rng={rng}", f"alterparam code={code}", "reset", "save " + " ".join(saved)]
+
+
+def outputs():
+    """ngspice lines that turn the probes' currents into the outputs' currents, positive into the pins."""
+    return [f"let i{index} = -i(vout{index})" for index in range(OUTPUTS)]
+
+
+def run(setup, circuit, control):
+    for stale in setup.folder.glob(f"{setup.name}_r*_c*.txt"):
+        stale.unlink()
+    simulate(setup, circuit.path, ["set num_threads=1", *control])

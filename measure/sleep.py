@@ -1,0 +1,117 @@
+"""Sleep time after en falls: until every output is below 1 % of its on-current, read just before the edge."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from measure import cli, running, wrdata
+from measure.gm import check_log_file
+from measure.settle import BAND, FINAL
+
+OUTPUTS = 4
+# the on-current is the mean over this long before the edge
+WINDOW = 1e-6
+
+
+def before(time, edge, window=WINDOW):
+    """Mask of the points in the window before the edge."""
+    time = np.asarray(time, float)
+    if not time[0] <= edge - window or not edge < time[-1]:
+        raise ValueError(f"the {window:g} s before the edge at {edge:g} s lie outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time >= edge - window) & (time <= edge)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two points in the {window:g} s before the edge")
+    return inside
+
+
+def on_currents(time, outputs, edge, window=WINDOW):
+    """Each output's mean over the window before the edge; every output must hold within 0.5 % of its mean there."""
+    time, outputs = np.asarray(time, float), np.atleast_2d(np.asarray(outputs, float))
+    if len(time) < 2 or outputs.shape[1] != len(time) or np.any(np.diff(time) <= 0):
+        raise ValueError("the waveforms need rising times, one for each value")
+    inside = before(time, edge, window)
+    means = []
+    for index, row in enumerate(outputs):
+        mean = float(np.mean(row[inside]))
+        if np.max(np.abs(row[inside] - mean)) > FINAL * abs(mean):
+            raise ValueError(f"iout{index} moves more than {FINAL:.1%} about {mean:.4g} A in the {window:g} s before "
+                             "the edge, so it has not settled")
+        means.append(mean)
+    return np.array(means)
+
+
+def sleep(time, outputs, edge, on):
+    """Seconds from the edge until every output stays below 1 % of its on-current."""
+    time, outputs, on = np.asarray(time, float), np.atleast_2d(np.asarray(outputs, float)), np.asarray(on, float)
+    if len(time) < 2 or outputs.shape[1] != len(time) or np.any(np.diff(time) <= 0):
+        raise ValueError("the waveforms need rising times, one for each value")
+    if len(on) != len(outputs) or not np.all(np.isfinite(on)) or np.any(on <= 0):
+        raise ValueError(f"on-currents {on} are not one positive current for each output")
+    if not time[0] <= edge < time[-1]:
+        raise ValueError(f"the edge at {edge:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+
+    band = BAND * on
+    above = (outputs > band[:, None]) & (time >= edge)
+    late = np.nonzero(above.any(axis=0))[0]
+    if len(late) == 0:
+        return 0.0
+    last = late[-1]
+    if last == len(time) - 1:
+        still = [f"iout{index}" for index in np.nonzero(above[:, last])[0]]
+        raise ValueError(f"{', '.join(still)} still above 1 % of the on-current when the run ends")
+
+    # the latest crossing into the band over the step after the last point above it
+    crossings = []
+    for index in np.nonzero(above[:, last])[0]:
+        start, end = outputs[index, last], outputs[index, last + 1]
+        crossings.append(time[last] + (band[index] - start) / (end - start) * (time[last + 1] - time[last]))
+    return max(crossings) - edge
+
+
+def measure(wave_file, edge, corner, rng, table=running.TABLE):
+    """sleep() of one case. The file holds iout0 to iout3, M1's current, the injectors' current and kick."""
+    columns = wrdata.vectors(wave_file, count=OUTPUTS + 3)
+    time = columns[0][0]
+    if any(len(scale) != len(time) or np.any(scale != time) for scale, _ in columns):
+        raise wrdata.DataError(f"{wave_file}: the vectors do not share one time scale")
+    values = np.array([value for _, value in columns])
+    try:
+        on = on_currents(time, values[:OUTPUTS], edge)
+        inside = before(time, edge)
+        m1, injectors = (float(np.mean(values[row][inside])) for row in (OUTPUTS, OUTPUTS + 1))
+        kick = float(np.interp(edge, time, values[OUTPUTS + 2]))
+        for index, current in enumerate(on):
+            running.check(current, m1, injectors, corner, rng, f"iout{index} before the edge (kick at {kick:.3g} V)",
+                          table)
+        return sleep(time, values[:OUTPUTS], edge, on)
+    except (ValueError, RuntimeError) as error:
+        raise ValueError(f"{wave_file}: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.sleep", description="Print sleep_us for each transient.")
+    parser.add_argument("--log", help="ngspice log of the same run, checked for failures")
+    parser.add_argument("--edge", type=float, required=True, help="start of en's falling edge, in s")
+    parser.add_argument("--corner", required=True, help="corner whose least trimmed output current applies")
+    parser.add_argument("--table", default=running.TABLE, help="table of least trimmed output currents")
+    parser.add_argument("files", nargs="+", metavar="RANGE WAVEFILE")
+    args = parser.parse_args(argv)
+    if len(args.files) % 2:
+        parser.error("files come in pairs: RANGE WAVEFILE")
+    if args.log:
+        check_log_file(args.log)
+
+    results = []
+    for index in range(0, len(args.files), 2):
+        rng, wave_file = args.files[index:index + 2]
+        if rng not in ("0", "1"):
+            raise ValueError(f"range {rng}, not 0 or 1")
+        results.append(measure(wave_file, args.edge, args.corner, int(rng), args.table))
+    for time in results:
+        print(f"sleep_us = {time * 1e6:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(cli.run("sleep", main))

@@ -1,0 +1,92 @@
+"""Wake time and overshoot of iout0 after en rises, against the en = 1 operating point of the same deck."""
+
+import argparse
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from measure import cli, running, wrdata
+from measure.gm import check_log_file
+from measure.settle import BAND, FINAL, settle_time
+
+
+@dataclass
+class Point:
+    """The en = 1 operating point: iout0, M1's current, the injectors' current (A) and kick (V)."""
+    iout: float
+    m1: float
+    injectors: float
+    kick: float
+
+    @classmethod
+    def read(cls, path):
+        values = []
+        for _, column in wrdata.vectors(path, count=4):
+            if len(column) != 1:
+                raise wrdata.DataError(f"{path}: {len(column)} rows where an operating point has one")
+            values.append(float(column[0]))
+        return cls(*values)
+
+
+def wake(final, time, values, edge):
+    """(seconds from the edge until iout0 stays within 1 % of final, peak over final in %, at least 0)."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if not np.isfinite(final) or final <= 0:
+        raise ValueError(f"final value {final} A is not a current into the output")
+    if len(time) < 2 or len(time) != len(values) or np.any(np.diff(time) <= 0):
+        raise ValueError("the waveform needs rising times, one for each value")
+    if not time[0] < edge < time[-1]:
+        raise ValueError(f"the edge at {edge:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+
+    # the IP must be off at the edge, and end at its operating point
+    before = values[time <= edge][-1]
+    if abs(before) > BAND * final:
+        raise ValueError(f"iout0 carries {before:.3g} A at the edge, more than 1 % of {final:.3g} A, so it was not off")
+    if abs(values[-1] - final) > FINAL * final:
+        raise ValueError(f"iout0 ends at {values[-1]:.4g} A, more than {FINAL:.1%} from the operating point's {final:.4g} A")
+
+    peak = float(np.max(values[time >= edge]))
+    return settle_time(final, time, values, edge), max(0.0, (peak / final - 1) * 100)
+
+
+def measure(op_file, wave_file, edge, corner, rng, table=running.TABLE):
+    """wake() of one case, once its operating point is that of a running IP with the injectors off."""
+    point = Point.read(op_file)
+    running.check(point.iout, point.m1, point.injectors, corner, rng,
+                  f"{op_file} (kick at {point.kick:.3g} V)", table)
+    time, values = wrdata.waveform(wave_file)
+    try:
+        return wake(point.iout, time, values, edge)
+    except ValueError as error:
+        raise ValueError(f"{wave_file}: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.wake",
+                                     description="Print wake_us and wake_overshoot_pct for each operating point and transient.")
+    parser.add_argument("--log", help="ngspice log of the same run, checked for failures")
+    parser.add_argument("--edge", type=float, required=True, help="start of en's rising edge, in s")
+    parser.add_argument("--corner", required=True, help="corner whose least trimmed output current applies")
+    parser.add_argument("--table", default=running.TABLE, help="table of least trimmed output currents")
+    parser.add_argument("files", nargs="+", metavar="RANGE OPFILE WAVEFILE")
+    args = parser.parse_args(argv)
+    if len(args.files) % 3:
+        parser.error("files come in threes: RANGE OPFILE WAVEFILE")
+    if args.log:
+        check_log_file(args.log)
+
+    results = []
+    for index in range(0, len(args.files), 3):
+        rng, op_file, wave_file = args.files[index:index + 3]
+        if rng not in ("0", "1"):
+            raise ValueError(f"range {rng}, not 0 or 1")
+        results.append(measure(op_file, wave_file, args.edge, args.corner, int(rng), args.table))
+    for time, overshoot in results:
+        print(f"wake_us = {time * 1e6:.6g}")
+        print(f"wake_overshoot_pct = {overshoot:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(cli.run("wake", main))
