@@ -2,6 +2,7 @@
 own, and every output through a probe into its load. M1, the injectors and kick are found by their nets."""
 
 from dataclasses import dataclass
+from pathlib import Path
 
 from measure import gm
 from measure.bench import LOAD, PIN_OHMS, PINS, simulate
@@ -14,7 +15,7 @@ EDGE = 10e-9
 
 @dataclass
 class Circuit:
-    path: object
+    path: Path
     probe: gm.Probe
     kick: str
 
@@ -59,8 +60,8 @@ def write(setup, en):
     for index in range(OUTPUTS):
         lines += [f"vout{index} iout{index} l{index} 0", f"xload{index} l{index} l{index} vload vload {LOAD}"]
 
-    # At the default reltol of 1e-3 the wake's iout0 ended 1 % under its operating point at ss, as the
-    # startup deck's probe did; 1e-5 is the startup deck's cure.
+    # At the default reltol of 1e-3 the wake's iout0 ended 1 % under its operating point at ss (100 uS
+    # range, code 16), so these benches take the startup deck's 1e-5.
     lines.append(".option reltol=1e-5")
 
     path = setup.folder / f"{setup.name}_circuit.spice"
