@@ -77,14 +77,14 @@ def measure(wave_file, edge, corner, rng, table=running.TABLE):
         raise wrdata.DataError(f"{wave_file}: the vectors do not share one time scale")
     values = np.array([value for _, value in columns])
     try:
-        on = on_currents(time, values[:OUTPUTS], edge)
+        # running first, so that a dead IP says so rather than that its leakage moves
         inside = before(time, edge)
         m1, injectors = (float(np.mean(values[row][inside])) for row in (OUTPUTS, OUTPUTS + 1))
         kick = float(np.interp(edge, time, values[OUTPUTS + 2]))
-        for index, current in enumerate(on):
-            running.check(current, m1, injectors, corner, rng, f"iout{index} before the edge (kick at {kick:.3g} V)",
-                          table)
-        return sleep(time, values[:OUTPUTS], edge, on)
+        for index in range(OUTPUTS):
+            running.check(float(np.mean(values[index][inside])), m1, injectors, corner, rng,
+                          f"iout{index} before the edge (kick at {kick:.3g} V)", table)
+        return sleep(time, values[:OUTPUTS], edge, on_currents(time, values[:OUTPUTS], edge))
     except (ValueError, RuntimeError) as error:
         raise ValueError(f"{wave_file}: {error}") from None
 

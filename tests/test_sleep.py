@@ -147,3 +147,9 @@ def test_entry_on_a_dead_ip_prints_no_figure(entry, fails_quietly, wrdata_file):
                                   ["--edge", EDGE, "--corner", "tt", 0, CASES / "wrdata_garbled_middle.txt"]])
 def test_entry_with_wrong_arguments_prints_no_figure(entry, fails_quietly, args):
     fails_quietly(entry("sleep", *args))
+
+
+def test_dead_ip_whose_leakage_moves_says_it_is_not_running(wrdata_file):
+    values = np.array([falling(3e-12) * (1 + 0.1 * np.sin(TIME / 1e-7))] * 4)
+    with pytest.raises(ValueError, match="not running"):
+        measure(tran(wrdata_file, values, m1=ON), EDGE, "tt", 0, TABLE)
