@@ -7,6 +7,6 @@
 .subckt atigm_core vdd vss en enb rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp
 xloop vdd vss en enb pg pd nb rb vcn vcp tst tg td atigm_loop
 xrtrim rb vss rng trim0 trim1 trim2 trim3 trim4 atigm_rtrim
-xstartup vdd vss enb nb pg vcp atigm_startup
+xstartup vdd vss enb pg vcp atigm_startup
 xenable vdd vss en enb atigm_enable
 .ends atigm_core

@@ -1,18 +1,36 @@
 * Atigm start-up
 
-.subckt atigm_startup vdd vss enb nb pg vcp
+.subckt atigm_startup vdd vss enb pg vcp
+
+* pull-down reference
+* two L = 20 in series: 0.16 uA (ss) to 0.48 uA (ff, -40 C, 1.98 V), off in power-down
+xmua ref enb mu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmub mu enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L = 4 keeps ref's capacitance, and so the delay at wake, small
+xmd ref ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sense
-* The pull-up is on while enabled, so it sets the start-up's own supply current (0.37 uA at tt).
-xmu kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 5 to 7 times the pull-up at nb of the 100 uS range, so kick sits near vss once the loop runs
-xms kick nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* power-down: kick held at vss, so the injectors stay off
-xmk kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Half of MP1 on pg sources half the unit current, 1.77 uA at the least (100 uS range, code 0,
+* ff, -40 C, 1.98 V, high-resistance poly), 3.7 times the pull-down there and 8 to 11 times at
+* tt, ss and ff. It senses the PMOS side, which moves first at wake, so the injectors let go
+* before pg passes its operating point; a copy of M1 on nb let go late and the outputs
+* overshot by up to 200 %. A whole MP1 here would let go too early and wake too slowly at ss.
+xms sense pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmm sense ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* power-down: sense held at vss, so kick rises as soon as enb falls
+xmk sense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* kick = NOR(sense, enb)
+* L = 0.5 keeps the off devices' leakage to pA
+xmkp kick sense kp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmke kp enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkn kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkd kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * injectors
-* 9.3 to 13.4 uA with kick at vdd, 0.7 pA at ff with kick at vss
-xmip pg kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 22 to 50 uA on pg with kick at vdd and the drain at vdd/2, 2 to 8 pA with kick at vss. Twice
+* the vcp injector, because the wake at ss waits mostly on pg reaching the sense's threshold.
+xmip pg kick vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmic vcp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends atigm_startup
