@@ -30,7 +30,7 @@ GAP = 0.6        # from a row to its channel and from a channel to the next row
 SPACE = 0.6      # between devices that share no guard ring
 TRUNK_GAP = 1.0  # from the first trunk to the rows
 
-PORTS = "vdd vss rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp".split()
+PORTS = "vdd vss en enb rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp".split()
 # nets that a bench probes, labelled as extraction names them
 PROBES = ["xloop_d1", "xstartup_kick"]
 
@@ -41,9 +41,14 @@ DEVICES = {
     "mirror": MIRROR,
     "mirror_cascode": dict(generator="sky130_fd_pr__pfet_01v8_lvt", w=20, l=2, nf=1),
     "switch_test": dict(generator="sky130_fd_pr__nfet_01v8", w=1, l=1, nf=1),
-    "sense": dict(generator="sky130_fd_pr__nfet_01v8", w=2, l=1, nf=1),
-    "injector": dict(generator="sky130_fd_pr__nfet_01v8", w=0.42, l=4, nf=1),
+    "long": dict(generator="sky130_fd_pr__nfet_01v8", w=0.42, l=4, nf=1),
+    "injector": dict(generator="sky130_fd_pr__nfet_01v8", w=0.84, l=4, nf=1),
+    "hold": dict(generator="sky130_fd_pr__nfet_01v8", w=0.42, l=1, nf=1),
     "pullup": dict(generator="sky130_fd_pr__pfet_01v8", w=0.42, l=20, nf=1),
+    "gate_n": dict(generator="sky130_fd_pr__nfet_01v8", w=0.42, l=1, nf=1),
+    "gate_p": dict(generator="sky130_fd_pr__pfet_01v8", w=0.42, l=1, nf=1),
+    "switch_n": dict(generator="sky130_fd_pr__nfet_01v8", w=1, l=1, nf=1),
+    "switch_p": dict(generator="sky130_fd_pr__pfet_01v8", w=1, l=1, nf=1),
     "unit_a": dict(generator=rtrim.DEVICE, w=rtrim.UNIT_WIDTH, l=rtrim.UNIT_LENGTH_A),
     "unit_b": dict(generator=rtrim.DEVICE, w=rtrim.UNIT_WIDTH, l=rtrim.UNIT_LENGTH_B),
 }
@@ -416,18 +421,33 @@ def main():
     dummy = ("cascode", "vss", "vss", "vss")
     layout.row([mos(*item) for item in [dummy] + order + [dummy]], shared=True)
 
-    # start-up and test switch
+    # test switch, power-down pull-down on nb, enable inverter's NMOS and the start-up's NMOS
     layout.row([mos("switch_test", "nb", "tst", "tg"),
-                mos("sense", "xstartup_kick", "nb", "vss"),
+                mos("switch_n", "nb", "enb", "vss"),
+                mos("gate_n", "enb", "en", "vss"),
+                mos("long", "xstartup_ref", "xstartup_ref", "vss"),
+                mos("long", "xstartup_sense", "xstartup_ref", "vss"),
+                mos("hold", "xstartup_sense", "enb", "vss"),
+                mos("gate_n", "xstartup_kick", "xstartup_sense", "vss"),
+                mos("gate_n", "xstartup_kick", "enb", "vss"),
                 mos("injector", "pg", "xstartup_kick", "vss"),
-                mos("injector", "vcp", "xstartup_kick", "vss")])
+                mos("long", "vcp", "xstartup_kick", "vss")])
 
-    # MP1 and MP2 interdigitated, four fingers each, then their cascodes in ten fingers each
+    # MP1 and MP2 interdigitated, four fingers each, between the two fingers of the start-up's
+    # sense copy, then the PMOS of the start-up, the enable inverter and the pg pull-up
     p1 = ("mirror", "xloop_p1", "pg", "vdd")
     p2 = ("mirror", "xloop_p2", "pd", "vdd")
+    copy = ("mirror", "xstartup_sense", "pg", "vdd")
     dummy = ("mirror", "vdd", "vdd", "vdd")
-    layout.row([pmos(*item) for item in [dummy, p1, p2, p2, p1, p1, p2, p2, p1, dummy]]
-               + [pmos("pullup", "xstartup_kick", "vss", "vdd")], shared=True)
+    layout.row([pmos(*item) for item in [dummy, copy, p1, p2, p2, p1, p1, p2, p2, p1, copy, dummy]]
+               + [pmos("pullup", "xstartup_ref", "enb", "xstartup_mu"),
+                  pmos("pullup", "xstartup_mu", "enb", "vdd"),
+                  pmos("gate_p", "xstartup_kick", "xstartup_sense", "xstartup_kp"),
+                  pmos("switch_p", "enb", "en", "vdd"),
+                  pmos("gate_p", "xstartup_kp", "enb", "vdd"),
+                  pmos("switch_p", "pg", "en", "vdd")], shared=True)
+
+    # MP1c and MP2c in ten fingers each
     c1 = ("mirror_cascode", "nb", "vcp", "xloop_p1")
     c2 = ("mirror_cascode", "pd", "vcp", "xloop_p2")
     dummy = ("mirror_cascode", "vdd", "vdd", "vdd")
