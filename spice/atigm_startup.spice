@@ -28,7 +28,7 @@ xmkn kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 p
 xmkd kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * injectors
-* 22 to 50 uA on pg with kick at vdd and the drain at vdd/2, 2 to 8 pA with kick at vss. Twice
+* 25 to 52 uA into pg at wake (peak in the IP, ss to ff cold), 2 to 8 pA with kick at vss. Twice
 * the vcp injector, because the wake at ss waits mostly on pg reaching the sense's threshold.
 xmip pg kick vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmic vcp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
