@@ -505,3 +505,81 @@ the same nine loop runs per range, the current is within ±1.1 % at every compar
 The gm term keeps the single power that the design review asked for. Its worst points (-0.63 % and
 +0.61 %) are at codes 0 and 31 at the ends of the temperature range, and come from the same
 drift of the power with temperature, which is small for gm.
+
+Start-up left on at the lowest loop current
+-------------------------------------------
+
+At ff, -40 C, 1.98 V with high-resistance poly, in the 100 uS range at code 0 (3.5 uA), kick
+settled at 0.63 V and both injectors stayed partly on inside the running loop. The pull-up on
+kick was always on and strongest there (0.96 uA), against a sense device with L = 1 on nb whose
+drain was kick itself, so the decision was analog with a ratio near 2. The start-up now compares
+half of MP1 (gate pg) with a 0.16 to 0.48 uA pull-down mirrored from two L = 20 PMOS in series,
+and drives kick through a NOR with enb. At that corner sense sits 18 mV below vdd, kick below
+0.1 mV, and the injectors carry under 1e-8 of M1's current (scratch deck, settled transient on
+the schematic). The startup_leak row now guards it at every corner.
+
+A start-up that sensed nb overshot the wake
+-------------------------------------------
+
+The first wake bench ran on the first cut of the power-down circuit, which kept the old start-up
+with its pull-up gated by enb. In the 100 uS range at code 16 iout0 overshot its final value by
+24.3 % at ss and 9.4 % at tt (``signoff sim signoff/atigm.toml wake --corner tt,ss,ff
+--schematic -j 1``), against the 10 % of wake_overshoot. At ss the output jumped to 1.23 times its
+final value about 1.2 us after the en edge and decayed with a time constant of about 0.3 us.
+
+A first redesign kept the sense on nb (a copy of M1 against the same weak pull-up, buffered to a
+logic level). It released cleanly at every corner, but the 100 uS range still overshot by 23 % at
+ss and 208 % at ff, -40 C with high-resistance poly. The injectors pull C1's side of pg at up to
+2 mV/ns while nb, with about 3 pF of gates, still charges from vss, so pg passed its operating
+point before the copy on nb saw current. Sensing the PMOS side, which moves first, lets the
+injectors go before pg passes its operating point. The overshoot is now below 0.2 % everywhere
+(wake bench at tt, ss and ff on the extracted core, and the crossings).
+
+Sensing pg with a whole MP1 woke too slowly at ss
+-------------------------------------------------
+
+With a sense copy as large as MP1, the start-up let go at 0.3 to 0.4 uA of loop current, and nb
+then charged slowly from that current, so a wake at ss took 6.8 to 7.2 us against the 5 us of
+wake_us (scratch deck on the schematic). Half of MP1 moves the release up, holding sense at vss
+in power-down saves the 0.4 us it took to pull sense down at wake, and a pg injector twice as
+wide reaches the threshold sooner. The slowest wake at codes 16 and 31 on the schematic became
+3.7 us (ss, 100 uS range).
+
+Short gates shorted the core's layout
+-------------------------------------
+
+The enable inverter at L = 0.15 put en, enb, vdd and vss on one net in LVS, and L = 0.5 devices
+broke met2 spacing by 0.075 um. The core script brings every terminal of a single-finger device
+up on a met2 stub, and the gate's stub at the cell's centre overlaps or crowds the source and
+drain stubs of a short device. Every small device of the core is now L = 1, and no two small
+devices are neighbours in a row whose guard rings are shared.
+
+Outputs kept conducting after sleep
+-----------------------------------
+
+With the enable inverter at L = 1 (an enb edge of 17 to 22 ns instead of 8 to 10 ns), sleep read
+the whole 5 us of a scratch deck at ss and 0.9 to 2 us at tt. vcs and nbo fell to vss within 10
+ns of each other, and the gate charge of each sink's cascode pulled its source node to -0.35 V.
+The sink then carried 50 to 100 nA from its output for microseconds. The version with the fast
+inverter had passed only by its timing. The vcs pull-down is now a weak 0.42/8 device, so vcs
+falls only once pg has turned its copy off, after nbo has cut the outputs. The sink sources stay
+above -10 mV, and sleep takes 25 to 110 ns at every corner in the same deck.
+
+The wake transient ended away from its operating point
+------------------------------------------------------
+
+On the first run of the wake bench at ss, iout0 ended 1 % under its en = 1 operating point
+(4.762 uA against 4.810 uA) in the 100 uS range at code 16, so the bench failed its 0.5 % end
+check and printed no figure. This is the transient's accuracy at ngspice's default reltol of
+1e-3, which the startup deck met on its probe before. The power-down command benches take the
+startup deck's reltol of 1e-5, and the same run then ended within 0.5 % and gave 2.20 us.
+
+Device currents lost after reset
+--------------------------------
+
+The first sleep run wrote M1's and the injectors' currents as constants, the off-state values at
+the end of the run, so the running check before the en edge would have read the wrong currents.
+ngspice's ``reset``, which the benches use after ``alterparam`` to step the range and the code,
+drops the saved device parameters (``@m...[id]``), and a ``let`` on them then reads the device's
+present value instead of the waveform. The ``save`` line now follows each ``reset``
+(``measure.powerdown.case_lines``), and a test holds that order.
