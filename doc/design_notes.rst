@@ -338,7 +338,7 @@ the start-up devices are below vdsat by design or off, and are left out.
 
 Commands, on the schematic with the sizes of this version:
 ``python3 scripts/block.py benches/block/margins.sp CORNER`` for CORNER tt, ss and ff, then
-``python3 -m measure.margins --skip xcasbias.xmnb,xcasbias.xmpb,xcasbias.xmsb,xcore.xstartup.xms,xcore.xstartup.xmip,xcore.xstartup.xmic --vdd-min 1.6 build/block/margins_tt/run.log:12-23 build/block/margins_ss/run.log:20-31 build/block/margins_ff/run.log:3-16``,
+``python3 -m measure.margins --skip xcasbias.xmnb,xcasbias.xmpb,xcasbias.xmsb,xcore.xstartup.xmip,xcore.xstartup.xmic --vdd-min 1.6 build/block/margins_tt/run.log:12-23 build/block/margins_ss/run.log:20-31 build/block/margins_ff/run.log:3-16``,
 and once more on the ss run with codes 20 to 31 and no --vdd-min for the 1.45 V column.
 
 .. list-table::

@@ -18,7 +18,7 @@ set loopn = ( xcore.xloop.xm1 xcore.xloop.xm1c xcore.xloop.xm2a xcore.xloop.xm2c
 set loopp = ( xcore.xloop.xmp1 xcore.xloop.xmp1c xcore.xloop.xmp2 xcore.xloop.xmp2c )
 set biasn = ( xcasbias.xmnt xcasbias.xmnb xcasbias.xmnp xcasbias.xmst xcasbias.xmsb xcasbias.xmoc xcasbias.xmob )
 set biasp = ( xcasbias.xmpn xcasbias.xmpt xcasbias.xmpb xcasbias.xmps xcasbias.xmpo xcasbias.xmpoc )
-set startn = ( xcore.xstartup.xms xcore.xstartup.xmip xcore.xstartup.xmic )
+set startn = ( xcore.xstartup.xmip xcore.xstartup.xmic )
 
 foreach range 1 0
  alterparam rng=$range
