@@ -35,15 +35,17 @@ def figures(log):
 
 
 def netlist_kind(run):
-    """schematic or extracted, as the run's values.csv says for every row."""
+    """schematic or extracted, from the core's netlist that the run simulated. signoff sim labels every
+    row of values.csv "schematic" while any leaf is one, so that column can't tell."""
     values = run / "spec" / "values.csv"
     if not values.is_file():
         raise RunError(f"{values}: no such file, so {run} is not a finished signoff run")
-    with open(values, newline="") as table:
-        kinds = {row["netlist"] for row in csv.DictReader(table)}
+    netlists = run / "netlists"
+    kinds = [kind for name, kind in (("atigm_core.spice", "extracted"), ("atigm_core.schematic.spice", "schematic"))
+             if (netlists / name).is_file()]
     if len(kinds) != 1:
-        raise RunError(f"{values}: netlists {sorted(kinds) or 'none'}, where one kind was expected")
-    return kinds.pop()
+        raise RunError(f"{netlists}: no single netlist of atigm_core, so the run's view is unknown")
+    return kinds[0]
 
 
 def least(run):

@@ -13,10 +13,12 @@ spec.loader.exec_module(trimmed_iout)
 VALUES = "row,where,value,unit,netlist\ngm_center,tt vdd=1.8,-1.0,%,schematic\n"
 
 
-def trim_run(folder, corner, currents, values=VALUES):
+def trim_run(folder, corner, currents, values=VALUES, core="atigm_core.schematic.spice"):
     """A signoff sim folder of the trim bench: one run for each (low, high) pair of output currents in uA."""
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "values.csv").write_text(values)
+    (folder / "netlists").mkdir()
+    (folder / "netlists" / core).write_text("* core\n")
     for sample, (low, high) in enumerate(currents, 1):
         run = folder / "spec" / "trim" / f"{corner}_temp_27_vdd_1.8_sample_{sample}"
         run.mkdir(parents=True)
@@ -73,3 +75,17 @@ def test_same_corner_twice_fails(tmp_path):
     runs = [trim_run(tmp_path / "a", "tt", [(6.5, 22.0)]), trim_run(tmp_path / "b", "tt", [(6.4, 22.0)])]
     with pytest.raises(trimmed_iout.RunError, match="twice"):
         trimmed_iout.main([*map(str, runs), "--output", str(tmp_path / "table.csv")])
+
+
+@pytest.mark.parametrize("core, kind", [("atigm_core.spice", "extracted"), ("atigm_core.schematic.spice", "schematic")])
+def test_view_comes_from_the_core_netlist(tmp_path, core, kind):
+    table = tmp_path / "table.csv"
+    trimmed_iout.main([str(trim_run(tmp_path / "tt", "tt", [(6.5, 22.0)], core=core)), "--output", str(table)])
+    assert f"tt,0,6.5,{kind}," in table.read_text()
+
+
+def test_run_without_a_core_netlist_fails(tmp_path):
+    run = trim_run(tmp_path / "tt", "tt", [(6.5, 22.0)])
+    (run / "netlists" / "atigm_core.schematic.spice").unlink()
+    with pytest.raises(trimmed_iout.RunError, match="view is unknown"):
+        trimmed_iout.main([str(run), "--output", str(tmp_path / "table.csv")])
