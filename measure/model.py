@@ -1,4 +1,4 @@
-"""The gm model's R_B and loop term, and their fit from block runs."""
+"""The gm model's R_B, loop term and supply current, and their fit from block runs."""
 
 import argparse
 import math
@@ -17,6 +17,7 @@ MID_CODE = 16
 FIT_CODES = (0, 16, 31)
 FIT_TEMPS = (-40.0, 27.0, 85.0)
 REFERENCE_TEMP = 27.0
+KELVIN = 273.15
 RANGES = (0, 1)
 RANGE_NAMES = {0: "low", 1: "high"}
 
@@ -67,6 +68,35 @@ class Loop:
         dt = temp - REFERENCE_TEMP
         x = math.log(ratio)
         return self.v0 * (1 + self.c1 * dt + self.c2 * dt * dt) * math.exp((self.power + self.power_tc * dt) * x + self.bend * x * x)
+
+
+@dataclass(frozen=True)
+class Supply:
+    """Running supply current = per_loop * loop current + fixed (1 + c1 dT + c2 dT^2), in A."""
+    per_loop: float
+    fixed: float
+    c1: float
+    c2: float
+
+    def at(self, temp, loop_current):
+        dt = temp - REFERENCE_TEMP
+        return self.per_loop * loop_current + self.fixed * (1 + self.c1 * dt + self.c2 * dt * dt)
+
+
+@dataclass(frozen=True)
+class Leakage:
+    """Power-down supply current = floor + current exp(activation (1/T0 - 1/T)), in A, with T and
+    T0 = 27 C in kelvin: an activated leakage over a floor that does not follow temperature."""
+    floor: float
+    current: float
+    activation: float
+
+    def at(self, temp):
+        return self.floor + self.current * arrhenius(self.activation, temp)
+
+
+def arrhenius(activation, temp):
+    return math.exp(activation * (1 / (REFERENCE_TEMP + KELVIN) - 1 / (temp + KELVIN)))
 
 
 def array_from_netlist(path):
@@ -129,12 +159,17 @@ def rb_ohms(code, rng, temp, resistors, array):
     return rb_units(code, rng, head + body * array.length_a, head + body * array.length_b, ron, array)
 
 
-def quadratic(temps, values):
-    """(value at 27 C, tc1, tc2) of the quadratic in T - 27 C through three points."""
+def polynomial(temps, values):
+    """(a0, a1, a2) of the quadratic a0 + a1 dT + a2 dT^2 in dT = T - 27 C through three points."""
     if len(temps) != 3 or len(set(temps)) != 3 or len(values) != 3:
         raise ModelError(f"a quadratic needs three values at three temperatures, not {list(temps)}")
     dt = np.array(temps, dtype=float) - REFERENCE_TEMP
-    c0, c1, c2 = np.linalg.solve(np.vander(dt, 3, increasing=True), np.array(values, dtype=float))
+    return tuple(float(value) for value in np.linalg.solve(np.vander(dt, 3, increasing=True), np.array(values, dtype=float)))
+
+
+def quadratic(temps, values):
+    """(value at 27 C, tc1, tc2) of the quadratic in T - 27 C through three points."""
+    c0, c1, c2 = polynomial(temps, values)
     if not c0 > 0:
         raise ModelError(f"values {list(values)} give {c0:g} at 27 C")
     return c0, c1 / c0, c2 / c0
@@ -223,6 +258,97 @@ def fit_loop(points, shaped=False):
     return Loop(math.exp(levels[REFERENCE_TEMP]), c1, c2, *solution[:shape])
 
 
+def fit_supply(points):
+    """Supply from (temperature, loop current, supply current) at three temperatures, by least squares
+    on the relative error: one current per loop current and one fixed level per temperature, whose
+    three levels set fixed, c1 and c2."""
+    temps = sorted({temp for temp, _, _ in points})
+    if len(temps) != 3 or REFERENCE_TEMP not in temps:
+        raise ModelError(f"supply points at {temps} C, where the fit takes three temperatures with 27 C")
+    for temp, loop, supply in points:
+        if not (loop > 0 and supply > 0 and math.isfinite(loop) and math.isfinite(supply)):
+            raise ModelError(f"supply point at {temp} C: loop current {loop}, supply current {supply}")
+    for temp in temps:
+        if len({loop for at, loop, _ in points if at == temp}) < 2:
+            raise ModelError(f"supply points at {temp} C need two loop currents or more")
+
+    # each row divided by its supply current, so that every point weighs by its relative error
+    matrix = np.array([[loop / supply] + [1.0 / supply if at == temp else 0.0 for temp in temps]
+                       for at, loop, supply in points])
+    solution = np.linalg.lstsq(matrix, np.ones(len(points)), rcond=None)[0]
+    per_loop, levels = solution[0], solution[1:]
+    if not per_loop > 0:
+        raise ModelError(f"supply current per loop current {per_loop:g}")
+    fixed, c1, c2 = quadratic(temps, levels)
+    return Supply(float(per_loop), float(fixed), float(c1), float(c2))
+
+
+def fit_leakage(points, iterations=200):
+    """Leakage through (temperature, power-down supply current) at three temperatures, one of them
+    27 C, which must rise with temperature faster than any floor with an activated current can't."""
+    points = sorted(points)
+    temps = [temp for temp, _ in points]
+    if len(points) != 3 or len(set(temps)) != 3 or temps[1] != REFERENCE_TEMP:
+        raise ModelError(f"power-down points at {temps} C, where the fit takes one below 27 C, 27 C and one above")
+    for temp, current in points:
+        if not (current > 0 and math.isfinite(current)):
+            raise ModelError(f"power-down supply current {current} at {temp} C")
+    (cold, low), (_, middle), (hot, high) = points
+    if not low < middle < high:
+        raise ModelError(f"power-down supply currents {low:g}, {middle:g}, {high:g} A do not rise with temperature")
+
+    # the rise above 27 C over the rise below it grows with the activation from its value at zero
+    wanted = (high - middle) / (middle - low)
+
+    def ratio(activation):
+        return (arrhenius(activation, hot) - 1) / (1 - arrhenius(activation, cold))
+
+    least = (1 / (REFERENCE_TEMP + KELVIN) - 1 / (hot + KELVIN)) / (1 / (cold + KELVIN) - 1 / (REFERENCE_TEMP + KELVIN))
+    if not wanted > least:
+        raise ModelError(f"power-down supply currents {low:g}, {middle:g}, {high:g} A at {temps} C rise too slowly "
+                         f"for a floor and an activated current")
+    lower, upper = 0.0, 1.0
+    while ratio(upper) < wanted:
+        upper *= 2
+        if upper > 1e6:
+            raise ModelError(f"power-down supply currents {low:g}, {middle:g}, {high:g} A need an activation above 1e6 K")
+    for _ in range(iterations):
+        activation = (lower + upper) / 2
+        lower, upper = (activation, upper) if ratio(activation) < wanted else (lower, activation)
+    activation = (lower + upper) / 2
+    current = (high - middle) / (arrhenius(activation, hot) - 1)
+    floor = middle - current
+    if floor < 0:
+        raise ModelError(f"power-down supply currents {low:g}, {middle:g}, {high:g} A give a floor of {floor:g} A")
+    return Leakage(floor, current, activation)
+
+
+def settled_mean(time, values, window, tolerance):
+    """Time-weighted mean over the last WINDOW seconds, which must agree with the mean over the
+    window before it within TOLERANCE of its size."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if len(time) < 2 or len(time) != len(values) or np.any(np.diff(time) <= 0):
+        raise ModelError("the waveform needs rising times, one for each value")
+    if not np.all(np.isfinite(values)):
+        raise ModelError("the waveform holds a value that is not finite")
+    if not window > 0:
+        raise ModelError(f"window {window}")
+    if time[-1] - 2 * window < time[0]:
+        raise ModelError(f"the run lasts {time[-1] - time[0]:g} s, less than two windows of {window:g} s")
+
+    def mean(start, end):
+        inside = (time > start) & (time < end)
+        times = np.concatenate(([start], time[inside], [end]))
+        points = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]))
+        return np.sum((points[1:] + points[:-1]) / 2 * np.diff(times)) / (end - start)
+
+    end = time[-1]
+    last, before = mean(end - window, end), mean(end - 2 * window, end - window)
+    if abs(last - before) > tolerance * abs(last):
+        raise ModelError(f"not settled: {last:.6g} over the last {window:g} s, {before:.6g} over the {window:g} s before")
+    return float(last)
+
+
 def parameters(array, resistors, loops):
     """The model's instance parameters, by their names in the Verilog-A module."""
     values = {"n_fixed": array.fixed, "shim": array.shim, "length_a": array.length_a, "length_b": array.length_b,
@@ -233,12 +359,21 @@ def parameters(array, resistors, loops):
         values.update({f"f0_{name}": gm.v0, f"a1_{name}": gm.c1, f"a2_{name}": gm.c2, f"p_{name}": gm.power,
                        f"v0_{name}": current.v0, f"b1_{name}": current.c1, f"b2_{name}": current.c2,
                        f"q_{name}": current.power, f"qt_{name}": current.power_tc, f"q2_{name}": current.bend})
+        if ("iloop", rng) in loops:
+            loop, supply = loops[("iloop", rng)], loops[("supply", rng)]
+            values.update({f"w0_{name}": loop.v0, f"d1_{name}": loop.c1, f"d2_{name}": loop.c2,
+                           f"r_{name}": loop.power, f"rt_{name}": loop.power_tc, f"r2_{name}": loop.bend,
+                           f"k_{name}": supply.per_loop, f"i0_{name}": supply.fixed,
+                           f"e1_{name}": supply.c1, f"e2_{name}": supply.c2})
+    if "leakage" in loops:
+        leakage = loops["leakage"]
+        values.update({"ioff_floor": leakage.floor, "ioff": leakage.current, "ioff_activation": leakage.activation})
     return {name: value if isinstance(value, int) else float(value) for name, value in values.items()}
 
 
 def error_pct(model, transistors):
     if not transistors > 0:
-        raise ModelError(f"transistor gm {transistors}")
+        raise ModelError(f"transistor figure {transistors}")
     return 100 * (model / transistors - 1)
 
 

@@ -3,9 +3,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module atigm(vdd, vss, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, iout0, iout1, iout2, iout3);
-    inout vdd, vss, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, iout0, iout1, iout2, iout3;
-    electrical vdd, vss, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, iout0, iout1, iout2, iout3;
+module atigm(vdd, vss, en, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, iout0, iout1, iout2, iout3);
+    inout vdd, vss, en, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, iout0, iout1, iout2, iout3;
+    electrical vdd, vss, en, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, iout0, iout1, iout2, iout3;
 
     // trim array as drawn
     parameter integer n_fixed = 40 from [1:inf);
@@ -55,6 +55,38 @@ module atigm(vdd, vss, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, iout
     parameter real qt_high = -0.0021772;
     parameter real q2_high = 0.36577;
 
+    // The loop current's and supply current's defaults are the same bench's fit at tt on the
+    // schematic (signoff sim model --corner tt --schematic).
+
+    // loop current (M1's drain current) over gm of each range (V), shaped like the sinks' current
+    parameter real w0_low = 0.069223 from (0:inf);
+    parameter real d1_low = 0.0030875;
+    parameter real d2_low = 1.3671e-06;
+    parameter real r_low = -0.42845;
+    parameter real rt_low = -0.00046573;
+    parameter real r2_low = 0.177;
+    parameter real w0_high = 0.11294 from (0:inf);
+    parameter real d1_high = 0.0039385;
+    parameter real d2_high = 2.5414e-06;
+    parameter real r_high = -0.85405;
+    parameter real rt_high = -0.0021635;
+    parameter real r2_high = 0.36501;
+
+    // running supply current of each range, outputs excluded: k times the loop current plus a fixed part
+    parameter real k_low = 4.0693 from (0:inf);
+    parameter real i0_low = 9.7876e-07 from [0:inf);
+    parameter real e1_low = -0.002154;
+    parameter real e2_low = 5.6583e-06;
+    parameter real k_high = 4.0091 from (0:inf);
+    parameter real i0_high = 1.7464e-06 from [0:inf);
+    parameter real e1_high = -0.0020909;
+    parameter real e2_high = 1.4492e-06;
+
+    // power-down supply current: a floor, and a leakage at 27 C activated with temperature (K)
+    parameter real ioff_floor = 2.3831e-11 from [0:inf);
+    parameter real ioff = 7.549e-11 from [0:inf);
+    parameter real ioff_activation = 7312.2 from [0:inf);
+
     // pin threshold width, lowest supply of the supply sweep, sink knee
     parameter real v_edge = 0.05 from (0:inf);
     parameter real vdd_min = 1.3 from (0:inf);
@@ -64,11 +96,13 @@ module atigm(vdd, vss, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, iout
     (* desc = "R_B, switches counted", units = "Ohm" *) real rb;
     (* desc = "R_B at code 16", units = "Ohm" *) real rb16;
     (* desc = "unit current of each sink", units = "A" *) real iref;
+    (* desc = "loop current, M1's drain", units = "A" *) real iloop;
+    (* desc = "supply current, outputs excluded", units = "A" *) real idd;
 
     real dt, unit_a, unit_b, r_on, r_rng;
-    real s0, s1, s2, s3, s4, s_rng, on;
+    real s0, s1, s2, s3, s4, s_rng, s_en, on, run;
     real string_a, string_b, string_a16, string_b16, g_branch, g_branch16;
-    real f_low, f_high, v_low, v_high, vdd_now, x;
+    real f_low, f_high, v_low, v_high, w_low, w_high, fixed_low, fixed_high, vdd_now, x;
 
     // one segment of WEIGHT units plus its shim, shunted by a switch that is on by S
     analog function real segment;
@@ -90,6 +124,7 @@ module atigm(vdd, vss, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, iout
         s3 = 0.5 * (1.0 + tanh((V(trim3, vss) - 0.5 * vdd_now) / v_edge));
         s4 = 0.5 * (1.0 + tanh((V(trim4, vss) - 0.5 * vdd_now) / v_edge));
         s_rng = 0.5 * (1.0 + tanh((V(rng, vss) - 0.5 * vdd_now) / v_edge));
+        s_en = 0.5 * (1.0 + tanh((V(en, vss) - 0.5 * vdd_now) / v_edge));
 
         // unit resistors and switches at this temperature
         unit_a = head * (1.0 + head_tc1 * dt + head_tc2 * dt * dt) + body * (1.0 + body_tc1 * dt + body_tc2 * dt * dt) * length_a;
@@ -119,11 +154,23 @@ module atigm(vdd, vss, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, iout
         x = ln(rb / rb16);
         v_low = v0_low * (1.0 + b1_low * dt + b2_low * dt * dt) * exp((q_low + qt_low * dt) * x + q2_low * x * x);
         v_high = v0_high * (1.0 + b1_high * dt + b2_high * dt * dt) * exp((q_high + qt_high * dt) * x + q2_high * x * x);
+        w_low = w0_low * (1.0 + d1_low * dt + d2_low * dt * dt) * exp((r_low + rt_low * dt) * x + r2_low * x * x);
+        w_high = w0_high * (1.0 + d1_high * dt + d2_high * dt * dt) * exp((r_high + rt_high * dt) * x + r2_high * x * x);
+        fixed_low = i0_low * (1.0 + e1_low * dt + e2_low * dt * dt);
+        fixed_high = i0_high * (1.0 + e1_high * dt + e2_high * dt * dt);
 
-        // the loop runs above its lowest supply
+        // the loop runs above its lowest supply and with en high
         on = 0.5 * (1.0 + tanh((vdd_now - vdd_min) / 0.02));
-        gm = on * ((1.0 - s_rng) * f_low + s_rng * f_high) / rb;
+        run = on * s_en;
+        gm = run * ((1.0 - s_rng) * f_low + s_rng * f_high) / rb;
         iref = gm * ((1.0 - s_rng) * v_low + s_rng * v_high);
+        iloop = gm * ((1.0 - s_rng) * w_low + s_rng * w_high);
+
+        // Power-down leakage goes to zero with the supply, so the model draws nothing at 0 V.
+        idd = (1.0 - s_rng) * (k_low * iloop + run * fixed_low) + s_rng * (k_high * iloop + run * fixed_high)
+            + (1.0 - s_en) * (ioff_floor + ioff * exp(ioff_activation * (1.0 / (27.0 + `P_CELSIUS0) - 1.0 / $temperature)))
+            * tanh(vdd_now / v_knee);
+        I(vdd, vss) <+ idd;
 
         // four sinks, which need a few hundred mV to carry their current
         I(iout0, vss) <+ iref * tanh(V(iout0, vss) / v_knee);

@@ -2,9 +2,10 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from measure import model, tables
+from measure import model, tables, wrdata
 
 CASES = Path(__file__).parent / "cases"
 ARRAY = model.Array(fixed=40, shim=10, length_a=1.68, length_b=1.15, width_a=78.4, width_b=95.44)
@@ -147,3 +148,128 @@ def test_comparison_report_names_the_worst_in_either_order():
 def test_comparison_report_needs_both_ranges():
     with pytest.raises(model.ModelError):
         model.report([(0, 16, 27.0, 1e-4, 1.001e-4, 0.1)])
+
+
+# supply current
+
+SUPPLY = model.Supply(per_loop=4.07, fixed=0.98e-6, c1=-2.2e-3, c2=5.7e-6)
+LEAKAGE = model.Leakage(floor=24e-12, current=75e-12, activation=7300.0)
+
+
+def supply_points(supply=SUPPLY):
+    # loop currents of codes 0, 16 and 31 in the 100 uS range, rising with temperature
+    return [(temp, loop * (1 + 2e-3 * (temp - 27)), supply.at(temp, loop * (1 + 2e-3 * (temp - 27))))
+            for temp in model.FIT_TEMPS for loop in (5.0e-6, 6.9e-6, 10.6e-6)]
+
+
+def test_supply_at_a_known_point():
+    assert SUPPLY.at(27.0, 6.9e-6) == pytest.approx(4.07 * 6.9e-6 + 0.98e-6, rel=1e-12)
+    assert SUPPLY.at(85.0, 0.0) == pytest.approx(0.98e-6 * (1 - 2.2e-3 * 58 + 5.7e-6 * 58 ** 2), rel=1e-12)
+
+
+def test_supply_fit_returns_the_supply_it_was_made_from_in_either_order():
+    for points in (supply_points(), list(reversed(supply_points()))):
+        fitted = model.fit_supply(points)
+        for name in ("per_loop", "fixed", "c1", "c2"):
+            assert getattr(fitted, name) == pytest.approx(getattr(SUPPLY, name), rel=1e-6), name
+
+
+def test_supply_fit_tells_a_doubled_slope():
+    doubled = model.Supply(per_loop=8.14, fixed=0.98e-6, c1=-2.2e-3, c2=5.7e-6)
+    assert model.fit_supply(supply_points(doubled)).per_loop == pytest.approx(8.14, rel=1e-6)
+
+
+def test_supply_fit_fails_on_missing_or_garbled_points():
+    points = supply_points()
+    with pytest.raises(model.ModelError):
+        model.fit_supply([point for point in points if point[0] != 85.0])
+    with pytest.raises(model.ModelError):
+        model.fit_supply([point for point in points if point[0] != 27.0 or point[1] == 6.9e-6])
+    with pytest.raises(model.ModelError):
+        model.fit_supply(points[:-1] + [(85.0, 10.6e-6, float("nan"))])
+    with pytest.raises(model.ModelError):
+        model.fit_supply(points[:-1] + [(85.0, -10.6e-6, 40e-6)])
+    # a supply that falls as the loop current rises
+    with pytest.raises(model.ModelError):
+        model.fit_supply([(temp, loop, 1e-4 - 4 * loop) for temp, loop, _ in points])
+
+
+def test_leakage_at_27_c_and_its_rise():
+    assert LEAKAGE.at(27.0) == pytest.approx(99e-12, rel=1e-12)
+    # 7300 K from 27 to 85 C
+    rise = math.exp(7300 * (1 / 300.15 - 1 / 358.15))
+    assert LEAKAGE.at(85.0) == pytest.approx(24e-12 + 75e-12 * rise, rel=1e-12)
+    assert LEAKAGE.at(-40.0) == pytest.approx(24e-12, rel=0.01)
+
+
+def test_leakage_fit_returns_the_leakage_it_was_made_from_in_either_order():
+    points = [(temp, LEAKAGE.at(temp)) for temp in model.FIT_TEMPS]
+    for order in (points, list(reversed(points))):
+        fitted = model.fit_leakage(order)
+        assert fitted.floor == pytest.approx(24e-12, rel=1e-6)
+        assert fitted.current == pytest.approx(75e-12, rel=1e-6)
+        assert fitted.activation == pytest.approx(7300.0, rel=1e-6)
+        assert fitted.at(60.0) == pytest.approx(LEAKAGE.at(60.0), rel=1e-6)
+
+
+def test_leakage_fit_fails_on_missing_garbled_or_falling_currents():
+    points = [(temp, LEAKAGE.at(temp)) for temp in model.FIT_TEMPS]
+    with pytest.raises(model.ModelError):
+        model.fit_leakage(points[:2])
+    with pytest.raises(model.ModelError):
+        model.fit_leakage([(-40.0, 24e-12), (60.0, 1e-9), (85.0, 4e-9)])
+    with pytest.raises(model.ModelError):
+        model.fit_leakage([points[0], (27.0, float("nan")), points[2]])
+    with pytest.raises(model.ModelError):
+        model.fit_leakage([points[0], points[1], (85.0, -4e-9)])
+    # swapped ends: falling with temperature
+    with pytest.raises(model.ModelError):
+        model.fit_leakage([(-40.0, points[2][1]), points[1], (85.0, points[0][1])])
+    # a straight line in 1/T rises too slowly for an activated current over a floor
+    with pytest.raises(model.ModelError):
+        model.fit_leakage([(-40.0, 90e-12), (27.0, 100e-12), (85.0, 101e-12)])
+
+
+def test_settled_mean_of_a_real_running_supply():
+    # the whole IP at tt, 27 C, 100 uS range, code 16 on the schematic: vdd ramps for 10 us
+    time, current = wrdata.waveform(CASES / "model_supply_running.txt")
+    assert model.settled_mean(time, current, 5e-6, 2e-3) == pytest.approx(-28.9725e-6, rel=1e-5)
+    time, current = wrdata.waveform(CASES / "model_supply_ramp.txt")
+    with pytest.raises(model.ModelError):
+        model.settled_mean(time, current, 5e-6, 2e-3)
+
+
+def test_settled_mean_weighs_by_time():
+    # each 4 s window holds 1 for 1 s then 3 for 3 s, with its points crowded into the first second
+    eps = 1e-9
+    time = np.array([0, 0.25, 0.5, 0.75, 1, 1 + eps, 4, 4 + eps, 4.25, 4.5, 4.75, 5, 5 + eps, 8])
+    values = np.array([1, 1, 1, 1, 1, 3, 3, 1, 1, 1, 1, 1, 3, 3], dtype=float)
+    assert model.settled_mean(time, values, 4.0, 1e-6) == pytest.approx(2.5, rel=1e-6)
+    assert model.settled_mean(time, -values, 4.0, 1e-6) == pytest.approx(-2.5, rel=1e-6)
+
+
+def test_settled_mean_fails_on_a_moving_short_or_garbled_waveform():
+    time = np.linspace(0, 30e-6, 601)
+    with pytest.raises(model.ModelError):
+        model.settled_mean(time, 1e-6 * (1 + time / 30e-6), 5e-6, 2e-3)
+    with pytest.raises(model.ModelError):
+        model.settled_mean(time[:150], np.ones(150), 5e-6, 2e-3)
+    values = np.ones(601)
+    values[-3] = float("nan")
+    with pytest.raises(model.ModelError):
+        model.settled_mean(time, values, 5e-6, 2e-3)
+    with pytest.raises(model.ModelError):
+        model.settled_mean(time[::-1], np.ones(601), 5e-6, 2e-3)
+    with pytest.raises(model.ModelError):
+        model.settled_mean(time, np.ones(600), 5e-6, 2e-3)
+
+
+def test_every_fitted_parameter_is_a_module_parameter():
+    source = (Path(__file__).resolve().parent.parent / "model" / "atigm.va").read_text()
+    declared = set(re.findall(r"parameter (?:real|integer) (\w+) =", source))
+    loop = model.Loop(v0=0.07, c1=3e-3, c2=1e-6, power=-0.4, power_tc=-5e-4, bend=0.18)
+    loops = {(kind, rng): loop for kind in ("gm", "iref", "iloop") for rng in model.RANGES}
+    loops.update({("supply", rng): SUPPLY for rng in model.RANGES})
+    loops["leakage"] = LEAKAGE
+    fitted = set(model.parameters(ARRAY, RESISTORS, loops))
+    assert fitted == declared - {"v_edge", "vdd_min", "v_knee"}
