@@ -12,7 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CROSSINGS = "crossings/atigm_crossings.toml"
 SIGNOFF = "signoff/atigm.toml"
-BENCHES = ["trim", "sink", "loopgain", "startup"]
+# Trim runs first at each crossing: the wake and sleep benches read the smallest trimmed output
+# current of the corner from a table filled from the trim runs.
+BENCHES = ["trim", "sink", "loopgain", "startup", "off", "wake", "sleep", "leak"]
 SWEEP_BENCHES = ["startup", "trim", "sink"]
 SWEEP_CORNERS = ["ss", "tt"]
 SWEEP_SUPPLIES = [1.62, 1.58, 1.54, 1.50, 1.46, 1.42, 1.38, 1.34, 1.30]
@@ -37,6 +39,11 @@ def simulate(config, bench, corner, extra):
     figures = " | ".join(line for line in lines if line.startswith(f"{bench} {corner}") and ": " in line)
     return {"command": " ".join(command), "code": done.returncode, "rows": rows, "figures": figures,
             "seconds": seconds, "output": "\n".join(lines)}
+
+
+def failure(result):
+    """A bench run that judged no row, missed one, or exited with an error."""
+    return not result["rows"] or any(verdict != "met" for verdict, _ in result["rows"].values()) or result["code"] != 0
 
 
 def within_trim_limit(bench, figures):
@@ -67,9 +74,12 @@ def run_crossings(out):
             result = simulate(CROSSINGS, bench, corner, [])
             log.append(f"$ {result['command']}\n{result['output']}\n")
             verdicts = "; ".join(f"{row} {verdict}" for row, (verdict, _) in sorted(result["rows"].items()))
-            if not result["rows"] or any(verdict != "met" for verdict, _ in result["rows"].values()):
+            if failure(result):
                 failed += 1
-            report.append(f"{corner}\t{bench}\t{result['seconds']:.0f} s\t{verdicts or 'no row judged'}\t{result['figures']}")
+            verdicts = verdicts or "no row judged"
+            if result["code"]:
+                verdicts += f" (signoff exited with {result['code']})"
+            report.append(f"{corner}\t{bench}\t{result['seconds']:.0f} s\t{verdicts}\t{result['figures']}")
             print(report[-1], flush=True)
     write(out / "crossings.log", "\n".join(log))
     write(out / "crossings.tsv", "\n".join(report) + "\n")
@@ -135,7 +145,8 @@ def crossings_table(tsv):
         runs[corner, bench] = figures
     rows = [["Crossing", "Trim code", "gm error at 27 C, 100 / 200 uS (%)",
              "gm at the crossing's own temperature, 100 / 200 uS (%)", "Output change 0.4 to 1.4 V (%)",
-             "Loop-gain peak", "wp2/wz1", "Start-up (us)"]]
+             "Loop-gain peak", "wp2/wz1", "Start-up (us)", "Supply current, en = 0 (nA)", "Output current, en = 0 (nA)",
+             "Wake (us)", "Wake overshoot (%)", "Sleep (us)", "Start-up leak (%)"]]
     for corner in crossing_corners():
         trim, at_27 = runs[corner, "trim"], f"{corner} temp=27"
         rows.append([corner, span(figure(trim, "trim_code", at_27), 0),
@@ -144,7 +155,10 @@ def crossings_table(tsv):
                      span(figure(runs[corner, "sink"], "iout_change_pct")),
                      span(figure(runs[corner, "loopgain"], "loop_gain_peak"), 3),
                      span(figure(runs[corner, "loopgain"], "wp2_over_wz1"), 3),
-                     span(figure(runs[corner, "startup"], "settle_us"))])
+                     span(figure(runs[corner, "startup"], "settle_us")),
+                     span(figure(runs[corner, "off"], "iq_off_na"), 3), span(figure(runs[corner, "off"], "iout_off_na"), 3),
+                     span(figure(runs[corner, "wake"], "wake_us")), span(figure(runs[corner, "wake"], "wake_overshoot_pct")),
+                     span(figure(runs[corner, "sleep"], "sleep_us"), 3), span(figure(runs[corner, "leak"], "startup_leak_pct"), 3)])
     return rst(rows)
 
 
