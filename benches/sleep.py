@@ -11,8 +11,7 @@ from measure import powerdown, sleep  # noqa: E402
 from measure.bench import BenchError, main  # noqa: E402
 
 CASES = ((0, 16), (0, 31), (1, 16), (1, 31))
-# en rises with the supply and falls 20 us after the ramp; the run goes on 10 us past the edge
-EDGE_AT = 30e-6
+# the run goes on 10 us past the edge
 END = 40e-6
 
 
@@ -21,8 +20,8 @@ def measure(setup):
     if not corner:
         raise BenchError("SIGNOFF_CORNER not set: the bench runs under signoff")
     ramp = f"{powerdown.RAMP:g}"
-    circuit = powerdown.write(setup, f"dc {{vdd}} pwl(0 0 {ramp} {{vdd}} {EDGE_AT:g} {{vdd}} "
-                                     f"{EDGE_AT + powerdown.EDGE:g} 0)")
+    circuit = powerdown.write(setup, f"dc {{vdd}} pwl(0 0 {ramp} {{vdd}} {powerdown.EDGE_AT:g} {{vdd}} "
+                                     f"{powerdown.EDGE_AT + powerdown.EDGE:g} 0)")
 
     saved = [*(f"i(vout{index})" for index in range(powerdown.OUTPUTS)), f"v({circuit.kick})", *circuit.saved]
     control = []
@@ -34,7 +33,7 @@ def measure(setup):
                     f"wrdata {stem}_tran.txt i0 i1 i2 i3 m1 injectors v({circuit.kick})"]
     powerdown.run(setup, circuit, control)
 
-    return [("sleep_us", sleep.measure(setup.folder / f"{setup.name}_r{rng}_c{code}_tran.txt", EDGE_AT, corner, rng) * 1e6)
+    return [("sleep_us", sleep.measure(setup.folder / f"{setup.name}_r{rng}_c{code}_tran.txt", powerdown.EDGE_AT, corner, rng) * 1e6)
             for rng, code in CASES]
 
 

@@ -11,8 +11,7 @@ from measure import powerdown, wake  # noqa: E402
 from measure.bench import BenchError, main  # noqa: E402
 
 CASES = ((0, 16), (0, 31), (1, 16), (1, 31))
-# en rises 20 us after the supply ramp, and the run goes on 50 us past the edge
-EDGE_AT = 30e-6
+# the run goes on 50 us past the edge
 END = 80e-6
 
 
@@ -20,7 +19,7 @@ def measure(setup):
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise BenchError("SIGNOFF_CORNER not set: the bench runs under signoff")
-    circuit = powerdown.write(setup, f"dc {{vdd}} pwl(0 0 {EDGE_AT:g} 0 {EDGE_AT + powerdown.EDGE:g} {{vdd}})")
+    circuit = powerdown.write(setup, f"dc {{vdd}} pwl(0 0 {powerdown.EDGE_AT:g} 0 {powerdown.EDGE_AT + powerdown.EDGE:g} {{vdd}})")
 
     # the en = 1 operating point, then the wake from the ramp on
     saved = ["i(vout0)", f"v({circuit.kick})", *circuit.saved]
@@ -36,7 +35,7 @@ def measure(setup):
     times, overshoots = [], []
     for rng, code in CASES:
         stem = setup.folder / f"{setup.name}_r{rng}_c{code}"
-        time, overshoot = wake.measure(f"{stem}_op.txt", f"{stem}_tran.txt", EDGE_AT, corner, rng)
+        time, overshoot = wake.measure(f"{stem}_op.txt", f"{stem}_tran.txt", powerdown.EDGE_AT, corner, rng)
         times.append(("wake_us", time * 1e6))
         overshoots.append(("wake_overshoot_pct", overshoot))
     return times + overshoots

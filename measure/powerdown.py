@@ -11,6 +11,8 @@ from measure.netlist import Netlist
 OUTPUTS = 4
 RAMP = 10e-6
 EDGE = 10e-9
+# en's edge in the wake and sleep benches, 20 us after the supply ramp
+EDGE_AT = 30e-6
 
 
 @dataclass

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Makes every plot of the datasheet: doc/datasheet_gm_code.png, doc/datasheet_gm_temp.png,
-doc/datasheet_loop_gain.png, doc/datasheet_startup.png, doc/datasheet_sink.png, and
+doc/datasheet_loop_gain.png, doc/datasheet_startup.png, doc/datasheet_wake.png, doc/datasheet_sink.png, and
 doc/atigm_core_layout.png through layout/plot.py.
 
 The run step runs each bench the plots need with signoff sim, one at a time, and copies its run
@@ -25,7 +25,7 @@ from matplotlib.lines import Line2D  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import datasheet, tables  # noqa: E402
+from measure import datasheet, powerdown, tables, wake  # noqa: E402
 
 CONFIG = "signoff/atigm.toml"
 DATA = ROOT / "build" / "datasheet"
@@ -33,7 +33,7 @@ DOC = ROOT / "doc"
 CORNERS = ("tt", "ss", "ff")
 RUNS = ([("drift", corner) for corner in CORNERS] + [("model", corner) for corner in CORNERS]
         + [("loopgain", corner) for corner in CORNERS] + [("startup", corner) for corner in CORNERS]
-        + [("sink", "tt"), ("sink", "ss")])
+        + [("wake", corner) for corner in CORNERS] + [("sink", "tt"), ("sink", "ss")])
 RANGE_NAMES = {0: "100 µS range", 1: "200 µS range"}
 COLOURS = {"tt": "#2060b0", "ss": "#c03030", "ff": "#30903a"}
 # the end of the startup bench's supply ramp
@@ -199,6 +199,26 @@ def plot_startup():
     save(plot, "datasheet_startup.png")
 
 
+def plot_wake():
+    plot, axes = figure(1, 2, 3.0)
+    for rng in (0, 1):
+        each = axes[0, rng]
+        for corner in CORNERS:
+            stem = DATA / "wake" / corner / f"wake_r{rng}_c16"
+            time, current = datasheet.transient(f"{stem}_tran.txt")
+            final = wake.Point.read(f"{stem}_op.txt").iout
+            settle, _ = wake.wake(final, time, current, powerdown.EDGE_AT)
+            each.plot((time - powerdown.EDGE_AT) * 1e6, current * 1e6, color=COLOURS[corner], linewidth=1,
+                      label=f"{corner}, {final * 1e6:.2f} µA, {settle * 1e6:.2f} µs")
+        each.axvline(0, color="black", linestyle="--", linewidth=0.8)
+        each.set_xlim(-1, 6)
+        each.set_title(f"{RANGE_NAMES[rng]}, code 16, en from 0 to 1 at 0", fontsize=8)
+        each.set_xlabel("time from the en edge (µs)", fontsize=8)
+        each.set_ylabel("iout0 (µA)", fontsize=8)
+        each.legend(fontsize=7, loc="lower right")
+    save(plot, "datasheet_wake.png")
+
+
 def plot_sink():
     plot, axes = figure(2, 2, 4.6)
     for rng, name in ((0, "low"), (1, "high")):
@@ -228,7 +248,7 @@ def plot_layout():
 
 
 PLOTS = {"gm_code": plot_gm_code, "gm_temp": plot_gm_temp, "loop_gain": plot_loop_gain, "startup": plot_startup,
-         "sink": plot_sink, "layout": plot_layout}
+         "wake": plot_wake, "sink": plot_sink, "layout": plot_layout}
 
 
 def plot_step(only):
