@@ -7,7 +7,8 @@ keeps each finding that held, in our own words, with what was done about it and 
 that covers it. Findings N1 and N2 were met later, when the first circuit was simulated. T1 and T2
 come from a second reading of the plan, and D1 to D4 from a review of the first circuit, both in
 "Design review of the Atigm plan" (sections "Second review of the plan: cases on trimming" and
-"Review of the first circuit"). "Pending" means the item stands in ``signoff/pending``.
+"Review of the first circuit"). P1 to P7 come from its section "Review of the drawn core and of
+the steps beyond the specification". "Pending" means the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -173,3 +174,60 @@ come from a second reading of the plan, and D1 to D4 from a review of the first 
      - None in the circuit. The datasheet gives R_B at code 16 in each range (9.31 kΩ and
        4.20 kΩ at tt) with gm·R_B, and why.
      - ``rspan``, which prints rb16_low_ohm and rb16_high_ohm.
+   * - P1
+     - The start-up did not release at the lowest loop current. At ff, -40 C, 1.98 V with
+       high-resistance poly, in the 100 µS range at code 0, kick settled at 0.63 V and both
+       injectors stayed partly on inside the running loop.
+     - serious
+     - The start-up was redesigned with the power-down gating. Half of MP1 on pg senses the loop
+       current against a 0.16 to 0.48 µA mirrored pull-down, and kick is NOR(sense, enb), a logic
+       level. Design notes, "Start-up left on at the lowest loop current".
+     - ``startup_leak`` at every corner, both ranges, codes 0 and 31 (STARTUP_LEAK_CI), and at every
+       crossing, with loopgain at ff, -40 C with high-resistance poly (doc/crossings.rst). The
+       ``startup_hold_phase`` fault (the hold device on the wrong phase of en) reads 15.6 to 91.7 %
+       at tt, ss and ff (scratch run of the fault bench on the extracted core).
+   * - P2
+     - After the absolute trim a stage whose gain is gm·R_L with a res_high_po load carries R_L's
+       process spread, while at code 16 its gain follows R_L/R_B.
+     - serious
+     - Not built yet. The gain bench and the datasheet's Uses section belong to the next step of
+       the work, the uses and characteristics.
+     - Open, in that later step.
+   * - P3
+     - A 1 µA power-down limit would not catch the start-up's pull-up left on.
+     - serious
+     - iq_off is at most 200 nA at every corner. The ``startup_pullup_on`` fault puts the pull-up
+       pair's gates on vss in the schematic and the layout. It was worked out on a scratch copy with
+       the off bench on the extracted core before it was listed: 271 nA at tt, 156 nA at ss and
+       451 nA at ff, so the row fails at tt and ff.
+     - ``iq_off`` (IQ_OFF_CI) and the ``startup_pullup_on`` fault in ``signoff run
+       signoff/atigm.toml``.
+   * - P4
+     - Wake and sleep figures could pass on a dead IP.
+     - serious
+     - The wake and sleep benches fail with no figure unless the en = 1 point (for sleep, the
+       transient just before the edge) carries at least half the range's least trimmed output
+       current at that corner with the injectors off. The least trimmed currents come from the
+       trim bench's 30 samples at each corner (``measure/trimmed_iout.csv``, made by
+       ``scripts/trimmed_iout.py``). The ``nb_pulldown_phase`` fault (nb's pull-down on en) left
+       0.23 to 0.69 µA on iout0 against thresholds of 3.2 to 3.3 µA, and the wake bench failed at
+       tt, ss and ff (scratch run on the extracted core).
+     - ``wake_us`` and the ``nb_pulldown_phase`` fault. Tests of the wake and sleep measurements on
+       dead waveforms in ``tests/test_wake.py`` and ``tests/test_sleep.py``.
+   * - P5
+     - The loop-gain rows can't reach a strapped macro.
+     - serious
+     - Not built yet. atigm_open belongs to the later step that assembles the macro.
+     - Open, in that later step.
+   * - P6
+     - A layout-fault run of the macro would lose the nets that the gm reader finds by name.
+     - serious
+     - Not built yet, for the macro step. The core still labels M1's drain, kick, en and enb
+       itself, and every bench reads the core as a drawn leaf.
+     - Open, in that later step.
+   * - P7
+     - The core's layout script routes by a general channel router.
+     - serious
+     - Not changed yet. The new devices of the start-up and power-down were added in the existing
+       style, and the core is redrawn with planned wires in the later step that draws every block.
+     - Open, in that later step.
