@@ -1,5 +1,5 @@
 * Atigm bench harness: supplies, pins, the IP and loads on iout1..iout3
-* Decks set rng, code and tramp ahead of this file. Every source ramps from 0 V
+* Decks set en, rng, code and tramp ahead of this file. Every source ramps from 0 V
 * over tramp in a transient and holds its dc value in op, dc and ac.
 
 * the IP's supply through 1 ohm, the loads on a source of their own

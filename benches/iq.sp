@@ -1,6 +1,6 @@
 Atigm quiescent current of its own supply, outputs on their own supply
 .include ../spice/atigm.spice
-.param rng=1 code=16 tramp=10u
+.param en=1 rng=1 code=16 tramp=10u
 .include harness.spice
 
 vout0 iout0 l0 0

@@ -1,8 +1,6 @@
 Atigm power-down currents: en held at 0 from the supply ramp on, every output into its own load
 .include ../spice/atigm.spice
-.param rng=0 code=16 tramp=10u
-.param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
-.param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+.param en=0 rng=0 code=16 tramp=10u
 
 * the IP's supply through 1 ohm, the loads on a source of their own
 vdd vdd_source 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -10,23 +8,7 @@ rvdd vdd_source vdd 1
 vload vload 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
 * pins through 1 kOhm, en at vss
-ven pen 0 0
-ren pen en 1k
-vrng prng 0 dc {rng*vdd} pwl(0 0 {tramp} {rng*vdd})
-vtrim0 ptrim0 0 dc {b0*vdd} pwl(0 0 {tramp} {b0*vdd})
-vtrim1 ptrim1 0 dc {b1*vdd} pwl(0 0 {tramp} {b1*vdd})
-vtrim2 ptrim2 0 dc {b2*vdd} pwl(0 0 {tramp} {b2*vdd})
-vtrim3 ptrim3 0 dc {b3*vdd} pwl(0 0 {tramp} {b3*vdd})
-vtrim4 ptrim4 0 dc {b4*vdd} pwl(0 0 {tramp} {b4*vdd})
-rrng prng rng 1k
-rtrim0 ptrim0 trim0 1k
-rtrim1 ptrim1 trim1 1k
-rtrim2 ptrim2 trim2 1k
-rtrim3 ptrim3 trim3 1k
-rtrim4 ptrim4 trim4 1k
-rtst tst 0 1k
-rtg tg 0 1k
-rtd td 0 1k
+.include pins.spice
 
 xdut vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 atigm
 

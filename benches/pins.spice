@@ -1,10 +1,10 @@
-* Atigm pins through 1 kOhm, set by the parameters rng and code (trim4 is the MSB), en at vdd
+* Atigm pins through 1 kOhm, set by the parameters en, rng and code (trim4 is the MSB)
 
 .param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 
 * pins
-ven pen 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+ven pen 0 dc {en*vdd} pwl(0 0 {tramp} {en*vdd})
 vrng prng 0 dc {rng*vdd} pwl(0 0 {tramp} {rng*vdd})
 vtrim0 ptrim0 0 dc {b0*vdd} pwl(0 0 {tramp} {b0*vdd})
 vtrim1 ptrim1 0 dc {b1*vdd} pwl(0 0 {tramp} {b1*vdd})

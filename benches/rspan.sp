@@ -1,5 +1,5 @@
 Atigm R_B trim span with the core unpowered
-.param rng=0 code=16 tramp=10u iref_force=7u
+.param en=1 rng=0 code=16 tramp=10u iref_force=7u
 .include pins.spice
 
 * core unpowered, the range's unit current forced into rb

@@ -1,6 +1,6 @@
 Atigm sink output current from 0.4 to 1.4 V
 .include ../spice/atigm.spice
-.param rng=0 code=16 tramp=10u
+.param en=1 rng=0 code=16 tramp=10u
 .include harness.spice
 
 * iout0 held by the sweep source, iout1..iout3 on their loads

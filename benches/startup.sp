@@ -1,6 +1,6 @@
 Atigm start-up after a 10 us supply ramp
 .include ../spice/atigm.spice
-.param rng=0 code=16 tramp=10u
+.param en=1 rng=0 code=16 tramp=10u
 .include harness.spice
 
 * iout0 through a 0 V probe into its load

@@ -6,7 +6,7 @@ Atigm saturation margins of the loop, bias and sink devices
 .include ../../../spice/atigm_c1.spice
 .include ../../../spice/atigm_sink.spice
 .include ../../../spice/atigm.spice
-.param rng=1 code=16 tramp=10u
+.param en=1 rng=1 code=16 tramp=10u
 .include ../../../benches/harness.spice
 
 vout0 iout0 l0 0
