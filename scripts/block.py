@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Run a block deck from benches/block at one corner, with the kit's models in corner.spice."""
+"""Run a block deck from benches/block at one corner, with the kit's models in corner.spice, once or once for
+each of N mismatch seeds."""
 
 import argparse
 import os
+import re
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -20,13 +23,13 @@ CORNERS = {
 }
 
 
-def header(corner):
+def header(corner, seed=None):
     process, temp, vdd, res, cap = CORNERS[corner]
     base = COMBINED.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"))
     res_name = {"typical": "nom"}.get(res, res)
     cap_name = {"typical": "nom"}.get(cap, cap)
     lines = [f"* {corner}: {process}, {vdd} V, {temp} C, res {res}, cap {cap}",
-             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             f".param MC_MM_SWITCH={0 if seed is None else 1}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1",
              f".include {base}/continuous/parameters_fet_{process}.spice",
              f".include {base}/continuous/parameters_res_{res_name}.spice",
@@ -38,27 +41,52 @@ def header(corner):
               f".include {base}/rescap/res_{res}__cap_{cap}.spice",
               f".include {base}/rescap/res_{res}__cap_{cap}__lin.spice",
               f".temp {temp}", f".param vdd={vdd}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     return "\n".join(lines) + "\n"
+
+
+# a line "mismatch NAME VALUE" of a seeded run, summed up over the seeds
+MISMATCH = re.compile(r"^mismatch (\S+) (\S+)$", re.M)
+
+
+def run_deck(deck, folder, corner, seed=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(header(corner, seed))
+    # the kit's models need HSPICE compatibility (scale and parameter names)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.stderr.write(result.stderr[-3000:])
+        raise SystemExit(f"ngspice exited with {result.returncode} in {folder}")
+    return result.stdout
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=Path)
     parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("--seeds", type=int, help="mismatch on, seeds 1 to N, and the sigma of each mismatch line")
     args = parser.parse_args()
 
     deck = args.deck.resolve()
     run = ROOT / "build" / "block" / f"{deck.stem}_{args.corner}"
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "corner.spice").write_text(header(args.corner))
-    # the kit's models need HSPICE compatibility (scale and parameter names)
-    (run / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, capture_output=True, text=True)
-    (run / "run.log").write_text(result.stdout + result.stderr)
-    sys.stdout.write(result.stdout)
-    if result.returncode != 0:
-        sys.stderr.write(result.stderr[-3000:])
-        return 1
+    if args.seeds is None:
+        sys.stdout.write(run_deck(deck, run, args.corner))
+        return 0
+
+    values = {}
+    for seed in range(1, args.seeds + 1):
+        found = MISMATCH.findall(run_deck(deck, run / f"seed_{seed}", args.corner, seed))
+        if not found:
+            raise SystemExit(f"seed {seed}: the deck printed no mismatch line")
+        for name, value in found:
+            values.setdefault(name, []).append(float(value))
+    for name, column in values.items():
+        if len(column) != args.seeds:
+            raise SystemExit(f"{name}: {len(column)} values over {args.seeds} seeds")
+        print(f"{name}: sigma {statistics.stdev(column):.4g}, mean {statistics.mean(column):.4g} over {args.seeds} seeds")
     return 0
 
 
