@@ -583,3 +583,114 @@ ngspice's ``reset``, which the benches use after ``alterparam`` to step the rang
 drops the saved device parameters (``@m...[id]``), and a ``let`` on them then reads the device's
 present value instead of the waveform. The ``save`` line now follows each ``reset``
 (``measure.powerdown.case_lines``), and a test holds that order.
+
+The replica's mismatch is a 30-sample figure, not a finger effect
+-----------------------------------------------------------------
+
+The trim bench gave the replica MR a sigma of 0.54 % against M1 in the 100 uS range at tt on the
+extracted core (0.25 % in the 200 uS range), against 0.375 % (0.18 %) on the schematic. The
+layout draws each unit of M1, MR and M2 as two 7.5 x 4 um fingers where the schematic has one
+15 x 4 um device, so the fingers were suspected.
+
+The kit's nfet_01v8 gives each instance one threshold draw of 3.356 mV·um/sqrt(W·L·mult)
+(``sw_mm_vth0`` in the subcircuit's ``delvto``, in the kit's continuous/models_fet.spice), times
+size factors within 2 % of one, and nf does not enter. Magic extracts the fingers as separate
+instances, so a pair averages two draws and matches like one 15 x 4 device. Only an instance with
+m=2 shares one draw and is √2 worse. The unit-matching deck confirms it: the gate-voltage
+difference of two diode-connected structures at M1's current in each range, over 200 seeds at tt
+(``python3 scripts/block.py benches/block/mismatch_pairs.sp tt --seeds 200``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Structure
+     - 6.875 uA (100 uS)
+     - 22.28 uA (200 uS)
+   * - one 15 x 4 against one 15 x 4
+     - 0.639 mV
+     - 0.645 mV
+   * - two 7.5 x 4 instances against two
+     - 0.633 mV
+     - 0.638 mV
+   * - one 7.5 x 4 with m=2 against one
+     - 0.868 mV
+     - 0.875 mV
+   * - one 15 x 4 with nf=2 against one
+     - 0.579 mV
+     - 0.584 mV
+
+The kit's formula gives 0.606 mV for the 15 x 4 pair. gm/ID of one unit is 14.8 /V and 9.0 /V,
+so 0.61 mV is 0.90 % and 0.55 % of current.
+
+The trim bench with 200 samples at 27 C and 1.8 V settles the replica's own figure (``signoff sim
+signoff/atigm.toml trim --corner tt [--schematic] --samples 200 --at vdd=1.8 -j 2``, each on an
+archive of the commit named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Replica sigma, 100 / 200 uS
+     - Blocks of 30 samples, 100 uS
+     - Trimmed-gm sigma, 100 / 200 uS
+   * - schematic at 50c0371 (before en)
+     - 0.505 / 0.236 %
+     - 0.377 to 0.632 %
+     - 0.665 / 0.539 %
+   * - extracted core at 50c0371
+     - 0.564 / 0.266 %
+     - 0.491 to 0.662 %
+     - 0.791 / 0.488 %
+   * - extracted core at 50c0371, ``--seed 1``
+     - 0.522 / 0.245 %
+     - 0.432 to 0.612 %
+     - 0.686 / 0.515 %
+   * - schematic at 4138fc0
+     - 0.512 / 0.244 %
+     - 0.434 to 0.563 %
+     - 0.712 / 0.522 %
+   * - schematic at 4138fc0, units and cascodes split into two 7.5 um instances
+     - 0.521 / 0.243 %
+     - 0.439 to 0.662 %
+     - 0.708 / 0.504 %
+
+Samples 1 to 30 of each run reproduce its 30-sample figure: 0.377 % on the schematic and 0.535 %
+on the extracted core at 50c0371. The en pin, which only changes the order of the draws, moved
+the schematic's 30-sample figure from 0.377 to 0.481 %. The extracted runs pooled (0.54 %) and the
+schematic runs pooled (0.51 %) differ by 1.3 standard errors.
+
+So the replica's sigma is about 0.51 % in the 100 uS range and 0.24 % in the 200 uS range,
+whether it is drawn as fingers or not, and the 0.375 % figure was a low draw of 30 samples. The
+replica term is about half the variance of the trimmed gm in the 100 uS range (0.51² of 0.71²).
+Over 200 samples at tt and 1.8 V the trimmed gm has a sigma of 0.67 to 0.79 % (100 uS) and 0.49
+to 0.54 % (200 uS), so 3σ is 2.0 to 2.4 % and 1.5 to 1.6 % against the specification's ±4 %. A
+30-sample 3σ scatters by about ±13 % of itself (blocks of 30 gave 1.8 to 2.7 %), which the margin
+of the worst corner still covers. Nothing in the circuit changes, and matched units are never
+given m=2.
+
+Power-down current: a floor and an activated leakage
+----------------------------------------------------
+
+The model bench fits the IP's power-down vdd current from settled transients at -40, 27 and
+85 C. A quadratic in the logarithm of the current missed by -30 % at 60 C and +12 % at -15 C
+(tt, schematic). Below about 0 C the current stops following temperature and sits at 21 to 27 pA
+at every corner. At tt, -40 C it fell from 23.9 pA to 0.44 pA with ``.option gmin=1e-15``, so the
+floor is ngspice's default gmin of 1e-12 S across the off junctions, not the transistors. Above
+the floor the current is Arrhenius-like, about 7300 K at tt. A floor plus one activated current,
+through the three fit temperatures, is within -0.53 % at -15 and 60 C at tt (-1.45 to +3.57 % at
+ss and ff). The off bench reads the same floor at tt and ss when cold, so iq_off there is a
+simulator figure, far under its limit either way.
+
+After a supply ramp with en = 0, the nodes between off devices were still relaxing 20 ms later at
+tt, -40 C, so the vdd current moved and even changed sign. The model bench therefore starts its
+power-down runs from the en = 0 operating point with vdd up and requires the 1 ms transient to
+hold it within 1 %. At 27 and 85 C a run after a ramp reached the same current within a few
+percent after 1 ms.
+
+The model's supply current written once for every time point
+------------------------------------------------------------
+
+The model bench first wrote the compiled model's supply current as a ``let`` made in the
+transient's plot, and wrdata wrote it once for every time point of that plot (1888 rows for 32
+points). The bench now computes the mean in a plot of its own and checks that the rows are the
+points it ran.
