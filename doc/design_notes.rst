@@ -678,8 +678,8 @@ at every corner. At tt, -40 C it fell from 23.9 pA to 0.44 pA with ``.option gmi
 floor is ngspice's default gmin of 1e-12 S across the off junctions, not the transistors. Above
 the floor the current is Arrhenius-like, about 7300 K at tt. A floor plus one activated current,
 through the three fit temperatures, is within -0.53 % at -15 and 60 C at tt (-1.45 to +3.57 % at
-ss and ff). The off bench reads the same floor at tt and ss when cold, so iq_off there is a
-simulator figure, far under its limit either way.
+ss and ff). The off bench reads the same floor at ss, -40 C (21 pA on the schematic), so iq_off
+there is a simulator figure, far under its limit either way.
 
 After a supply ramp with en = 0, the nodes between off devices were still relaxing 20 ms later at
 tt, -40 C, so the vdd current moved and even changed sign. The model bench therefore starts its
