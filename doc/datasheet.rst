@@ -201,6 +201,37 @@ table.
      - 91.6 µA (200 µS), 29.1 µA (100 µS)
      - ≤ 150 µA (200 µS)
      - extracted, runs CI (200 µS) and Q (100 µS)
+   * - Supply current in power-down
+     - en = 0, every corner, both ranges, outputs excluded, settled transient
+     - «iq_off_worst»
+     - ≤ 200 nA (project limit)
+     - extracted, run CI
+   * - Output current in power-down
+     - en = 0, each output into its load, every corner, both ranges
+     - «iout_off_worst»
+     - ≤ 10 nA (project limit)
+     - extracted, run CI
+   * - Wake time
+     - en from 0 to 1 in 10 ns with vdd up, until iout0 stays within 1 % of its final value, codes
+       16 and 31, every corner, both ranges
+     - «wake_worst»
+     - ≤ 5 µs (project limit)
+     - extracted, run CI
+   * - Overshoot at wake
+     - peak of iout0 over its final value, same runs
+     - «overshoot_worst»
+     - ≤ 10 % (project limit)
+     - extracted, run CI
+   * - Sleep time
+     - en from 1 to 0 in 10 ns, until every output is below 1 % of its on-current, codes 16 and 31
+     - «sleep_worst»
+     - ≤ 1 µs (project limit)
+     - extracted, run CI
+   * - Start-up injectors' current into the running loop
+     - over M1's current, codes 0 and 31, every corner, both ranges, settled transient
+     - «leak_worst»
+     - ≤ 0.1 % (project limit)
+     - extracted, run CI
    * - R_B at code 16, switches counted
      - tt, core unpowered, the range's unit current forced into rb
      - 9.31 kΩ (100 µS), 4.20 kΩ (200 µS)
@@ -295,6 +326,20 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
 
 Runs T, TS, D, S16, S17, Q, R and M were made on the version that added this datasheet, whose
 circuit is that of commit 2e54472.
+
+Power-down
+----------
+
+en is a static CMOS level at vdd like the other pins. With en at vss, every branch of the IP and
+every output carries no current, and the IP draws only the leakage of its off devices from vdd
+(see the table above). The test pins keep their use, and rng and the trim pins may change while
+the IP is powered down. No state is kept, so nothing has to be written again at wake.
+
+When en rises, the start-up pulls the loop out of zero current and lets go before the mirror node
+passes its operating point, so iout0 settles within 1 % without overshoot (see the wake curve
+below). The blocks biased from the outputs should be enabled once the wake time has passed. When
+en falls, the outputs drop below 1 % of their current within the sleep time. An LNA biased from an
+output therefore sees its bias come and go within a few µs of en.
 
 Trim procedure
 --------------
@@ -448,6 +493,11 @@ transistor curves are on the extracted core.
 
    iout0 during a 10 µs supply ramp from 0 V at tt, ss and ff, code 16 (startup bench). The
    dashed line marks the end of the ramp, and the legend gives each operating point.
+
+.. figure:: datasheet_wake.png
+
+   iout0 when en rises from 0 to 1 in 10 ns with vdd up, at tt, ss and ff, code 16 (wake bench).
+   The dashed line marks the en edge, and the legend gives each final value and wake time.
 
 .. figure:: datasheet_sink.png
 

@@ -8,7 +8,8 @@ cascode bias generator biases the loop's cascodes and four cascoded NMOS sinks, 
 the unit current to the blocks that use it. A MIM capacitor C1 at the PMOS mirror node keeps the
 positive-feedback loop stable with 3 pF across R_B, and a start-up circuit pulls every branch out of
 the zero-current state. A replica of M1 on three test pins lets a tester measure gm and choose each
-range's trim code at 27 C.
+range's trim code at 27 C. The pin en powers the IP down between bursts: every branch and output
+then carries no current, and the IP wakes within a few µs when en rises.
 
 The [Atigm datasheet](doc/datasheet.rst) is written for users of the IP, with its characteristics,
 trim procedure and curves.
@@ -32,9 +33,13 @@ from block runs at each corner, stands for the IP in system simulations.
        │   M2's source on rb ── trim array: string A ‖ (rng) string B      │
        │         fixed part + segments of 16, 8, 4, 2, 1 LSB,              │
        │         each shunted by an NMOS switch on trim4..trim0            │
-       │   start-up: sense on nb, injectors pull pg and vcp low            │
+       │   start-up: half of MP1 on pg against a weak pull-down; kick =    │
+       │         NOR(sense, enb) turns on injectors that pull pg and vcp low │
+       │   enable: inverter makes enb; power-down switches pull pg to vdd  │
+       │         and nb to vss, and hold the start-up off                  │
        ├───────────────────────────────────────────────────────────────────┤
-       │ atigm_casbias (schematic): vcn, vcp, vcs, nbo from copies on pg   │
+       │ atigm_casbias (schematic): vcn, vcp, vcs, nbo from copies on pg;  │
+       │         power-down switches pull vcp to vdd, vcn, vcs, nbo to vss │
        │ atigm_c1 (schematic): cap_mim_m3_1, 10.8 pF, from pg to vdd       │
        └──────┬────────────────────────────────────────────────────────────┘
               nbo, vcs ──► 4 × atigm_sink (schematic) ──► iout0 .. iout3
@@ -43,8 +48,8 @@ from block runs at each corner, stands for the IP in system simulations.
 
 | Cell | Contents | View |
 |---|---|---|
-| atigm_core | loop with the test access, trim array, start-up | hand-written SPICE, one block a file in spice/ (trim array typed out by scripts/rtrim.py); layout drawn by layout/atigm_core.py into build/layout/atigm_core.gds |
-| atigm_casbias | wide-swing cascode bias generator | hand-written SPICE |
+| atigm_core | loop with the test access, trim array, start-up, enable inverter and the power-down switches of pg and nb | hand-written SPICE, one block a file in spice/ (trim array typed out by scripts/rtrim.py); layout drawn by layout/atigm_core.py into build/layout/atigm_core.gds |
+| atigm_casbias | wide-swing cascode bias generator with its power-down switches | hand-written SPICE |
 | atigm_c1 | C1, six 30 × 30 µm MIM plates | hand-written SPICE |
 | atigm_sink | one cascoded NMOS sink | hand-written SPICE |
 | atigm | the core, the bias generator, C1, four separate sink instances and the estimated wire loads between them | netlist that the benches include |
@@ -55,8 +60,10 @@ The core's plan view, drawn by `make layout-png` (layout/plot.py) from the GDS. 
 R_B trim array, with strings A and B interleaved row by row, a dummy at each end of every row and
 each switch at the end of the row that holds the middle of its segment; then M1, the replica MR and
 M2's four units in one common-centroid row with dummies, their cascodes in the row above it, the
-test switch and the start-up, MP1 and MP2 interdigitated, and the PMOS cascodes MP1c and MP2c
-interdigitated on top. 120.3 × 389.3 µm, 46,831 µm² (`signoff run signoff/atigm_core.toml`).
+test switch, the NMOS of the start-up, the enable inverter and nb's pull-down, MP1 and MP2
+interdigitated between the two fingers of the start-up's sense copy with the start-up's PMOS and
+pg's pull-up beside them, and the PMOS cascodes MP1c and MP2c interdigitated on top. 120.3 × 392.9
+µm, «core_area» µm² (`signoff run signoff/atigm_core.toml`).
 
 ## Ports
 
@@ -76,7 +83,41 @@ The pins are static CMOS levels at vdd and drive the switch gates directly. Each
 trim code, found by trimming in that range, so the trim pins must change together with rng. A code
 found in one range leaves an error of about 3 % in the other at the fast corner. With tst, tg and
 td at vss the test switch is off and the replica carries no current. Every bench except the trim
-bench ties the three test pins to vss through 1 kΩ.
+bench ties the three test pins to vss through 1 kΩ, and every bench except the power-down benches
+ties en to vdd through 1 kΩ.
+
+## Power-down
+
+With en at vss, pg and vcp are pulled to vdd and nb, vcn, vcs and nbo to vss, so the loop, the
+four bias branches and the sinks carry no current. Each switch sits in the block whose node it
+pulls: pg's and nb's in the core, the others in the bias generator. The enable inverter in the
+core makes enb. The start-up's pull-down reference is off, its sense node is held at vss and kick
+is low, so it draws nothing either. What is left from vdd is the leakage of the off devices, most
+of it from the PMOS mirror devices at ff, 85 C.
+
+Waking is a start-up from zero current with vdd up. The start-up compares a copy of half of MP1's
+current (gate pg) with a weak pull-down of 0.16 to 0.48 µA, mirrored from two L = 20 µm PMOS in
+series, and kick = NOR(sense, enb) turns on the two injectors that pull pg and vcp low. Because
+the PMOS side moves first, the injectors let go before pg passes its operating point, so the
+outputs do not overshoot. The copy is 3.7 times the pull-down at the lowest loop current of any
+range, code and crossing (100 µS range, code 0, ff, -40 C, 1.98 V with high-resistance poly), and
+kick then sits at logic zero, so the injectors leak only pA into the running loop. The earlier
+start-up sensed nb with an always-on pull-up and stayed partly on there (design review, finding
+P1).
+
+The power-down benches run the extracted core at every corner in both ranges:
+
+| Bench | Method | Figures |
+|---|---|---|
+| off | en at vss from the supply ramp on, 2 ms; mean of the last 200 µs, which must agree with the 200 µs before it | iq_off_na, iout_off_na of each output |
+| wake | en from 0 to 1 in 10 ns, 20 µs after the supply ramp, codes 16 and 31. The final value is the en = 1 operating point, which must carry at least half the range's least trimmed output current at that corner with the injectors off | wake_us, wake_overshoot_pct |
+| sleep | en from 1 to 0 in 10 ns, codes 16 and 31. Each output's on-current is read from the 1 µs before the edge and must be a running current | sleep_us |
+| leak | a supply ramp, then the injectors' current over M1's from the last 10 µs of a 60 µs run, codes 0 and 31 | startup_leak_pct |
+
+The least trimmed output currents are in measure/trimmed_iout.csv, which scripts/trimmed_iout.py
+makes from the trim bench's output current at the trimmed code (30 samples at tt, ss and ff on
+the extracted core, the nominal sample at each crossing). At tt one output carries at least
+6.61 µA in the 100 µS range and 22.45 µA in the 200 µS range.
 
 ## Trim
 
@@ -95,8 +136,12 @@ On the extracted core at tt the trim picks code 16 in the 100 µS range and 17 i
 for 99.35 µS and 200.41 µS, and code 16 before trim gives -0.65 % and -1.41 %
 (`signoff sim signoff/atigm.toml trim --corner tt`, which `make typical` runs). Over the 30
 mismatch samples the trimmed codes span 15 to 21 at tt, 21 to 27 at ss and 6 to 12 at ff (same
-command at each corner). The replica's error against M1 has a sigma of 0.54 % in the 100 µS range and
-0.25 % in the 200 µS range at tt on the extracted core, the largest term of the trimmed-gm budget.
+command at each corner). The replica's error against M1 has a sigma of about 0.51 % in the 100 µS
+range and 0.24 % in the 200 µS range, the largest term of the trimmed-gm budget. The 30-sample
+figures scatter around it (0.54 % and 0.25 % on the extracted core at tt, 0.375 % once on the
+schematic); 200-sample runs on the schematic and the extracted core agree, and the layout's two
+fingers a unit match like the schematic's one device (design notes, "The replica's mismatch is a
+30-sample figure, not a finger effect").
 
 ## Model
 
@@ -111,7 +156,14 @@ their own temperature coefficients. The reference gm is then
 for each range, with ΔT from 27 C and R_B16 the array at code 16 at the same temperature. gm, R_B
 and R_B16 are operating-point values of the instance (`@n1[gm]` in ngspice), and each of the four
 sinks carries gm times a fitted voltage whose power of R_B/R_B16 drifts with temperature. The
-model is continuous-time only.
+port en scales gm, the sinks and the loop current by a smooth step at vdd/2 (a tanh, as the model
+treats rng and the trim pins), because the model is continuous-time only.
+
+The model also draws the IP's vdd current, outputs excluded. While running, each range draws k
+times the loop current plus a part that is quadratic in temperature. In power-down it draws a
+floor plus a leakage activated with temperature, i_off = i_floor + i_act·exp(E·(1/300.15 K − 1/T)).
+The floor is ngspice's gmin across the off junctions, which the transistors show below about
+0 C.
 
 The model bench (`signoff sim signoff/atigm.toml model --corner tt`, command bench
 benches/model.py) fits the model at the corner it runs at. It forces the loop's current into rb
@@ -121,12 +173,17 @@ coefficients. It then runs the whole IP at the same codes and temperatures and f
 p of each range. It compiles the model with openvaf, runs it in ngspice and compares it with M1's
 gm at every code at 27 C and at codes 0, 4, 10, 22, 28 and 31 from -40 to 85 C in both ranges. Each
 of the 136 comparisons is printed as gm_model_error_pct, and `make typical` and `make test` print
-them as a table. The bench took 20 s on the extracted core in the CI run.
+them as a table. It fits the supply current from settled transients of the whole IP, running at
+codes 0, 16 and 31 and in power-down from the en = 0 operating point, at -40, 27 and 85 C, and
+compares the model with the transistors at codes 8 and 24 at 27 C and at -15 and 60 C
+(idd_model_error_pct and idd_off_model_error_pct, which no row judges). The bench took «model_s» s
+on the extracted core in the CI run.
 
 At tt on the extracted core the model is within -0.63 to +0.61 % of the transistors, worst at codes
 0 and 31 at the ends of the temperature range (`signoff sim signoff/atigm.toml model --corner tt`).
 The fitted p is 0.121 in the 100 µS range and 0.138 in the 200 µS range, and the fitted f0 (gm·R_B
-at code 16 and 27 C) is 0.924 and 0.830. The sinks' current is within ±1.1 %.
+at code 16 and 27 C) is 0.924 and 0.830. The sinks' current is within ±1.1 %. The running supply
+current is within «idd_run» % and the power-down current within «idd_off» % (same run).
 
 ## Results
 
