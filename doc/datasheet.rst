@@ -7,7 +7,7 @@ network. The reference gm is 100 µS or 200 µS, chosen by the rng pin, so the g
 mixer biased from Atigm tracks one on-chip resistor instead of process. Four cascoded NMOS sinks
 hand copies of M1's current (the unit current I_ref) to the blocks that use it. A 5-bit code on the
 trim pins sets R_B, and a replica of M1 on three test pins lets a tester measure gm and choose each
-range's code at 27 C.
+range's code at 27 C. The en pin powers the IP down between bursts of the radio.
 
 Block diagram
 -------------
@@ -23,9 +23,12 @@ Block diagram
          │   M2's source on rb ── trim array: string A ‖ (rng) string B │
          │         fixed part + segments of 16, 8, 4, 2, 1 LSB,         │
          │         each shunted by an NMOS switch on trim4..trim0       │
-         │   start-up: sense on nb, injectors pull pg and vcp low       │
+         │   start-up: half of MP1 against a weak pull-down, kick =     │
+         │         NOR(sense, enb), injectors pull pg and vcp low       │
+         │   enable: enb from en; pg to vdd and nb to vss when off      │
          ├──────────────────────────────────────────────────────────────┤
-         │ atigm_casbias: vcn, vcp, vcs, nbo from copies on pg          │
+         │ atigm_casbias: vcn, vcp, vcs, nbo from copies on pg, pulled  │
+         │         to vdd (vcp) and vss (the others) when off           │
          │ atigm_c1: MIM capacitor, 10.8 pF, from pg to vdd             │
          └──────┬───────────────────────────────────────────────────────┘
                 nbo, vcs ──► 4 × atigm_sink ──► iout0 .. iout3
