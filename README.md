@@ -34,7 +34,7 @@ from block runs at each corner, stands for the IP in system simulations.
        │         fixed part + segments of 16, 8, 4, 2, 1 LSB,              │
        │         each shunted by an NMOS switch on trim4..trim0            │
        │   start-up: half of MP1 on pg against a weak pull-down; kick =    │
-       │         NOR(sense, enb) turns on injectors that pull pg and vcp low │
+       │         NOR(sense, enb) turns on injectors pulling pg, vcp low    │
        │   enable: inverter makes enb; power-down switches pull pg to vdd  │
        │         and nb to vss, and hold the start-up off                  │
        ├───────────────────────────────────────────────────────────────────┤
