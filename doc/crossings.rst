@@ -3,10 +3,12 @@ Crossings and supply sweep
 
 The sign-off corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and C) and ff (85 C, 1.98 V,
 low R and C). The crossings below are the ones those three leave out. Each was run once, outside
-CI, with the short benches (trim, sink, loopgain with the compensation criterion, startup) on the
-extracted core (atigm_core's layout key in signoff/atigm.toml; the bias generator, C1 and the sinks
-schematic) and no mismatch sample. These runs were made on the version with the widened PMOS
-cascodes (design notes, "MP2's cascode left saturation at ff, 85 C"), in a clean clone.
+CI, with the short benches on the extracted core (atigm_core's layout key in signoff/atigm.toml;
+the bias generator, C1 and the sinks schematic) and no mismatch sample: trim, sink, loopgain with
+the compensation criterion, startup, and the power-down benches off, wake, sleep and leak. The
+crossings were run on the version with the en pin and the start-up that senses the PMOS side, at
+commit 4a76a51, whose circuit later versions keep. The supply sweep further down was run on the
+earlier start-up and has not been run again.
 
 Crossings
 ---------
@@ -14,10 +16,15 @@ Crossings
 ``make crossings`` runs ``signoff sim crossings/atigm_crossings.toml BENCH --corner CROSSING
 --samples 0 -j 2`` for each bench and crossing through ``scripts/crossings.py``, and leaves the
 whole output in ``build/crossings/crossings.log``. The configuration includes signoff/atigm.toml and
-adds the crossings as corners. The 48 bench runs took 19 min 16 s on two cores each, one after
-another; the sink bench, four .dc sweeps of the extracted core, took 11 min 13 s of it.
-The two results tables are printed by ``python3 scripts/crossings.py tables`` from the reports
-that the two targets leave in ``build/crossings/``.
+adds the crossings as corners. The 112 bench runs took 48 min on two cores each, one after
+another (sum of the bench runs' times in ``build/crossings/crossings.tsv``); the sink bench, four
+.dc sweeps of the extracted core, and the wake bench, four transients of 80 us, took most of it.
+The results table is printed by ``python3 scripts/crossings.py tables`` from that report.
+
+The wake and sleep benches need the least trimmed output current of each crossing, which they
+read from measure/trimmed_iout.csv. Its rows for the crossings come from one trim run at each
+crossing with the nominal sample (``signoff sim crossings/atigm_crossings.toml trim --corner
+CROSSING --samples 0 --at vdd=1.8 -j 1``), made before ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -46,12 +53,17 @@ that the two targets leave in ``build/crossings/``.
      - ff
      - -40 C
      - low
+   * - ff_rhigh_cold
+     - ff
+     - -40 C
+     - high
 
-Each runs at 1.62 and 1.98 V (suffix 1v62 and 1v98). The trim bench trims at 27 C and 1.8 V, as the
-datasheet's procedure does, and reads gm at the crossing's supply both at 27 C (the column that the
-gm_trimmed rows judge) and at the crossing's own temperature (drift from the 27 C trim). The other
-benches run at the crossing's own temperature. Ranges are given as the spread over both ranges and,
-for the loop gain, codes 0 and 31.
+Each runs at 1.62 and 1.98 V (suffix 1v62 and 1v98). ff_rhigh_cold carries the lowest loop current
+of any range, code and corner (100 uS range, code 0), where the earlier start-up stayed on (design
+review, P1). The trim bench trims at 27 C and 1.8 V, as the datasheet's procedure does, and reads gm
+at the crossing's supply both at 27 C (the column that the gm_trimmed rows judge) and at the
+crossing's own temperature (drift from the 27 C trim). The other benches run at the crossing's own
+temperature. Ranges are given as the spread over both ranges and the bench's codes.
 
 .. list-table::
    :header-rows: 1
@@ -64,112 +76,218 @@ for the loop gain, codes 0 and 31.
      - Loop-gain peak
      - wp2/wz1
      - Start-up (us)
+     - Supply current, en = 0 (nA)
+     - Output current, en = 0 (nA)
+     - Wake (us)
+     - Wake overshoot (%)
+     - Sleep (us)
+     - Start-up leak, largest (%)
    * - sf_1v62
      - 16 to 17
      - -0.84 / 0.21
      - -0.84 / 0.21
      - 0.19 to 0.35
      - 0.474 to 0.649
-     - 0.212 to 0.224
-     - 0.00
+     - 0.208 to 0.219
+     - 0.59 to 1.04
+     - 0.056
+     - 0.005
+     - 1.95 to 2.56
+     - 0.00 to 0.01
+     - 0.040 to 0.093
+     - 3.8e-06
    * - sf_1v98
      - 16 to 17
      - -0.46 / 0.42
      - -0.46 / 0.42
      - 0.18 to 0.34
      - 0.474 to 0.649
-     - 0.212 to 0.225
+     - 0.208 to 0.220
      - 0.00
+     - 0.068
+     - 0.006
+     - 1.47 to 1.92
+     - 0.00 to 0.01
+     - 0.030 to 0.076
+     - 4.0e-06
    * - fs_1v62
      - 16 to 17
      - -0.84 / -0.01
      - -0.84 / -0.01
      - 0.18 to 0.31
      - 0.466 to 0.650
-     - 0.184 to 0.196
-     - 0.00
+     - 0.181 to 0.191
+     - 0.33 to 0.84
+     - 4.855
+     - 0.004
+     - 2.31 to 3.00
+     - 0.00 to 0.01
+     - 0.038 to 0.089
+     - 5.1e-07
    * - fs_1v98
      - 16 to 17
      - -0.49 / 0.19
      - -0.49 / 0.19
      - 0.18 to 0.30
      - 0.467 to 0.650
-     - 0.185 to 0.196
+     - 0.181 to 0.192
      - 0.00
+     - 5.086
+     - 0.005
+     - 1.70 to 2.25
+     - 0.00 to 0.01
+     - 0.030 to 0.080
+     - 5.4e-07
    * - ss_rlow_1v62
      - 7 to 8
      - -0.74 / -0.30
      - 2.35 / 4.40
      - 0.16 to 0.32
      - 0.478 to 0.633
-     - 0.233 to 0.242
-     - 0.00
+     - 0.229 to 0.236
+     - 0.40 to 0.74
+     - 0.049
+     - 0.003
+     - 1.69 to 2.18
+     - 0.00 to 0.01
+     - 0.038 to 0.086
+     - 2.2e-09
    * - ss_rlow_1v98
      - 7 to 8
      - -0.35 / -0.11
      - 2.85 / 4.67
      - 0.16 to 0.30
      - 0.479 to 0.633
-     - 0.234 to 0.243
+     - 0.229 to 0.237
      - 0.00
+     - 0.060
+     - 0.003
+     - 1.18 to 1.53
+     - 0.00 to 0.02
+     - 0.028 to 0.073
+     - 2.4e-09
    * - ff_rhigh_1v62
      - 23
      - 0.25 / -0.36
      - -2.48 / -4.08
      - 0.23 to 0.37
      - 0.459 to 0.651
-     - 0.176 to 0.186
+     - 0.173 to 0.183
+     - 0.55 to 1.17
+     - 30.344
+     - 0.058
+     - 2.72 to 3.56
      - 0.00
+     - 0.040 to 0.106
+     - 5.8e-05
    * - ff_rhigh_1v98
      - 23
      - 0.63 / -0.16
      - -2.14 / -3.88
      - 0.23 to 0.35
      - 0.460 to 0.651
-     - 0.176 to 0.186
+     - 0.173 to 0.184
      - 0.00
+     - 31.540
+     - 0.059
+     - 2.06 to 2.76
+     - 0.00 to 0.01
+     - 0.033 to 0.082
+     - 6.1e-05
    * - ss_hot_1v62
      - 23
      - 0.25 / -0.47
      - -2.48 / -4.27
      - 0.19 to 0.30
      - 0.467 to 0.659
-     - 0.190 to 0.201
-     - 0.12 to 0.51
+     - 0.187 to 0.197
+     - 0.84 to 1.44
+     - 0.830
+     - 0.037
+     - 2.58 to 3.34
+     - 0.00
+     - 0.045 to 0.093
+     - 2.2e-05
    * - ss_hot_1v98
      - 23
      - 0.66 / -0.23
      - -2.13 / -4.05
      - 0.19 to 0.29
      - 0.468 to 0.658
-     - 0.191 to 0.202
+     - 0.187 to 0.198
      - 0.00
+     - 0.869
+     - 0.038
+     - 1.94 to 2.54
+     - 0.00
+     - 0.036 to 0.098
+     - 2.3e-05
    * - ff_cold_1v62
      - 8
      - 0.50 / -0.26
      - 3.68 / 4.39
      - 0.19 to 0.39
      - 0.467 to 0.625
-     - 0.210 to 0.220
-     - 0.00
+     - 0.206 to 0.216
+     - 0.12 to 0.47
+     - 0.051
+     - 0.003
+     - 1.56 to 2.05
+     - 0.00 to 0.01
+     - 0.034 to 0.075
+     - 1.0e-08
    * - ff_cold_1v98
      - 8
      - 0.86 / -0.07
      - 4.16 / 4.67
      - 0.18 to 0.38
      - 0.468 to 0.626
-     - 0.211 to 0.221
+     - 0.206 to 0.217
      - 0.00
+     - 0.062
+     - 0.004
+     - 1.13 to 1.46
+     - 0.00 to 0.01
+     - 0.026 to 0.059
+     - 1.1e-08
+   * - ff_rhigh_cold_1v62
+     - 23
+     - 0.25 / -0.36
+     - 3.53 / 4.39
+     - 0.23 to 0.44
+     - 0.448 to 0.590
+     - 0.167 to 0.177
+     - 0.59 to 1.10
+     - 0.051
+     - 0.003
+     - 1.87 to 2.55
+     - 0.00 to 0.01
+     - 0.039 to 0.083
+     - 1.4e-08
+   * - ff_rhigh_cold_1v98
+     - 23
+     - 0.63 / -0.16
+     - 4.04 / 4.69
+     - 0.22 to 0.42
+     - 0.449 to 0.590
+     - 0.167 to 0.178
+     - 0.00
+     - 0.062
+     - 0.004
+     - 1.40 to 1.70
+     - 0.00 to 0.01
+     - 0.032 to 0.070
+     - 1.5e-08
 
 Every row that signoff judged at these crossings was met: trim_reach, iout_swing, loop_gain,
-comp_criterion and startup. gm_center was printed as missed at every crossing except sf and fs,
-because ``signoff sim --corner`` judges each row at the corner it is given, and gm_center reads gm
-at code 16 before trim (+12.0 to +13.4 % at ss_rlow and ff_cold, -11.0 to -11.4 % at ff_rhigh and
-ss_hot). The specification holds that row at tt alone, and the trim reaches each of these
-crossings with codes 7 to 23. The gm at the crossing's own temperature is the drift from a 27 C
-trim and stays within the specification's ±10 % (largest +4.7 % at ss_rlow_1v98 and
-ff_cold_1v98 and -4.3 % at ss_hot_1v62, all in the 200 uS range). No mismatch sample was run here,
-so the gm_trimmed rows were not judged at the crossings.
+comp_criterion, startup, iq_off, iout_off, wake_us, wake_overshoot, sleep_us and startup_leak. The
+loop-gain bench reads ff_rhigh_cold in every case, which it could not with the earlier start-up,
+and the injectors carry at most 1.5e-8 % of M1's current there. gm_center was printed as missed at
+every crossing except sf and fs, because ``signoff sim --corner`` judges each row at the corner it
+is given, and gm_center reads gm at code 16 before trim. The specification holds that row at tt
+alone, and the trim reaches each of these crossings with codes 7 to 23. So 10 of the 112 bench
+runs count as failed in the script's summary, all of them trim runs with only gm_center missed.
+No mismatch sample was run here, so the gm_trimmed rows were not judged at the crossings.
 
 Supply sweep
 ------------

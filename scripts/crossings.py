@@ -130,6 +130,11 @@ def span(value, digits=2):
     return low if low == high else f"{low} to {high}"
 
 
+def most(value):
+    """The larger end of a value or low..high range, in two significant figures, for figures that span decades."""
+    return f"{max(float(end) for end in value.split('..')):.1e}"
+
+
 def rst(rows):
     """A list-table of rows of cells, header first."""
     lines = [".. list-table::", "   :header-rows: 1", ""]
@@ -146,7 +151,7 @@ def crossings_table(tsv):
     rows = [["Crossing", "Trim code", "gm error at 27 C, 100 / 200 uS (%)",
              "gm at the crossing's own temperature, 100 / 200 uS (%)", "Output change 0.4 to 1.4 V (%)",
              "Loop-gain peak", "wp2/wz1", "Start-up (us)", "Supply current, en = 0 (nA)", "Output current, en = 0 (nA)",
-             "Wake (us)", "Wake overshoot (%)", "Sleep (us)", "Start-up leak (%)"]]
+             "Wake (us)", "Wake overshoot (%)", "Sleep (us)", "Start-up leak, largest (%)"]]
     for corner in crossing_corners():
         trim, at_27 = runs[corner, "trim"], f"{corner} temp=27"
         rows.append([corner, span(figure(trim, "trim_code", at_27), 0),
@@ -158,7 +163,7 @@ def crossings_table(tsv):
                      span(figure(runs[corner, "startup"], "settle_us")),
                      span(figure(runs[corner, "off"], "iq_off_na"), 3), span(figure(runs[corner, "off"], "iout_off_na"), 3),
                      span(figure(runs[corner, "wake"], "wake_us")), span(figure(runs[corner, "wake"], "wake_overshoot_pct")),
-                     span(figure(runs[corner, "sleep"], "sleep_us"), 3), span(figure(runs[corner, "leak"], "startup_leak_pct"), 3)])
+                     span(figure(runs[corner, "sleep"], "sleep_us"), 3), most(figure(runs[corner, "leak"], "startup_leak_pct"))])
     return rst(rows)
 
 

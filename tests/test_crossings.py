@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import crossings  # noqa: E402
@@ -22,3 +24,14 @@ def test_trim_runs_first_and_the_power_down_benches_run_at_every_crossing():
     assert crossings.BENCHES[0] == "trim"
     assert {"off", "wake", "sleep", "leak"} <= set(crossings.BENCHES)
     assert {"ff_rhigh_cold_1v62", "ff_rhigh_cold_1v98"} <= set(crossings.crossing_corners())
+
+
+@pytest.mark.parametrize("value, shown", [("2.1497e-09..1.5178e-08", "1.5e-08"), ("4.2e-05", "4.2e-05"),
+                                          ("1.5178e-08..2.1497e-09", "1.5e-08")])
+def test_most_takes_the_larger_end(value, shown):
+    assert crossings.most(value) == shown
+
+
+def test_most_of_a_garbled_value_fails():
+    with pytest.raises(ValueError):
+        crossings.most("1e-5..x")
