@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import powerdown, sleep  # noqa: E402
+from measure import cli, powerdown, sleep  # noqa: E402
 from measure.bench import BenchError, main  # noqa: E402
 
 CASES = ((0, 16), (0, 31), (1, 16), (1, 31))
@@ -33,8 +33,13 @@ def measure(setup):
                     f"wrdata {stem}_tran.txt i0 i1 i2 i3 m1 injectors v({circuit.kick})"]
     powerdown.run(setup, circuit, control)
 
-    return [("sleep_us", sleep.measure(setup.folder / f"{setup.name}_r{rng}_c{code}_tran.txt", powerdown.EDGE_AT, corner, rng) * 1e6)
-            for rng, code in CASES]
+    figures = []
+    for rng, code in CASES:
+        time, failure = sleep.measure(setup.folder / f"{setup.name}_r{rng}_c{code}_tran.txt", powerdown.EDGE_AT, corner, rng)
+        if failure:
+            print(cli.quiet(f"sleep: {failure}; sleep_us is the whole run after the edge"), file=sys.stderr)
+        figures.append(("sleep_us", time * 1e6))
+    return figures
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import powerdown, wake  # noqa: E402
+from measure import cli, powerdown, wake  # noqa: E402
 from measure.bench import BenchError, main  # noqa: E402
 
 CASES = ((0, 16), (0, 31), (1, 16), (1, 31))
@@ -35,9 +35,13 @@ def measure(setup):
     times, overshoots = [], []
     for rng, code in CASES:
         stem = setup.folder / f"{setup.name}_r{rng}_c{code}"
-        time, overshoot = wake.measure(f"{stem}_op.txt", f"{stem}_tran.txt", powerdown.EDGE_AT, corner, rng)
+        time, overshoot, failure = wake.measure(f"{stem}_op.txt", f"{stem}_tran.txt", powerdown.EDGE_AT, corner, rng)
         times.append(("wake_us", time * 1e6))
-        overshoots.append(("wake_overshoot_pct", overshoot))
+        if failure:
+            # the row fails on the whole time after the edge; there is no overshoot to give
+            print(cli.quiet(f"wake: {failure}; wake_us is the whole run after the edge"), file=sys.stderr)
+        else:
+            overshoots.append(("wake_overshoot_pct", overshoot))
     return times + overshoots
 
 

@@ -15,6 +15,10 @@ class RunningError(RuntimeError):
     pass
 
 
+class NotRunning(RunningError):
+    """The IP is dead or its start-up is still on: a result that fails its row, not a bench that can't run."""
+
+
 def least_trimmed(corner, rng, table=TABLE):
     """The least trimmed output current of the corner and range, in A, from the generated table."""
     table = Path(table)
@@ -47,8 +51,8 @@ def check(current, m1, injectors, corner, rng, where, table=TABLE):
     """Fail unless the output current is a running one and the injectors carry at most LEAK of M1's current."""
     least = floor(corner, rng, table)
     if not current >= least:
-        raise RunningError(f"{where}: the output carries {current:.3g} A, under {least:.3g} A (half the least "
+        raise NotRunning(f"{where}: the output carries {current:.3g} A, under {least:.3g} A (half the least "
                            f"trimmed output current at {corner}, range {rng}), so the IP is not running")
     if not abs(injectors) <= LEAK * abs(m1):
-        raise RunningError(f"{where}: the start-up injectors carry {abs(injectors):.3g} A, more than {LEAK:.1%} "
+        raise NotRunning(f"{where}: the start-up injectors carry {abs(injectors):.3g} A, more than {LEAK:.1%} "
                            f"of the {abs(m1):.3g} A in M1, so they are not off")

@@ -42,7 +42,8 @@ def on_currents(time, outputs, edge, window=WINDOW):
 
 
 def sleep(time, outputs, edge, on):
-    """Seconds from the edge until every output stays below 1 % of its on-current."""
+    """Seconds from the edge until every output stays below 1 % of its on-current, or the whole time after
+    the edge when one is still above it as the run ends."""
     time, outputs, on = np.asarray(time, float), np.atleast_2d(np.asarray(outputs, float)), np.asarray(on, float)
     if len(time) < 2 or outputs.shape[1] != len(time) or np.any(np.diff(time) <= 0):
         raise ValueError("the waveforms need rising times, one for each value")
@@ -58,8 +59,8 @@ def sleep(time, outputs, edge, on):
         return 0.0
     last = late[-1]
     if last == len(time) - 1:
-        still = [f"iout{index}" for index in np.nonzero(above[:, last])[0]]
-        raise ValueError(f"{', '.join(still)} still above 1 % of the on-current when the run ends")
+        # still on when the run ends: the whole time after the edge, which fails the row
+        return time[-1] - edge
 
     # the latest crossing into the band over the step after the last point above it
     crossings = []
@@ -70,7 +71,9 @@ def sleep(time, outputs, edge, on):
 
 
 def measure(wave_file, edge, corner, rng, table=running.TABLE):
-    """sleep() of one case. The file holds iout0 to iout3, M1's current, the injectors' current and kick."""
+    """(sleep time, why it failed or None) of one case. The file holds iout0 to iout3, M1's current, the
+    injectors' current and kick. Outputs that are not a running IP's before the edge give the whole time
+    after the edge, which fails the row."""
     columns = wrdata.vectors(wave_file, count=OUTPUTS + 3)
     time = columns[0][0]
     if any(len(scale) != len(time) or np.any(scale != time) for scale, _ in columns):
@@ -81,10 +84,13 @@ def measure(wave_file, edge, corner, rng, table=running.TABLE):
         inside = before(time, edge)
         m1, injectors = (float(np.mean(values[row][inside])) for row in (OUTPUTS, OUTPUTS + 1))
         kick = float(np.interp(edge, time, values[OUTPUTS + 2]))
-        for index in range(OUTPUTS):
-            running.check(float(np.mean(values[index][inside])), m1, injectors, corner, rng,
-                          f"iout{index} before the edge (kick at {kick:.3g} V)", table)
-        return sleep(time, values[:OUTPUTS], edge, on_currents(time, values[:OUTPUTS], edge))
+        try:
+            for index in range(OUTPUTS):
+                running.check(float(np.mean(values[index][inside])), m1, injectors, corner, rng,
+                              f"iout{index} before the edge (kick at {kick:.3g} V)", table)
+        except running.NotRunning as error:
+            return time[-1] - edge, f"{wave_file}: {error}"
+        return sleep(time, values[:OUTPUTS], edge, on_currents(time, values[:OUTPUTS], edge)), None
     except (ValueError, RuntimeError) as error:
         raise ValueError(f"{wave_file}: {error}") from None
 
@@ -108,8 +114,10 @@ def main(argv=None):
         if rng not in ("0", "1"):
             raise ValueError(f"range {rng}, not 0 or 1")
         results.append(measure(wave_file, args.edge, args.corner, int(rng), args.table))
-    for time in results:
+    for time, failure in results:
         print(f"sleep_us = {time * 1e6:.6g}")
+        if failure:
+            print(cli.quiet(f"sleep: {failure}; sleep_us is the whole run after the edge"), file=sys.stderr)
     return 0
 
 

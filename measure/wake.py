@@ -30,7 +30,8 @@ class Point:
 
 
 def wake(final, time, values, edge):
-    """(seconds from the edge until iout0 stays within 1 % of final, peak over final in %, at least 0)."""
+    """(seconds from the edge until iout0 stays within 1 % of final, peak over final in %, at least 0). A run
+    that ends more than 0.5 % from final never woke: it gives the whole time after the edge and no overshoot."""
     time, values = np.asarray(time, float), np.asarray(values, float)
     if not np.isfinite(final) or final <= 0:
         raise ValueError(f"final value {final} A is not a current into the output")
@@ -44,22 +45,31 @@ def wake(final, time, values, edge):
     if abs(before) > BAND * final:
         raise ValueError(f"iout0 carries {before:.3g} A at the edge, more than 1 % of {final:.3g} A, so it was not off")
     if abs(values[-1] - final) > FINAL * final:
-        raise ValueError(f"iout0 ends at {values[-1]:.4g} A, more than {FINAL:.1%} from the operating point's {final:.4g} A")
+        return time[-1] - edge, None
 
     peak = float(np.max(values[time >= edge]))
     return settle_time(final, time, values, edge), max(0.0, (peak / final - 1) * 100)
 
 
 def measure(op_file, wave_file, edge, corner, rng, table=running.TABLE):
-    """wake() of one case, once its operating point is that of a running IP with the injectors off."""
+    """(wake time, overshoot, why it failed or None) of one case. An operating point that is not a running IP
+    with the injectors off gives the whole time after the edge, which fails the row, and no overshoot."""
     point = Point.read(op_file)
-    running.check(point.iout, point.m1, point.injectors, corner, rng,
-                  f"{op_file} (kick at {point.kick:.3g} V)", table)
     time, values = wrdata.waveform(wave_file)
+    if not len(time) or not time[0] < edge < time[-1]:
+        raise ValueError(f"{wave_file}: the edge at {edge:g} s lies outside the run")
     try:
-        return wake(point.iout, time, values, edge)
+        running.check(point.iout, point.m1, point.injectors, corner, rng,
+                      f"{op_file} (kick at {point.kick:.3g} V)", table)
+    except running.NotRunning as error:
+        return time[-1] - edge, None, str(error)
+    try:
+        settle, overshoot = wake(point.iout, time, values, edge)
     except ValueError as error:
         raise ValueError(f"{wave_file}: {error}") from None
+    if overshoot is None:
+        return settle, None, f"{wave_file}: iout0 ends more than {FINAL:.1%} from the operating point's {point.iout:.4g} A"
+    return settle, overshoot, None
 
 
 def main(argv=None):
@@ -82,9 +92,12 @@ def main(argv=None):
         if rng not in ("0", "1"):
             raise ValueError(f"range {rng}, not 0 or 1")
         results.append(measure(op_file, wave_file, args.edge, args.corner, int(rng), args.table))
-    for time, overshoot in results:
+    for time, overshoot, failure in results:
         print(f"wake_us = {time * 1e6:.6g}")
-        print(f"wake_overshoot_pct = {overshoot:.6g}")
+        if failure:
+            print(cli.quiet(f"wake: {failure}; wake_us is the whole run after the edge"), file=sys.stderr)
+        else:
+            print(f"wake_overshoot_pct = {overshoot:.6g}")
     return 0
 
 

@@ -1,10 +1,10 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from measure.running import RunningError
 from measure.sleep import measure, on_currents, sleep
 
 CASES = Path(__file__).parent / "cases"
@@ -63,11 +63,10 @@ def test_on_current_is_the_mean_before_the_edge():
 
 # waveforms that give no figure
 
-def test_output_still_on_at_the_end_fails():
+def test_output_still_on_at_the_end_gives_the_whole_run():
     values = outputs(TAU, TAU)
     values[1] = ON
-    with pytest.raises(ValueError, match="iout1 still above"):
-        sleep(TIME, values, EDGE, [ON, ON])
+    assert sleep(TIME, values, EDGE, [ON, ON]) == pytest.approx(TIME[-1] - EDGE)
 
 
 def test_output_that_moves_before_the_edge_fails():
@@ -85,6 +84,13 @@ def test_on_current_that_is_no_current_fails(on):
 
 # files
 
+def whole_run(result, reason):
+    """A dead IP gives the whole 10 us after the edge, which fails the row's 1 us, and says why."""
+    time, failure = result
+    assert time == pytest.approx(10e-6)
+    assert re.search(reason, failure)
+
+
 def tran(wrdata_file, values, m1=ON, injectors=1e-13, kick=0.02):
     columns = []
     for row in [*values, np.full_like(TIME, m1), np.full_like(TIME, injectors), np.full_like(TIME, kick)]:
@@ -94,34 +100,30 @@ def tran(wrdata_file, values, m1=ON, injectors=1e-13, kick=0.02):
 
 def test_file_gives_the_known_sleep(wrdata_file):
     path = tran(wrdata_file, outputs(TAU, TAU, TAU, 1e-6))
-    assert measure(path, EDGE, "tt", 0, TABLE) == pytest.approx(1e-6 * math.log(100), abs=TOLERANCE)
+    assert measure(path, EDGE, "tt", 0, TABLE) == (pytest.approx(1e-6 * math.log(100), abs=TOLERANCE), None)
 
 
 def test_dead_ip_fails(wrdata_file):
     # on-current of zero before the edge: nothing to fall from
     path = tran(wrdata_file, np.zeros((4, len(TIME))), m1=0.0)
-    with pytest.raises(ValueError, match="iout0 before the edge.*not running"):
-        measure(path, EDGE, "tt", 0, TABLE)
+    whole_run(measure(path, EDGE, "tt", 0, TABLE), "iout0 before the edge.*not running")
 
 
 def test_pa_leakage_before_the_edge_is_not_running(wrdata_file):
     path = tran(wrdata_file, np.array([falling(3e-12)] * 4), m1=3e-12)
-    with pytest.raises(ValueError, match="not running"):
-        measure(path, EDGE, "tt", 0, TABLE)
+    whole_run(measure(path, EDGE, "tt", 0, TABLE), "not running")
 
 
 def test_one_output_under_the_floor_fails(wrdata_file):
     # the floor at tt, 100 uS range, is 3 uA
     values = outputs(TAU, TAU, TAU, TAU)
     values[2] *= 2.9 / 7
-    with pytest.raises(ValueError, match="iout2 before the edge.*not running"):
-        measure(tran(wrdata_file, values), EDGE, "tt", 0, TABLE)
+    whole_run(measure(tran(wrdata_file, values), EDGE, "tt", 0, TABLE), "iout2 before the edge.*not running")
 
 
 def test_injectors_on_before_the_edge_fail(wrdata_file):
     path = tran(wrdata_file, outputs(TAU, TAU, TAU, TAU), injectors=1e-7, kick=1.6)
-    with pytest.raises(ValueError, match="kick at 1.6 V.*not off"):
-        measure(path, EDGE, "tt", 0, TABLE)
+    whole_run(measure(path, EDGE, "tt", 0, TABLE), "kick at 1.6 V.*not off")
 
 
 @pytest.mark.parametrize("case", ["no_such_tran.txt", "wrdata_garbled_middle.txt", "settle_op.txt"])
@@ -138,9 +140,12 @@ def test_entry_prints_the_figure(entry, wrdata_file):
     assert (name, float(value)) == ("sleep_us", pytest.approx(1e6 * 1e-6 * math.log(100), abs=1e-3))
 
 
-def test_entry_on_a_dead_ip_prints_no_figure(entry, fails_quietly, wrdata_file):
+def test_entry_on_a_dead_ip_prints_the_whole_run(entry, wrdata_file):
     path = tran(wrdata_file, np.zeros((4, len(TIME))), m1=0.0)
-    fails_quietly(entry("sleep", "--edge", EDGE, "--corner", "tt", "--table", TABLE, 0, path))
+    done = entry("sleep", "--edge", EDGE, "--corner", "tt", "--table", TABLE, 0, path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == ["sleep_us = 10"]
+    assert "not running" in done.stderr and "=" not in done.stderr
 
 
 @pytest.mark.parametrize("args", [[], ["--edge", EDGE, "--corner", "tt", 0],
@@ -151,5 +156,4 @@ def test_entry_with_wrong_arguments_prints_no_figure(entry, fails_quietly, args)
 
 def test_dead_ip_whose_leakage_moves_says_it_is_not_running(wrdata_file):
     values = np.array([falling(3e-12) * (1 + 0.1 * np.sin(TIME / 1e-7))] * 4)
-    with pytest.raises(ValueError, match="not running"):
-        measure(tran(wrdata_file, values, m1=ON), EDGE, "tt", 0, TABLE)
+    whole_run(measure(tran(wrdata_file, values, m1=ON), EDGE, "tt", 0, TABLE), "not running")

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -65,11 +66,10 @@ def test_ip_that_was_not_off_at_the_edge_fails():
 
 
 @pytest.mark.parametrize("end", [0.99, 1.01])
-def test_run_that_ends_away_from_the_operating_point_fails(end):
+def test_run_that_ends_away_from_the_operating_point_gives_the_whole_run(end):
     values = rising()
     values[-1] = end * FINAL
-    with pytest.raises(ValueError, match="operating point"):
-        wake(FINAL, TIME, values, EDGE)
+    assert wake(FINAL, TIME, values, EDGE) == (pytest.approx(TIME[-1] - EDGE), None)
 
 
 @pytest.mark.parametrize("final", [-FINAL, 0.0, float("nan")])
@@ -93,23 +93,25 @@ def point(wrdata_file, name, iout, m1=None, injectors=1e-13, kick=0.02):
 def test_files_give_the_known_wake(wrdata_file):
     op = point(wrdata_file, "op.txt", FINAL)
     wave = wrdata_file("tran.txt", TIME, rising())
-    time, overshoot = measure(op, wave, EDGE, "tt", 0, TABLE)
-    assert (time, overshoot) == (pytest.approx(TAU * math.log(100), abs=TOLERANCE), 0.0)
+    assert measure(op, wave, EDGE, "tt", 0, TABLE) == (pytest.approx(TAU * math.log(100), abs=TOLERANCE), 0.0, None)
 
 
-def test_dead_ip_fails(wrdata_file):
-    # a pull-down on the wrong phase of en: the en = 1 point is a pA leakage, and the transient sits there too
+def test_dead_ip_gives_the_whole_run(wrdata_file):
+    # a pull-down on the wrong phase of en: the en = 1 point is a pA leakage, and the transient sits there too.
+    # The whole 50 us after the edge fails the row's 5 us.
     op = point(wrdata_file, "op.txt", 3e-12, m1=2e-12)
     wave = wrdata_file("tran.txt", TIME, rising(3e-12))
-    with pytest.raises(RunningError, match="not running"):
-        measure(op, wave, EDGE, "tt", 0, TABLE)
+    time, overshoot, failure = measure(op, wave, EDGE, "tt", 0, TABLE)
+    assert (time, overshoot) == (pytest.approx(50e-6), None)
+    assert "not running" in failure
 
 
 def test_operating_point_held_up_by_the_injectors_fails(wrdata_file):
     op = point(wrdata_file, "op.txt", FINAL, injectors=1e-6, kick=1.7)
     wave = wrdata_file("tran.txt", TIME, rising())
-    with pytest.raises(RunningError, match="kick at 1.7 V.*not off"):
-        measure(op, wave, EDGE, "tt", 0, TABLE)
+    time, overshoot, failure = measure(op, wave, EDGE, "tt", 0, TABLE)
+    assert (time, overshoot) == (pytest.approx(50e-6), None)
+    assert re.search("kick at 1.7 V.*not off", failure)
 
 
 def test_corner_missing_from_the_table_fails(wrdata_file):
@@ -139,10 +141,13 @@ def test_entry_prints_both_figures(entry, wrdata_file):
     assert float(lines[1].split(" = ")[1]) == pytest.approx(20.0, abs=0.01)
 
 
-def test_entry_on_a_dead_ip_prints_no_figure(entry, fails_quietly, wrdata_file):
+def test_entry_on_a_dead_ip_prints_the_whole_run(entry, wrdata_file):
     op = point(wrdata_file, "op.txt", 3e-12)
     wave = wrdata_file("tran.txt", TIME, rising(3e-12))
-    fails_quietly(entry("wake", "--edge", EDGE, "--corner", "tt", "--table", TABLE, 0, op, wave))
+    done = entry("wake", "--edge", EDGE, "--corner", "tt", "--table", TABLE, 0, op, wave)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == ["wake_us = 50"]
+    assert "not running" in done.stderr and "=" not in done.stderr
 
 
 @pytest.mark.parametrize("args", [[], ["--edge", EDGE, "--corner", "tt", 0, CASES / "no_such_op.txt"],
