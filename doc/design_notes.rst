@@ -694,3 +694,18 @@ The model bench first wrote the compiled model's supply current as a ``let`` mad
 transient's plot, and wrdata wrote it once for every time point of that plot (1888 rows for 32
 points). The bench now computes the mean in a plot of its own and checks that the rows are the
 points it ran.
+
+A dead IP gave no figure, which a fault run does not count as caught
+---------------------------------------------------------------------
+
+The first CI run with the power-down faults failed its faults check on nb_pulldown_phase (nb's
+pull-down on en instead of enb): the wake bench found the en = 1 point carrying 0.23 to 0.69 uA
+against a floor of 3.2 to 3.3 uA and exited with an error at every corner, so wake_us had no
+value. signoff counts a fault as caught only when an item of its row goes from pass to fail, and a
+row with no value is an error, not a failure. The wake and sleep benches now give a dead IP, a
+start-up still on, a wake that never reaches its operating point and outputs that never fall the
+whole time after the edge (50 us for a wake, 10 us for a sleep), as the startup bench does, and
+say why on stderr. The row then fails on that figure. On a scratch copy with the patch, ``signoff
+sim signoff/atigm.toml wake --corner tt,ss,ff -j 2`` read 50 us at every corner, a miss of the
+5 us limit. Problems of the bench itself (a missing table row, garbled files, an edge outside the
+run) still give no figure.

@@ -205,13 +205,13 @@ the steps beyond the specification". "Pending" means the item stands in ``signof
    * - P4
      - Wake and sleep figures could pass on a dead IP.
      - serious
-     - The wake and sleep benches fail with no figure unless the en = 1 point (for sleep, the
-       transient just before the edge) carries at least half the range's least trimmed output
-       current at that corner with the injectors off. The least trimmed currents come from the
+     - The wake and sleep benches give the whole time after the edge, which fails the row, unless
+       the en = 1 point (for sleep, the transient just before the edge) carries at least half the
+       range's least trimmed output current at that corner with the injectors off. The least trimmed currents come from the
        trim bench's 30 samples at each corner (``measure/trimmed_iout.csv``, made by
        ``scripts/trimmed_iout.py``). The ``nb_pulldown_phase`` fault (nb's pull-down on en) left
-       0.23 to 0.69 µA on iout0 against thresholds of 3.2 to 3.3 µA, and the wake bench failed at
-       tt, ss and ff (scratch run on the extracted core).
+       0.23 to 0.69 µA on iout0 against thresholds of 3.2 to 3.3 µA, and wake_us read the whole 50 µs
+       after the edge at tt, ss and ff (scratch run on the extracted core).
      - ``wake_us`` and the ``nb_pulldown_phase`` fault. Tests of the wake and sleep measurements on
        dead waveforms in ``tests/test_wake.py`` and ``tests/test_sleep.py``.
    * - P5
