@@ -110,8 +110,8 @@ The power-down benches run the extracted core at every corner in both ranges:
 | Bench | Method | Figures |
 |---|---|---|
 | off | en at vss from the supply ramp on, 2 ms; mean of the last 200 µs, which must agree with the 200 µs before it | iq_off_na, iout_off_na of each output |
-| wake | en from 0 to 1 in 10 ns, 20 µs after the supply ramp, codes 16 and 31. The final value is the en = 1 operating point, which must carry at least half the range's least trimmed output current at that corner with the injectors off | wake_us, wake_overshoot_pct |
-| sleep | en from 1 to 0 in 10 ns, codes 16 and 31. Each output's on-current is read from the 1 µs before the edge and must be a running current | sleep_us |
+| wake | en from 0 to 1 in 10 ns, 20 µs after the supply ramp, codes 16 and 31. The final value is the en = 1 operating point, which must carry at least half the range's least trimmed output current at that corner with the injectors off. Otherwise wake_us is the whole 50 µs after the edge, which fails the row | wake_us, wake_overshoot_pct |
+| sleep | en from 1 to 0 in 10 ns, codes 16 and 31. Each output's on-current is read from the 1 µs before the edge and must be a running current, or sleep_us is the whole 10 µs after the edge | sleep_us |
 | leak | a supply ramp, then the injectors' current over M1's from the last 10 µs of a 60 µs run, codes 0 and 31 | startup_leak_pct |
 
 The least trimmed output currents are in measure/trimmed_iout.csv, which scripts/trimmed_iout.py
