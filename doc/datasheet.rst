@@ -151,7 +151,7 @@ table.
    * - Trim code
      - 27 C, 1.8 V, by the trim procedure below
      - 16 (100 µS) and 17 (200 µS) at tt, 23 at ss and 8 at ff in both ranges (nominal sample).
-       Over 30 mismatch samples 15 to 21 at tt, 21 to 27 at ss and 6 to 12 at ff
+       Over 30 mismatch samples 12 to 20 at tt, 19 to 26 at ss and 3 to 11 at ff
      - 2 to 29 (nominal sample)
      - extracted, runs D and TS
    * - gm drift after the 27 C trim

@@ -135,8 +135,11 @@ doc/design_notes.rst ("The trim from the test access", "Datasheet trim procedure
 On the extracted core at tt the trim picks code 16 in the 100 µS range and 17 in the 200 µS range,
 for 99.35 µS and 200.41 µS, and code 16 before trim gives -0.65 % and -1.41 %
 (`signoff sim signoff/atigm.toml trim --corner tt`, which `make typical` runs). Over the 30
-mismatch samples the trimmed codes span 15 to 21 at tt, 21 to 27 at ss and 6 to 12 at ff (same
-command at each corner). The replica's error against M1 has a sigma of about 0.51 % in the 100 µS
+mismatch samples the trimmed codes span 12 to 20 at tt, 19 to 26 at ss and 3 to 11 at ff at
+1.8 V (`signoff sim signoff/atigm.toml trim --corner CORNER --samples 30 --at vdd=1.8`, the runs
+behind measure/trimmed_iout.csv). The en pin changed the order of the mismatch draws, so these
+spans moved from the 15 to 21, 21 to 27 and 6 to 12 of the version before it; the circuit of the
+loop and the trim array did not change. The replica's error against M1 has a sigma of about 0.51 % in the 100 µS
 range and 0.24 % in the 200 µS range, the largest term of the trimmed-gm budget. The 30-sample
 figures scatter around it (0.54 % and 0.25 % on the extracted core at tt, 0.375 % once on the
 schematic); 200-sample runs on the schematic and the extracted core agree, and the layout's two
