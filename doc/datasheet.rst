@@ -206,33 +206,33 @@ table.
      - extracted, runs CI (200 µS) and Q (100 µS)
    * - Supply current in power-down
      - en = 0, every corner, both ranges, outputs excluded, settled transient
-     - «iq_off_worst»
+     - 31.5 nA (ff, 85 C, 1.98 V), 0.15 nA at tt and 0.05 nA at ss
      - ≤ 200 nA (project limit)
      - extracted, run CI
    * - Output current in power-down
      - en = 0, each output into its load, every corner, both ranges
-     - «iout_off_worst»
+     - 0.059 nA (ff)
      - ≤ 10 nA (project limit)
      - extracted, run CI
    * - Wake time
      - en from 0 to 1 in 10 ns with vdd up, until iout0 stays within 1 % of its final value, codes
        16 and 31, every corner, both ranges
-     - «wake_worst»
+     - 2.74 µs (ss, 100 µS range, code 16), 1.73 to 2.28 µs at tt
      - ≤ 5 µs (project limit)
      - extracted, run CI
    * - Overshoot at wake
      - peak of iout0 over its final value, same runs
-     - «overshoot_worst»
+     - 0.0096 % (ff)
      - ≤ 10 % (project limit)
      - extracted, run CI
    * - Sleep time
      - en from 1 to 0 in 10 ns, until every output is below 1 % of its on-current, codes 16 and 31
-     - «sleep_worst»
+     - 0.099 µs (ss)
      - ≤ 1 µs (project limit)
      - extracted, run CI
    * - Start-up injectors' current into the running loop
      - over M1's current, codes 0 and 31, every corner, both ranges, settled transient
-     - «leak_worst»
+     - 4.3e-5 % (ff, 100 µS range, code 0)
      - ≤ 0.1 % (project limit)
      - extracted, run CI
    * - R_B at code 16, switches counted

@@ -130,7 +130,7 @@ the steps beyond the specification". "Pending" means the item stands in ``signof
    * - N2
      - With unit devices of 60 µm², the gate capacitance on nb (about 2.5 pF) puts the pole
        gm1/C2 near the zero 1/(R_B·Cp). With C1 at a tenth the peak rises only from 0.70 to 0.80
-       at ff on the schematic, and to 0.75 on the extracted core (the fault runs of ``signoff
+       at ff on the schematic, and to 0.73 on the extracted core (the fault runs of ``signoff
        run``), so the C1 fault cannot fail ``loop_gain``.
      - minor
      - None against loop_gain. C1 stays at 10.8 pF, and the design is not weakened to make the
@@ -146,7 +146,7 @@ the steps beyond the specification". "Pending" means the item stands in ``signof
        from the Tian probe's two AC runs. It finds MP2 and M2 by their nets, so it reads the
        extracted core. A second fault entry with the same C1 patch names comp_criterion.
      - ``comp_criterion`` at every corner (0.19 to 0.25 on the extracted core, four times inside
-       the limit) and the ``c1_tenth_criterion`` fault (1.07 to 1.30 with C1 at a tenth), both in
+       the limit) and the ``c1_tenth_criterion`` fault (0.97 to 1.17 with C1 at a tenth, 11 of 12 points failing), both in
        ``signoff run signoff/atigm.toml``. Tests in ``tests/test_criterion.py``.
    * - D2
      - A replica at a fixed drain voltage reads gm about 3 % off M1, because M1 runs close to its
@@ -182,10 +182,10 @@ the steps beyond the specification". "Pending" means the item stands in ``signof
      - The start-up was redesigned with the power-down gating. Half of MP1 on pg senses the loop
        current against a 0.16 to 0.48 µA mirrored pull-down, and kick is NOR(sense, enb), a logic
        level. Design notes, "Start-up left on at the lowest loop current".
-     - ``startup_leak`` at every corner, both ranges, codes 0 and 31 (STARTUP_LEAK_CI), and at every
-       crossing, with loopgain at ff, -40 C with high-resistance poly (doc/crossings.rst). The
-       ``startup_hold_phase`` fault (the hold device on the wrong phase of en) reads 15.6 to 91.7 %
-       at tt, ss and ff (scratch run of the fault bench on the extracted core).
+     - ``startup_leak`` at every corner, both ranges, codes 0 and 31 (at most 4.3e-5 %, ff, in
+       the CI run at 43f5f9d), and at every crossing, with loopgain at ff, -40 C with
+       high-resistance poly (doc/crossings.rst). The ``startup_hold_phase`` fault (the hold device
+       on the wrong phase of en) reads 15.6 to 91.7 % at tt, ss and ff in that run's fault runs.
    * - P2
      - After the absolute trim a stage whose gain is gm·R_L with a res_high_po load carries R_L's
        process spread, while at code 16 its gain follows R_L/R_B.
@@ -200,7 +200,8 @@ the steps beyond the specification". "Pending" means the item stands in ``signof
        pair's gates on vss in the schematic and the layout. It was worked out on a scratch copy with
        the off bench on the extracted core before it was listed: 271 nA at tt, 156 nA at ss and
        451 nA at ff, so the row fails at tt and ff.
-     - ``iq_off`` (IQ_OFF_CI) and the ``startup_pullup_on`` fault in ``signoff run
+     - ``iq_off`` (at most 31.5 nA, ff, in the CI run at 43f5f9d) and the ``startup_pullup_on``
+       fault, which read 156 to 451 nA and failed at tt and ff in the same run's fault runs of ``signoff run
        signoff/atigm.toml``.
    * - P4
      - Wake and sleep figures could pass on a dead IP.

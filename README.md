@@ -63,7 +63,7 @@ M2's four units in one common-centroid row with dummies, their cascodes in the r
 test switch, the NMOS of the start-up, the enable inverter and nb's pull-down, MP1 and MP2
 interdigitated between the two fingers of the start-up's sense copy with the start-up's PMOS and
 pg's pull-up beside them, and the PMOS cascodes MP1c and MP2c interdigitated on top. 120.3 × 392.9
-µm, «core_area» µm² (`signoff run signoff/atigm_core.toml`).
+µm, 47,266 µm² (`signoff run signoff/atigm_core.toml`).
 
 ## Ports
 
@@ -179,14 +179,14 @@ of the 136 comparisons is printed as gm_model_error_pct, and `make typical` and 
 them as a table. It fits the supply current from settled transients of the whole IP, running at
 codes 0, 16 and 31 and in power-down from the en = 0 operating point, at -40, 27 and 85 C, and
 compares the model with the transistors at codes 8 and 24 at 27 C and at -15 and 60 C
-(idd_model_error_pct and idd_off_model_error_pct, which no row judges). The bench took «model_s» s
+(idd_model_error_pct and idd_off_model_error_pct, which no row judges). The bench took about 57 (from the times of its run folder's files) s
 on the extracted core in the CI run.
 
 At tt on the extracted core the model is within -0.63 to +0.61 % of the transistors, worst at codes
 0 and 31 at the ends of the temperature range (`signoff sim signoff/atigm.toml model --corner tt`).
 The fitted p is 0.121 in the 100 µS range and 0.138 in the 200 µS range, and the fitted f0 (gm·R_B
 at code 16 and 27 C) is 0.924 and 0.830. The sinks' current is within ±1.1 %. The running supply
-current is within «idd_run» % and the power-down current within «idd_off» % (same run).
+current is within -1.08 to +0.91 % and the power-down current within -1.01 to +0.21 % (same run).
 
 ## Results
 
@@ -201,41 +201,52 @@ low R and C). The gm_trimmed rows are trimmed at 27 C and 1.8 V by the tester's 
 
 | Row | Limit | Schematic: worst, where | Extracted core: worst, where | Status |
 |---|---|---|---|---|
-| gm_trimmed_low (100 µS, 3σ) | ±4 % | 2.38 %, tt, 1.98 V | -2.61 %, ss, 1.62 V | met |
-| gm_trimmed_high (200 µS, 3σ) | ±4 % | 2.21 %, ss, 1.98 V | -1.88 %, ss, 1.62 V | met |
+| gm_trimmed_low (100 µS, 3σ) | ±4 % | 2.38 %, tt, 1.98 V | -2.25 %, tt, 1.62 V | met |
+| gm_trimmed_high (200 µS, 3σ) | ±4 % | 2.21 %, ss, 1.98 V | -1.77 %, ss, 1.62 V | met |
 | gm_center (code 16, before trim) | ±3 % | -1.38 %, tt | -1.41 %, tt | met |
 | trim_reach (27 C trim code) | 2 to 29 | 8 to 23, ff and ss | 8 to 23, ff and ss | met |
 | gm_drift_low (-40 to 85 C) | ±10 % (stretch ±5 %) | 3.27 %, ff | 3.27 %, ff | met, stretch met |
 | gm_drift_high (-40 to 85 C) | ±10 % (stretch ±5 %) | 4.77 %, ss | 4.79 %, ss | met, stretch met |
 | iout_swing (0.4 to 1.4 V) | < 2 % | 0.36 %, ss | 0.36 %, ss | met |
-| startup (after a 10 µs ramp) | ≤ 20 µs | 2.45 µs, ss | 0.19 µs, ss | met |
+| startup (after a 10 µs ramp) | ≤ 20 µs | 2.45 µs, ss | 1.38 µs, ss | met |
 | loop_gain (3 pF across R_B) | < 0.9 | 0.693, ff | 0.694, ff | met |
-| comp_criterion (wp2/wz1) | ≤ 1 | 0.245, ff | 0.249, ff | met |
+| comp_criterion (wp2/wz1) | ≤ 1 | 0.245, ff | 0.242, ff | met |
 | gm_supply (1.62 to 1.98 V) | < 1 % | 0.37 %, tt | 0.36 %, tt | met |
-| iq_high (200 µS, outputs excluded) | ≤ 150 µA | 91.1 µA, tt | 91.6 µA, tt | met |
+| iq_high (200 µS, outputs excluded) | ≤ 150 µA | 91.1 µA, tt | 91.7 µA, tt | met |
 | trim_span (switches counted) | ≥ 20 % | 27.2 %, ff | 27.2 %, ff (also on the core alone) | met |
-| model_gm (tt, -40 to 85 C, codes, both ranges) | ±2 % | -0.63 %, tt | «model_gm», tt | met |
-| iq_off (en = 0, project) | ≤ 200 nA | 31.6 nA, ff | «iq_off» | «st» |
-| iout_off (en = 0, each output, project) | ≤ 10 nA | 0.059 nA, ff | «iout_off» | «st» |
-| wake_us (en 0 to 1, codes 16 and 31, project) | ≤ 5 µs | 3.65 µs, ss | «wake_us» | «st» |
-| wake_overshoot (project) | ≤ 10 % | 0.014 %, ff | «wake_overshoot» | «st» |
-| sleep_us (en 1 to 0, codes 16 and 31, project) | ≤ 1 µs | 0.090 µs, ss | «sleep_us» | «st» |
-| startup_leak (codes 0 and 31, project) | ≤ 0.1 % | 4.3e-5 %, ff | «startup_leak» | «st» |
+| model_gm (tt, -40 to 85 C, codes, both ranges) | ±2 % | -0.63 %, tt | -0.63 %, tt | met |
+| iq_off (en = 0, project) | ≤ 200 nA | 31.6 nA, ff | 31.5 nA, ff | met |
+| iout_off (en = 0, each output, project) | ≤ 10 nA | 0.059 nA, ff | 0.059 nA, ff | met |
+| wake_us (en 0 to 1, codes 16 and 31, project) | ≤ 5 µs | 3.65 µs, ss | 2.74 µs, ss | met |
+| wake_overshoot (project) | ≤ 10 % | 0.014 %, ff | 0.0096 %, ff | met |
+| sleep_us (en 1 to 0, codes 16 and 31, project) | ≤ 1 µs | 0.090 µs, ss | 0.099 µs, ss | met |
+| startup_leak (codes 0 and 31, project) | ≤ 0.1 % | 4.3e-5 %, ff | 4.3e-5 %, ff | met |
 
 At code 16 each output delivers 6.94 µA in the 100 µS range and 22.5 µA in the 200 µS range at
 tt on the extracted core (operating point of the startup bench in the same CI run). The layout
 passes DRC (KLayout deck and Magic), LVS and capacitance-only extraction in `signoff run
 signoff/atigm_core.toml`, and the planted missing contact on one R_B segment fails its LVS.
+The drawn core labels every net a bench probes, en, enb and kick included.
 
 The planted faults of `signoff run signoff/atigm.toml` in the same run: with C1 at a tenth,
-comp_criterion reads 1.07 to 1.30 over the corners, codes and ranges, and fails; the loop-gain peak
-reaches only 0.75 (ff), so the same patch against loop_gain stays a listed miss. With the start-up
+comp_criterion reads 0.97 to 1.17 over the corners, codes and ranges and fails at 11 of its 12
+points; the loop-gain peak reaches only 0.73 (ff), so the same patch against loop_gain stays a
+listed miss. With the start-up
 injector's drain on nb, in the schematic and the layout alike, the output never settles and
 startup reads the whole 50 µs at every corner. With string A's segment-4 switch gated by trim3 instead of trim2
 (the patch changes scripts/rtrim.py and the schematic it types out, and the layout script takes the
 switch's gate net from the same script, so LVS still matches), codes 0, 16 and 31, where the model
 is fitted, are unchanged and model_gm reads -7.95 to +7.18 % with 66 of its 136 values outside
 ±2 %, so the fault is caught (its fault run in the same CI run).
+
+The three power-down faults each change the schematic and the layout alike. With the start-up's
+pull-up pair gated by vss instead of enb, it stays on in power-down and iq_off reads 271 nA at tt,
+156 nA at ss and 451 nA at ff, which fails at tt and ff. With nb's pull-down gated by en instead
+of enb, the loop never runs: the en = 1 point carries 0.23 to 0.69 µA against floors of 3.2 to 3.3
+µA, and wake_us reads the whole 50 µs after the edge at every corner. With the start-up's hold
+device on sense gated by en, kick stays high in the running loop and startup_leak reads 15.6 to
+91.7 %. Each was worked out on a scratch copy before it was listed, and the CI run's fault runs
+gave the same figures.
 
 Every loop and bias device keeps 46 mV or more of vds - vdsat at the codes the trim reaches at tt,
 ss and ff (table in doc/design_notes.rst, "Saturation margins at the three corners", schematic).
@@ -254,7 +265,7 @@ notes, "Start-up's settle check read the simulator's tolerance").
 `signoff/pending`, which CI prints, lists what is not met or not built:
 
 - the c1_tenth fault against loop_gain, a listed miss: with C1 at a tenth the loop-gain peak rises
-  only to 0.75. The same patch fails comp_criterion, and that entry is caught.
+  only to 0.73. The same patch fails comp_criterion, and that entry is caught.
 
 ## Set-up and commands
 
@@ -278,14 +289,17 @@ make supply-sweep  # lowest supply at which start-up, trim and the sinks hold, o
 make datasheet     # the datasheet's plots in doc/ from signoff sim runs at tt, ss and ff, outside CI
 ```
 
-`.ci/run` installs what is missing and calls `make test`. The whole CI run took 460 s on 8 cores on
-a clean clone with an empty HOME (the last run, at commit 3f7e24e; the run before it, at 6f17b02,
-took 498 s with the same figures). It ends with SIGNOFF PASS for atigm_core and SIGNOFF OPEN for
-atigm with exactly the items of `signoff/pending`, and its figures are those of the results table.
-The spec check of signoff/atigm.toml took 374 s of it, and the trim bench most of that: 273 ngspice
-runs of the extracted core (a nominal run and 90 mismatch runs at each corner). The sink bench, a
-.dc sweep of the extracted core, is the next at about 70 s, and the model bench took 20 s. The four
-fault runs took 36 s together.
+`.ci/run` installs what is missing and calls `make test`. The whole CI run took 615 s on 8 cores on
+a clean clone with an empty HOME (the last run, at commit 43f5f9d; the commits after it change only
+the documents). It ends with SIGNOFF PASS for atigm_core and SIGNOFF OPEN for atigm with exactly
+the items of `signoff/pending`, and its figures are those of the results table. The spec check of
+signoff/atigm.toml took 363 s of it, and the trim bench most of that: 273 ngspice runs of the
+extracted core (a nominal run and 90 mismatch runs at each corner). The sink bench, a .dc sweep of
+the extracted core, and the model bench took about a minute each at their slowest corner, and the
+wake bench 43 s at each corner. The seven fault runs took 207 s together, most of it the three
+power-down faults, each of which draws the core again and reruns its bench at every corner. signoff
+labels every row "met on the schematic" while any leaf is a schematic; its netlists folder shows
+that atigm_core was the extracted one.
 
 ## Layout of the repository
 
