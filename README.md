@@ -251,14 +251,16 @@ gave the same figures.
 Every loop and bias device keeps 46 mV or more of vds - vdsat at the codes the trim reaches at tt,
 ss and ff (table in doc/design_notes.rst, "Saturation margins at the three corners", schematic).
 
-The shortest benches also ran outside CI at the crossings that the three corners leave out, and
-down a supply sweep at ss, -40 C and at tt (`make crossings`, `make supply-sweep`, on the extracted
-core without mismatch samples). trim_reach, iout_swing, loop_gain, comp_criterion and startup held
-at every crossing. gm_center, which the specification holds at tt alone, printed as missed where the
-crossing moves gm at code 16 by 11 to 13 %, and the trim reaches those crossings with codes 7 to
-23. Start-up, the trim and the sinks hold down to 1.30 V at ss, -40 C and at tt, where the sweep
-stops (doc/crossings.rst; the start-up column re-run after its bench's tolerance was fixed, design
-notes, "Start-up's settle check read the simulator's tolerance").
+The short benches also ran outside CI at the crossings that the three corners leave out, now with
+ff at -40 C against high-resistance poly, where the loop current is lowest (`make crossings`, on
+the extracted core without mismatch samples, doc/crossings.rst). trim_reach, iout_swing,
+loop_gain, comp_criterion, startup and every power-down row held at every crossing: iq_off at
+most 31.5 nA (ff_rhigh_1v98), wake at most 3.56 µs (ff_rhigh_1v62) with at most 0.016 % of
+overshoot, sleep at most 0.11 µs, and the start-up's leak at most 6.1e-5 % (ff_rhigh_1v98) and
+1.5e-8 % at ff cold with high-resistance poly. gm_center, which the
+specification holds at tt alone, printed as missed where the crossing moves gm at code 16 by 11 to
+13 %, and the trim reaches those crossings with codes 7 to 23. The supply sweep (`make
+supply-sweep`) is in doc/crossings.rst with its date of run.
 
 ## Open items
 
