@@ -139,7 +139,7 @@ table.
    * - Reference gm error after the 27 C trim
      - every corner, read at 27 C and 1.62, 1.8 and 1.98 V, mean ± 3σ of 30 mismatch samples, worse
        side
-     - -2.61 % (100 µS, ss, 1.62 V), -1.88 % (200 µS, ss, 1.62 V)
+     - -2.25 % (100 µS, tt, 1.62 V), -1.77 % (200 µS, ss, 1.62 V)
      - ±4 %
      - extracted, run CI
    * - gm at code 16 before trim
@@ -168,12 +168,12 @@ table.
      - tt, trimmed code, into a diode-connected PMOS load on 1.8 V
      - 6.94 µA (100 µS, code 16), 23.20 µA (200 µS, code 17)
      -
-     - extracted, runs S16 and S17
+     - extracted, run T (iout_trim_low_ua and iout_trim_high_ua)
    * - Ratio of the two ranges' output currents
      - tt, each range at its trimmed code
      - 3.34 (3.23 with both ranges at code 16)
      -
-     - extracted, runs S16 and S17
+     - extracted, runs T and S16
    * - Output current change
      - output at 0.4 to 1.4 V, codes 16 and 31
      - 0.36 % (ss)
@@ -186,7 +186,7 @@ table.
      - schematic, margins deck (Design notes, "Saturation margins at the three corners")
    * - Start-up time
      - to within 1 % of the final output current, after the end of a 10 µs supply ramp, code 16
-     - 0.19 µs (ss)
+     - 1.38 µs (ss)
      - ≤ 20 µs
      - extracted, run CI
    * - Loop-gain peak
@@ -196,14 +196,14 @@ table.
      - extracted, run CI
    * - Compensation criterion wp2/wz1
      - 3 pF across R_B, codes 0 and 31
-     - 0.249 (ff)
+     - 0.242 (ff)
      - ≤ 1
      - extracted, run CI
    * - Quiescent current
      - tt, code 16, output currents excluded
-     - 91.6 µA (200 µS), 29.1 µA (100 µS)
+     - 91.7 µA (200 µS), 29.2 µA (100 µS)
      - ≤ 150 µA (200 µS)
-     - extracted, runs CI (200 µS) and Q (100 µS)
+     - extracted, run CI (the iq bench prints both)
    * - Supply current in power-down
      - en = 0, every corner, both ranges, outputs excluded, settled transient
      - 31.5 nA (ff, 85 C, 1.98 V), 0.15 nA at tt and 0.05 nA at ss
@@ -261,8 +261,8 @@ table.
      -
      - extracted, run SW
    * - Area of the drawn core
-     - atigm_core (loop, test access, trim array, start-up)
-     - 120.3 × 389.3 µm, 46,831 µm²
+     - atigm_core (loop, test access, trim array, start-up, enable and power-down switches)
+     - 120.3 × 392.9 µm, 47,266 µm²
      -
      - layout, run CI core
    * - Model against the transistors (model_gm)
@@ -287,19 +287,19 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
      - Command
      - View
    * - CI
-     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit 3f7e24e
-       (results table of the README). The runs at commits 6f17b02 and 2e54472 gave the same
-       figures
+     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit 43f5f9d
+       (results table of the README)
      - extracted
    * - CI core
      - ``signoff run signoff/atigm_core.toml`` in the same CI run
      - drawn core, DRC, LVS and extraction
    * - T
-     - ``signoff sim signoff/atigm.toml trim --corner tt --samples 0``
+     - the trim bench's nominal runs at 27 C inside run CI (``signoff sim signoff/atigm.toml trim
+       --corner CORNER --samples 0`` gives the same)
      - extracted
    * - TS
-     - ``signoff sim signoff/atigm.toml trim --corner CORNER`` for tt, ss and ff, with 30 mismatch
-       samples
+     - ``signoff sim signoff/atigm.toml trim --corner CORNER --samples 30 --at vdd=1.8`` for tt, ss
+       and ff, the runs behind measure/trimmed_iout.csv
      - extracted
    * - D
      - ``signoff sim signoff/atigm.toml drift --corner CORNER`` for tt, ss and ff, run by ``make
@@ -309,26 +309,18 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
      - ``signoff sim signoff/atigm.toml startup --corner tt``, operating point before the
        transient, run by ``make datasheet``
      - extracted
-   * - S17
-     - ``signoff sim signoff/atigm.toml startup --corner tt --at code=17``, operating point
-     - extracted
-   * - Q
-     - ``signoff sim signoff/atigm.toml iq --corner tt``
-     - extracted
    * - R
-     - ``signoff sim signoff/atigm.toml rspan --corner tt``
+     - the rspan bench at tt inside run CI (``signoff sim signoff/atigm.toml rspan --corner tt``)
      - extracted core alone
    * - SW
-     - ``make supply-sweep`` and the start-up re-run after it (Crossings and supply sweep, "Supply
-       sweep")
+     - ``make supply-sweep`` (Crossings and supply sweep, "Supply sweep")
      - extracted
    * - M
      - ``signoff sim signoff/atigm.toml model --corner CORNER`` for tt, ss and ff, run by ``make
        datasheet``
      - model, fitted at the corner it runs at, against the extracted core
 
-Runs T, TS, D, S16, S17, Q, R and M were made on the version that added this datasheet, whose
-circuit is that of commit 2e54472.
+Runs D, S16, M and SW, and the curves, were made on commit 43f5f9d's circuit, the one of run CI.
 
 Power-down
 ----------
@@ -417,9 +409,10 @@ module is named ``atigm``, and its parameter defaults are the fit at tt, so a pl
 atigm_tt atigm`` gives the typical part::
 
    .model atigm_tt atigm
-   n1 vdd 0 rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 atigm_tt
+   n1 vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 atigm_tt
 
-The model reads rng and the trim pins as voltages, each on above half of vdd. It builds R_B from
+The model reads en, rng and the trim pins as voltages, each on above half of vdd through a smooth
+step, and en scales gm, the sinks and the loop current. It builds R_B from
 the code as the array is drawn: 40 fixed units and segments of 16, 8, 4, 2 and 1 units, each with
 a shim of a tenth of a unit and shunted by its switch, and in the 200 µS range string B in parallel
 through its own switch. Each unit is its heads plus its body per µm times its length, and heads,
@@ -435,15 +428,21 @@ gm·R_B rises with R_B because the loop runs at a lower inversion level, which t
 Each of iout0 … iout3 sinks gm times a fitted voltage of the same form, whose power of R_B/R_B16
 also drifts with temperature and bends, and falls off below about 0.2 V. The model's gm, R_B,
 R_B16 and unit current are operating-point values of the instance (``@n1[gm]``, ``@n1[rb]``,
-``@n1[rb16]``, ``@n1[iref]``). It turns on above 1.3 V, the lowest supply of the supply sweep. It
-draws no supply current and nothing at tst, tg or td, and it does not model start-up, the loop's
-dynamics or mismatch. It is continuous-time only.
+``@n1[rb16]``, ``@n1[iref]``, and ``@n1[iloop]`` and ``@n1[idd]``). It turns on above 1.3 V, the
+lowest supply of the supply sweep. It draws the IP's vdd current, outputs excluded: while running,
+each range's k times the loop current plus a part quadratic in temperature, and in power-down a
+floor plus a leakage activated with temperature. The floor (54 pA at tt, run M) is ngspice's gmin
+across the off junctions, which the transistors show below about 0 C. The model draws nothing at
+tst, tg or td, and it does not model start-up, wake, the loop's dynamics or mismatch. It is
+continuous-time only.
 
 The model bench fits every parameter at the corner it runs at, from block runs of the extracted
 core: R_B with the core unpowered at codes 0, 16 and 31 in both ranges at -40, 27 and 85 C, which
 sets the heads and body (from the two strings' unit lengths of 1.68 and 1.15 µm), the switches and
 their temperature coefficients, and the whole IP at the same codes and temperatures, which sets
-f0, a1, a2 and p of each range. The fit at tt (run M):
+f0, a1, a2 and p of each range. The supply current is fitted from settled transients of the whole
+IP at the same temperatures, running at codes 0, 16 and 31 and in power-down from the en = 0
+operating point. The fit at tt (run M):
 
 .. list-table::
    :header-rows: 1
@@ -466,7 +465,9 @@ string A switch), with first-order coefficients of 1.0e-4, 5.0e-4 and 3.1e-3 per
 at each corner, is in the model bench's run folder (model_params.txt). The model's gm is within
 -0.63 % to +0.61 % of the transistors at tt and its sink current within ±1.1 %. Against the
 transistors it is best at 27 C (within ±0.22 % at every code) and worst at codes 0 and 31 at the
-ends of the temperature range, where p changes a little with temperature.
+ends of the temperature range, where p changes a little with temperature. Its supply current is
+within -1.08 to +0.91 % of the transistors while running and within -1.01 to +0.21 % in power-down, at codes 8 and
+24 at 27 C and at -15 and 60 C, which the fit did not use (run M at tt; no row judges these).
 
 Curves
 ------
@@ -509,4 +510,4 @@ transistor curves are on the extracted core.
 
 .. figure:: atigm_core_layout.png
 
-   Plan view of the drawn core, 120.3 × 389.3 µm (layout/plot.py, called by the generator).
+   Plan view of the drawn core, 120.3 × 392.9 µm (layout/plot.py, called by the generator).
