@@ -1,6 +1,7 @@
 """Whether an output current is that of a running IP: at least half the range's least trimmed output
 current at the corner, with the start-up injectors off."""
 
+import argparse
 import csv
 import math
 from pathlib import Path
@@ -41,6 +42,31 @@ def least_trimmed(corner, rng, table=TABLE):
     if len(found) != 1:
         raise RunningError(f"{table}: {len(found)} rows for corner {corner}, range {rng}, where one was expected")
     return found[0]
+
+
+def edge_parser(name, description, edge, files):
+    """Command line of a measurement timed from an en edge and judged against the running floor. Its files
+    come in groups that start with the range, 0 or 1."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m measure.{name}", description=description)
+    parser.add_argument("--log", help="ngspice log of the same run, checked for failures")
+    parser.add_argument("--edge", type=float, required=True, help=f"start of en's {edge} edge, in s")
+    parser.add_argument("--corner", required=True, help="corner whose least trimmed output current applies")
+    parser.add_argument("--table", default=TABLE, help="table of least trimmed output currents")
+    parser.add_argument("files", nargs="+", metavar=files)
+    return parser
+
+
+def groups(parser, files, size):
+    """The files in groups of size, each with its range, 0 or 1, as a number ahead of the rest."""
+    if len(files) % size:
+        parser.error(f"files come in groups of {size}, each starting with the range")
+    result = []
+    for index in range(0, len(files), size):
+        rng, *rest = files[index:index + size]
+        if rng not in ("0", "1"):
+            raise ValueError(f"range {rng}, not 0 or 1")
+        result.append((int(rng), *rest))
+    return result
 
 
 def floor(corner, rng, table=TABLE):

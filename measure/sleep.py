@@ -1,6 +1,5 @@
 """Sleep time after en falls: until every output is below 1 % of its on-current, read just before the edge."""
 
-import argparse
 import sys
 
 import numpy as np
@@ -96,24 +95,13 @@ def measure(wave_file, edge, corner, rng, table=running.TABLE):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.sleep", description="Print sleep_us for each transient.")
-    parser.add_argument("--log", help="ngspice log of the same run, checked for failures")
-    parser.add_argument("--edge", type=float, required=True, help="start of en's falling edge, in s")
-    parser.add_argument("--corner", required=True, help="corner whose least trimmed output current applies")
-    parser.add_argument("--table", default=running.TABLE, help="table of least trimmed output currents")
-    parser.add_argument("files", nargs="+", metavar="RANGE WAVEFILE")
+    parser = running.edge_parser("sleep", "Print sleep_us for each transient.", "falling", "RANGE WAVEFILE")
     args = parser.parse_args(argv)
-    if len(args.files) % 2:
-        parser.error("files come in pairs: RANGE WAVEFILE")
+    cases = running.groups(parser, args.files, 2)
     if args.log:
         check_log_file(args.log)
 
-    results = []
-    for index in range(0, len(args.files), 2):
-        rng, wave_file = args.files[index:index + 2]
-        if rng not in ("0", "1"):
-            raise ValueError(f"range {rng}, not 0 or 1")
-        results.append(measure(wave_file, args.edge, args.corner, int(rng), args.table))
+    results = [measure(wave_file, args.edge, args.corner, rng, args.table) for rng, wave_file in cases]
     for time, failure in results:
         print(f"sleep_us = {time * 1e6:.6g}")
         if failure:

@@ -1,6 +1,5 @@
 """Wake time and overshoot of iout0 after en rises, against the en = 1 operating point of the same deck."""
 
-import argparse
 import sys
 from dataclasses import dataclass
 
@@ -73,25 +72,14 @@ def measure(op_file, wave_file, edge, corner, rng, table=running.TABLE):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.wake",
-                                     description="Print wake_us and wake_overshoot_pct for each operating point and transient.")
-    parser.add_argument("--log", help="ngspice log of the same run, checked for failures")
-    parser.add_argument("--edge", type=float, required=True, help="start of en's rising edge, in s")
-    parser.add_argument("--corner", required=True, help="corner whose least trimmed output current applies")
-    parser.add_argument("--table", default=running.TABLE, help="table of least trimmed output currents")
-    parser.add_argument("files", nargs="+", metavar="RANGE OPFILE WAVEFILE")
+    parser = running.edge_parser("wake", "Print wake_us and wake_overshoot_pct for each operating point and transient.",
+                                 "rising", "RANGE OPFILE WAVEFILE")
     args = parser.parse_args(argv)
-    if len(args.files) % 3:
-        parser.error("files come in threes: RANGE OPFILE WAVEFILE")
+    cases = running.groups(parser, args.files, 3)
     if args.log:
         check_log_file(args.log)
 
-    results = []
-    for index in range(0, len(args.files), 3):
-        rng, op_file, wave_file = args.files[index:index + 3]
-        if rng not in ("0", "1"):
-            raise ValueError(f"range {rng}, not 0 or 1")
-        results.append(measure(op_file, wave_file, args.edge, args.corner, int(rng), args.table))
+    results = [measure(op_file, wave_file, args.edge, args.corner, rng, args.table) for rng, op_file, wave_file in cases]
     for time, overshoot, failure in results:
         print(f"wake_us = {time * 1e6:.6g}")
         if failure:
