@@ -55,37 +55,34 @@ module atigm(vdd, vss, en, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, 
     parameter real qt_high = -0.0021772;
     parameter real q2_high = 0.36577;
 
-    // The loop current's and supply current's defaults are the same bench's fit at tt on the
-    // schematic (signoff sim model --corner tt --schematic).
-
     // loop current (M1's drain current) over gm of each range (V), shaped like the sinks' current
-    parameter real w0_low = 0.069223 from (0:inf);
-    parameter real d1_low = 0.0030875;
-    parameter real d2_low = 1.3671e-06;
-    parameter real r_low = -0.42845;
-    parameter real rt_low = -0.00046573;
-    parameter real r2_low = 0.177;
-    parameter real w0_high = 0.11294 from (0:inf);
-    parameter real d1_high = 0.0039385;
-    parameter real d2_high = 2.5414e-06;
-    parameter real r_high = -0.85405;
-    parameter real rt_high = -0.0021635;
-    parameter real r2_high = 0.36501;
+    parameter real w0_low = 0.069288 from (0:inf);
+    parameter real d1_low = 0.0030889;
+    parameter real d2_low = 1.3621e-06;
+    parameter real r_low = -0.42961;
+    parameter real rt_low = -0.00046938;
+    parameter real r2_low = 0.17774;
+    parameter real w0_high = 0.11322 from (0:inf);
+    parameter real d1_high = 0.0039452;
+    parameter real d2_high = 2.56e-06;
+    parameter real r_high = -0.85655;
+    parameter real rt_high = -0.0021735;
+    parameter real r2_high = 0.36548;
 
     // running supply current of each range, outputs excluded: k times the loop current plus a fixed part
-    parameter real k_low = 4.0693 from (0:inf);
-    parameter real i0_low = 9.7876e-07 from [0:inf);
-    parameter real e1_low = -0.002154;
-    parameter real e2_low = 5.6583e-06;
-    parameter real k_high = 4.0091 from (0:inf);
-    parameter real i0_high = 1.7464e-06 from [0:inf);
-    parameter real e1_high = -0.0020909;
-    parameter real e2_high = 1.4492e-06;
+    parameter real k_low = 4.0843 from (0:inf);
+    parameter real i0_low = 1.0374e-06 from [0:inf);
+    parameter real e1_low = -0.0023615;
+    parameter real e2_low = 5.1164e-06;
+    parameter real k_high = 4.0173 from (0:inf);
+    parameter real i0_high = 1.8894e-06 from [0:inf);
+    parameter real e1_high = -0.0022353;
+    parameter real e2_high = 1.175e-06;
 
     // power-down supply current: a floor, and a leakage at 27 C activated with temperature (K)
-    parameter real ioff_floor = 2.3831e-11 from [0:inf);
-    parameter real ioff = 7.549e-11 from [0:inf);
-    parameter real ioff_activation = 7312.2 from [0:inf);
+    parameter real ioff_floor = 5.4165e-11 from [0:inf);
+    parameter real ioff = 9.5349e-11 from [0:inf);
+    parameter real ioff_activation = 7279.6 from [0:inf);
 
     // pin threshold width, lowest supply of the supply sweep, sink knee
     parameter real v_edge = 0.05 from (0:inf);
