@@ -39,6 +39,11 @@ def pin_lines(rng, code, vdd):
     return [f"alter vrng dc={vdd * rng:g}"] + [f"alter v{pin} dc={vdd * (code >> bit & 1):g}" for bit, pin in enumerate(PINS)]
 
 
+def supply_lines(vdd):
+    """ngspice lines that set the IP's supply, the loads' supply and en, which follows the supply as in use."""
+    return [f"alter vdd dc={vdd:g}", f"alter vload dc={vdd:g}", f"alter ven dc={vdd:g}"]
+
+
 @dataclass
 class Setup:
     name: str
@@ -115,7 +120,7 @@ class Deck:
         return lines
 
     def conditions(self, vdd, temp):
-        self.control += [f"option temp={temp:g}", f"alter vdd dc={vdd:g}", f"alter vload dc={vdd:g}"]
+        self.control += [f"option temp={temp:g}", *supply_lines(vdd)]
 
     def pins(self, rng, code, vdd):
         """Pins to the code held in the named vector of the search plot."""
@@ -229,7 +234,7 @@ class Deck:
     def sweep(self, rng, vdd, path):
         """gm from -40 to 85 C in one temperature sweep at the chosen code."""
         self.in_use()
-        self.control += [f"alter vdd dc={vdd:g}", f"alter vload dc={vdd:g}", "setplot $search"]
+        self.control += [*supply_lines(vdd), "setplot $search"]
         self.pins(rng, f"chosen_{rng}", vdd)
         self.control += ["dc temp -40 85 5", f"wrdata {path} {' '.join(self.probe.columns)}"]
 
