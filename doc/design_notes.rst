@@ -717,3 +717,16 @@ say why on stderr. The row then fails on that figure. On a scratch copy with the
 sim signoff/atigm.toml wake --corner tt,ss,ff -j 2`` read 50 us at every corner, a miss of the
 5 us limit. Problems of the bench itself (a missing table row, garbled files, an edge outside the
 run) still give no figure.
+
+en stayed at the starting supply when a bench moved vdd
+-------------------------------------------------------
+
+The supply sweep's trim run at ss and 1.30 V stopped in ngspice with "argument out of range for
+divide": the tester's two readings of the replica's current came out equal, so the slope it
+divides by was zero. The command benches' deck sets en's source once at the supply it starts
+from, and the trim then moves vdd to 1.8 V for the search. en stayed at 1.30 V, so pg's pull-up
+(gate en) saw 0.5 V of gate drive and held the loop down. At 1.62 V against 1.8 V the pull-up got
+0.18 V, which left the CI figures unchanged, but a user holds en at vdd. The deck now moves en with
+vdd wherever it moves the supply (``measure.bench.supply_lines``), with a test. The same run then
+trims at code 23 and reads gm within 1 % at 27 C (``signoff sim signoff/atigm.toml trim --corner
+ss --samples 0 --at vdd=1.3``).
