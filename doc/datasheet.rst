@@ -287,7 +287,7 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
      - Command
      - View
    * - CI
-     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit 43f5f9d
+     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit 27f043b
        (results table of the README)
      - extracted
    * - CI core
@@ -320,7 +320,10 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
        datasheet``
      - model, fitted at the corner it runs at, against the extracted core
 
-Runs D, S16, M and SW, and the curves, were made on commit 43f5f9d's circuit, the one of run CI.
+Runs D, S16 and M, and the curves, were made at commit 1ff8cdf, whose circuit is that of run CI.
+The fix after it, which makes en follow the supply in the command benches (design notes, "en
+stayed at the starting supply when a bench moved vdd"), left every figure of run CI unchanged. Run
+SW was made at commit 27f043b.
 
 Power-down
 ----------

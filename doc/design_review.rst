@@ -183,7 +183,7 @@ the steps beyond the specification". "Pending" means the item stands in ``signof
        current against a 0.16 to 0.48 µA mirrored pull-down, and kick is NOR(sense, enb), a logic
        level. Design notes, "Start-up left on at the lowest loop current".
      - ``startup_leak`` at every corner, both ranges, codes 0 and 31 (at most 4.3e-5 %, ff, in
-       the CI run at 43f5f9d), and at every crossing, with loopgain at ff, -40 C with
+       the CI run at 27f043b), and at every crossing, with loopgain at ff, -40 C with
        high-resistance poly (doc/crossings.rst). The ``startup_hold_phase`` fault (the hold device
        on the wrong phase of en) reads 15.6 to 91.7 % at tt, ss and ff in that run's fault runs.
    * - P2
@@ -200,7 +200,7 @@ the steps beyond the specification". "Pending" means the item stands in ``signof
        pair's gates on vss in the schematic and the layout. It was worked out on a scratch copy with
        the off bench on the extracted core before it was listed: 271 nA at tt, 156 nA at ss and
        451 nA at ff, so the row fails at tt and ff.
-     - ``iq_off`` (at most 31.5 nA, ff, in the CI run at 43f5f9d) and the ``startup_pullup_on``
+     - ``iq_off`` (at most 31.5 nA, ff, in the CI run at 27f043b) and the ``startup_pullup_on``
        fault, which read 156 to 451 nA and failed at tt and ff in the same run's fault runs of ``signoff run
        signoff/atigm.toml``.
    * - P4
