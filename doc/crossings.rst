@@ -7,8 +7,10 @@ CI, with the short benches on the extracted core (atigm_core's layout key in sig
 the bias generator, C1 and the sinks schematic) and no mismatch sample: trim, sink, loopgain with
 the compensation criterion, startup, and the power-down benches off, wake, sleep and leak. The
 crossings were run on the version with the en pin and the start-up that senses the PMOS side, at
-commit 4a76a51, whose circuit later versions keep. The supply sweep further down was run on the
-earlier start-up and has not been run again.
+commit 4a76a51, whose circuit later versions keep. At that commit the command benches still held
+en at the crossing's supply while the trim searched at 1.8 V (design notes, "en stayed at the
+starting supply when a bench moved vdd"); the fix left every figure of the CI run unchanged, and
+the crossings were not run again.
 
 Crossings
 ---------
