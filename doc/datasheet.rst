@@ -399,9 +399,11 @@ in every sample.
      - 0.1 mV resolution, input resistance of 1 GΩ or more, offset against the source up to 1 mV
      - none seen, because the procedure removes the offset
 
-The replica's own mismatch against M1 remains after the trim. Its sigma is 0.54 % in the 100 µS
-range and 0.25 % in the 200 µS range at tt on the extracted core (run TS), and it is the largest
-term of the trimmed gm error in the table above.
+The replica's own mismatch against M1 remains after the trim. Its sigma is about 0.51 % in the
+100 µS range and 0.24 % in the 200 µS range at tt, from 200-sample trim runs on the schematic and
+the extracted core (design notes, "The replica's mismatch is a 30-sample figure, not a finger
+effect"); the 30 samples of run TS give 0.43 % and 0.20 %. It is the largest term of the trimmed
+gm error in the table above.
 
 Model
 -----

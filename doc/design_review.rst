@@ -156,10 +156,10 @@ the steps beyond the specification". "Pending" means the item stands in ``signof
        Nothing is forced into nb: the switch only lets a voltmeter read it. The replica's
        remaining systematic error (-1.7 % and -0.9 %, from its cascode's finite gm) is taken out
        by the tester's targets, 98.3 µS and 198.2 µS.
-     - The trim bench prints replica_error_low_pct and replica_error_high_pct. On the extracted
-       core at tt their sigmas are 0.54 % and 0.25 % over 30 samples
-       (``signoff sim signoff/atigm.toml trim --corner tt``), and ``gm_trimmed_low`` and
-       ``gm_trimmed_high`` hold with them at every corner.
+     - The trim bench prints replica_error_low_pct and replica_error_high_pct. At tt their sigmas
+       are about 0.51 % and 0.24 % over 200 samples, on the schematic and the extracted core alike
+       (design notes, "The replica's mismatch is a 30-sample figure, not a finger effect"), and
+       ``gm_trimmed_low`` and ``gm_trimmed_high`` hold with them at every corner.
    * - D3
      - At ss, -40 C the loop starts only when the ramping supply reaches about 1.49 V.
      - minor
