@@ -297,10 +297,13 @@ Supply sweep
 ``make supply-sweep`` runs ``signoff sim signoff/atigm.toml BENCH --corner CORNER --samples 0 --at
 vdd=SUPPLY -j 2`` for start-up, trim and sink at ss (-40 C) and tt, from 1.62 V down to 1.30 V in
 40 mV steps, through ``scripts/crossings.py``, and leaves the output in ``build/crossings/supply.log``.
-Both targets, run one after the other in a clean clone with its set-up, took 50 min 14 s, of which
-the crossings' bench runs took 19 min 16 s and the sweep's 54 bench runs most of the rest. A supply holds when signoff reports startup, trim_reach and iout_swing met
-there and, for the trim, the gm error at 27 C stays within the specification's ±4 % (no row judges
-one sample below the supply range, so the script does).
+It was run at commit 27f043b, with the start-up that senses the PMOS side and with en following the
+supply in the command benches; its 54 bench runs took about 37 min from start to end, most of it the sink bench.
+A supply holds when signoff reports startup, trim_reach and iout_swing met there and, for the
+trim, the gm error at 27 C stays within the specification's ±4 % (no row judges one sample below
+the supply range, so the script does). A run before that fix failed the trim at ss and 1.30 V,
+because the bench left en at 1.30 V while it trimmed at 1.8 V (design notes, "en stayed at the
+starting supply when a bench moved vdd").
 
 .. list-table::
    :header-rows: 1
@@ -314,133 +317,78 @@ one sample below the supply range, so the script does).
      - tt gm error after trim (%)
      - tt output change (%)
    * - 1.62
-     - 0.00 to 0.19
+     - 0.86 to 1.38
      - 0.25 / -0.47
      - 3.43 / 4.30
      - 0.19 to 0.36
-     - 0.00
+     - 0.41 to 0.89
      - -0.84 / 0.09
      - 0.18 to 0.33
    * - 1.58
-     - 0.00 to 0.40
+     - 1.08 to 1.60
      - 0.20 / -0.51
      - 3.36 / 4.25
      - 0.19 to 0.36
-     - 0.00
+     - 0.61 to 1.09
      - -0.89 / 0.07
      - 0.18 to 0.33
    * - 1.54
-     - 0.00 to 0.62
+     - 1.30 to 1.83
      - 0.14 / -0.55
      - 3.29 / 4.21
      - 0.19 to 0.36
-     - 0.00 to 0.22
+     - 0.82 to 1.31
      - -0.93 / 0.03
      - 0.19 to 0.34
    * - 1.50
-     - 0.20 to 0.84
+     - 1.54 to 2.07
      - 0.08 / -0.59
      - 3.22 / 4.16
      - 0.19 to 0.36
-     - 0.18 to 0.45
+     - 1.04 to 1.53
      - -0.98 / -0.00
      - 0.19 to 0.34
    * - 1.46
-     - 1.07 to 50.00 (fails)
+     - 1.80 to 2.35
      - 0.02 / -0.64
      - 3.14 / 4.11
      - 0.19 to 0.37
-     - 0.40 to 0.67
+     - 1.27 to 1.76
      - -1.03 / -0.04
      - 0.19 to 0.34
    * - 1.42
-     - 1.17 to 1.36
+     - 2.13 to 2.71
      - -0.04 / -0.70
      - 3.06 / 4.05
      - 0.19 to 0.37
-     - 0.63 to 0.90
+     - 1.51 to 2.01
      - -1.08 / -0.09
      - 0.19 to 0.34
    * - 1.38
-     - 1.62 to 50.00 (fails)
+     - 2.52 to 3.12
      - -0.11 / -0.77
      - 2.98 / 3.99
      - 0.19 to 0.37
-     - 0.86 to 1.14
+     - 1.78 to 2.28
      - -1.13 / -0.15
      - 0.19 to 0.34
    * - 1.34
-     - 1.95 to 2.13
+     - 2.97 to 3.61
      - -0.18 / -0.86
      - 2.89 / 3.92
      - 0.19 to 0.37
-     - 1.11 to 1.40
+     - 2.08 to 2.59
      - -1.18 / -0.22
      - 0.19 to 0.35
    * - 1.30
-     - 2.34 to 2.69
+     - 3.52 to 4.19
      - -0.26 / -1.00
      - 2.79 / 3.83
      - 0.20 to 0.37
-     - 1.38 to 1.67
+     - 2.47 to 2.99
      - -1.24 / -0.33
      - 0.19 to 0.35
 
-The trim and the sinks hold at every supply of the sweep, at both corners, so their lowest supply is
-1.30 V or below (the sweep stops there). At tt start-up holds down to 1.30 V as well. At ss and
--40 C start-up held down to 1.50 V and failed at 1.46 V and at 1.38 V, where the 100 uS range ended
-more than 0.5 % away from its operating point 50 us after the ramp, which the settle measurement
-prints as the whole 50 us. It held at 1.42, 1.34 and 1.30 V. Before the PMOS cascodes were widened
-the same sweep failed only at 1.42 V (schematic with estimated wire loads).
-
-The cause was the simulator's tolerance, not the circuit (design notes, "Start-up's settle check
-read the simulator's tolerance"). At ss, -40 C and 1.46 V every node of the core, the bias
-generator and the sink sat within a few microvolts of its operating point from 12 us on, while the
-current through the output's 0 V probe crept by 0.6 % (scratch copy of the startup bench saving
-those nodes). With ``.option reltol=1e-5`` in the startup and iq decks the same run stays within
-0.02 % of the operating point. With that fix the start-up column was run again, by
-
-``signoff sim signoff/atigm.toml startup --corner CORNER --samples 0 -j 2 --at
-vdd=1.62,1.58,1.54,1.50,1.46,1.42,1.38,1.34,1.30``
-
-for CORNER ss and tt (extracted core), and start-up now holds at every supply of the sweep at both
-corners:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Supply (V)
-     - ss start-up (us)
-     - tt start-up (us)
-   * - 1.62
-     - 0.00 to 0.19
-     - 0.00
-   * - 1.58
-     - 0.00 to 0.40
-     - 0.00
-   * - 1.54
-     - 0.00 to 0.62
-     - 0.00 to 0.22
-   * - 1.50
-     - 0.20 to 0.84
-     - 0.18 to 0.45
-   * - 1.46
-     - 0.63 to 1.07
-     - 0.40 to 0.68
-   * - 1.42
-     - 1.14 to 1.32
-     - 0.63 to 0.91
-   * - 1.38
-     - 1.62
-     - 0.86 to 1.15
-   * - 1.34
-     - 1.96 to 2.08
-     - 1.11 to 1.40
-   * - 1.30
-     - 2.34 to 2.56
-     - 1.38 to 1.67
-
-The lowest supply at which start-up, trim reach and the sinks hold is therefore 1.30 V or below at
-ss, -40 C and at tt, where the sweep stops. The design review saw the ss, -40 C loop start only once
-a ramping supply passed about 1.49 V; here the ramp ends at the supply itself, and the loop still
-starts within 2.6 us after it at 1.30 V.
+Start-up, trim reach and the sinks hold down to 1.30 V at ss, -40 C and at tt, where the sweep
+stops. At 1.30 V the loop starts within 4.19 us after the end of the ramp at ss and 2.99 us
+at tt. The earlier start-up, which sensed nb, started within 2.6 us there.

@@ -259,8 +259,9 @@ most 31.5 nA (ff_rhigh_1v98), wake at most 3.56 µs (ff_rhigh_1v62) with at most
 overshoot, sleep at most 0.11 µs, and the start-up's leak at most 6.1e-5 % (ff_rhigh_1v98) and
 1.5e-8 % at ff cold with high-resistance poly. gm_center, which the
 specification holds at tt alone, printed as missed where the crossing moves gm at code 16 by 11 to
-13 %, and the trim reaches those crossings with codes 7 to 23. The supply sweep (`make
-supply-sweep`) is in doc/crossings.rst with its date of run.
+13 %, and the trim reaches those crossings with codes 7 to 23. Start-up, the trim and the sinks
+hold down to 1.30 V at ss, -40 C and at tt, where the sweep stops, with the loop started within
+4.2 µs of the end of the ramp there (`make supply-sweep` at 27f043b, doc/crossings.rst).
 
 ## Open items
 
