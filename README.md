@@ -92,8 +92,8 @@ With en at vss, pg and vcp are pulled to vdd and nb, vcn, vcs and nbo to vss, so
 four bias branches and the sinks carry no current. Each switch sits in the block whose node it
 pulls: pg's and nb's in the core, the others in the bias generator. The enable inverter in the
 core makes enb. The start-up's pull-down reference is off, its sense node is held at vss and kick
-is low, so it draws nothing either. What is left from vdd is the leakage of the off devices, most
-of it from the PMOS mirror devices at ff, 85 C.
+is low, so it draws nothing either. What is left from vdd is the leakage of the off devices: 31.5
+nA at ff, 85 C, 1.98 V and 0.15 nA at tt (off bench in the CI run).
 
 Waking is a start-up from zero current with vdd up. The start-up compares a copy of half of MP1's
 current (gate pg) with a weak pull-down of 0.16 to 0.48 µA, mirrored from two L = 20 µm PMOS in
