@@ -6,6 +6,7 @@ import numpy as np
 
 from measure import cli, wrdata
 from measure.gm import check_log_file
+from measure.off import window_mean
 from measure.settle import FINAL
 
 
@@ -20,11 +21,7 @@ def mean_current(time, current, window):
     start = time[-1] - window
     if start < time[0]:
         raise ValueError(f"the run lasts {time[-1] - time[0]:g} s, less than the {window:g} s window")
-    inside = time > start
-    times = np.concatenate(([start], time[inside]))
-    values = np.concatenate(([np.interp(start, time, current)], current[inside]))
-    area = np.sum((values[1:] + values[:-1]) / 2 * np.diff(times))
-    return -area / window
+    return -window_mean(time, current, start, time[-1])
 
 
 def settled(final, last):

@@ -78,7 +78,7 @@ def check(current, m1, injectors, corner, rng, where, table=TABLE):
     least = floor(corner, rng, table)
     if not current >= least:
         raise NotRunning(f"{where}: the output carries {current:.3g} A, under {least:.3g} A (half the least "
-                           f"trimmed output current at {corner}, range {rng}), so the IP is not running")
+                         f"trimmed output current at {corner}, range {rng}), so the IP is not running")
     if not abs(injectors) <= LEAK * abs(m1):
         raise NotRunning(f"{where}: the start-up injectors carry {abs(injectors):.3g} A, more than {LEAK:.1%} "
-                           f"of the {abs(m1):.3g} A in M1, so they are not off")
+                         f"of the {abs(m1):.3g} A in M1, so they are not off")
