@@ -292,15 +292,15 @@ make supply-sweep  # lowest supply at which start-up, trim and the sinks hold, o
 make datasheet     # the datasheet's plots in doc/ from signoff sim runs at tt, ss and ff, outside CI
 ```
 
-`.ci/run` installs what is missing and calls `make test`. The whole CI run took 607 s on 8 cores on
-a clean clone with an empty HOME (the last run, at commit 27f043b; the commits after it change only
-the documents; the run before it, at 43f5f9d, took 615 s and gave the same figures). It ends with
-SIGNOFF PASS for atigm_core and SIGNOFF OPEN for atigm with exactly the items of `signoff/pending`,
-and its figures are those of the results table. The spec check of signoff/atigm.toml took 358 s
-of it, and the trim bench most of that: 273 ngspice runs of the
+`.ci/run` installs what is missing and calls `make test`. The whole CI run took 628 s on 8 cores on
+a clean clone with an empty HOME (the last run, at commit c17333e; the commits after it change only
+the documents; the runs at 27f043b and 43f5f9d took 607 s and 615 s and gave the same figures).
+It ends with SIGNOFF PASS for atigm_core and SIGNOFF OPEN for atigm with exactly the items of
+`signoff/pending`, and its figures are those of the results table. The spec check of
+signoff/atigm.toml took 361 s of it, and the trim bench most of that: 273 ngspice runs of the
 extracted core (a nominal run and 90 mismatch runs at each corner). The sink bench, a .dc sweep of
 the extracted core, and the model bench took about a minute each at their slowest corner, and the
-wake bench 43 s at each corner. The seven fault runs took 205 s together, most of it the three
+wake bench 43 s at each corner. The seven fault runs took 223 s together, most of it the three
 power-down faults, each of which draws the core again and reruns its bench at every corner. signoff
 labels every row "met on the schematic" while any leaf is a schematic; its netlists folder shows
 that atigm_core was the extracted one.
