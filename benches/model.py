@@ -125,7 +125,7 @@ def unpowered(setup):
     table_path = run.folder / "model_rb.txt"
     lines = ["* Atigm core unpowered", f'.include "{setup.header}"', f'.include "{setup.netlist}"',
              "vdd vdd 0 0", "iforce 0 rb dc 0",
-             "xcore vdd 0 en enb rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pg nb rb vdd vdd atigm_core"]
+             "xcore vdd 0 en enb enbuf rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pg nb rb vdd vdd atigm_core"]
     lines += [f"v{pin} {pin} 0 0" for pin in ["en", "rng", *PINS, "tst", "tg", "td"]]
     circuit.write_text("\n".join(lines) + "\n")
 

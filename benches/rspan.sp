@@ -5,7 +5,7 @@ Atigm R_B trim span with the core unpowered
 * core unpowered, the range's unit current forced into rb
 vdd vdd 0 0
 iforce 0 rb dc {iref_force}
-xcore vdd 0 en enb rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pg nb rb vdd vdd atigm_core
+xcore vdd 0 en enb enbuf rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pg nb rb vdd vdd atigm_core
 
 .control
 set num_threads=1

@@ -2,12 +2,12 @@
 * Each bias is a self-cascode: a diode copy of the cascode it drives, over a triode device on
 * the same gate whose drop sets the drain voltage of the device below that cascode.
 
-.subckt atigm_casbias vdd vss en enb pg nb vcn vcp vcs nbo
+.subckt atigm_casbias vdd vss enbuf enb pg nb vcn vcp vcs nbo
 
 * power-down: vcp to vdd, vcn, vcs and nbo to vss, so every branch and sink is off
 * Each leaks at most 5 pA into its node while running (ff, 85 C), against 3.5 uA of unit current.
 * vcp reaches vdd in 80 to 160 ns, vcn and nbo reach vss in 11 to 25 ns.
-xmpvcp vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpvcp vcp enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnvcn vcn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Weak on purpose: vcs must fall after nbo, slowly, or the sinks' cascodes pull their sources to
 * -0.35 V and the outputs keep 50 to 100 nA for microseconds after en falls. At L = 8 vcs drops

@@ -4,9 +4,9 @@
 .include atigm_startup.spice
 .include atigm_enable.spice
 
-.subckt atigm_core vdd vss en enb rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp
-xloop vdd vss en enb pg pd nb rb vcn vcp tst tg td atigm_loop
+.subckt atigm_core vdd vss en enb enbuf rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp
+xloop vdd vss enbuf enb pg pd nb rb vcn vcp tst tg td atigm_loop
 xrtrim rb vss rng trim0 trim1 trim2 trim3 trim4 atigm_rtrim
 xstartup vdd vss enb pg vcp atigm_startup
-xenable vdd vss en enb atigm_enable
+xenable vdd vss en enb enbuf atigm_enable
 .ends atigm_core

@@ -1,11 +1,11 @@
 * Atigm constant-gm loop
 
-.subckt atigm_loop vdd vss en enb pg pd nb rb vcn vcp tst tg td
+.subckt atigm_loop vdd vss enbuf enb pg pd nb rb vcn vcp tst tg td
 
 * power-down: pg to vdd and nb to vss, so neither side of the loop carries current
 * L = 1, the shortest gate that the layout rows place. pg, with C1 on it, reaches vdd 0.5 to 1.2 us
 * after en falls and nb reaches vss in 40 ns; running, each leaks at most 5 pA (ff, 85 C).
-xmpg pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpg pg enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnb nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit NMOS, wide-swing cascoded diode
