@@ -10,6 +10,8 @@ M1_CELL = "sky130_fd_pr__nfet_01v8"
 CORE = "xdut.xcore"
 # An injector that is off leaks at most this share of M1's drain current.
 LEAK = 1e-3
+# the start-up's gates of its injectors: kick for pg's, kick_vcp for vcp's
+KICKS = ("kick", "kick_vcp")
 
 FALLBACK = re.compile(r"transient op", re.I)
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -51,27 +53,29 @@ class Probe:
 
 
 def locate(netlist, core=CORE):
-    """M1's fingers (gate nb, source vss, drain xloop.d1 of the core) and the start-up injectors (gate kick)."""
+    """M1's fingers (gate nb, source vss, drain xloop.d1 of the core) and the start-up injectors (gate kick or
+    kick_vcp). Each kick net must drive an injector, so that none goes unchecked."""
     if not isinstance(netlist, Netlist):
         netlist = Netlist(*netlist)
     gate = normal(netlist.net(core, "nb"))
     source = normal(netlist.net(core, "vss"))
     # The start-up's sense device also has gate nb and source vss: the drain decides.
     drain = normal(netlist.net(f"{core}.xloop", "d1"))
-    kick = normal(netlist.net(f"{core}.xstartup", "kick"))
+    kicks = {normal(netlist.net(f"{core}.xstartup", name)): [] for name in KICKS}
 
-    fingers, injectors = [], []
+    fingers = []
     for mos in mos_devices(netlist):
         if mos.device.cell == M1_CELL and mos.gate == gate and mos.channel == {drain, source}:
             fingers.append(mos.device)
-        if mos.gate == kick:
-            injectors.append(mos.device)
+        if mos.gate in kicks:
+            kicks[mos.gate].append(mos.device)
 
     if not fingers:
         raise GmError(f"no {M1_CELL} with gate {gate}, source {source} and drain {drain}: M1 not found")
-    if not injectors:
-        raise GmError(f"no MOS with its gate on {kick}: the start-up injectors can't be checked")
-    return Probe(fingers, injectors)
+    for kick, devices in kicks.items():
+        if not devices:
+            raise GmError(f"no MOS with its gate on {kick}: the start-up injectors can't be checked")
+    return Probe(fingers, [device for devices in kicks.values() for device in devices])
 
 
 def check_log(text, where="ngspice"):

@@ -36,7 +36,7 @@ def test_sense_device_on_nb_and_vss_is_not_m1():
     # The sense device comes first and has M1's size, gate and source, but its own drain.
     found = probe("gm_top_extracted.spice")
     assert sorted(device.name for device in found.fingers) == ["x1", "x2"]
-    assert [device.name for device in found.injectors] == ["x7"]
+    assert [device.name for device in found.injectors] == ["x7", "x10"]
 
 
 def test_standin_sense_device_is_not_m1():
@@ -96,6 +96,12 @@ def test_netlist_without_m1_fails():
 def test_netlist_without_injector_fails():
     with pytest.raises(GmError, match="injectors"):
         probe("gm_top_no_injector.spice")
+
+
+def test_netlist_without_the_vcp_injector_fails():
+    # the pg injector alone is not enough: the one on kick_vcp would go unchecked
+    with pytest.raises(GmError, match="kick.vcp.*injectors"):
+        probe("gm_top_no_vcp_injector.spice")
 
 
 # ngspice log

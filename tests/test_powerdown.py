@@ -18,8 +18,9 @@ def test_extracted_core_is_read_by_its_nets(tmp_path):
     assert found.kick == "xdut.xcore.xstartup_kick"
     assert found.m1 == ("abs(@m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8[id]) + "
                         "abs(@m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8[id])")
-    assert found.injectors == "abs(@m.xdut.xcore.x7.msky130_fd_pr__nfet_01v8[id])"
-    assert found.saved == [f"@m.xdut.xcore.x{index}.msky130_fd_pr__nfet_01v8[id]" for index in (1, 2, 7)]
+    assert found.injectors == ("abs(@m.xdut.xcore.x7.msky130_fd_pr__nfet_01v8[id]) + "
+                               "abs(@m.xdut.xcore.x10.msky130_fd_pr__nfet_01v8[id])")
+    assert found.saved == [f"@m.xdut.xcore.x{index}.msky130_fd_pr__nfet_01v8[id]" for index in (1, 2, 7, 10)]
 
 
 def test_every_output_is_probed_into_its_load(tmp_path):
