@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Sleep bench: the IP running and settled, then en from 1 to 0 in 10 ns, in both ranges at codes 16 and 31."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import cli, powerdown, sleep  # noqa: E402
-from measure.bench import BenchError, main  # noqa: E402
+from measure.bench import main  # noqa: E402
 
 CASES = ((0, 16), (0, 31), (1, 16), (1, 31))
 # the run goes on 10 us past the edge
@@ -16,9 +15,6 @@ END = 40e-6
 
 
 def measure(setup):
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise BenchError("SIGNOFF_CORNER not set: the bench runs under signoff")
     ramp = f"{powerdown.RAMP:g}"
     circuit = powerdown.write(setup, f"dc {{vdd}} pwl(0 0 {ramp} {{vdd}} {powerdown.EDGE_AT:g} {{vdd}} "
                                      f"{powerdown.EDGE_AT + powerdown.EDGE:g} 0)")
@@ -35,7 +31,7 @@ def measure(setup):
 
     figures = []
     for rng, code in CASES:
-        time, failure = sleep.measure(setup.folder / f"{setup.name}_r{rng}_c{code}_tran.txt", powerdown.EDGE_AT, corner, rng)
+        time, failure = sleep.measure(setup.folder / f"{setup.name}_r{rng}_c{code}_tran.txt", powerdown.EDGE_AT, rng, setup.temp)
         if failure:
             print(cli.quiet(f"sleep: {failure}; sleep_us is the whole run after the edge"), file=sys.stderr)
         figures.append(("sleep_us", time * 1e6))

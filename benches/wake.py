@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Wake bench: vdd up with en at 0, then en from 0 to 1 in 10 ns, in both ranges at codes 16 and 31."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import cli, powerdown, wake  # noqa: E402
-from measure.bench import BenchError, main  # noqa: E402
+from measure.bench import main  # noqa: E402
 
 CASES = ((0, 16), (0, 31), (1, 16), (1, 31))
 # the run goes on 50 us past the edge
@@ -16,9 +15,6 @@ END = 80e-6
 
 
 def measure(setup):
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise BenchError("SIGNOFF_CORNER not set: the bench runs under signoff")
     circuit = powerdown.write(setup, f"dc {{vdd}} pwl(0 0 {powerdown.EDGE_AT:g} 0 {powerdown.EDGE_AT + powerdown.EDGE:g} {{vdd}})")
 
     # the en = 1 operating point, then the wake from the ramp on
@@ -35,7 +31,7 @@ def measure(setup):
     times, overshoots = [], []
     for rng, code in CASES:
         stem = setup.folder / f"{setup.name}_r{rng}_c{code}"
-        time, overshoot, failure = wake.measure(f"{stem}_op.txt", f"{stem}_tran.txt", powerdown.EDGE_AT, corner, rng)
+        time, overshoot, failure = wake.measure(f"{stem}_op.txt", f"{stem}_tran.txt", powerdown.EDGE_AT, rng, setup.temp)
         times.append(("wake_us", time * 1e6))
         if failure:
             # the row fails on the whole time after the edge; there is no overshoot to give

@@ -1,15 +1,18 @@
-"""Whether an output current is that of a running IP: at least half the range's least trimmed output
-current at the corner, with the start-up injectors off."""
+"""Whether an output current is that of a running IP: at least half of the range's gm times U_T at the run's
+temperature, with the start-up injectors off."""
 
 import argparse
-import csv
 import math
-from pathlib import Path
 
 from measure.gm import LEAK
 
-TABLE = Path(__file__).with_name("trimmed_iout.csv")
+# nominal reference gm of each range, in S
+GM = {0: 100e-6, 1: 200e-6}
 SHARE = 0.5
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+# below absolute zero, or far outside the kit's range, a temperature is a garbled input
+TEMPERATURES = (-100.0, 200.0)
 
 
 class RunningError(RuntimeError):
@@ -20,28 +23,15 @@ class NotRunning(RunningError):
     """The IP is dead or its start-up is still on: a result that fails its row, not a bench that can't run."""
 
 
-def least_trimmed(corner, rng, table=TABLE):
-    """The least trimmed output current of the corner and range, in A, from the generated table."""
-    table = Path(table)
-    if not table.is_file():
-        raise RunningError(f"{table}: no such file")
-    lines = [line for line in table.read_text(errors="replace").splitlines() if line.strip() and not line.startswith("#")]
-    found = []
-    for number, row in enumerate(csv.DictReader(lines), 2):
-        if None in row or None in row.values() or not {"corner", "range", "least_ua"} <= row.keys():
-            raise RunningError(f"{table}: row {number} is not a row of the table")
-        if row["corner"] != corner or row["range"] != str(rng):
-            continue
-        try:
-            value = float(row["least_ua"]) * 1e-6
-        except ValueError:
-            raise RunningError(f"{table}: {corner}, range {rng}: least_ua is {row['least_ua']!r}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise RunningError(f"{table}: {corner}, range {rng}: least_ua is {row['least_ua']}, not a current")
-        found.append(value)
-    if len(found) != 1:
-        raise RunningError(f"{table}: {len(found)} rows for corner {corner}, range {rng}, where one was expected")
-    return found[0]
+def floor(rng, temp):
+    """Least output current of a running IP in the range at temp (C), in A. No MOS carries a gm at less
+    current than gm times U_T, whatever its inversion level, so half of it parts a running loop from a
+    dead IP's leakage."""
+    if rng not in GM:
+        raise RunningError(f"range {rng!r}, not 0 or 1")
+    if not (isinstance(temp, (int, float)) and TEMPERATURES[0] <= temp <= TEMPERATURES[1]):
+        raise RunningError(f"temperature {temp!r} C is not one the IP runs at")
+    return SHARE * GM[rng] * BOLTZMANN * (temp + 273.15) / CHARGE
 
 
 def edge_parser(name, description, edge, files):
@@ -50,8 +40,7 @@ def edge_parser(name, description, edge, files):
     parser = argparse.ArgumentParser(prog=f"python3 -m measure.{name}", description=description)
     parser.add_argument("--log", help="ngspice log of the same run, checked for failures")
     parser.add_argument("--edge", type=float, required=True, help=f"start of en's {edge} edge, in s")
-    parser.add_argument("--corner", required=True, help="corner whose least trimmed output current applies")
-    parser.add_argument("--table", default=TABLE, help="table of least trimmed output currents")
+    parser.add_argument("--temp", type=float, required=True, help="temperature of the run, in C, for the floor")
     parser.add_argument("files", nargs="+", metavar=files)
     return parser
 
@@ -69,16 +58,12 @@ def groups(parser, files, size):
     return result
 
 
-def floor(corner, rng, table=TABLE):
-    return SHARE * least_trimmed(corner, rng, table)
-
-
-def check(current, m1, injectors, corner, rng, where, table=TABLE):
+def check(current, m1, injectors, rng, temp, where):
     """Fail unless the output current is a running one and the injectors carry at most LEAK of M1's current."""
-    least = floor(corner, rng, table)
-    if not current >= least:
-        raise NotRunning(f"{where}: the output carries {current:.3g} A, under {least:.3g} A (half the least "
-                         f"trimmed output current at {corner}, range {rng}), so the IP is not running")
+    least = floor(rng, temp)
+    if not (math.isfinite(current) and current >= least):
+        raise NotRunning(f"{where}: the output carries {current:.3g} A, under {least:.3g} A (half of gm times U_T "
+                         f"in range {rng} at {temp:g} C), so the IP is not running")
     if not abs(injectors) <= LEAK * abs(m1):
         raise NotRunning(f"{where}: the start-up injectors carry {abs(injectors):.3g} A, more than {LEAK:.1%} "
                          f"of the {abs(m1):.3g} A in M1, so they are not off")

@@ -69,7 +69,7 @@ def sleep(time, outputs, edge, on):
     return max(crossings) - edge
 
 
-def measure(wave_file, edge, corner, rng, table=running.TABLE):
+def measure(wave_file, edge, rng, temp):
     """(sleep time, why it failed or None) of one case. The file holds iout0 to iout3, M1's current, the
     injectors' current and kick. Outputs that are not a running IP's before the edge give the whole time
     after the edge, which fails the row."""
@@ -85,8 +85,8 @@ def measure(wave_file, edge, corner, rng, table=running.TABLE):
         kick = float(np.interp(edge, time, values[OUTPUTS + 2]))
         try:
             for index in range(OUTPUTS):
-                running.check(float(np.mean(values[index][inside])), m1, injectors, corner, rng,
-                              f"iout{index} before the edge (kick at {kick:.3g} V)", table)
+                running.check(float(np.mean(values[index][inside])), m1, injectors, rng, temp,
+                              f"iout{index} before the edge (kick at {kick:.3g} V)")
         except running.NotRunning as error:
             return time[-1] - edge, f"{wave_file}: {error}"
         return sleep(time, values[:OUTPUTS], edge, on_currents(time, values[:OUTPUTS], edge)), None
@@ -101,7 +101,7 @@ def main(argv=None):
     if args.log:
         check_log_file(args.log)
 
-    results = [measure(wave_file, args.edge, args.corner, rng, args.table) for rng, wave_file in cases]
+    results = [measure(wave_file, args.edge, rng, args.temp) for rng, wave_file in cases]
     for time, failure in results:
         print(f"sleep_us = {time * 1e6:.6g}")
         if failure:

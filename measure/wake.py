@@ -50,7 +50,7 @@ def wake(final, time, values, edge):
     return settle_time(final, time, values, edge), max(0.0, (peak / final - 1) * 100)
 
 
-def measure(op_file, wave_file, edge, corner, rng, table=running.TABLE):
+def measure(op_file, wave_file, edge, rng, temp):
     """(wake time, overshoot, why it failed or None) of one case. An operating point that is not a running IP
     with the injectors off gives the whole time after the edge, which fails the row, and no overshoot."""
     point = Point.read(op_file)
@@ -58,8 +58,7 @@ def measure(op_file, wave_file, edge, corner, rng, table=running.TABLE):
     if not len(time) or not time[0] < edge < time[-1]:
         raise ValueError(f"{wave_file}: the edge at {edge:g} s lies outside the run")
     try:
-        running.check(point.iout, point.m1, point.injectors, corner, rng,
-                      f"{op_file} (kick at {point.kick:.3g} V)", table)
+        running.check(point.iout, point.m1, point.injectors, rng, temp, f"{op_file} (kick at {point.kick:.3g} V)")
     except running.NotRunning as error:
         return time[-1] - edge, None, str(error)
     try:
@@ -79,7 +78,7 @@ def main(argv=None):
     if args.log:
         check_log_file(args.log)
 
-    results = [measure(op_file, wave_file, args.edge, args.corner, rng, args.table) for rng, op_file, wave_file in cases]
+    results = [measure(op_file, wave_file, args.edge, rng, args.temp) for rng, op_file, wave_file in cases]
     for time, overshoot, failure in results:
         print(f"wake_us = {time * 1e6:.6g}")
         if failure:

@@ -12,8 +12,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CROSSINGS = "crossings/atigm_crossings.toml"
 SIGNOFF = "signoff/atigm.toml"
-# Trim runs first at each crossing: the wake and sleep benches read the smallest trimmed output
-# current of the corner from a table filled from the trim runs.
 BENCHES = ["trim", "sink", "loopgain", "startup", "off", "wake", "sleep", "leak"]
 SWEEP_BENCHES = ["startup", "trim", "sink"]
 SWEEP_CORNERS = ["ss", "tt"]

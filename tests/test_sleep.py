@@ -8,7 +8,7 @@ import pytest
 from measure.sleep import measure, on_currents, sleep
 
 CASES = Path(__file__).parent / "cases"
-TABLE = CASES / "running_table.csv"
+TEMP = 27.0
 EDGE = 30e-6
 ON = 7e-6
 TAU = 20e-9
@@ -100,41 +100,41 @@ def tran(wrdata_file, values, m1=ON, injectors=1e-13, kick=0.02):
 
 def test_file_gives_the_known_sleep(wrdata_file):
     path = tran(wrdata_file, outputs(TAU, TAU, TAU, 1e-6))
-    assert measure(path, EDGE, "tt", 0, TABLE) == (pytest.approx(1e-6 * math.log(100), abs=TOLERANCE), None)
+    assert measure(path, EDGE, 0, TEMP) == (pytest.approx(1e-6 * math.log(100), abs=TOLERANCE), None)
 
 
 def test_dead_ip_fails(wrdata_file):
     # on-current of zero before the edge: nothing to fall from
     path = tran(wrdata_file, np.zeros((4, len(TIME))), m1=0.0)
-    whole_run(measure(path, EDGE, "tt", 0, TABLE), "iout0 before the edge.*not running")
+    whole_run(measure(path, EDGE, 0, TEMP), "iout0 before the edge.*not running")
 
 
 def test_pa_leakage_before_the_edge_is_not_running(wrdata_file):
     path = tran(wrdata_file, np.array([falling(3e-12)] * 4), m1=3e-12)
-    whole_run(measure(path, EDGE, "tt", 0, TABLE), "not running")
+    whole_run(measure(path, EDGE, 0, TEMP), "not running")
 
 
 def test_one_output_under_the_floor_fails(wrdata_file):
-    # the floor at tt, 100 uS range, is 3 uA
+    # the floor in the 100 uS range at 27 C is 1.29 uA
     values = outputs(TAU, TAU, TAU, TAU)
-    values[2] *= 2.9 / 7
-    whole_run(measure(tran(wrdata_file, values), EDGE, "tt", 0, TABLE), "iout2 before the edge.*not running")
+    values[2] *= 1.2 / 7
+    whole_run(measure(tran(wrdata_file, values), EDGE, 0, TEMP), "iout2 before the edge.*not running")
 
 
 def test_injectors_on_before_the_edge_fail(wrdata_file):
     path = tran(wrdata_file, outputs(TAU, TAU, TAU, TAU), injectors=1e-7, kick=1.6)
-    whole_run(measure(path, EDGE, "tt", 0, TABLE), "kick at 1.6 V.*not off")
+    whole_run(measure(path, EDGE, 0, TEMP), "kick at 1.6 V.*not off")
 
 
 @pytest.mark.parametrize("case", ["no_such_tran.txt", "wrdata_garbled_middle.txt", "settle_op.txt"])
 def test_missing_or_garbled_file_fails(case):
     with pytest.raises(ValueError):
-        measure(CASES / case, EDGE, "tt", 0, TABLE)
+        measure(CASES / case, EDGE, 0, TEMP)
 
 
 def test_entry_prints_the_figure(entry, wrdata_file):
     path = tran(wrdata_file, outputs(TAU, TAU, TAU, 1e-6))
-    done = entry("sleep", "--edge", EDGE, "--corner", "tt", "--table", TABLE, 0, path)
+    done = entry("sleep", "--edge", EDGE, "--temp", TEMP, 0, path)
     assert done.returncode == 0, done.stderr
     name, value = done.stdout.strip().split(" = ")
     assert (name, float(value)) == ("sleep_us", pytest.approx(1e6 * 1e-6 * math.log(100), abs=1e-3))
@@ -142,18 +142,18 @@ def test_entry_prints_the_figure(entry, wrdata_file):
 
 def test_entry_on_a_dead_ip_prints_the_whole_run(entry, wrdata_file):
     path = tran(wrdata_file, np.zeros((4, len(TIME))), m1=0.0)
-    done = entry("sleep", "--edge", EDGE, "--corner", "tt", "--table", TABLE, 0, path)
+    done = entry("sleep", "--edge", EDGE, "--temp", TEMP, 0, path)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines() == ["sleep_us = 10"]
     assert "not running" in done.stderr and "=" not in done.stderr
 
 
-@pytest.mark.parametrize("args", [[], ["--edge", EDGE, "--corner", "tt", 0],
-                                  ["--edge", EDGE, "--corner", "tt", 0, CASES / "wrdata_garbled_middle.txt"]])
+@pytest.mark.parametrize("args", [[], ["--edge", EDGE, "--temp", TEMP, 0],
+                                  ["--edge", EDGE, "--temp", TEMP, 0, CASES / "wrdata_garbled_middle.txt"]])
 def test_entry_with_wrong_arguments_prints_no_figure(entry, fails_quietly, args):
     fails_quietly(entry("sleep", *args))
 
 
 def test_dead_ip_whose_leakage_moves_says_it_is_not_running(wrdata_file):
     values = np.array([falling(3e-12) * (1 + 0.1 * np.sin(TIME / 1e-7))] * 4)
-    whole_run(measure(tran(wrdata_file, values, m1=ON), EDGE, "tt", 0, TABLE), "not running")
+    whole_run(measure(tran(wrdata_file, values, m1=ON), EDGE, 0, TEMP), "not running")

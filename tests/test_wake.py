@@ -9,7 +9,7 @@ from measure.running import RunningError
 from measure.wake import measure, wake
 
 CASES = Path(__file__).parent / "cases"
-TABLE = CASES / "running_table.csv"
+TEMP = 27.0
 EDGE = 30e-6
 FINAL = 7e-6
 TAU = 0.3e-6
@@ -93,7 +93,7 @@ def point(wrdata_file, name, iout, m1=None, injectors=1e-13, kick=0.02):
 def test_files_give_the_known_wake(wrdata_file):
     op = point(wrdata_file, "op.txt", FINAL)
     wave = wrdata_file("tran.txt", TIME, rising())
-    assert measure(op, wave, EDGE, "tt", 0, TABLE) == (pytest.approx(TAU * math.log(100), abs=TOLERANCE), 0.0, None)
+    assert measure(op, wave, EDGE, 0, TEMP) == (pytest.approx(TAU * math.log(100), abs=TOLERANCE), 0.0, None)
 
 
 def test_dead_ip_gives_the_whole_run(wrdata_file):
@@ -101,7 +101,7 @@ def test_dead_ip_gives_the_whole_run(wrdata_file):
     # The whole 50 us after the edge fails the row's 5 us.
     op = point(wrdata_file, "op.txt", 3e-12, m1=2e-12)
     wave = wrdata_file("tran.txt", TIME, rising(3e-12))
-    time, overshoot, failure = measure(op, wave, EDGE, "tt", 0, TABLE)
+    time, overshoot, failure = measure(op, wave, EDGE, 0, TEMP)
     assert (time, overshoot) == (pytest.approx(50e-6), None)
     assert "not running" in failure
 
@@ -109,16 +109,26 @@ def test_dead_ip_gives_the_whole_run(wrdata_file):
 def test_operating_point_held_up_by_the_injectors_fails(wrdata_file):
     op = point(wrdata_file, "op.txt", FINAL, injectors=1e-6, kick=1.7)
     wave = wrdata_file("tran.txt", TIME, rising())
-    time, overshoot, failure = measure(op, wave, EDGE, "tt", 0, TABLE)
+    time, overshoot, failure = measure(op, wave, EDGE, 0, TEMP)
     assert (time, overshoot) == (pytest.approx(50e-6), None)
     assert re.search("kick at 1.7 V.*not off", failure)
 
 
-def test_corner_missing_from_the_table_fails(wrdata_file):
+def test_floor_is_the_ranges_gm_times_ut_at_the_temperature(wrdata_file):
+    # 2 uA runs in the 100 uS range (floor 1.29 uA at 27 C), not in the 200 uS range (2.59 uA)
+    op = point(wrdata_file, "op.txt", 2e-6)
+    wave = wrdata_file("tran.txt", TIME, rising(2e-6))
+    assert measure(op, wave, EDGE, 0, TEMP)[2] is None
+    time, overshoot, failure = measure(op, wave, EDGE, 1, TEMP)
+    assert (time, overshoot) == (pytest.approx(50e-6), None)
+    assert "range 1 at 27 C" in failure
+
+
+def test_garbled_temperature_fails(wrdata_file):
     op = point(wrdata_file, "op.txt", FINAL)
     wave = wrdata_file("tran.txt", TIME, rising())
-    with pytest.raises(RunningError, match="0 rows"):
-        measure(op, wave, EDGE, "ff", 0, TABLE)
+    with pytest.raises(RunningError, match="temperature"):
+        measure(op, wave, EDGE, 0, -400.0)
 
 
 @pytest.mark.parametrize("op_case, wave_case", [("no_such_op.txt", None), ("wrdata_garbled_middle.txt", None),
@@ -128,13 +138,13 @@ def test_missing_or_garbled_files_fail(wrdata_file, op_case, wave_case):
     op = CASES / op_case if op_case else point(wrdata_file, "op.txt", FINAL)
     wave = CASES / wave_case if wave_case else wrdata_file("tran.txt", TIME, rising())
     with pytest.raises(ValueError):
-        measure(op, wave, EDGE, "tt", 0, TABLE)
+        measure(op, wave, EDGE, 0, TEMP)
 
 
 def test_entry_prints_both_figures(entry, wrdata_file):
     op = point(wrdata_file, "op.txt", FINAL)
     wave = wrdata_file("tran.txt", TIME, overshooting())
-    done = entry("wake", "--edge", EDGE, "--corner", "tt", "--table", TABLE, 0, op, wave)
+    done = entry("wake", "--edge", EDGE, "--temp", TEMP, 0, op, wave)
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["wake_us", "wake_overshoot_pct"]
@@ -144,13 +154,13 @@ def test_entry_prints_both_figures(entry, wrdata_file):
 def test_entry_on_a_dead_ip_prints_the_whole_run(entry, wrdata_file):
     op = point(wrdata_file, "op.txt", 3e-12)
     wave = wrdata_file("tran.txt", TIME, rising(3e-12))
-    done = entry("wake", "--edge", EDGE, "--corner", "tt", "--table", TABLE, 0, op, wave)
+    done = entry("wake", "--edge", EDGE, "--temp", TEMP, 0, op, wave)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines() == ["wake_us = 50"]
     assert "not running" in done.stderr and "=" not in done.stderr
 
 
-@pytest.mark.parametrize("args", [[], ["--edge", EDGE, "--corner", "tt", 0, CASES / "no_such_op.txt"],
-                                  ["--edge", EDGE, "--corner", "tt", 2, CASES / "settle_op.txt", CASES / "settle_op.txt"]])
+@pytest.mark.parametrize("args", [[], ["--edge", EDGE, "--temp", TEMP, 0, CASES / "no_such_op.txt"],
+                                  ["--edge", EDGE, "--temp", TEMP, 2, CASES / "settle_op.txt", CASES / "settle_op.txt"]])
 def test_entry_with_wrong_arguments_prints_no_figure(entry, fails_quietly, args):
     fails_quietly(entry("wake", *args))
