@@ -299,7 +299,7 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
      - extracted
    * - TS
      - ``signoff sim signoff/atigm.toml trim --corner CORNER --samples 30 --at vdd=1.8`` for tt, ss
-       and ff, the runs behind measure/trimmed_iout.csv
+       and ff
      - extracted
    * - D
      - ``signoff sim signoff/atigm.toml drift --corner CORNER`` for tt, ss and ff, run by ``make

@@ -458,8 +458,8 @@ MP1c keeps 13 mV, MP2c 6 mV and xmpn falls 136 mV below saturation (same command
 31 to 31). The loop gain still meets its row at that point.
 
 With the en pin the mismatch draws come in another order, and the trimmed codes over 30 samples
-span 12 to 20 at tt, 19 to 26 at ss and 3 to 11 at ff (the trim runs behind
-measure/trimmed_iout.csv). The same deck on the circuit with the power-down switches and the new
+span 12 to 20 at tt, 19 to 26 at ss and 3 to 11 at ff (``signoff sim signoff/atigm.toml trim
+--corner CORNER --samples 30 --at vdd=1.8``). The same deck on the circuit with the power-down switches and the new
 start-up, read over those codes (``python3 -m measure.margins`` with the same --skip, less the old
 sense device, and --vdd-min 1.6 on ``margins_tt/run.log:12-20``, ``margins_ss/run.log:19-26`` and
 ``margins_ff/run.log:3-11``), again keeps every device at 46 mV or more, the least being xmob at ff,
