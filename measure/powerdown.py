@@ -35,8 +35,13 @@ class Circuit:
         return [f"@{device.vector}[id]" for device in self.probe.fingers + self.probe.injectors]
 
 
-def write(setup, en):
-    """The circuit file of a bench, with en's source as given (a pwl or dc text that ends the line)."""
+def write(setup, en, ramp=True):
+    """The circuit file of a bench, with en's source as given (a pwl or dc text that ends the line). With
+    ramp false the supplies and pins stand at their values from time zero, so a transient starts from the
+    en = 1 operating point."""
+    def source(value):
+        return f"dc {value} pwl(0 0 {{tramp}} {value})" if ramp else f"dc {value}"
+
     lines = [f"* Atigm {setup.name} bench", f'.include "{setup.header}"', f'.include "{setup.netlist}"',
              f'.include "{setup.top}"',
              "xdut vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 atigm",
@@ -45,14 +50,14 @@ def write(setup, en):
              ".param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}",
 
              # the IP's supply through 1 ohm, the loads on a source of their own
-             "vdd vdd_source 0 dc {vdd} pwl(0 0 {tramp} {vdd})", "rvdd vdd_source vdd 1",
-             "vload vload 0 dc {vdd} pwl(0 0 {tramp} {vdd})",
+             f"vdd vdd_source 0 {source('{vdd}')}", "rvdd vdd_source vdd 1",
+             f"vload vload 0 {source('{vdd}')}",
              f"ven en_drive 0 {en}", f"ren en_drive en {PIN_OHMS:g}",
-             "vrng rng_drive 0 dc {rng*vdd} pwl(0 0 {tramp} {rng*vdd})", f"rrng rng_drive rng {PIN_OHMS:g}"]
+             f"vrng rng_drive 0 {source('{rng*vdd}')}", f"rrng rng_drive rng {PIN_OHMS:g}"]
 
-    # trim pins ramp with the supply
+    # trim pins with the supply
     for bit, pin in enumerate(PINS):
-        lines += [f"v{pin} {pin}_drive 0 dc {{b{bit}*vdd}} pwl(0 0 {{tramp}} {{b{bit}*vdd}})",
+        lines += [f"v{pin} {pin}_drive 0 {source(f'{{b{bit}*vdd}}')}",
                   f"r{pin} {pin}_drive {pin} {PIN_OHMS:g}"]
 
     # test access at vss, as in use
