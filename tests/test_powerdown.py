@@ -34,3 +34,17 @@ def test_case_lines_save_after_the_reset():
     # reset drops saved device parameters, so the save must come after it
     lines = powerdown.case_lines(1, 31, ["i(vout0)", "@m.x1[id]"])
     assert lines == ["alterparam rng=1", "alterparam code=31", "reset", "save i(vout0) @m.x1[id]"]
+
+
+def test_supplies_and_pins_ramp_unless_told_otherwise(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n.param vdd=1.8\n")
+    setup = Setup("rewake", tmp_path, header, CASES / "gm_core_extracted.spice", CASES / "powerdown_top.spice", 1.8, 27.0)
+    ramped = powerdown.write(setup, "dc 0").path.read_text()
+    assert "vdd vdd_source 0 dc {vdd} pwl(0 0 {tramp} {vdd})" in ramped
+    assert "vtrim4 trim4_drive 0 dc {b4*vdd} pwl(0 0 {tramp} {b4*vdd})" in ramped
+    standing = powerdown.write(setup, "dc 0", ramp=False).path.read_text()
+    sources = [line for line in standing.splitlines() if line.startswith(("vdd ", "vload ", "vrng ", "vtrim"))]
+    assert len(sources) == 8
+    assert all("pwl" not in line for line in sources)
+    assert "vrng rng_drive 0 dc {rng*vdd}" in sources
