@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CROSSINGS = "crossings/atigm_crossings.toml"
 SIGNOFF = "signoff/atigm.toml"
-BENCHES = ["trim", "sink", "loopgain", "startup", "off", "wake", "sleep", "leak"]
+BENCHES = ["trim", "sink", "loopgain", "startup", "off", "wake", "sleep", "rewake", "leak"]
 SWEEP_BENCHES = ["startup", "trim", "sink"]
 SWEEP_CORNERS = ["ss", "tt"]
 SWEEP_SUPPLIES = [1.62, 1.58, 1.54, 1.50, 1.46, 1.42, 1.38, 1.34, 1.30]
@@ -149,7 +149,8 @@ def crossings_table(tsv):
     rows = [["Crossing", "Trim code", "gm error at 27 C, 100 / 200 uS (%)",
              "gm at the crossing's own temperature, 100 / 200 uS (%)", "Output change 0.4 to 1.4 V (%)",
              "Loop-gain peak", "wp2/wz1", "Start-up (us)", "Supply current, en = 0 (nA)", "Output current, en = 0 (nA)",
-             "Wake (us)", "Wake overshoot (%)", "Sleep (us)", "Start-up leak, largest (%)"]]
+             "Wake (us)", "Wake overshoot (%)", "Sleep (us)", "Re-wake (us)", "Re-wake overshoot (%)",
+             "Start-up leak, largest (%)"]]
     for corner in crossing_corners():
         trim, at_27 = runs[corner, "trim"], f"{corner} temp=27"
         rows.append([corner, span(figure(trim, "trim_code", at_27), 0),
@@ -161,7 +162,9 @@ def crossings_table(tsv):
                      span(figure(runs[corner, "startup"], "settle_us")),
                      span(figure(runs[corner, "off"], "iq_off_na"), 3), span(figure(runs[corner, "off"], "iout_off_na"), 3),
                      span(figure(runs[corner, "wake"], "wake_us")), span(figure(runs[corner, "wake"], "wake_overshoot_pct")),
-                     span(figure(runs[corner, "sleep"], "sleep_us"), 3), most(figure(runs[corner, "leak"], "startup_leak_pct"))])
+                     span(figure(runs[corner, "sleep"], "sleep_us"), 3),
+                     span(figure(runs[corner, "rewake"], "rewake_us")),
+                     span(figure(runs[corner, "rewake"], "rewake_overshoot_pct")), most(figure(runs[corner, "leak"], "startup_leak_pct"))])
     return rst(rows)
 
 

@@ -22,8 +22,17 @@ def test_a_bench_fails_on_a_missed_row_no_row_or_an_error_exit():
 
 def test_trim_runs_first_and_the_power_down_benches_run_at_every_crossing():
     assert crossings.BENCHES[0] == "trim"
-    assert {"off", "wake", "sleep", "leak"} <= set(crossings.BENCHES)
-    assert {"ff_rhigh_cold_1v62", "ff_rhigh_cold_1v98"} <= set(crossings.crossing_corners())
+    assert {"off", "wake", "sleep", "rewake", "leak"} <= set(crossings.BENCHES)
+
+
+def test_fast_cold_high_resistance_is_a_crossing_at_the_low_supply_and_a_corner_at_the_high_one():
+    corners = crossings.crossing_corners()
+    assert "ff_rhigh_cold_1v62" in corners
+    assert "ff_rhigh_cold_1v98" not in corners
+    with open(crossings.ROOT / crossings.SIGNOFF, "rb") as handle:
+        own = {corner["name"]: corner for corner in crossings.tomllib.load(handle)["corner"]}
+    assert own["ff_rhigh_cold"] == {"name": "ff_rhigh_cold", "process": "ff", "vdd": 1.98, "temp": -40,
+                                    "res": "high", "cap": "high"}
 
 
 @pytest.mark.parametrize("value, shown", [("2.1497e-09..1.5178e-08", "1.5e-08"), ("4.2e-05", "4.2e-05"),
