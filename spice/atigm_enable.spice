@@ -16,8 +16,6 @@ xmpf sp st vss vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 * follows enbuf by one stage, so the pull-ups are off before the start-up is armed.
 xmpb enbuf st vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnb enbuf st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Weak on purpose, so enb rises slowly and falls fast. A 5 ns en pulse then lifts enb to 0.27 V at
-* most; at w=1 l=1 it reached 1.1 V at tt, and the pull-downs on nb, vcn and nbo kicked iout0 17 % high.
-xmpe enb enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpe enb enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmne enb enbuf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends atigm_enable
