@@ -10,39 +10,39 @@ xmub mu enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1
 xmd ref ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sense of pg
-* A quarter of MP1 on pg lets kick go once MP1 carries four times the pull-down: 18 % of the unit
-* current at ss and 54 % at ff, -40 C, 1.98 V with high-resistance poly (100 uS range, code 0, the
-* lowest loop current). The later release gives nb more current to charge from at wake; half of
-* MP1 let go at 9 % at ss, and the loop then took 4.8 us to return after a 300 ns en pulse. It
-* senses the PMOS side, which moves first at wake, so the pg injector lets go before pg passes
-* its operating point; a copy of M1 on nb let go late and the outputs overshot by up to 200 %.
-xms sense pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Half of MP1 on pg sources half the unit current, 1.77 uA at the least (100 uS range, code 0,
+* ff, -40 C, 1.98 V, high-resistance poly), 3.7 times the pull-down there and 8 to 11 times at
+* tt, ss and ff. It senses the PMOS side, which moves first at wake, so the pg injector lets go
+* before pg passes its operating point; a copy of M1 on nb let go late and the outputs
+* overshot by up to 200 %. A whole MP1 here would let go too early and wake too slowly at ss.
+xms sense pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmm sense ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * power-down: sense held at vss, so kick rises as soon as enb falls
 xmk sense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sense of the loop's current through its cascode
 * C1 holds pg near its running value for a microsecond after a short power-down, while vcp is
-* already near vdd and the loop is cut. A quarter of MP1 under its own cascode on vcp carries
-* current only when both pg and vcp let the loop's PMOS side conduct.
-xmsc flow pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 40 um runs at 1.25 times MP1c's density, so flow sits about as far under vdd as p1 does; a copy
-* of MP1c's full density would add another 0.5 pF to vcp, which the vcp injector must move
-xmscc sense_loop vcp flow vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* already near vdd and the loop is cut. Half of MP1 under its own cascode on vcp carries current
+* only when both pg and vcp let the loop's PMOS side conduct. It lets kick_vcp go at
+* the same loop current as the pg sense lets kick go, so vcp is not held low after pg is released.
+xmsc flow pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 80 um runs at 1.25 times MP1c's density, so flow sits about as far under vdd as p1 does; a copy
+* at MP1c's full density would add another 0.3 pF to vcp, which the vcp injector must move
+xmscc sense_loop vcp flow vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmml sense_loop ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * power-down: held at vss, so kick_vcp fires whenever enb falls
 xmkl sense_loop enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * kick = NOR(sense, enb), for the pg injector
 * L = 1, the shortest gate that the layout rows place, keeps the off devices to pA
-xmkp kick sense kp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmke kp enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmke kick enb kp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkp kp sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkn kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkd kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * kick_vcp = NOR(sense_loop, enb), for the vcp injector
-xmlp kick_vcp sense_loop lp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmle lp enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmle kick_vcp enb lp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlp lp sense_loop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmln kick_vcp sense_loop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmld kick_vcp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
