@@ -49,7 +49,6 @@ DEVICES = {
     "gate_p": dict(generator="sky130_fd_pr__pfet_01v8", w=0.42, l=1, nf=1),
     "switch_n": dict(generator="sky130_fd_pr__nfet_01v8", w=1, l=1, nf=1),
     "switch_p": dict(generator="sky130_fd_pr__pfet_01v8", w=1, l=1, nf=1),
-    "weak_p": dict(generator="sky130_fd_pr__pfet_01v8", w=0.42, l=4, nf=1),
     "unit_a": dict(generator=rtrim.DEVICE, w=rtrim.UNIT_WIDTH, l=rtrim.UNIT_LENGTH_A),
     "unit_b": dict(generator=rtrim.DEVICE, w=rtrim.UNIT_WIDTH, l=rtrim.UNIT_LENGTH_B),
 }
@@ -422,15 +421,9 @@ def main():
     dummy = ("cascode", "vss", "vss", "vss")
     layout.row([mos(*item) for item in [dummy] + order + [dummy]], shared=True)
 
-    # test switch, power-down pull-down on nb, the enable buffer's NMOS and the start-up's NMOS
-    layout.row([mos("switch_test", "nb", "tst", "tg"),
-                mos("switch_n", "nb", "enb", "vss"),
-                mos("gate_n", "xenable_st", "en", "xenable_sn"),
-                mos("gate_n", "xenable_sn", "en", "vss"),
-                mos("gate_n", "xenable_sn", "xenable_st", "vdd"),
-                mos("gate_n", "enbuf", "xenable_st", "vss"),
-                mos("gate_n", "enb", "enbuf", "vss"),
-                mos("long", "xstartup_ref", "xstartup_ref", "vss"),
+    # the start-up's NMOS at the left, next to the trunks, so that its sense and kick nets stay short;
+    # then the test switch, power-down pull-down on nb and the enable buffer's NMOS
+    layout.row([mos("long", "xstartup_ref", "xstartup_ref", "vss"),
                 mos("long", "xstartup_sense", "xstartup_ref", "vss"),
                 mos("hold", "xstartup_sense", "enb", "vss"),
                 mos("gate_n", "xstartup_kick", "xstartup_sense", "vss"),
@@ -440,36 +433,42 @@ def main():
                 mos("hold", "xstartup_sense_loop", "enb", "vss"),
                 mos("gate_n", "xstartup_kick_vcp", "xstartup_sense_loop", "vss"),
                 mos("gate_n", "xstartup_kick_vcp", "enb", "vss"),
-                mos("long", "vcp", "xstartup_kick_vcp", "vss")])
+                mos("long", "vcp", "xstartup_kick_vcp", "vss"),
+                mos("switch_test", "nb", "tst", "tg"),
+                mos("switch_n", "nb", "enb", "vss"),
+                mos("gate_n", "xenable_st", "en", "xenable_sn"),
+                mos("gate_n", "xenable_sn", "en", "vss"),
+                mos("gate_n", "xenable_sn", "xenable_st", "vdd"),
+                mos("gate_n", "enbuf", "xenable_st", "vss"),
+                mos("gate_n", "enb", "enbuf", "vss")])
 
-    # MP1 and MP2 interdigitated, four fingers each, between the start-up's two sense copies (the
-    # plain one and the cascoded one), then the PMOS of the start-up, the enable buffer and the pg
-    # pull-up
+    # the start-up's PMOS, then its two sense copies beside MP1 and MP2, which are interdigitated in
+    # four fingers each, then the enable buffer's PMOS and the pg pull-up
     p1 = ("mirror", "xloop_p1", "pg", "vdd")
     p2 = ("mirror", "xloop_p2", "pd", "vdd")
     copy = ("mirror", "xstartup_sense", "pg", "vdd")
     flow = ("mirror", "xstartup_flow", "pg", "vdd")
     dummy = ("mirror", "vdd", "vdd", "vdd")
-    layout.row([pmos(*item) for item in [dummy, copy, p1, p2, p2, p1, p1, p2, p2, p1, flow, dummy]]
-               + [pmos("pullup", "xstartup_ref", "enb", "xstartup_mu"),
-                  pmos("pullup", "xstartup_mu", "enb", "vdd"),
-                  pmos("gate_p", "xstartup_kick", "xstartup_sense", "xstartup_kp"),
-                  pmos("gate_p", "xstartup_kp", "enb", "vdd"),
-                  pmos("gate_p", "xstartup_kick_vcp", "xstartup_sense_loop", "xstartup_lp"),
-                  pmos("gate_p", "xstartup_lp", "enb", "vdd"),
-                  pmos("switch_p", "xenable_st", "en", "xenable_sp"),
+    layout.row([pmos("pullup", "xstartup_ref", "enb", "xstartup_mu"),
+                pmos("pullup", "xstartup_mu", "enb", "vdd"),
+                pmos("gate_p", "xstartup_kp", "xstartup_sense", "vdd"),
+                pmos("gate_p", "xstartup_kick", "enb", "xstartup_kp"),
+                pmos("gate_p", "xstartup_lp", "xstartup_sense_loop", "vdd"),
+                pmos("gate_p", "xstartup_kick_vcp", "enb", "xstartup_lp")]
+               + [pmos(*item) for item in [dummy, flow, flow, copy, copy, p1, p2, p2, p1, p1, p2, p2, p1, dummy]]
+               + [pmos("switch_p", "xenable_st", "en", "xenable_sp"),
                   pmos("switch_p", "xenable_sp", "en", "vdd"),
                   pmos("switch_p", "xenable_sp", "xenable_st", "vss"),
                   pmos("switch_p", "enbuf", "xenable_st", "vdd"),
-                  pmos("weak_p", "enb", "enbuf", "vdd"),
+                  pmos("switch_p", "enb", "enbuf", "vdd"),
                   pmos("switch_p", "pg", "enbuf", "vdd")], shared=True)
 
-    # MP1c and MP2c in ten fingers each, then the cascode of the start-up's cascoded copy
+    # the cascode of the start-up's cascoded copy, then MP1c and MP2c in ten fingers each
     c1 = ("mirror_cascode", "nb", "vcp", "xloop_p1")
     c2 = ("mirror_cascode", "pd", "vcp", "xloop_p2")
     cs = ("mirror_cascode", "xstartup_sense_loop", "vcp", "xstartup_flow")
     dummy = ("mirror_cascode", "vdd", "vdd", "vdd")
-    layout.row([pmos(*item) for item in [dummy] + [c1, c2, c2, c1] * 5 + [cs, cs, dummy]], shared=True)
+    layout.row([pmos(*item) for item in [dummy, cs, cs, cs, cs] + [c1, c2, c2, c1] * 5 + [dummy]], shared=True)
 
     labels = PORTS + PROBES
     final, spine = layout.route(labels)
