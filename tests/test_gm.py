@@ -123,3 +123,17 @@ def test_installed_ngspice_still_prints_the_fallback_note(tmp_path):
                    stdin=subprocess.DEVNULL, capture_output=True, timeout=60, check=True)
     with pytest.raises(GmError, match="fell back"):
         check_log(log.read_text(), str(log))
+
+
+def test_both_injectors_of_the_schematic_core_are_found(tmp_path):
+    # the pg injector on kick and the vcp injector on kick_vcp, and no sense device as M1
+    root = Path(__file__).resolve().parent.parent
+    top = tmp_path / "top.spice"
+    top.write_text("\n".join([f'.include "{root / "spice" / name}"'
+                              for name in ("atigm_core.spice", "atigm_casbias.spice", "atigm_c1.spice",
+                                           "atigm_sink.spice", "atigm.spice")]
+                             + ["xdut vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 atigm"])
+                   + "\n")
+    found = locate(Netlist(top))
+    assert [device.instance for device in found.fingers] == ["xdut.xcore.xloop.xm1"]
+    assert [device.instance for device in found.injectors] == ["xdut.xcore.xstartup.xmip", "xdut.xcore.xstartup.xmic"]
