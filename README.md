@@ -34,9 +34,11 @@ from block runs at each corner, stands for the IP in system simulations.
        │         fixed part + segments of 16, 8, 4, 2, 1 LSB,              │
        │         each shunted by an NMOS switch on trim4..trim0            │
        │   start-up: half of MP1 on pg against a weak pull-down; kick =    │
-       │         NOR(sense, enb) turns on injectors pulling pg, vcp low    │
-       │   enable: inverter makes enb; power-down switches pull pg to vdd  │
-       │         and nb to vss, and hold the start-up off                  │
+       │         NOR(sense, enb) turns on the injector pulling pg low;     │
+       │         half of MP1 under its own cascode on vcp senses the       │
+       │         loop's current, kick_vcp pulls vcp low while it is cut    │
+       │   enable: Schmitt trigger on en makes enbuf and enb; pg's pull-up │
+       │         on enbuf, nb's pull-down and the start-up's hold on enb   │
        ├───────────────────────────────────────────────────────────────────┤
        │ atigm_casbias (schematic): vcn, vcp, vcs, nbo from copies on pg;  │
        │         power-down switches pull vcp to vdd, vcn, vcs, nbo to vss │
@@ -48,7 +50,7 @@ from block runs at each corner, stands for the IP in system simulations.
 
 | Cell | Contents | View |
 |---|---|---|
-| atigm_core | loop with the test access, trim array, start-up, enable inverter and the power-down switches of pg and nb | hand-written SPICE, one block a file in spice/ (trim array typed out by scripts/rtrim.py); layout drawn by layout/atigm_core.py into build/layout/atigm_core.gds |
+| atigm_core | loop with the test access, trim array, start-up, enable buffer and the power-down switches of pg and nb | hand-written SPICE, one block a file in spice/ (trim array typed out by scripts/rtrim.py); layout drawn by layout/atigm_core.py into build/layout/atigm_core.gds |
 | atigm_casbias | wide-swing cascode bias generator with its power-down switches | hand-written SPICE |
 | atigm_c1 | C1, six 30 × 30 µm MIM plates | hand-written SPICE |
 | atigm_sink | one cascoded NMOS sink | hand-written SPICE |
@@ -60,10 +62,12 @@ The core's plan view, drawn by `make layout-png` (layout/plot.py) from the GDS. 
 R_B trim array, with strings A and B interleaved row by row, a dummy at each end of every row and
 each switch at the end of the row that holds the middle of its segment; then M1, the replica MR and
 M2's four units in one common-centroid row with dummies, their cascodes in the row above it, the
-test switch, the NMOS of the start-up, the enable inverter and nb's pull-down, MP1 and MP2
-interdigitated between the two fingers of the start-up's sense copy with the start-up's PMOS and
-pg's pull-up beside them, and the PMOS cascodes MP1c and MP2c interdigitated on top. 120.3 × 392.9
-µm, 47,266 µm² (`signoff run signoff/atigm_core.toml`).
+NMOS of the start-up at the left (next to the trunks, so that its sense and kick nets stay short),
+the test switch, nb's pull-down and the enable buffer's NMOS, then the start-up's PMOS, its two
+sense copies beside MP1 and MP2 interdigitated, the enable buffer's PMOS and pg's pull-up, and on
+top the cascode of the start-up's cascoded copy beside MP1c and MP2c interdigitated. 129.5 × 402.2
+µm, 52,086 µm² (`signoff run signoff/atigm_core.toml` at the commit that placed the start-up at the
+left).
 
 ## Ports
 
@@ -90,16 +94,22 @@ ties en to vdd through 1 kΩ.
 
 With en at vss, pg and vcp are pulled to vdd and nb, vcn, vcs and nbo to vss, so the loop, the
 four bias branches and the sinks carry no current. Each switch sits in the block whose node it
-pulls: pg's and nb's in the core, the others in the bias generator. The enable inverter in the
-core makes enb. The start-up's pull-down reference is off, its sense node is held at vss and kick
-is low, so it draws nothing either. What is left from vdd is the leakage of the off devices: 31.5
+pulls: pg's and nb's in the core, the others in the bias generator. en drives only a Schmitt
+trigger in the core, followed by two inverters: enbuf (en buffered) gates the PMOS pull-ups on pg
+and vcp, and enb (its complement, one stage later) gates the NMOS pull-downs and the start-up. So a
+slow en edge switches every power-down switch at once, and the pull-ups are off before the start-up
+is armed. The start-up's pull-down reference is off, its two sense nodes are held at vss and both
+kick nets are low, so it draws nothing either. What is left from vdd is the leakage of the off devices: 31.5
 nA at ff, 85 C, 1.98 V and 0.15 nA at tt (off bench in the CI run).
 
 Waking is a start-up from zero current with vdd up. The start-up compares a copy of half of MP1's
 current (gate pg) with a weak pull-down of 0.16 to 0.48 µA, mirrored from two L = 20 µm PMOS in
-series, and kick = NOR(sense, enb) turns on the two injectors that pull pg and vcp low. Because
-the PMOS side moves first, the injectors let go before pg passes its operating point, so the
-outputs do not overshoot. The copy is 3.7 times the pull-down at the lowest loop current of any
+series, and kick = NOR(sense, enb) turns on the injector that pulls pg low. Because the PMOS side
+moves first, it lets go before pg passes its operating point, so the outputs do not overshoot. A
+second copy of half of MP1 sits under its own cascode on vcp against the same pull-down, so it
+carries current only while the loop's cascoded path does. Its NOR, kick_vcp, turns on the injector
+that pulls vcp low. After a short en pulse C1 still holds pg near its running value while vcp has
+risen and cut the loop, and this second sense is what restarts it (design review, finding Q1). The copy is 3.7 times the pull-down at the lowest loop current of any
 range, code and crossing (100 µS range, code 0, ff, -40 C, 1.98 V with high-resistance poly), and
 kick then sits at logic zero, so the injectors leak only pA into the running loop. The earlier
 start-up sensed nb with an always-on pull-up and stayed partly on there (design review, finding
@@ -226,7 +236,7 @@ At code 16 each output delivers 6.94 µA in the 100 µS range and 22.5 µA in th
 tt on the extracted core (operating point of the startup bench in the same CI run). The layout
 passes DRC (KLayout deck and Magic), LVS and capacitance-only extraction in `signoff run
 signoff/atigm_core.toml`, and the planted missing contact on one R_B segment fails its LVS.
-The drawn core labels every net a bench probes, en, enb and kick included.
+The drawn core labels every net a bench probes, en, enb, enbuf, kick and kick_vcp included.
 
 The planted faults of `signoff run signoff/atigm.toml` in the same run: with C1 at a tenth,
 comp_criterion reads 0.97 to 1.17 over the corners, codes and ranges and fails at 11 of its 12
