@@ -13,8 +13,10 @@ xmnvcn vcn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 * -0.35 V and the outputs keep 50 to 100 nA for microseconds after en falls. At L = 8 vcs drops
 * once pg has turned the copy on it off, and the sink sources stay above -10 mV.
 xmnvcs vcs enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* cuts the outputs: below 1 % of their on-current 25 to 110 ns after en falls
-xmnnbo nbo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cuts the outputs: below 1 % of their on-current 50 to 125 ns after en falls. Weak on purpose:
+* at w=1 l=0.5 nbo fell so fast during a 5 ns en pulse that the sinks' middle nodes kicked iout0
+* 40 % high at the enable's last edge (ff, -40 C, schematic view), and 5 % at this size.
+xmnnbo nbo enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vcn, drain of M1 and M2
 * PMOS copy at I_ref/2: half of MP1
