@@ -730,3 +730,46 @@ from, and the trim then moves vdd to 1.8 V for the search. en stayed at 1.30 V, 
 vdd wherever it moves the supply (``measure.bench.supply_lines``), with a test. The same run then
 trims at code 23 and reads gm within 1 % at 27 C (``signoff sim signoff/atigm.toml trim --corner
 ss --samples 0 --at vdd=1.3``).
+
+An en glitch or a slow en edge left the IP dead
+-----------------------------------------------
+
+The first power-down circuit passed every power-down row, because the wake bench only lifts en
+once, in 10 ns, from a settled power-down. The rewake bench drives en as a radio's control logic
+might: from the running state, en low for 5 ns, 20 ns, 50 ns, 100 ns, 300 ns and 2 us, and en
+pulled down and brought back up over 100 us, each case its own transient from the en = 1
+operating point. On that circuit (the extracted core at commit 17078e3, ``signoff sim
+signoff/atigm.toml rewake --corner CORNER`` for tt, ss, ff and ff_rhigh_cold) it read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pulses that left the IP dead (iout0 at about 1 nA 6 us later)
+     - Pulses that overshot past 10 %
+     - 100 us rise
+   * - tt
+     - 50 and 100 ns, in both ranges at codes 0 and 31
+     - 100 ns in the 100 uS range at code 0 came back late with 35 %
+     - dead in every case
+   * - ss
+     - 50 and 100 ns everywhere, 300 ns in three of the four cases
+     - none
+     - back within 2.9 to 4.0 us
+   * - ff
+     - 100 ns in the 200 uS range (still settling, 5 % high at the end)
+     - 5 to 50 ns, up to 33 %
+     - back only after about 30 us, with 26 to 373 %
+   * - ff_rhigh_cold
+     - 20 and 50 ns, and 100 ns in the 200 uS range at code 31
+     - 5 ns with 51 %, 20 and 50 ns with up to 34 %
+     - dead in every case
+
+The start-up sensed pg with an uncascoded copy of MP1, and C1 held pg near its running value for
+about a microsecond after the pull-up let go. A pulse of 50 ns pulled nb and vcn to vss and lifted
+vcp towards vdd, so both cascodes were off while pg still read as running: kick stayed low and
+nothing restarted the loop. In the slow rise the PMOS pull-ups on pg and vcp had their gates on the
+raw pin, so they were still partly on when the enable inverter switched, at 0.7 to 0.8 V on the
+pin; the start-up fired, let go against them, and vcp stayed at vdd. The 5 ns glitch did not
+switch the inverter at tt and ss, but at the fast corners it did, and the start-up then drove pg
+past its operating point.
