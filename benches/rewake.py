@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Re-wake bench: from the running IP, en low for 5 ns to 2 us, or en down and back over 100 us, in both
-ranges at codes 0 and 31."""
+"""Re-wake bench: from the running IP, en low for 5 ns to 2 us, or en down and back up over 100 us each
+way, in both ranges at codes 0 and 31."""
 
 import sys
 from pathlib import Path
@@ -26,13 +26,14 @@ STEP = 50e-9
 
 
 def cases():
-    """(label, time from en's fall to its return, length of the return edge), each edge starting there."""
-    return [(f"en low for {width * 1e9:g} ns", width, EDGE) for width in PULSES] + \
-           [(f"en rising over {SLOW * 1e6:g} us", DOWN, SLOW)]
+    """(label, length of the falling edge, time from the start of en's fall to the start of its return,
+    length of the return edge)."""
+    return [(f"en low for {width * 1e9:g} ns", EDGE, width, EDGE) for width in PULSES] + \
+           [(f"en falling and rising over {SLOW * 1e6:g} us", SLOW, SLOW + DOWN, SLOW)]
 
 
-def waveform(vdd, low, rise):
-    times = [0, FALL, FALL + EDGE, FALL + low, FALL + low + rise]
+def waveform(vdd, fall, low, rise):
+    times = [0, FALL, FALL + fall, FALL + low, FALL + low + rise]
     values = [vdd, vdd, 0, 0, vdd]
     return "[ " + " ".join(f"{time:.6g} {value:g}" for time, value in zip(times, values)) + " ]"
 
@@ -50,8 +51,8 @@ def measure(setup):
         control += powerdown.case_lines(rng, code, saved)
         control += ["op", "let i0 = -i(vout0)", f"let m1 = {circuit.m1}", f"let injectors = {circuit.injectors}",
                     f"wrdata {stem}_op.txt i0 m1 injectors v({circuit.kick})"]
-        for index, (_, low, rise) in enumerate(cases()):
-            control += [f"alter @ven[pwl] = {waveform(setup.vdd, low, rise)}",
+        for index, (_, fall, low, rise) in enumerate(cases()):
+            control += [f"alter @ven[pwl] = {waveform(setup.vdd, fall, low, rise)}",
                         f"tran {STEP:g} {FALL + low + rise + WINDOW:.6g}", "let i0 = -i(vout0)",
                         f"wrdata {stem}_case{index}.txt i0 {' '.join(probes)}"]
     powerdown.run(setup, circuit, control)
@@ -60,7 +61,7 @@ def measure(setup):
     directions = [rising for _, rising in signals]
     for rng, code in CODES:
         stem = setup.folder / f"{setup.name}_r{rng}_c{code}"
-        for index, (label, low, rise) in enumerate(cases()):
+        for index, (label, _, low, rise) in enumerate(cases()):
             off_at = FALL + low if rise > EDGE else None
             time, overshoot, failure = rewake.measure(f"{stem}_op.txt", f"{stem}_case{index}.txt", rng, setup.temp,
                                                       setup.vdd, FALL, FALL + low, directions, off_at)
