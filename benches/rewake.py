@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Re-wake bench: from the running IP, en low for 5 ns to 2 us, or en down and back up over 100 us each
-way, in both ranges at codes 0 and 31."""
+"""Re-wake bench: from the running IP, en low for 5 ns to 2 us, a runt on en that stays above the buffer's
+falling threshold, or en down and back up over 100 us each way, in both ranges at codes 0 and 31."""
 
 import sys
 from pathlib import Path
@@ -14,6 +14,11 @@ CODES = ((0, 0), (0, 31), (1, 0), (1, 31))
 PULSES = (5e-9, 20e-9, 50e-9, 100e-9, 300e-9, 2e-6)
 SLOW = 100e-6
 EDGE = 1e-9
+# A runt: en sags to this share of vdd for 2 us, above the buffer's falling threshold at every corner
+# (0.40 to 0.59 V, benches/block/enable.sp), so the IP must ride it out.
+RUNT = 0.4
+RUNT_LOW = 2e-6
+RUNT_EDGE = 10e-9
 # Every case is its own transient from the en = 1 operating point; en falls after a short run there.
 FALL = 0.5e-6
 # power-down ahead of the slow rise, twice sleep_us's limit
@@ -26,15 +31,16 @@ STEP = 50e-9
 
 
 def cases():
-    """(label, length of the falling edge, time from the start of en's fall to the start of its return,
-    length of the return edge)."""
-    return [(f"en low for {width * 1e9:g} ns", EDGE, width, EDGE) for width in PULSES] + \
-           [(f"en falling and rising over {SLOW * 1e6:g} us", SLOW, SLOW + DOWN, SLOW)]
+    """(label, share of vdd that en falls to, length of the falling edge, time from the start of en's fall
+    to the start of its return, length of the return edge, whether the IP must be off before the return)."""
+    return [(f"en low for {width * 1e9:g} ns", 0.0, EDGE, width, EDGE, False) for width in PULSES] + \
+           [(f"en at {RUNT:g} vdd for {RUNT_LOW * 1e6:g} us", RUNT, RUNT_EDGE, RUNT_LOW, RUNT_EDGE, False),
+            (f"en falling and rising over {SLOW * 1e6:g} us", 0.0, SLOW, SLOW + DOWN, SLOW, True)]
 
 
-def waveform(vdd, fall, low, rise):
+def waveform(vdd, level, fall, low, rise):
     times = [0, FALL, FALL + fall, FALL + low, FALL + low + rise]
-    values = [vdd, vdd, 0, 0, vdd]
+    values = [vdd, vdd, level * vdd, level * vdd, vdd]
     return "[ " + " ".join(f"{time:.6g} {value:g}" for time, value in zip(times, values)) + " ]"
 
 
@@ -51,8 +57,8 @@ def measure(setup):
         control += powerdown.case_lines(rng, code, saved)
         control += ["op", "let i0 = -i(vout0)", f"let m1 = {circuit.m1}", f"let injectors = {circuit.injectors}",
                     f"wrdata {stem}_op.txt i0 m1 injectors v({circuit.kick})"]
-        for index, (_, fall, low, rise) in enumerate(cases()):
-            control += [f"alter @ven[pwl] = {waveform(setup.vdd, fall, low, rise)}",
+        for index, (_, level, fall, low, rise, _) in enumerate(cases()):
+            control += [f"alter @ven[pwl] = {waveform(setup.vdd, level, fall, low, rise)}",
                         f"tran {STEP:g} {FALL + low + rise + WINDOW:.6g}", "let i0 = -i(vout0)",
                         f"wrdata {stem}_case{index}.txt i0 {' '.join(probes)}"]
     powerdown.run(setup, circuit, control)
@@ -61,8 +67,8 @@ def measure(setup):
     directions = [rising for _, rising in signals]
     for rng, code in CODES:
         stem = setup.folder / f"{setup.name}_r{rng}_c{code}"
-        for index, (label, _, low, rise) in enumerate(cases()):
-            off_at = FALL + low if rise > EDGE else None
+        for index, (label, _, _, low, _, off) in enumerate(cases()):
+            off_at = FALL + low if off else None
             time, overshoot, failure = rewake.measure(f"{stem}_op.txt", f"{stem}_case{index}.txt", rng, setup.temp,
                                                       setup.vdd, FALL, FALL + low, directions, off_at)
             figures.append(("rewake_us", time * 1e6))

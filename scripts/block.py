@@ -20,6 +20,7 @@ CORNERS = {
     "ff": ("ff", 85, 1.98, "low", "low"),
     "ss_rlow": ("ss", -40, 1.62, "low", "high"),
     "ff_hot_low": ("ff", 85, 1.62, "low", "low"),
+    "ff_rhigh_cold": ("ff", -40, 1.98, "high", "high"),
 }
 
 
