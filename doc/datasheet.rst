@@ -61,7 +61,7 @@ Ports
      - input
      - vdd while running, vss in power-down
      - 1 runs the IP. 0 powers it down: every branch and output carries no current and the test
-       pins keep their use
+       pins keep their use. A Schmitt trigger input (thresholds under Power-down)
    * - rng
      - input
      - static
@@ -90,7 +90,8 @@ Ports
      - drain of MR through its cascode. The tester holds it at 1 V and reads its current
 
 rng, the trim pins and tst are static CMOS levels at vdd and drive switch gates directly, with no
-buffer, register or clock. Each range has its own trim code, found by trimming in that range, so
+buffer, register or clock. en drives only a Schmitt trigger, whose outputs drive every power-down
+switch and the start-up. Each range has its own trim code, found by trimming in that range, so
 the trim pins must change together with rng. A code found in one range and used in the other
 leaves an error of about 3 % at the fast corner. With tst, tg and td at vss the test switch is off
 and the replica carries no current.
@@ -338,6 +339,48 @@ passes its operating point, so iout0 settles within 1 % without overshoot (see t
 below). The blocks biased from the outputs should be enabled once the wake time has passed. When
 en falls, the outputs drop below 1 % of their current within the sleep time. An LNA biased from an
 output therefore sees its bias come and go within a few µs of en.
+
+en needs no clean edge. It reaches only a Schmitt trigger, and every power-down switch and the
+start-up take its outputs, so no switch is half on while the start-up is armed. The thresholds, from
+a slow en ramp through 1 kΩ on the buffer alone (``python3 scripts/block.py
+benches/block/enable.sp CORNER``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising (V)
+     - Falling (V)
+     - Hysteresis (V)
+     - Supply current with en in the band, peak (µA)
+   * - tt, 1.8 V, 27 C
+     - 1.10
+     - 0.51
+     - 0.59
+     - 12.7
+   * - ss, 1.62 V, -40 C
+     - 1.04
+     - 0.40
+     - 0.65
+     - 8.9
+   * - ff, 1.98 V, 85 C
+     - 1.20
+     - 0.59
+     - 0.61
+     - 33.4
+   * - ff, 1.98 V, -40 C, high-resistance poly
+     - 1.22
+     - 0.53
+     - 0.68
+     - 23.7
+
+The driver must take en above 1.22 V to run the IP and below 0.40 V to power it down. A glitch
+too short to switch the trigger leaves the IP running, and a runt that stays above the falling
+threshold (0.4·vdd for 2 µs) is ridden out. A longer low pulse powers the IP down for its length,
+and it is running again within REWAKE_WORST of the trigger's last edge, with at most
+REWAKE_OVERSHOOT of overshoot, after pulses of 5 ns to 2 µs and after en has fallen and risen over
+100 µs each way, in both ranges at codes 0 and 31 at every corner (run CI). Slower edges were not
+run.
 
 Trim procedure
 --------------

@@ -773,3 +773,41 @@ raw pin, so they were still partly on when the enable inverter switched, at 0.7 
 pin; the start-up fired, let go against them, and vcp stayed at vdd. The 5 ns glitch did not
 switch the inverter at tt and ss, but at the fast corners it did, and the start-up then drove pg
 past its operating point.
+
+The fix has two parts. The start-up keeps its sense of pg for the pg injector, and a second copy
+of half of MP1 (gate pg) sits under its own PMOS cascode on vcp against the same pull-down. That
+copy carries current only while the loop's cascoded PMOS path does, so its NOR, kick_vcp, fires
+the vcp injector whenever vcp has cut the loop, whatever C1 holds pg at. The pg injector stays on
+the uncascoded sense, because a kick that waited for vcp to fall would let pg pass its operating
+point (design review, finding Q3). en now reaches only a Schmitt trigger, whose output makes
+enbuf for the PMOS pull-ups of pg and vcp and then enb, one inverter later, for the NMOS
+pull-downs and the start-up. A slow edge switches every power-down switch at once, and the
+pull-ups are off before the start-up is armed. The rewake bench then met its rows at tt, ss, ff
+and ff_rhigh_cold (results table of the README).
+
+Start-up and buffer variants that failed the en-edge cases
+-----------------------------------------------------------
+
+Each of these was met on the way to the circuit above, with the rewake bench or a scratch deck of
+the same cases at the corner named, and undone.
+
+- A quarter of MP1 as the pg sense, to let go later and so speed up the return at ss, overshot by
+  up to 81 % at ff_rhigh_cold, because pg passed its operating point before the injector let go.
+  Both sense copies are half of MP1 again, so kick and kick_vcp let go at the same loop current.
+- NOR gates slowed with L = 20 PMOS, to keep a short pulse from firing them, each went wrong in its
+  own way. On the sense input they added 70 fF to sense, which let go late (43 % overshoot at tt).
+  Next to vdd the charge on their middle node lifted kick to 0.75 V within 3 ns of a 5 ns pulse
+  (48 %). On the kick side the wake at ss took 5.18 us. The NOR gates are at L = 1.
+- enb's inverter with a weak PMOS (0.42/4) only reached 0.85 V after a 50 ns pulse on the drawn
+  core while enbuf switched fully. The pull-ups cut the loop but the holds never let the start-up
+  fire, and the loop came back by itself with 53 % overshoot at tt. It is w = 1, l = 1 again.
+- Filters ahead of the Schmitt trigger were dropped: a pass-pair RC left a singular matrix at ss,
+  and a weak inverter ahead of it took away the hysteresis at the pin with its gain. A weak pg
+  injector on kick_vcp failed the operating point at ss and overshot 28 to 46 % at ff_rhigh_cold.
+- nbo's pull-down at w = 1, l = 0.5 pulled nbo down so fast during a 5 ns pulse that the sinks'
+  middle nodes kicked iout0 up by 39.5 % at the buffer's last edge (ff_rhigh_cold, schematic).
+  At w = 0.42, l = 1 the spike is 5.5 % and sleep_us stays at most 0.124 us.
+- With the start-up at the right-hand end of its layout rows, its sense and kick nets carried 50
+  and 39 fF of wiring, and the pg injector let go about 25 ns late: 11 to 16 % overshoot at
+  ff_rhigh_cold on the extracted core. The start-up now sits at the left-hand ends, beside the
+  trunks, and the overshoot there is 3.8 % (rewake bench, extracted core).

@@ -8,7 +8,8 @@ that covers it. Findings N1 and N2 were met later, when the first circuit was si
 come from a second reading of the plan, and D1 to D4 from a review of the first circuit, both in
 "Design review of the Atigm plan" (sections "Second review of the plan: cases on trimming" and
 "Review of the first circuit"). P1 to P7 come from its section "Review of the drawn core and of
-the steps beyond the specification". "Pending" means the item stands in ``signoff/pending``.
+the steps beyond the specification", and Q1 to Q5 from its section "Review of the power-down
+step". "Pending" means the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -207,12 +208,12 @@ the steps beyond the specification". "Pending" means the item stands in ``signof
      - Wake and sleep figures could pass on a dead IP.
      - serious
      - The wake and sleep benches give the whole time after the edge, which fails the row, unless
-       the en = 1 point (for sleep, the transient just before the edge) carries at least half the
-       range's least trimmed output current at that corner with the injectors off. The least trimmed currents come from the
-       trim bench's 30 samples at each corner (``measure/trimmed_iout.csv``, made by
-       ``scripts/trimmed_iout.py``). The ``nb_pulldown_phase`` fault (nb's pull-down on en) left
-       0.23 to 0.69 µA on iout0 against thresholds of 3.2 to 3.3 µA, and wake_us read the whole 50 µs
-       after the edge at tt, ss and ff (scratch run on the extracted core).
+       the en = 1 point (for sleep, the transient just before the edge) is a running current with
+       the injectors off. The running floor is now computed within each run (see Q2). The
+       ``nb_pulldown_phase`` fault (nb's pull-down on the wrong phase of the enable) left 0.23 to
+       0.69 µA on iout0 against the stored floors of 3.2 to 3.3 µA that the first version used,
+       and wake_us read the whole 50 µs after the edge at tt, ss and ff (scratch run on the
+       extracted core).
      - ``wake_us`` and the ``nb_pulldown_phase`` fault. Tests of the wake and sleep measurements on
        dead waveforms in ``tests/test_wake.py`` and ``tests/test_sleep.py``.
    * - P5
@@ -232,3 +233,45 @@ the steps beyond the specification". "Pending" means the item stands in ``signof
      - Not changed yet. The new devices of the start-up and power-down were added in the existing
        style, and the core is redrawn with planned wires in the later step that draws every block.
      - Open, in that later step.
+   * - Q1
+     - An en low pulse of 50 ns to 300 ns, or en rising over 100 µs, leaves the IP dead: the
+       start-up senses pg, which C1 holds near its running value while the cascodes cut the loop,
+       and the pull-ups on the raw pin are still on when the inverter switches.
+     - serious
+     - A second sense, half of MP1 under its own cascode on vcp, fires the vcp injector whenever
+       the loop's cascoded path carries no current. en reaches only a Schmitt trigger, whose outputs
+       enbuf and enb drive every power-down switch and the start-up. Design notes, "An en glitch or
+       a slow en edge left the IP dead", with what the first circuit read.
+     - ``rewake_us`` and ``rewake_overshoot`` at tt, ss, ff and ff_rhigh_cold, both ranges, codes 0
+       and 31 (REWAKE_FIGURES). The ``sense_cascode_on_vss`` fault (the copy's cascode gate on vss)
+       FAULT_A_FIGURES.
+   * - Q2
+     - The wake and sleep benches read their dead-IP floor from a stored table of earlier trim runs.
+     - minor
+     - The floor is half of the range's nominal gm times U_T at the run's temperature, computed in
+       the bench (1.29 µA in the 100 µS range at 27 C). The table and its script are gone.
+     - Tests of ``measure.running`` with known floors at 27 and -40 C in both ranges, and the wake
+       and sleep tests on dead waveforms. ``wake_us`` of the ``nb_pulldown_phase`` fault
+       (NB_FAULT_FIGURES).
+   * - Q3
+     - A kick released by a cascoded copy lets go late, so pg passes its operating point.
+     - serious
+     - The pg injector keeps the uncascoded sense of pg. Only the vcp injector waits for the
+       cascoded copy, and both copies are half of MP1, so both let go at the same loop current.
+     - ``rewake_overshoot`` over pulses of 5 ns to 2 µs and the slow edges, and
+       ``wake_overshoot``, at every corner (CI run).
+   * - Q4
+     - A slow en edge, timed from the pin's arrival at vdd, hides a slow wake behind its own ramp.
+     - serious
+     - The rewake bench starts its clock at the last edge of the internal enable (enb falling or
+       enbuf rising, the later), and at the pin only when a pulse is too short to move them.
+     - ``rewake_us`` with the slow case (en down and up over 100 µs each) and tests of
+       ``measure.rewake`` on swapped and missing edges. The ``vcp_pullup_on_pin`` fault (the bias
+       generator's enable on the pin) FAULT_B_FIGURES.
+   * - Q5
+     - The row would not run where Q1 was worst.
+     - serious
+     - ff, -40 C, 1.98 V with high-resistance poly and high-capacitance MIM is the corner
+       ff_rhigh_cold of signoff/atigm.toml, so every row of that file without a corner list is
+       judged there. The pulse list holds 5 ns and 100 ns.
+     - Every such row at ff_rhigh_cold in the CI run.

@@ -75,7 +75,7 @@ left).
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | ground | 0 V | substrate and all sources |
-| en | input | vdd while running, vss in power-down | 1 runs the IP. 0 powers it down: every branch and output carries no current, and the test pins keep their use |
+| en | input | vdd while running, vss in power-down | 1 runs the IP. 0 powers it down: every branch and output carries no current, and the test pins keep their use. A Schmitt trigger input: it switches on at 1.04 to 1.22 V rising and off at 0.40 to 0.59 V falling. Edges of 1 ns and of 100 µs are run |
 | rng | input | static | 0 selects 100 µS, 1 selects 200 µS |
 | trim0 … trim4 | input | static | R_B trim code, trim4 is the MSB. A 1 shorts its segment, so a higher code gives a lower R_B and a higher gm. Code 16 is nominal |
 | iout0 … iout3 | output | into a load between 0.4 and 1.4 V | NMOS sinks, each one unit current |
@@ -83,7 +83,7 @@ left).
 | tg | analog (test) | tied to vss | gate of the replica MR. The tester reads nb here with tst = 1, then forces it a few mV either side with tst = 0 |
 | td | analog (test) | tied to vss | drain of MR through its cascode. The tester holds it at 1 V and reads its current |
 
-The pins are static CMOS levels at vdd and drive the switch gates directly. Each range has its own
+rng, the trim pins and tst are static CMOS levels at vdd and drive the switch gates directly. Each range has its own
 trim code, found by trimming in that range, so the trim pins must change together with rng. A code
 found in one range leaves an error of about 3 % in the other at the fast corner. With tst, tg and
 td at vss the test switch is off and the replica carries no current. Every bench except the trim
@@ -123,6 +123,30 @@ The power-down benches run the extracted core at every corner in both ranges:
 | wake | en from 0 to 1 in 10 ns, 20 µs after the supply ramp, codes 16 and 31. The final value is the en = 1 operating point, which must be a running current with the injectors off. Otherwise wake_us is the whole 50 µs after the edge, which fails the row | wake_us, wake_overshoot_pct |
 | sleep | en from 1 to 0 in 10 ns, codes 16 and 31. Each output's on-current is read from the 1 µs before the edge and must be a running current, or sleep_us is the whole 10 µs after the edge | sleep_us |
 | leak | a supply ramp, then the injectors' current over M1's from the last 10 µs of a 60 µs run, codes 0 and 31 | startup_leak_pct |
+| rewake | from the running IP (the en = 1 operating point), each case its own transient: en low for 5, 20, 50, 100 and 300 ns and 2 µs with 1 ns edges, en at 0.4·vdd for 2 µs, and en down over 100 µs, 2 µs low and up over 100 µs, codes 0 and 31. The clock starts at the last edge of the internal enable (enb falling or enbuf rising, the later), or at the pin's return where a pulse never moves them. The figure runs until iout0 stays within 1 % of the en = 1 operating point, which must be a running current; a case that does not start settled, was not off before a slow rise, or ends more than 0.5 % away gives the whole 6 µs or more after the edge | rewake_us, rewake_overshoot_pct |
+
+### What en tolerates
+
+en reaches only the Schmitt trigger, so no switch is half on while the start-up is armed. Every
+case of the rewake bench ends in the running state once en is back at vdd: glitches of 5 ns to
+2 µs, a runt that stays above the falling threshold, and edges of 100 µs both ways. Slower edges
+were not run.
+The thresholds come from a slow en ramp through 1 kΩ on the buffer alone (`python3
+scripts/block.py benches/block/enable.sp CORNER`):
+
+| Corner | Rising (V) | Falling (V) | Hysteresis (V) | Supply current in the band, peak (µA) |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 1.10 | 0.51 | 0.59 | 12.7 |
+| ss, 1.62 V, -40 C | 1.04 | 0.40 | 0.65 | 8.9 |
+| ff, 1.98 V, 85 C | 1.20 | 0.59 | 0.61 | 33.4 |
+| ff_rhigh_cold, 1.98 V, -40 C | 1.22 | 0.53 | 0.68 | 23.7 |
+
+A driver must take en above 1.22 V to run the IP and below 0.40 V to power it down. While en
+sits between the thresholds the trigger draws up to 33 µA, so a slow edge costs current only for
+the time it spends there. A pulse too short to switch the buffer leaves the IP running. A longer
+one powers it down for its length, and the start-up brings it back: the output returns within 1 %
+within REWAKE_WORST after the buffer's last edge, with at most REWAKE_OVERSHOOT of overshoot
+(rewake bench, CI run).
 
 A running current is at least half of the range's nominal gm times U_T at the run's temperature,
 which each bench computes for itself: 1.29 µA in the 100 µS range at 27 C and 1.00 µA at -40 C,
