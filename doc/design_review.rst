@@ -243,8 +243,10 @@ step". "Pending" means the item stands in ``signoff/pending``.
        enbuf and enb drive every power-down switch and the start-up. Design notes, "An en glitch or
        a slow en edge left the IP dead", with what the first circuit read.
      - ``rewake_us`` and ``rewake_overshoot`` at tt, ss, ff and ff_rhigh_cold, both ranges, codes 0
-       and 31 (REWAKE_FIGURES). The ``sense_cascode_on_vss`` fault (the copy's cascode gate on vss)
-       FAULT_A_FIGURES.
+       and 31 (REWAKE_FIGURES). The ``sense_cascode_on_vss`` fault (the copy's cascode gate on vss),
+       worked out on a scratch copy with the rewake bench on the extracted core before the runt
+       case was added: rewake_us read the whole window after 50 to 300 ns pulses, 5.98 to 5.99 µs,
+       at tt, ss and ff_rhigh_cold, and met at ff (2.23 µs). Listed against ``rewake_us``.
    * - Q2
      - The wake and sleep benches read their dead-IP floor from a stored table of earlier trim runs.
      - minor
@@ -267,7 +269,14 @@ step". "Pending" means the item stands in ``signoff/pending``.
        enbuf rising, the later), and at the pin only when a pulse is too short to move them.
      - ``rewake_us`` with the slow case (en down and up over 100 µs each) and tests of
        ``measure.rewake`` on swapped and missing edges. The ``vcp_pullup_on_pin`` fault (the bias
-       generator's enable on the pin) FAULT_B_FIGURES.
+       generator's enable on the pin, so vcp's pull-up has its gate on en), worked out on a scratch
+       copy with the rewake bench on the extracted core: rewake_us stayed met at every corner (at
+       most 3.21 µs, ss), because the trigger switches where a PMOS on the pin is nearly off and
+       kick_vcp restarts the loop that vcp cuts. The runt on en (0.4·vdd for 2 µs) reaches the
+       pull-up without switching the trigger, and iout0 then overshoots by 108 % at tt, 392 % at ff
+       and 41 % at ff_rhigh_cold (2.1 % at ss), so the fault is listed against
+       ``rewake_overshoot``. pg's pull-up on the pin instead met both rows at tt and ff_rhigh_cold
+       (at most 2.49 µs and 4.1 %) and is not listed.
    * - Q5
      - The row would not run where Q1 was worst.
      - serious

@@ -65,9 +65,15 @@ def write(path, text):
     path.write_text(text)
 
 
-def run_crossings(out):
+def run_crossings(out, only=None):
     report, log, failed = [], [], 0
-    for corner in crossing_corners():
+    corners = crossing_corners()
+    unknown = sorted(set(only or []) - set(corners))
+    if unknown:
+        raise SystemExit(f"no crossing {', '.join(unknown)} in {CROSSINGS}")
+    for corner in corners:
+        if only and corner not in only:
+            continue
         for bench in BENCHES:
             result = simulate(CROSSINGS, bench, corner, [])
             log.append(f"$ {result['command']}\n{result['output']}\n")
@@ -199,9 +205,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("what", choices=["crossings", "supply", "tables"])
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
+    parser.add_argument("--corner", action="append", help="with crossings: only this crossing (may be repeated)")
     args = parser.parse_args()
     if args.what == "crossings":
-        failed = run_crossings(args.out)
+        failed = run_crossings(args.out, args.corner)
         print(f"{failed} bench runs with a row not met or not judged; tables in {args.out}")
         return 1 if failed else 0
     if args.what == "tables":

@@ -228,33 +228,40 @@ The extracted column is the worst figure over the corners that each row names, f
 signoff/atigm.toml` in the CI run on a clean clone (atigm_core extracted, the other leaves
 schematic with estimated wire loads), and trim_span also from `signoff run
 signoff/atigm_core.toml` on the core alone. The schematic column comes from one `signoff sim
-signoff/atigm.toml trim drift supply sink startup loopgain iq rspan off wake sleep leak model
---schematic -j 4` at commit 9d605e5, whose circuit this version keeps. The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and C) and ff (85 C, 1.98 V,
-low R and C). The gm_trimmed rows are trimmed at 27 C and 1.8 V by the tester's procedure and read at
-27 C and each supply, with 30 mismatch samples.
+signoff/atigm.toml trim drift supply sink startup loopgain iq rspan off wake sleep leak rewake model
+--schematic -j 4` at commit 770a8dd, whose circuit this version keeps. The corners are tt (27 C,
+1.8 V), ss (-40 C, 1.62 V, high R and C), ff (85 C, 1.98 V, low R and C) and the project's own
+ff_rhigh_cold (ff, -40 C, 1.98 V, high R and C), where the loop current is lowest and the
+start-up's injectors strongest (design review, finding Q5). A row with a corner list of its own in
+the specification's limits (the gm_trimmed rows, gm_center, iout_swing, gm_supply, iq_high and
+model_gm) is judged only there; every other row is judged at all four. The gm_trimmed rows are
+trimmed at 27 C and 1.8 V by the tester's procedure and read at 27 C and each supply, with 30
+mismatch samples.
 
 | Row | Limit | Schematic: worst, where | Extracted core: worst, where | Status |
 |---|---|---|---|---|
-| gm_trimmed_low (100 µS, 3σ) | ±4 % | 2.38 %, tt, 1.98 V | -2.25 %, tt, 1.62 V | met |
-| gm_trimmed_high (200 µS, 3σ) | ±4 % | 2.21 %, ss, 1.98 V | -1.77 %, ss, 1.62 V | met |
-| gm_center (code 16, before trim) | ±3 % | -1.38 %, tt | -1.41 %, tt | met |
-| trim_reach (27 C trim code) | 2 to 29 | 8 to 23, ff and ss | 8 to 23, ff and ss | met |
-| gm_drift_low (-40 to 85 C) | ±10 % (stretch ±5 %) | 3.27 %, ff | 3.27 %, ff | met, stretch met |
-| gm_drift_high (-40 to 85 C) | ±10 % (stretch ±5 %) | 4.77 %, ss | 4.79 %, ss | met, stretch met |
-| iout_swing (0.4 to 1.4 V) | < 2 % | 0.36 %, ss | 0.36 %, ss | met |
-| startup (after a 10 µs ramp) | ≤ 20 µs | 2.45 µs, ss | 1.38 µs, ss | met |
-| loop_gain (3 pF across R_B) | < 0.9 | 0.693, ff | 0.694, ff | met |
-| comp_criterion (wp2/wz1) | ≤ 1 | 0.245, ff | 0.242, ff | met |
-| gm_supply (1.62 to 1.98 V) | < 1 % | 0.37 %, tt | 0.36 %, tt | met |
-| iq_high (200 µS, outputs excluded) | ≤ 150 µA | 91.1 µA, tt | 91.7 µA, tt | met |
-| trim_span (switches counted) | ≥ 20 % | 27.2 %, ff | 27.2 %, ff (also on the core alone) | met |
-| model_gm (tt, -40 to 85 C, codes, both ranges) | ±2 % | -0.63 %, tt | -0.63 %, tt | met |
-| iq_off (en = 0, project) | ≤ 200 nA | 31.6 nA, ff | 31.5 nA, ff | met |
-| iout_off (en = 0, each output, project) | ≤ 10 nA | 0.059 nA, ff | 0.059 nA, ff | met |
-| wake_us (en 0 to 1, codes 16 and 31, project) | ≤ 5 µs | 3.65 µs, ss | 2.74 µs, ss | met |
-| wake_overshoot (project) | ≤ 10 % | 0.014 %, ff | 0.0096 %, ff | met |
-| sleep_us (en 1 to 0, codes 16 and 31, project) | ≤ 1 µs | 0.090 µs, ss | 0.099 µs, ss | met |
-| startup_leak (codes 0 and 31, project) | ≤ 0.1 % | 4.3e-5 %, ff | 4.3e-5 %, ff | met |
+| gm_trimmed_low (100 µS, 3σ) | ±4 % | 2.30 %, tt, 1.98 V | CI | met |
+| gm_trimmed_high (200 µS, 3σ) | ±4 % | -2.12 %, ss, 1.62 V | CI | met |
+| gm_center (code 16, before trim) | ±3 % | -1.38 %, tt | CI | met |
+| trim_reach (27 C trim code) | 2 to 29 | 8 to 23, ff and ss | CI | met |
+| gm_drift_low (-40 to 85 C) | ±10 % (stretch ±5 %) | 3.39 %, ff_rhigh_cold | CI | met, stretch met |
+| gm_drift_high (-40 to 85 C) | ±10 % (stretch ±5 %) | 4.85 %, ff_rhigh_cold | CI | met, stretch met |
+| iout_swing (0.4 to 1.4 V) | < 2 % | 0.36 %, ss | CI | met |
+| startup (after a 10 µs ramp) | ≤ 20 µs | 2.86 µs, ss | CI | met |
+| loop_gain (3 pF across R_B) | < 0.9 | 0.693, ff | CI | met |
+| comp_criterion (wp2/wz1) | ≤ 1 | 0.239, ff | CI | met |
+| gm_supply (1.62 to 1.98 V) | < 1 % | 0.37 %, tt | CI | met |
+| iq_high (200 µS, outputs excluded) | ≤ 150 µA | 91.4 µA, tt | CI | met |
+| trim_span (switches counted) | ≥ 20 % | 27.2 %, ff | CI | met |
+| model_gm (tt, -40 to 85 C, codes, both ranges) | ±2 % | -0.63 %, tt | CI | met |
+| iq_off (en = 0, project) | ≤ 200 nA | 35.5 nA, ff | CI | met |
+| iout_off (en = 0, each output, project) | ≤ 10 nA | 0.059 nA, ff | CI | met |
+| wake_us (en 0 to 1, codes 16 and 31, project) | ≤ 5 µs | 3.69 µs, ss | CI | met |
+| wake_overshoot (project) | ≤ 10 % | 0.018 %, ff_rhigh_cold | CI | met |
+| sleep_us (en 1 to 0, codes 16 and 31, project) | ≤ 1 µs | 0.099 µs, ss | CI | met |
+| startup_leak (codes 0 and 31, project) | ≤ 0.1 % | 4.3e-5 %, ff | CI | met |
+| rewake_us (en pulses, runt and slow edges, codes 0 and 31, project) | ≤ 5 µs | 4.74 µs, ss | CI | met |
+| rewake_overshoot (project) | ≤ 10 % | 5.47 %, ff_rhigh_cold | CI | met |
 
 At code 16 each output delivers 6.94 µA in the 100 µS range and 22.5 µA in the 200 µS range at
 tt on the extracted core (operating point of the startup bench in the same CI run). The layout
