@@ -24,8 +24,10 @@ Block diagram
          │         fixed part + segments of 16, 8, 4, 2, 1 LSB,         │
          │         each shunted by an NMOS switch on trim4..trim0       │
          │   start-up: half of MP1 against a weak pull-down, kick =     │
-         │         NOR(sense, enb), injectors pull pg and vcp low       │
-         │   enable: enb from en; pg to vdd and nb to vss when off      │
+         │         NOR(sense, enb) pulls pg low; half of MP1 under its  │
+         │         own cascode on vcp, kick_vcp pulls vcp low           │
+         │   enable: Schmitt trigger on en makes enbuf and enb; pg to   │
+         │         vdd and nb to vss when off                           │
          ├──────────────────────────────────────────────────────────────┤
          │ atigm_casbias: vcn, vcp, vcs, nbo from copies on pg, pulled  │
          │         to vdd (vcp) and vss (the others) when off           │
@@ -61,7 +63,8 @@ Ports
      - input
      - vdd while running, vss in power-down
      - 1 runs the IP. 0 powers it down: every branch and output carries no current and the test
-       pins keep their use. A Schmitt trigger input (thresholds under Power-down)
+       pins keep their use. A Schmitt trigger input: on at 1.04 to 1.22 V rising, off at 0.40 to
+       0.59 V falling (table under Power-down)
    * - rng
      - input
      - static
@@ -321,10 +324,9 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
        datasheet``
      - model, fitted at the corner it runs at, against the extracted core
 
-Runs D, S16 and M, and the curves, were made at commit 1ff8cdf, whose circuit is that of run CI.
-The fix after it, which makes en follow the supply in the command benches (design notes, "en
-stayed at the starting supply when a bench moved vdd"), left every figure of run CI unchanged. Run
-SW was made at commit 27f043b.
+Runs D, S16 and M, and the curves, were made by ``make datasheet`` at commit 770a8dd, whose circuit
+is that of run CI. Run SW was made at commit 27f043b, on the start-up and enable before the
+Schmitt trigger and the cascoded sense.
 
 Power-down
 ----------

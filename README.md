@@ -194,7 +194,9 @@ for each range, with ΔT from 27 C and R_B16 the array at code 16 at the same te
 and R_B16 are operating-point values of the instance (`@n1[gm]` in ngspice), and each of the four
 sinks carries gm times a fitted voltage whose power of R_B/R_B16 drifts with temperature. The
 port en scales gm, the sinks and the loop current by a smooth step at vdd/2 (a tanh, as the model
-treats rng and the trim pins), because the model is continuous-time only.
+treats rng and the trim pins), because the model is continuous-time only. It has no hysteresis,
+so it switches between the Schmitt trigger's two thresholds, and it has no wake or re-wake
+transient.
 
 The model also draws the IP's vdd current, outputs excluded. While running, each range draws k
 times the loop current plus a part that is quadratic in temperature. In power-down it draws a
