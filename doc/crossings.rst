@@ -1,16 +1,15 @@
 Crossings and supply sweep
 ==========================
 
-The sign-off corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and C) and ff (85 C, 1.98 V,
-low R and C). The crossings below are the ones those three leave out. Each was run once, outside
-CI, with the short benches on the extracted core (atigm_core's layout key in signoff/atigm.toml;
-the bias generator, C1 and the sinks schematic) and no mismatch sample: trim, sink, loopgain with
-the compensation criterion, startup, and the power-down benches off, wake, sleep and leak. The
-crossings were run on the version with the en pin and the start-up that senses the PMOS side, at
-commit 4a76a51, whose circuit later versions keep. At that commit the command benches still held
-en at the crossing's supply while the trim searched at 1.8 V (design notes, "en stayed at the
-starting supply when a bench moved vdd"); the fix left every figure of the CI run unchanged, and
-the crossings were not run again.
+The sign-off corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and C), ff (85 C, 1.98 V,
+low R and C) and the project's own ff_rhigh_cold (ff, -40 C, 1.98 V, high R and C). The crossings
+below are the ones those four leave out. Each was run once, outside CI, with the short benches on
+the extracted core (atigm_core's layout key in signoff/atigm.toml; the bias generator, C1 and the
+sinks schematic) and no mismatch sample: trim, sink, loopgain with the compensation criterion,
+startup, and the power-down benches off, wake, sleep, rewake and leak. The crossings were run on
+the version with the Schmitt trigger on en and the start-up that senses the loop's current
+through a cascoded copy of MP1, at commit e0d8401 for sf_1v62, sf_1v98 and fs_1v62 and at commit
+3764977 for the others. The commits between them changed documents and the crossings script only.
 
 Crossings
 ---------
@@ -18,15 +17,11 @@ Crossings
 ``make crossings`` runs ``signoff sim crossings/atigm_crossings.toml BENCH --corner CROSSING
 --samples 0 -j 2`` for each bench and crossing through ``scripts/crossings.py``, and leaves the
 whole output in ``build/crossings/crossings.log``. The configuration includes signoff/atigm.toml and
-adds the crossings as corners. The 112 bench runs took 48 min on two cores each, one after
-another (sum of the bench runs' times in ``build/crossings/crossings.tsv``); the sink bench, four
-.dc sweeps of the extracted core, and the wake bench, four transients of 80 us, took most of it.
-The results table is printed by ``python3 scripts/crossings.py tables`` from that report.
-
-The wake and sleep benches need the least trimmed output current of each crossing, which they
-read from measure/trimmed_iout.csv. Its rows for the crossings come from one trim run at each
-crossing with the nominal sample (``signoff sim crossings/atigm_crossings.toml trim --corner
-CROSSING --samples 0 --at vdd=1.8 -j 1``), made before ``make crossings``.
+adds the crossings as corners. The 117 bench runs took 81 min of bench time (sum of the bench runs'
+times in ``build/crossings/crossings.tsv``). They ran in six folders at once, with ``--corner`` to
+give each folder its crossings, and the six reports were joined into one. The sink bench, four .dc
+sweeps of the extracted core, and the rewake bench, 32 transients, took most of it. The results
+table is printed by ``python3 scripts/crossings.py tables`` from that report.
 
 .. list-table::
    :header-rows: 1
@@ -60,9 +55,10 @@ CROSSING --samples 0 --at vdd=1.8 -j 1``), made before ``make crossings``.
      - -40 C
      - high
 
-Each runs at 1.62 and 1.98 V (suffix 1v62 and 1v98). ff_rhigh_cold carries the lowest loop current
-of any range, code and corner (100 uS range, code 0), where the earlier start-up stayed on (design
-review, P1). The trim bench trims at 27 C and 1.8 V, as the datasheet's procedure does, and reads gm
+Each runs at 1.62 and 1.98 V (suffix 1v62 and 1v98), except ff_rhigh_cold, whose 1.98 V case is
+now a sign-off corner, so only ff_rhigh_cold_1v62 is a crossing. ff_rhigh_cold carries the lowest
+loop current of any range, code and corner (100 uS range, code 0), where the earlier start-up stayed
+on (design review, P1). The trim bench trims at 27 C and 1.8 V, as the datasheet's procedure does, and reads gm
 at the crossing's supply both at 27 C (the column that the gm_trimmed rows judge) and at the
 crossing's own temperature (drift from the 27 C trim). The other benches run at the crossing's own
 temperature. Ranges are given as the spread over both ranges and the bench's codes.
@@ -83,6 +79,8 @@ temperature. Ranges are given as the spread over both ranges and the bench's cod
      - Wake (us)
      - Wake overshoot (%)
      - Sleep (us)
+     - Re-wake (us)
+     - Re-wake overshoot (%)
      - Start-up leak, largest (%)
    * - sf_1v62
      - 16 to 17
@@ -90,13 +88,15 @@ temperature. Ranges are given as the spread over both ranges and the bench's cod
      - -0.84 / 0.21
      - 0.19 to 0.35
      - 0.474 to 0.649
-     - 0.208 to 0.219
-     - 0.59 to 1.04
-     - 0.056
+     - 0.205 to 0.215
+     - 0.99 to 1.45
+     - 0.075
      - 0.005
-     - 1.95 to 2.56
+     - 2.04 to 2.66
      - 0.00 to 0.01
-     - 0.040 to 0.093
+     - 0.082 to 0.119
+     - 0.00 to 2.74
+     - 0.00 to 0.31
      - 3.8e-06
    * - sf_1v98
      - 16 to 17
@@ -104,13 +104,15 @@ temperature. Ranges are given as the spread over both ranges and the bench's cod
      - -0.46 / 0.42
      - 0.18 to 0.34
      - 0.474 to 0.649
-     - 0.208 to 0.220
+     - 0.205 to 0.216
      - 0.00
-     - 0.068
+     - 0.095
      - 0.006
-     - 1.47 to 1.92
+     - 1.52 to 1.98
      - 0.00 to 0.01
-     - 0.030 to 0.076
+     - 0.057 to 0.092
+     - 0.00 to 2.01
+     - 0.00 to 0.39
      - 4.0e-06
    * - fs_1v62
      - 16 to 17
@@ -118,13 +120,15 @@ temperature. Ranges are given as the spread over both ranges and the bench's cod
      - -0.84 / -0.01
      - 0.18 to 0.31
      - 0.466 to 0.650
-     - 0.181 to 0.191
-     - 0.33 to 0.84
-     - 4.855
+     - 0.178 to 0.187
+     - 0.76 to 1.25
+     - 5.455
      - 0.004
-     - 2.31 to 3.00
+     - 2.42 to 3.11
      - 0.00 to 0.01
-     - 0.038 to 0.089
+     - 0.078 to 0.120
+     - 0.00 to 3.00
+     - 0.00 to 0.21
      - 5.1e-07
    * - fs_1v98
      - 16 to 17
@@ -132,13 +136,15 @@ temperature. Ranges are given as the spread over both ranges and the bench's cod
      - -0.49 / 0.19
      - 0.18 to 0.30
      - 0.467 to 0.650
-     - 0.181 to 0.192
+     - 0.178 to 0.188
      - 0.00
-     - 5.086
+     - 5.700
      - 0.005
-     - 1.70 to 2.25
+     - 1.77 to 2.33
      - 0.00 to 0.01
-     - 0.030 to 0.080
+     - 0.056 to 0.094
+     - 0.00 to 2.26
+     - 0.00 to 0.27
      - 5.4e-07
    * - ss_rlow_1v62
      - 7 to 8
@@ -146,13 +152,15 @@ temperature. Ranges are given as the spread over both ranges and the bench's cod
      - 2.35 / 4.40
      - 0.16 to 0.32
      - 0.478 to 0.633
-     - 0.229 to 0.236
-     - 0.40 to 0.74
-     - 0.049
+     - 0.225 to 0.231
+     - 0.82 to 1.16
+     - 0.066
      - 0.003
-     - 1.69 to 2.18
-     - 0.00 to 0.01
-     - 0.038 to 0.086
+     - 1.79 to 2.30
+     - 0.00
+     - 0.076 to 0.114
+     - 0.00 to 2.43
+     - 0.00 to 0.17
      - 2.2e-09
    * - ss_rlow_1v98
      - 7 to 8
@@ -160,13 +168,15 @@ temperature. Ranges are given as the spread over both ranges and the bench's cod
      - 2.85 / 4.67
      - 0.16 to 0.30
      - 0.479 to 0.633
-     - 0.229 to 0.237
+     - 0.225 to 0.232
      - 0.00
-     - 0.060
+     - 0.088
      - 0.003
-     - 1.18 to 1.53
-     - 0.00 to 0.02
-     - 0.028 to 0.073
+     - 1.23 to 1.61
+     - 0.00 to 0.01
+     - 0.049 to 0.081
+     - 0.00 to 1.56
+     - 0.00 to 0.20
      - 2.4e-09
    * - ff_rhigh_1v62
      - 23
@@ -174,13 +184,15 @@ temperature. Ranges are given as the spread over both ranges and the bench's cod
      - -2.48 / -4.08
      - 0.23 to 0.37
      - 0.459 to 0.651
-     - 0.173 to 0.183
-     - 0.55 to 1.17
-     - 30.344
+     - 0.170 to 0.181
+     - 0.97 to 1.58
+     - 34.192
      - 0.058
-     - 2.72 to 3.56
-     - 0.00
-     - 0.040 to 0.106
+     - 2.75 to 3.59
+     - 0.00 to 0.01
+     - 0.082 to 0.123
+     - 0.00 to 3.77
+     - 0.00 to 0.40
      - 5.8e-05
    * - ff_rhigh_1v98
      - 23
@@ -188,13 +200,15 @@ temperature. Ranges are given as the spread over both ranges and the bench's cod
      - -2.14 / -3.88
      - 0.23 to 0.35
      - 0.460 to 0.651
-     - 0.173 to 0.184
+     - 0.170 to 0.181
      - 0.00
-     - 31.540
+     - 35.429
      - 0.059
-     - 2.06 to 2.76
+     - 2.08 to 2.77
      - 0.00 to 0.01
-     - 0.033 to 0.082
+     - 0.063 to 0.102
+     - 0.00 to 2.91
+     - 0.00 to 0.51
      - 6.1e-05
    * - ss_hot_1v62
      - 23
@@ -202,13 +216,15 @@ temperature. Ranges are given as the spread over both ranges and the bench's cod
      - -2.48 / -4.27
      - 0.19 to 0.30
      - 0.467 to 0.659
-     - 0.187 to 0.197
-     - 0.84 to 1.44
-     - 0.830
+     - 0.184 to 0.194
+     - 1.26 to 1.86
+     - 0.941
      - 0.037
-     - 2.58 to 3.34
+     - 2.69 to 3.46
      - 0.00
-     - 0.045 to 0.093
+     - 0.098 to 0.135
+     - 0.00 to 3.58
+     - 0.00 to 0.34
      - 2.2e-05
    * - ss_hot_1v98
      - 23
@@ -216,13 +232,15 @@ temperature. Ranges are given as the spread over both ranges and the bench's cod
      - -2.13 / -4.05
      - 0.19 to 0.29
      - 0.468 to 0.658
-     - 0.187 to 0.198
-     - 0.00
-     - 0.869
+     - 0.185 to 0.194
+     - 0.00 to 0.23
+     - 0.992
      - 0.038
-     - 1.94 to 2.54
+     - 2.00 to 2.61
      - 0.00
-     - 0.036 to 0.098
+     - 0.071 to 0.112
+     - 0.00 to 2.72
+     - 0.00 to 0.46
      - 2.3e-05
    * - ff_cold_1v62
      - 8
@@ -230,13 +248,15 @@ temperature. Ranges are given as the spread over both ranges and the bench's cod
      - 3.68 / 4.39
      - 0.19 to 0.39
      - 0.467 to 0.625
-     - 0.206 to 0.216
-     - 0.12 to 0.47
-     - 0.051
+     - 0.202 to 0.213
+     - 0.49 to 0.83
+     - 0.068
      - 0.003
-     - 1.56 to 2.05
-     - 0.00 to 0.01
-     - 0.034 to 0.075
+     - 1.66 to 2.16
+     - 0.00
+     - 0.065 to 0.099
+     - 0.00 to 2.30
+     - 0.00 to 0.17
      - 1.0e-08
    * - ff_cold_1v98
      - 8
@@ -244,13 +264,15 @@ temperature. Ranges are given as the spread over both ranges and the bench's cod
      - 4.16 / 4.67
      - 0.18 to 0.38
      - 0.468 to 0.626
-     - 0.206 to 0.217
+     - 0.202 to 0.214
      - 0.00
-     - 0.062
+     - 0.088
      - 0.004
-     - 1.13 to 1.46
+     - 1.18 to 1.54
      - 0.00 to 0.01
-     - 0.026 to 0.059
+     - 0.044 to 0.072
+     - 0.00 to 1.40
+     - 0.00 to 0.23
      - 1.1e-08
    * - ff_rhigh_cold_1v62
      - 23
@@ -258,38 +280,27 @@ temperature. Ranges are given as the spread over both ranges and the bench's cod
      - 3.53 / 4.39
      - 0.23 to 0.44
      - 0.448 to 0.590
-     - 0.167 to 0.177
-     - 0.59 to 1.10
-     - 0.051
+     - 0.164 to 0.175
+     - 0.90 to 1.43
+     - 0.068
      - 0.003
-     - 1.87 to 2.55
-     - 0.00 to 0.01
-     - 0.039 to 0.083
-     - 1.4e-08
-   * - ff_rhigh_cold_1v98
-     - 23
-     - 0.63 / -0.16
-     - 4.04 / 4.69
-     - 0.22 to 0.42
-     - 0.449 to 0.590
-     - 0.167 to 0.178
+     - 1.96 to 2.68
      - 0.00
-     - 0.062
-     - 0.004
-     - 1.40 to 1.70
-     - 0.00 to 0.01
-     - 0.032 to 0.070
-     - 1.5e-08
+     - 0.068 to 0.110
+     - 0.00 to 2.91
+     - 0.00 to 0.17
+     - 1.4e-08
 
 Every row that signoff judged at these crossings was met: trim_reach, iout_swing, loop_gain,
-comp_criterion, startup, iq_off, iout_off, wake_us, wake_overshoot, sleep_us and startup_leak. The
-loop-gain bench reads ff_rhigh_cold in every case, which it could not with the earlier start-up,
-and the injectors carry at most 1.5e-8 % of M1's current there. gm_center was printed as missed at
-every crossing except sf and fs, because ``signoff sim --corner`` judges each row at the corner it
-is given, and gm_center reads gm at code 16 before trim. The specification holds that row at tt
-alone, and the trim reaches each of these crossings with codes 7 to 23. So 10 of the 112 bench
-runs count as failed in the script's summary, all of them trim runs with only gm_center missed.
-No mismatch sample was run here, so the gm_trimmed rows were not judged at the crossings.
+comp_criterion, startup, iq_off, iout_off, wake_us, wake_overshoot, sleep_us, rewake_us,
+rewake_overshoot and startup_leak. The en-edge cases came back within 3.77 us at the most
+(ff_rhigh_1v62) with at most 0.51 % of overshoot (ff_rhigh_1v98), and the runt on en was ridden out
+at every crossing. gm_center was printed as missed at every crossing except sf and fs, because
+``signoff sim --corner`` judges each row at the corner it is given, and gm_center reads gm at code
+16 before trim. The specification holds that row at tt alone, and the trim reaches each of these
+crossings with codes 7 to 23. So 9 of the 117 bench runs count as failed in the script's summary,
+all of them trim runs with only gm_center missed. No mismatch sample was run here, so the
+gm_trimmed rows were not judged at the crossings.
 
 Supply sweep
 ------------

@@ -122,8 +122,10 @@ Electrical characteristics
 Each figure names its view and the run that made it. "Extracted" means the drawn core's netlist
 extracted with its capacitance, with the bias generator, C1 and the sinks as schematics and
 estimated wire loads between them. The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and
-C) and ff (85 C, 1.98 V, low R and C). A worst figure is taken over tt, ss and ff, both ranges and
-the codes that the run covers, and gives the corner where it falls. The runs are listed below the
+C), ff (85 C, 1.98 V, low R and C) and ff_rhigh_cold (ff, -40 C, 1.98 V, high R and C), where the
+loop current is lowest. A worst figure is taken over the corners that its row names (all four,
+unless the specification names fewer), both ranges and the codes that the run covers, and gives the
+corner where it falls. The runs are listed below the
 table.
 
 .. list-table::
@@ -143,7 +145,7 @@ table.
    * - Reference gm error after the 27 C trim
      - every corner, read at 27 C and 1.62, 1.8 and 1.98 V, mean ± 3σ of 30 mismatch samples, worse
        side
-     - -2.25 % (100 µS, tt, 1.62 V), -1.77 % (200 µS, ss, 1.62 V)
+     - 2.65 % (100 µS, tt, 1.98 V), -2.09 % (200 µS, ss, 1.62 V)
      - ±4 %
      - extracted, run CI
    * - gm at code 16 before trim
@@ -160,7 +162,7 @@ table.
      - extracted, runs D and TS
    * - gm drift after the 27 C trim
      - -40 to 85 C, every corner at its own supply, against gm at 27 C
-     - 3.27 % (100 µS, ff), 4.79 % (200 µS, ss)
+     - 3.39 % (100 µS), 4.85 % (200 µS), both at ff_rhigh_cold
      - ±10 %
      - extracted, run CI
    * - gm change with supply
@@ -190,7 +192,7 @@ table.
      - schematic, margins deck (Design notes, "Saturation margins at the three corners")
    * - Start-up time
      - to within 1 % of the final output current, after the end of a 10 µs supply ramp, code 16
-     - 1.38 µs (ss)
+     - 1.70 µs (ss)
      - ≤ 20 µs
      - extracted, run CI
    * - Loop-gain peak
@@ -200,17 +202,17 @@ table.
      - extracted, run CI
    * - Compensation criterion wp2/wz1
      - 3 pF across R_B, codes 0 and 31
-     - 0.242 (ff)
+     - 0.236 (ff)
      - ≤ 1
      - extracted, run CI
    * - Quiescent current
      - tt, code 16, output currents excluded
-     - 91.7 µA (200 µS), 29.2 µA (100 µS)
+     - 91.9 µA (200 µS), 29.4 µA (100 µS)
      - ≤ 150 µA (200 µS)
      - extracted, run CI (the iq bench prints both)
    * - Supply current in power-down
      - en = 0, every corner, both ranges, outputs excluded, settled transient
-     - 31.5 nA (ff, 85 C, 1.98 V), 0.15 nA at tt and 0.05 nA at ss
+     - 35.4 nA (ff, 85 C, 1.98 V), 0.18 nA at tt, 0.07 nA at ss and 0.09 nA at ff_rhigh_cold
      - ≤ 200 nA (project limit)
      - extracted, run CI
    * - Output current in power-down
@@ -221,18 +223,25 @@ table.
    * - Wake time
      - en from 0 to 1 in 10 ns with vdd up, until iout0 stays within 1 % of its final value, codes
        16 and 31, every corner, both ranges
-     - 2.74 µs (ss, 100 µS range, code 16), 1.73 to 2.28 µs at tt
+     - 2.84 µs (ss, 100 µS range, code 16), 1.81 to 2.38 µs at tt
      - ≤ 5 µs (project limit)
      - extracted, run CI
    * - Overshoot at wake
      - peak of iout0 over its final value, same runs
-     - 0.0096 % (ff)
+     - 0.019 % (ff_rhigh_cold)
      - ≤ 10 % (project limit)
      - extracted, run CI
    * - Sleep time
      - en from 1 to 0 in 10 ns, until every output is below 1 % of its on-current, codes 16 and 31
-     - 0.099 µs (ss)
+     - 0.124 µs (ss)
      - ≤ 1 µs (project limit)
+     - extracted, run CI
+   * - Re-wake after an en glitch, runt or slow edge
+     - from running: en low for 5 ns to 2 µs, en at 0.4·vdd for 2 µs, en down and up over 100 µs
+       each way; from the enable's last edge until iout0 stays within 1 %, codes 0 and 31, every
+       corner, both ranges
+     - 3.24 µs (ss), overshoot at most 3.99 % (ff_rhigh_cold)
+     - ≤ 5 µs and ≤ 10 % (project limits)
      - extracted, run CI
    * - Start-up injectors' current into the running loop
      - over M1's current, codes 0 and 31, every corner, both ranges, settled transient
@@ -266,7 +275,7 @@ table.
      - extracted, run SW
    * - Area of the drawn core
      - atigm_core (loop, test access, trim array, start-up, enable and power-down switches)
-     - 120.3 × 392.9 µm, 47,266 µm²
+     - 129.5 × 402.2 µm, 52,086 µm²
      -
      - layout, run CI core
    * - Model against the transistors (model_gm)
@@ -291,7 +300,7 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
      - Command
      - View
    * - CI
-     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit 27f043b
+     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit ae4cfa2
        (results table of the README)
      - extracted
    * - CI core
@@ -379,8 +388,8 @@ benches/block/enable.sp CORNER``, schematic):
 The driver must take en above 1.22 V to run the IP and below 0.40 V to power it down. A glitch
 too short to switch the trigger leaves the IP running, and a runt that stays above the falling
 threshold (0.4·vdd for 2 µs) is ridden out. A longer low pulse powers the IP down for its length,
-and it is running again within REWAKE_WORST of the trigger's last edge, with at most
-REWAKE_OVERSHOOT of overshoot, after pulses of 5 ns to 2 µs and after en has fallen and risen over
+and it is running again within 3.24 µs (ss) of the trigger's last edge, with at most
+3.99 % (ff_rhigh_cold) of overshoot, after pulses of 5 ns to 2 µs and after en has fallen and risen over
 100 µs each way, in both ranges at codes 0 and 31 at every corner (run CI). Slower edges were not
 run.
 

@@ -811,3 +811,19 @@ the same cases at the corner named, and undone.
   and 39 fF of wiring, and the pg injector let go about 25 ns late: 11 to 16 % overshoot at
   ff_rhigh_cold on the extracted core. The start-up now sits at the left-hand ends, beside the
   trunks, and the overshoot there is 3.8 % (rewake bench, extracted core).
+
+A pull-up on the raw pin passed the first rewake bench
+-------------------------------------------------------
+
+The planted slip that puts vcp's power-down pull-up on the pin en instead of the buffer's enbuf
+passed the rewake bench as it first stood, pulses and a slow rise only, on the extracted core at
+every corner (at most 3.21 us and 4.1 %, scratch copy). The Schmitt trigger switches at 0.61·vdd
+rising, where a PMOS on the pin has only about 0.7 V of gate drive and is nearly off, and the
+cascoded sense restarts the loop that vcp cuts. A slow falling edge was added and did not change
+that. What the buffer really buys over the raw pin is that a runt which stays above its falling
+threshold does nothing, so the bench gained a runt case: en at 0.4·vdd for 2 us, which the IP must
+ride out. With the slip, that runt turns the pull-up on while the start-up is armed, and iout0
+overshoots by 108 % at tt, 392 % at ff and 41 % at ff_rhigh_cold when en returns, so the fault is
+listed against rewake_overshoot. rewake_us still holds with it, and the design was not changed to
+make it fail that row. The same slip on pg's pull-up met both rows with the runt too (at most
+2.49 us and 4.1 %, tt and ff_rhigh_cold), so it is not listed.

@@ -131,8 +131,8 @@ step". "Pending" means the item stands in ``signoff/pending``.
    * - N2
      - With unit devices of 60 µm², the gate capacitance on nb (about 2.5 pF) puts the pole
        gm1/C2 near the zero 1/(R_B·Cp). With C1 at a tenth the peak rises only from 0.70 to 0.80
-       at ff on the schematic, and to 0.73 on the extracted core (the fault runs of ``signoff
-       run``), so the C1 fault cannot fail ``loop_gain``.
+       at ff on the schematic, and to 0.72 on the extracted core (the fault run of ``signoff
+       run`` at commit ae4cfa2), so the C1 fault cannot fail ``loop_gain``.
      - minor
      - None against loop_gain. C1 stays at 10.8 pF, and the design is not weakened to make the
        fault visible. The specification's criterion is now a row (D1), and it catches the fault.
@@ -146,9 +146,12 @@ step". "Pending" means the item stands in ``signoff/pending``.
        at codes 0 and 31. gm and R_B (switches counted) come from the operating point and C_node
        from the Tian probe's two AC runs. It finds MP2 and M2 by their nets, so it reads the
        extracted core. A second fault entry with the same C1 patch names comp_criterion.
-     - ``comp_criterion`` at every corner (0.19 to 0.25 on the extracted core, four times inside
-       the limit) and the ``c1_tenth_criterion`` fault (0.97 to 1.17 with C1 at a tenth, 11 of 12 points failing), both in
-       ``signoff run signoff/atigm.toml``. Tests in ``tests/test_criterion.py``.
+     - ``comp_criterion`` at every corner (0.16 to 0.24 on the extracted core, four times inside
+       the limit) and the ``c1_tenth_criterion`` fault, both in ``signoff run signoff/atigm.toml``
+       in the CI run at commit ae4cfa2. With C1 at a tenth the criterion reads 0.79 to 1.08 and
+       fails at tt, ss and ff in the 100 µS range at code 0 (3 of 16 points). The second sense copy
+       of the start-up added gate capacitance on pg, so fewer points fail than the 11 of 12 of the
+       version before it. Tests in ``tests/test_criterion.py``.
    * - D2
      - A replica at a fixed drain voltage reads gm about 3 % off M1, because M1 runs close to its
        saturation edge.
@@ -243,7 +246,8 @@ step". "Pending" means the item stands in ``signoff/pending``.
        enbuf and enb drive every power-down switch and the start-up. Design notes, "An en glitch or
        a slow en edge left the IP dead", with what the first circuit read.
      - ``rewake_us`` and ``rewake_overshoot`` at tt, ss, ff and ff_rhigh_cold, both ranges, codes 0
-       and 31 (REWAKE_FIGURES). The ``sense_cascode_on_vss`` fault (the copy's cascode gate on vss),
+       and 31: at most 3.24 µs (ss) and 3.99 % (ff_rhigh_cold) in the CI run at commit ae4cfa2, and
+       at most 3.77 µs and 0.51 % at the crossings. The ``sense_cascode_on_vss`` fault (the copy's cascode gate on vss),
        worked out on a scratch copy with the rewake bench on the extracted core before the runt
        case was added: rewake_us read the whole window after 50 to 300 ns pulses, 5.98 to 5.99 µs,
        at tt, ss and ff_rhigh_cold, and met at ff (2.23 µs). Listed against ``rewake_us``.
@@ -253,8 +257,8 @@ step". "Pending" means the item stands in ``signoff/pending``.
      - The floor is half of the range's nominal gm times U_T at the run's temperature, computed in
        the bench (1.29 µA in the 100 µS range at 27 C). The table and its script are gone.
      - Tests of ``measure.running`` with known floors at 27 and -40 C in both ranges, and the wake
-       and sleep tests on dead waveforms. ``wake_us`` of the ``nb_pulldown_phase`` fault
-       (NB_FAULT_FIGURES).
+       and sleep tests on dead waveforms. ``wake_us`` of the ``nb_pulldown_phase`` fault, the
+       whole 50 µs after the edge at every corner in the CI run's fault run.
    * - Q3
      - A kick released by a cascoded copy lets go late, so pg passes its operating point.
      - serious
@@ -276,7 +280,7 @@ step". "Pending" means the item stands in ``signoff/pending``.
        pull-up without switching the trigger, and iout0 then overshoots by 108 % at tt, 392 % at ff
        and 41 % at ff_rhigh_cold (2.1 % at ss), so the fault is listed against
        ``rewake_overshoot``. pg's pull-up on the pin instead met both rows at tt and ff_rhigh_cold
-       (at most 2.49 µs and 4.1 %) and is not listed.
+       (at most 2.49 µs and 4.1 %) and is not listed. The CI run's fault run gave the same figures.
    * - Q5
      - The row would not run where Q1 was worst.
      - serious

@@ -66,8 +66,8 @@ NMOS of the start-up at the left (next to the trunks, so that its sense and kick
 the test switch, nb's pull-down and the enable buffer's NMOS, then the start-up's PMOS, its two
 sense copies beside MP1 and MP2 interdigitated, the enable buffer's PMOS and pg's pull-up, and on
 top the cascode of the start-up's cascoded copy beside MP1c and MP2c interdigitated. 129.5 × 402.2
-µm, 52,086 µm² (`signoff run signoff/atigm_core.toml` at the commit that placed the start-up at the
-left).
+µm, 52,086 µm² (`signoff run signoff/atigm_core.toml` in the CI run at commit ae4cfa2). The new
+devices of the start-up and the enable buffer took it from 47,266 µm².
 
 ## Ports
 
@@ -99,8 +99,8 @@ trigger in the core, followed by two inverters: enbuf (en buffered) gates the PM
 and vcp, and enb (its complement, one stage later) gates the NMOS pull-downs and the start-up. So a
 slow en edge switches every power-down switch at once, and the pull-ups are off before the start-up
 is armed. The start-up's pull-down reference is off, its two sense nodes are held at vss and both
-kick nets are low, so it draws nothing either. What is left from vdd is the leakage of the off devices: 31.5
-nA at ff, 85 C, 1.98 V and 0.15 nA at tt (off bench in the CI run).
+kick nets are low, so it draws nothing either. What is left from vdd is the leakage of the off devices: 35.4
+nA at ff, 85 C, 1.98 V and 0.18 nA at tt (off bench in the CI run).
 
 Waking is a start-up from zero current with vdd up. The start-up compares a copy of half of MP1's
 current (gate pg) with a weak pull-down of 0.16 to 0.48 µA, mirrored from two L = 20 µm PMOS in
@@ -125,13 +125,18 @@ The power-down benches run the extracted core at every corner in both ranges:
 | leak | a supply ramp, then the injectors' current over M1's from the last 10 µs of a 60 µs run, codes 0 and 31 | startup_leak_pct |
 | rewake | from the running IP (the en = 1 operating point), each case its own transient: en low for 5, 20, 50, 100 and 300 ns and 2 µs with 1 ns edges, en at 0.4·vdd for 2 µs, and en down over 100 µs, 2 µs low and up over 100 µs, codes 0 and 31. The clock starts at the last edge of the internal enable (enb falling or enbuf rising, the later), or at the pin's return where a pulse never moves them. The figure runs until iout0 stays within 1 % of the en = 1 operating point, which must be a running current; a case that does not start settled, was not off before a slow rise, or ends more than 0.5 % away gives the whole 6 µs or more after the edge | rewake_us, rewake_overshoot_pct |
 
+A running current is at least half of the range's nominal gm times U_T at the run's temperature,
+which each bench computes for itself: 1.29 µA in the 100 µS range at 27 C and 1.00 µA at -40 C,
+twice that in the 200 µS range. No MOS carries a gm at less current than gm·U_T, whatever its
+inversion level, while a dead IP leaks pA to nA. The least running output is about 3.8 µA (100 µS
+range, code 0, ff, -40 C, high-resistance poly).
+
 ### What en tolerates
 
 en reaches only the Schmitt trigger, so no switch is half on while the start-up is armed. Every
 case of the rewake bench ends in the running state once en is back at vdd: glitches of 5 ns to
 2 µs, a runt that stays above the falling threshold, and edges of 100 µs both ways. Slower edges
-were not run.
-The thresholds come from a slow en ramp through 1 kΩ on the buffer alone (`python3
+were not run. The thresholds come from a slow en ramp through 1 kΩ on the buffer alone (`python3
 scripts/block.py benches/block/enable.sp CORNER`):
 
 | Corner | Rising (V) | Falling (V) | Hysteresis (V) | Supply current in the band, peak (µA) |
@@ -145,14 +150,8 @@ A driver must take en above 1.22 V to run the IP and below 0.40 V to power it do
 sits between the thresholds the trigger draws up to 33 µA, so a slow edge costs current only for
 the time it spends there. A pulse too short to switch the buffer leaves the IP running. A longer
 one powers it down for its length, and the start-up brings it back: the output returns within 1 %
-within REWAKE_WORST after the buffer's last edge, with at most REWAKE_OVERSHOOT of overshoot
+within 3.24 µs (ss) after the buffer's last edge, with at most 3.99 % (ff_rhigh_cold) of overshoot
 (rewake bench, CI run).
-
-A running current is at least half of the range's nominal gm times U_T at the run's temperature,
-which each bench computes for itself: 1.29 µA in the 100 µS range at 27 C and 1.00 µA at -40 C,
-twice that in the 200 µS range. No MOS carries a gm at less current than gm·U_T, whatever its
-inversion level, while a dead IP leaks pA to nA. The least running output is about 3.8 µA (100 µS
-range, code 0, ff, -40 C, high-resistance poly).
 
 ## Trim
 
@@ -242,28 +241,28 @@ mismatch samples.
 
 | Row | Limit | Schematic: worst, where | Extracted core: worst, where | Status |
 |---|---|---|---|---|
-| gm_trimmed_low (100 µS, 3σ) | ±4 % | 2.30 %, tt, 1.98 V | CI | met |
-| gm_trimmed_high (200 µS, 3σ) | ±4 % | -2.12 %, ss, 1.62 V | CI | met |
-| gm_center (code 16, before trim) | ±3 % | -1.38 %, tt | CI | met |
-| trim_reach (27 C trim code) | 2 to 29 | 8 to 23, ff and ss | CI | met |
-| gm_drift_low (-40 to 85 C) | ±10 % (stretch ±5 %) | 3.39 %, ff_rhigh_cold | CI | met, stretch met |
-| gm_drift_high (-40 to 85 C) | ±10 % (stretch ±5 %) | 4.85 %, ff_rhigh_cold | CI | met, stretch met |
-| iout_swing (0.4 to 1.4 V) | < 2 % | 0.36 %, ss | CI | met |
-| startup (after a 10 µs ramp) | ≤ 20 µs | 2.86 µs, ss | CI | met |
-| loop_gain (3 pF across R_B) | < 0.9 | 0.693, ff | CI | met |
-| comp_criterion (wp2/wz1) | ≤ 1 | 0.239, ff | CI | met |
-| gm_supply (1.62 to 1.98 V) | < 1 % | 0.37 %, tt | CI | met |
-| iq_high (200 µS, outputs excluded) | ≤ 150 µA | 91.4 µA, tt | CI | met |
-| trim_span (switches counted) | ≥ 20 % | 27.2 %, ff | CI | met |
-| model_gm (tt, -40 to 85 C, codes, both ranges) | ±2 % | -0.63 %, tt | CI | met |
-| iq_off (en = 0, project) | ≤ 200 nA | 35.5 nA, ff | CI | met |
-| iout_off (en = 0, each output, project) | ≤ 10 nA | 0.059 nA, ff | CI | met |
-| wake_us (en 0 to 1, codes 16 and 31, project) | ≤ 5 µs | 3.69 µs, ss | CI | met |
-| wake_overshoot (project) | ≤ 10 % | 0.018 %, ff_rhigh_cold | CI | met |
-| sleep_us (en 1 to 0, codes 16 and 31, project) | ≤ 1 µs | 0.099 µs, ss | CI | met |
-| startup_leak (codes 0 and 31, project) | ≤ 0.1 % | 4.3e-5 %, ff | CI | met |
-| rewake_us (en pulses, runt and slow edges, codes 0 and 31, project) | ≤ 5 µs | 4.74 µs, ss | CI | met |
-| rewake_overshoot (project) | ≤ 10 % | 5.47 %, ff_rhigh_cold | CI | met |
+| gm_trimmed_low (100 µS, 3σ) | ±4 % | 2.30 %, tt, 1.98 V | 2.65 %, tt, 1.98 V | met |
+| gm_trimmed_high (200 µS, 3σ) | ±4 % | -2.12 %, ss, 1.62 V | -2.09 %, ss, 1.62 V | met |
+| gm_center (code 16, before trim) | ±3 % | -1.38 %, tt | -1.41 %, tt | met |
+| trim_reach (27 C trim code) | 2 to 29 | 8 to 23, ff and ss | 8 to 23, ff and ss | met |
+| gm_drift_low (-40 to 85 C) | ±10 % (stretch ±5 %) | 3.39 %, ff_rhigh_cold | 3.39 %, ff_rhigh_cold | met, stretch met |
+| gm_drift_high (-40 to 85 C) | ±10 % (stretch ±5 %) | 4.85 %, ff_rhigh_cold | 4.85 %, ff_rhigh_cold | met, stretch met |
+| iout_swing (0.4 to 1.4 V) | < 2 % | 0.36 %, ss | 0.36 %, ss | met |
+| startup (after a 10 µs ramp) | ≤ 20 µs | 2.86 µs, ss | 1.70 µs, ss | met |
+| loop_gain (3 pF across R_B) | < 0.9 | 0.693, ff | 0.694, ff | met |
+| comp_criterion (wp2/wz1) | ≤ 1 | 0.239, ff | 0.236, ff | met |
+| gm_supply (1.62 to 1.98 V) | < 1 % | 0.37 %, tt | 0.36 %, tt | met |
+| iq_high (200 µS, outputs excluded) | ≤ 150 µA | 91.4 µA, tt | 91.9 µA, tt | met |
+| trim_span (switches counted) | ≥ 20 % | 27.2 %, ff | 27.2 %, ff (also on the core alone) | met |
+| model_gm (tt, -40 to 85 C, codes, both ranges) | ±2 % | -0.63 %, tt | -0.63 %, tt | met |
+| iq_off (en = 0, project) | ≤ 200 nA | 35.5 nA, ff | 35.4 nA, ff | met |
+| iout_off (en = 0, each output, project) | ≤ 10 nA | 0.059 nA, ff | 0.059 nA, ff | met |
+| wake_us (en 0 to 1, codes 16 and 31, project) | ≤ 5 µs | 3.69 µs, ss | 2.84 µs, ss | met |
+| wake_overshoot (project) | ≤ 10 % | 0.018 %, ff_rhigh_cold | 0.019 %, ff_rhigh_cold | met |
+| sleep_us (en 1 to 0, codes 16 and 31, project) | ≤ 1 µs | 0.099 µs, ss | 0.124 µs, ss | met |
+| startup_leak (codes 0 and 31, project) | ≤ 0.1 % | 4.3e-5 %, ff | 4.3e-5 %, ff | met |
+| rewake_us (en pulses, runt and slow edges, codes 0 and 31, project) | ≤ 5 µs | 4.74 µs, ss | 3.24 µs, ss | met |
+| rewake_overshoot (project) | ≤ 10 % | 5.47 %, ff_rhigh_cold | 3.99 %, ff_rhigh_cold | met |
 
 At code 16 each output delivers 6.94 µA in the 100 µS range and 22.5 µA in the 200 µS range at
 tt on the extracted core (operating point of the startup bench in the same CI run). The layout
@@ -272,46 +271,53 @@ signoff/atigm_core.toml`, and the planted missing contact on one R_B segment fai
 The drawn core labels every net a bench probes, en, enb, enbuf, kick and kick_vcp included.
 
 The planted faults of `signoff run signoff/atigm.toml` in the same run: with C1 at a tenth,
-comp_criterion reads 0.97 to 1.17 over the corners, codes and ranges and fails at 11 of its 12
-points; the loop-gain peak reaches only 0.73 (ff), so the same patch against loop_gain stays a
-listed miss. With the start-up
-injector's drain on nb, in the schematic and the layout alike, the output never settles and
-startup reads the whole 50 µs at every corner. With string A's segment-4 switch gated by trim3 instead of trim2
-(the patch changes scripts/rtrim.py and the schematic it types out, and the layout script takes the
-switch's gate net from the same script, so LVS still matches), codes 0, 16 and 31, where the model
-is fitted, are unchanged and model_gm reads -7.95 to +7.18 % with 66 of its 136 values outside
-±2 %, so the fault is caught (its fault run in the same CI run).
+comp_criterion reads 0.79 to 1.08 over the corners, codes and ranges and fails in the 100 µS range
+at code 0 at tt, ss and ff; the loop-gain peak reaches only 0.72 (ff), so the same patch against
+loop_gain stays a listed miss. With the pg injector's drain on nb, in the schematic and the layout
+alike, the output never settles and startup reads the whole 50 µs at every corner. With string A's
+segment-4 switch gated by trim3 instead of trim2 (the patch changes scripts/rtrim.py and the
+schematic it types out, and the layout script takes the switch's gate net from the same script, so
+LVS still matches), codes 0, 16 and 31, where the model is fitted, are unchanged and model_gm reads
+-7.95 to +7.18 % with 66 of its 136 values outside ±2 %, so the fault is caught.
 
-The three power-down faults each change the schematic and the layout alike. With the start-up's
-pull-up pair gated by vss instead of enb, it stays on in power-down and iq_off reads 271 nA at tt,
-156 nA at ss and 451 nA at ff, which fails at tt and ff. With nb's pull-down gated by en instead
-of enb, the loop never runs: the en = 1 point carries 0.23 to 0.69 µA against floors of 3.2 to 3.3
-µA, and wake_us reads the whole 50 µs after the edge at every corner. With the start-up's hold
-device on sense gated by en, kick stays high in the running loop and startup_leak reads 15.6 to
-91.7 %. Each was worked out on a scratch copy before it was listed, and the CI run's fault runs
-gave the same figures.
+The power-down faults each change the schematic and the layout alike. With the start-up's pull-up
+pair gated by vss instead of enb, it stays on in power-down and iq_off reads 271 nA at tt, 156 nA
+at ss, 455 nA at ff and 477 nA at ff_rhigh_cold, which fails at all but ss. With nb's pull-down
+gated by enbuf instead of enb, the loop never runs and wake_us reads the whole 50 µs after the edge
+at every corner. With the start-up's hold device on sense gated by en, kick stays high in the
+running loop and startup_leak reads 10.9 to 76.8 %.
+
+The en-edge faults were worked out on scratch copies with the rewake bench before they were
+listed. With the cascode of the start-up's cascoded sense copy on vss instead of vcp (schematic and
+layout), the copy reads running whenever pg does, and rewake_us reads the whole window, 5.98 to 5.99
+µs, at tt, ss and ff_rhigh_cold. With the bias generator's enable on the pin en instead of enbuf,
+vcp's pull-up has its gate on the raw pin. rewake_us still holds (at most 3.21 µs, ss), because the
+trigger switches where a PMOS on the pin is nearly off and the cascoded sense restarts the loop that
+vcp cuts, but the runt on en reaches the pull-up without switching the trigger, and iout0 overshoots
+by 108 % at tt, 392 % at ff and 41 % at ff_rhigh_cold. That fault is therefore listed against
+rewake_overshoot, not rewake_us. pg's pull-up on the pin instead met both rows on a scratch copy (at
+most 2.49 µs and 4.1 % at tt and ff_rhigh_cold) and is not listed. The CI run's fault runs gave the
+same figures as the scratch copies.
 
 Every loop and bias device keeps 46 mV or more of vds - vdsat at the codes the trim reaches at tt,
 ss and ff (table in doc/design_notes.rst, "Saturation margins at the three corners", schematic).
 
-The short benches also ran outside CI at the crossings that the three corners leave out, now with
-ff at -40 C against high-resistance poly, where the loop current is lowest (`make crossings`, on
-the extracted core without mismatch samples, doc/crossings.rst). trim_reach, iout_swing,
-loop_gain, comp_criterion, startup and every power-down row held at every crossing: iq_off at
-most 31.5 nA (ff_rhigh_1v98), wake at most 3.56 µs (ff_rhigh_1v62) with at most 0.016 % of
-overshoot, sleep at most 0.11 µs, and the start-up's leak at most 6.1e-5 % (ff_rhigh_1v98) and
-1.5e-8 % at ff cold with high-resistance poly. gm_center, which the
-specification holds at tt alone, printed as missed where the crossing moves gm at code 16 by 11 to
-13 %, and the trim reaches those crossings with codes 7 to 23. Start-up, the trim and the sinks
-hold down to 1.30 V at ss, -40 C and at tt, where the sweep stops, with the loop started within
-4.2 µs of the end of the ramp there (`make supply-sweep` at 27f043b, doc/crossings.rst).
+The short benches also ran outside CI at the crossings that the four corners leave out (`make
+crossings`, on the extracted core without mismatch samples, at commits e0d8401 and 3764977 with
+this circuit, doc/crossings.rst). trim_reach, iout_swing, loop_gain, comp_criterion, startup and
+every power-down and en-edge row held at every crossing: iq_off at most 35.4 nA (ff_rhigh_1v98),
+wake at most 3.59 µs (ff_rhigh_1v62) with at most 0.012 % of overshoot, sleep at most 0.135 µs
+(ss_hot_1v62), rewake at most 3.77 µs (ff_rhigh_1v62) with at most 0.51 % of overshoot, and the
+start-up's leak at most 6.1e-5 % (ff_rhigh_1v98). gm_center, which the specification holds at tt
+alone, printed as missed where the crossing moves gm at code 16 by 11 to 13 %, and the trim
+reaches those crossings with codes 7 to 23. SUPPLY_SWEEP
 
 ## Open items
 
 `signoff/pending`, which CI prints, lists what is not met or not built:
 
 - the c1_tenth fault against loop_gain, a listed miss: with C1 at a tenth the loop-gain peak rises
-  only to 0.73. The same patch fails comp_criterion, and that entry is caught.
+  only to 0.72. The same patch fails comp_criterion, and that entry is caught.
 
 ## Set-up and commands
 
@@ -335,18 +341,23 @@ make supply-sweep  # lowest supply at which start-up, trim and the sinks hold, o
 make datasheet     # the datasheet's plots in doc/ from signoff sim runs at tt, ss and ff, outside CI
 ```
 
-`.ci/run` installs what is missing and calls `make test`. The whole CI run took 628 s on 8 cores on
-a clean clone with an empty HOME (the last run, at commit c17333e; the commits after it change only
-the documents; the runs at 27f043b and 43f5f9d took 607 s and 615 s and gave the same figures).
-It ends with SIGNOFF PASS for atigm_core and SIGNOFF OPEN for atigm with exactly the items of
-`signoff/pending`, and its figures are those of the results table. The spec check of
-signoff/atigm.toml took 361 s of it, and the trim bench most of that: 273 ngspice runs of the
-extracted core (a nominal run and 90 mismatch runs at each corner). The sink bench, a .dc sweep of
-the extracted core, and the model bench took about a minute each at their slowest corner, and the
-wake bench 43 s at each corner. The seven fault runs took 223 s together, most of it the three
-power-down faults, each of which draws the core again and reruns its bench at every corner. signoff
-labels every row "met on the schematic" while any leaf is a schematic; its netlists folder shows
-that atigm_core was the extracted one.
+`.ci/run` installs what is missing and calls `make test`. The whole CI run took 1123 s (18.7 min)
+on 8 cores on a clean clone with an empty HOME, at commit ae4cfa2; the commits after it change only
+the documents. It ends with SIGNOFF PASS for atigm_core and SIGNOFF OPEN for atigm with exactly the
+items of `signoff/pending`, and its figures are those of the results table. The spec check of
+signoff/atigm.toml took 574 s of it, and the trim bench most of that: 274 ngspice runs of the
+extracted core (a nominal run and 90 mismatch runs at tt, ss and ff, and a nominal run at
+ff_rhigh_cold), 860 to 1260 s of bench time at each of the three corners. The rewake bench took 73
+to 85 s at each corner, the sink bench 106 s (ss), the model bench 81 s (tt) and the wake bench
+about a minute at each corner. The nine fault runs took 478 s together. Each reruns its row at
+every corner, and the two en-edge faults rerun the rewake bench at four corners each.
+
+The fourth corner, ff_rhigh_cold, added 265 s of bench time to the spec check (of about 4,200 s,
+since its rows run without mismatch samples) and 750 s to the fault runs (of about 2,550 s). That
+is about 15 % of all bench time, so roughly 2.5 min of the run on 8 cores. This is an estimate from
+the run folders' file times, not from a run without the corner. signoff labels every row "met on
+the schematic" while any leaf is a schematic; its netlists folder shows that atigm_core was the
+extracted one.
 
 ## Layout of the repository
 
@@ -356,7 +367,7 @@ that atigm_core was the extracted one.
 | layout/ | the core's layout script, the Magic device generator call and the plan-view plot |
 | scripts/ | gm/ID tables (gmid.py), loop and C1 sizing (size_loop.py), bias sizing (size_bias.py), trim array (rtrim.py), block runs with or without mismatch seeds (block.py), crossings and supply sweep (crossings.py), tester check (trim_check.py) |
 | sizing/ | gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt, made by scripts/gmid.py |
-| benches/ | ngspice decks, the command benches trim, drift, supply, loopgain, model, wake, sleep and leak, and block decks in benches/block/ |
+| benches/ | ngspice decks, the command benches trim, drift, supply, loopgain, model, wake, sleep, rewake and leak, and block decks in benches/block/ (the enable buffer's thresholds among them) |
 | measure/ | the measurements that turn simulation output into figures, and the tester model |
 | tests/ | pytest tests of the measurements, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | signoff's configurations, the locked limits and the pending list |
