@@ -90,10 +90,14 @@ def run_crossings(out, only=None):
     return failed
 
 
-def run_sweep(out):
+def run_sweep(out, only=None):
     report, log = [], []
     lowest = {}
-    for corner in SWEEP_CORNERS:
+    unknown = sorted(set(only or []) - set(SWEEP_CORNERS))
+    if unknown:
+        raise SystemExit(f"the supply sweep runs at {', '.join(SWEEP_CORNERS)}, not {', '.join(unknown)}")
+    corners = [corner for corner in SWEEP_CORNERS if not only or corner in only]
+    for corner in corners:
         for bench in SWEEP_BENCHES:
             holding = True
             for supply in SWEEP_SUPPLIES:
@@ -109,11 +113,11 @@ def run_sweep(out):
                               f"{result['figures']}")
                 print(report[-1], flush=True)
     summary = [f"{corner}\t{bench}\tlowest supply that holds: {lowest.get((corner, bench), 'none')}"
-               for corner in SWEEP_CORNERS for bench in SWEEP_BENCHES]
+               for corner in corners for bench in SWEEP_BENCHES]
     print("\n".join(summary))
     write(out / "supply.log", "\n".join(log))
     write(out / "supply.tsv", "\n".join(report + summary) + "\n")
-    return 0 if all((corner, bench) in lowest for corner in SWEEP_CORNERS for bench in SWEEP_BENCHES) else 1
+    return 0 if all((corner, bench) in lowest for corner in corners for bench in SWEEP_BENCHES) else 1
 
 
 def figure(figures, name, label=""):
@@ -205,7 +209,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("what", choices=["crossings", "supply", "tables"])
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
-    parser.add_argument("--corner", action="append", help="with crossings: only this crossing (may be repeated)")
+    parser.add_argument("--corner", action="append", help="only this crossing, or this corner of the supply sweep "
+                        "(may be repeated)")
     args = parser.parse_args()
     if args.what == "crossings":
         failed = run_crossings(args.out, args.corner)
@@ -216,7 +221,7 @@ def main():
         print(crossings_table(args.out / "crossings.tsv"))
         print(supply_table(args.out / "supply.tsv"))
         return 0
-    return run_sweep(args.out)
+    return run_sweep(args.out, args.corner)
 
 
 if __name__ == "__main__":
