@@ -308,13 +308,12 @@ Supply sweep
 ``make supply-sweep`` runs ``signoff sim signoff/atigm.toml BENCH --corner CORNER --samples 0 --at
 vdd=SUPPLY -j 2`` for start-up, trim and sink at ss (-40 C) and tt, from 1.62 V down to 1.30 V in
 40 mV steps, through ``scripts/crossings.py``, and leaves the output in ``build/crossings/supply.log``.
-It was run at commit 27f043b, with the start-up that senses the PMOS side and with en following the
-supply in the command benches; its 54 bench runs took about 37 min from start to end, most of it the sink bench.
-A supply holds when signoff reports startup, trim_reach and iout_swing met there and, for the
-trim, the gm error at 27 C stays within the specification's ±4 % (no row judges one sample below
-the supply range, so the script does). A run before that fix failed the trim at ss and 1.30 V,
-because the bench left en at 1.30 V while it trimmed at 1.8 V (design notes, "en stayed at the
-starting supply when a bench moved vdd").
+It was run again on this circuit, at commit ae4cfa2 for ss and at commit 33d66e5 for tt (the
+commit that lets ``--corner`` pick a corner of the sweep, so that tt ran in a folder of its own
+beside ss). The ss part ran in the whole sweep, which was stopped once tt had started in the other
+folder; its report lines come from that run's output. A supply holds when signoff reports startup,
+trim_reach and iout_swing met there and, for the trim, the gm error at 27 C stays within the
+specification's ±4 % (no row judges one sample below the supply range, so the script does).
 
 .. list-table::
    :header-rows: 1
@@ -328,78 +327,79 @@ starting supply when a bench moved vdd").
      - tt gm error after trim (%)
      - tt output change (%)
    * - 1.62
-     - 0.86 to 1.38
+     - 1.18 to 1.70
      - 0.25 / -0.47
      - 3.43 / 4.30
      - 0.19 to 0.36
-     - 0.41 to 0.89
+     - 0.82 to 1.30
      - -0.84 / 0.09
      - 0.18 to 0.33
    * - 1.58
-     - 1.08 to 1.60
+     - 1.41 to 1.93
      - 0.20 / -0.51
      - 3.36 / 4.25
      - 0.19 to 0.36
-     - 0.61 to 1.09
+     - 1.03 to 1.51
      - -0.89 / 0.07
      - 0.18 to 0.33
    * - 1.54
-     - 1.30 to 1.83
+     - 1.65 to 2.18
      - 0.14 / -0.55
      - 3.29 / 4.21
      - 0.19 to 0.36
-     - 0.82 to 1.31
+     - 1.25 to 1.73
      - -0.93 / 0.03
      - 0.19 to 0.34
    * - 1.50
-     - 1.54 to 2.07
+     - 1.91 to 2.45
      - 0.08 / -0.59
      - 3.22 / 4.16
      - 0.19 to 0.36
-     - 1.04 to 1.53
+     - 1.48 to 1.97
      - -0.98 / -0.00
      - 0.19 to 0.34
    * - 1.46
-     - 1.80 to 2.35
+     - 2.20 to 2.76
      - 0.02 / -0.64
      - 3.14 / 4.11
      - 0.19 to 0.37
-     - 1.27 to 1.76
+     - 1.72 to 2.22
      - -1.03 / -0.04
      - 0.19 to 0.34
    * - 1.42
-     - 2.13 to 2.71
+     - 2.60 to 3.18
      - -0.04 / -0.70
      - 3.06 / 4.05
      - 0.19 to 0.37
-     - 1.51 to 2.01
+     - 1.99 to 2.48
      - -1.08 / -0.09
      - 0.19 to 0.34
    * - 1.38
-     - 2.52 to 3.12
+     - 3.07 to 3.69
      - -0.11 / -0.77
      - 2.98 / 3.99
      - 0.19 to 0.37
-     - 1.78 to 2.28
+     - 2.28 to 2.78
      - -1.13 / -0.15
      - 0.19 to 0.34
    * - 1.34
-     - 2.97 to 3.61
+     - 3.65 to 4.30
      - -0.18 / -0.86
      - 2.89 / 3.92
      - 0.19 to 0.37
-     - 2.08 to 2.59
+     - 2.63 to 3.14
      - -1.18 / -0.22
      - 0.19 to 0.35
    * - 1.30
-     - 3.52 to 4.19
+     - 4.38 to 5.05
      - -0.26 / -1.00
      - 2.79 / 3.83
      - 0.20 to 0.37
-     - 2.47 to 2.99
+     - 3.10 to 3.62
      - -1.24 / -0.33
      - 0.19 to 0.35
 
 Start-up, trim reach and the sinks hold down to 1.30 V at ss, -40 C and at tt, where the sweep
-stops. At 1.30 V the loop starts within 4.19 us after the end of the ramp at ss and 2.99 us
-at tt. The earlier start-up, which sensed nb, started within 2.6 us there.
+stops. At 1.30 V the loop starts within 5.05 us after the end of the ramp at ss and 3.62 us at
+tt, against 4.19 us and 2.99 us with the start-up before the cascoded sense (the sweep at commit
+27f043b). The earlier start-up, which sensed nb, started within 2.6 us there.

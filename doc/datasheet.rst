@@ -334,8 +334,7 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
      - model, fitted at the corner it runs at, against the extracted core
 
 Runs D, S16 and M, and the curves, were made by ``make datasheet`` at commit 770a8dd, whose circuit
-is that of run CI. Run SW was made at commit 27f043b, on the start-up and enable before the
-Schmitt trigger and the cascoded sense.
+is that of run CI. Run SW was made on the same circuit, at commits ae4cfa2 (ss) and 33d66e5 (tt).
 
 Power-down
 ----------

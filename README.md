@@ -310,7 +310,9 @@ wake at most 3.59 µs (ff_rhigh_1v62) with at most 0.012 % of overshoot, sleep a
 (ss_hot_1v62), rewake at most 3.77 µs (ff_rhigh_1v62) with at most 0.51 % of overshoot, and the
 start-up's leak at most 6.1e-5 % (ff_rhigh_1v98). gm_center, which the specification holds at tt
 alone, printed as missed where the crossing moves gm at code 16 by 11 to 13 %, and the trim
-reaches those crossings with codes 7 to 23. SUPPLY_SWEEP
+reaches those crossings with codes 7 to 23. Start-up, the trim and the sinks hold down to 1.30 V at
+ss, -40 C and at tt, where the sweep stops, with the loop started within 5.05 µs of the end of the
+ramp there (`make supply-sweep`, run again on this circuit, doc/crossings.rst).
 
 ## Open items
 
