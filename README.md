@@ -9,7 +9,8 @@ the unit current to the blocks that use it. A MIM capacitor C1 at the PMOS mirro
 positive-feedback loop stable with 3 pF across R_B, and a start-up circuit pulls every branch out of
 the zero-current state. A replica of M1 on three test pins lets a tester measure gm and choose each
 range's trim code at 27 C. The pin en powers the IP down between bursts: every branch and output
-then carries no current, and the IP wakes within a few µs when en rises.
+then carries no current, and the IP wakes within a few µs when en rises. en reaches only a Schmitt
+trigger, and every glitch, runt and slow edge of the rewake bench ends in the running state.
 
 The [Atigm datasheet](doc/datasheet.rst) is written for users of the IP, with its characteristics,
 trim procedure and curves.
