@@ -346,8 +346,9 @@ make datasheet     # the datasheet's plots in doc/ from signoff sim runs at tt, 
 
 `.ci/run` installs what is missing and calls `make test`. The whole CI run took 1123 s (18.7 min)
 on 8 cores on a clean clone with an empty HOME, at commit ae4cfa2. It ran again at commit b289b21,
-after the crossings script's new option and the documents, in 1135 s with the same figures. It ends with SIGNOFF PASS for atigm_core and SIGNOFF OPEN for atigm with exactly the
-items of `signoff/pending`, and its figures are those of the results table. The spec check of
+after changes to the crossings script, the Makefile's typical target and the documents, in 1135 s
+with the same figures. Both end with SIGNOFF PASS for atigm_core and SIGNOFF OPEN for atigm with
+exactly the items of `signoff/pending`, and its figures are those of the results table. The spec check of
 signoff/atigm.toml took 574 s of it, and the trim bench most of that: 274 ngspice runs of the
 extracted core (a nominal run and 90 mismatch runs at tt, ss and ff, and a nominal run at
 ff_rhigh_cold), 860 to 1260 s of bench time at each of the three corners. The rewake bench took 73
