@@ -65,15 +65,17 @@ def write(path, text):
     path.write_text(text)
 
 
-def run_crossings(out, only=None):
-    report, log, failed = [], [], 0
-    corners = crossing_corners()
+def chosen(corners, only, where):
+    """The corners in their own order, or those of them named in only; a name that is not one of them fails."""
     unknown = sorted(set(only or []) - set(corners))
     if unknown:
-        raise SystemExit(f"no crossing {', '.join(unknown)} in {CROSSINGS}")
-    for corner in corners:
-        if only and corner not in only:
-            continue
+        raise SystemExit(f"no corner {', '.join(unknown)} in {where}")
+    return [corner for corner in corners if not only or corner in only]
+
+
+def run_crossings(out, only=None):
+    report, log, failed = [], [], 0
+    for corner in chosen(crossing_corners(), only, CROSSINGS):
         for bench in BENCHES:
             result = simulate(CROSSINGS, bench, corner, [])
             log.append(f"$ {result['command']}\n{result['output']}\n")
@@ -93,10 +95,7 @@ def run_crossings(out, only=None):
 def run_sweep(out, only=None):
     report, log = [], []
     lowest = {}
-    unknown = sorted(set(only or []) - set(SWEEP_CORNERS))
-    if unknown:
-        raise SystemExit(f"the supply sweep runs at {', '.join(SWEEP_CORNERS)}, not {', '.join(unknown)}")
-    corners = [corner for corner in SWEEP_CORNERS if not only or corner in only]
+    corners = chosen(SWEEP_CORNERS, only, "the supply sweep")
     for corner in corners:
         for bench in SWEEP_BENCHES:
             holding = True
