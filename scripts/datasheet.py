@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Makes every plot of the datasheet: doc/datasheet_gm_code.png, doc/datasheet_gm_temp.png,
-doc/datasheet_loop_gain.png, doc/datasheet_startup.png, doc/datasheet_wake.png, doc/datasheet_sink.png, and
-doc/atigm_core_layout.png through layout/plot.py.
+doc/datasheet_loop_gain.png, doc/datasheet_startup.png, doc/datasheet_wake.png, doc/datasheet_sink.png,
+doc/datasheet_gain.png, and doc/atigm_core_layout.png through layout/plot.py.
 
 The run step runs each bench the plots need with signoff sim, one at a time, and copies its run
 folder into build/datasheet/BENCH/CORNER/ before the next run empties it. The plot step draws from
@@ -25,7 +25,7 @@ from matplotlib.lines import Line2D  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import datasheet, powerdown, tables, wake  # noqa: E402
+from measure import datasheet, gain, powerdown, tables, wake  # noqa: E402
 
 CONFIG = "signoff/atigm.toml"
 DATA = ROOT / "build" / "datasheet"
@@ -33,7 +33,8 @@ DOC = ROOT / "doc"
 CORNERS = ("tt", "ss", "ff")
 RUNS = ([("drift", corner) for corner in CORNERS] + [("model", corner) for corner in CORNERS]
         + [("loopgain", corner) for corner in CORNERS] + [("startup", corner) for corner in CORNERS]
-        + [("wake", corner) for corner in CORNERS] + [("sink", "tt"), ("sink", "ss")])
+        + [("wake", corner) for corner in CORNERS] + [("sink", "tt"), ("sink", "ss")]
+        + [("gain", corner) for corner in CORNERS])
 RANGE_NAMES = {0: "100 µS range", 1: "200 µS range"}
 COLOURS = {"tt": "#2060b0", "ss": "#c03030", "ff": "#30903a"}
 # the end of the startup bench's supply ramp
@@ -239,6 +240,28 @@ def plot_sink():
     save(plot, "datasheet_sink.png")
 
 
+def plot_gain():
+    runs = {corner: gain.read_table(DATA / "gain" / corner / "gain_table.txt") for corner in CORNERS}
+    plot, axes = figure(1, 2, 3.2)
+    for rng in tables.RANGES:
+        each = axes[0, rng]
+        for use, style in ((gain.TRIMMED, "-"), (gain.MID, "--")):
+            at_27 = {}
+            for corner in CORNERS:
+                code, temps, gains = runs[corner][rng, use]
+                at_27[corner] = float(gains[list(temps).index(gain.REFERENCE_TEMP)])
+                label = f"{corner}, trimmed (code {code})" if use == gain.TRIMMED else f"{corner}, code 16"
+                each.plot(temps, gains, style, linewidth=1, color=COLOURS[corner], label=label)
+            spread = gain.process_pct(at_27)
+            print(f"gain, {RANGE_NAMES[rng]}, {gain.USES[use]}: at 27 C "
+                  + ", ".join(f"{corner} {at_27[corner]:.4f} ({spread[corner]:+.2f} % against tt)" for corner in CORNERS))
+        each.set_title(f"{RANGE_NAMES[rng]}, R_L = {10 if rng == 0 else 5} kΩ res_high_po", fontsize=8)
+        each.set_xlabel("temperature (C)", fontsize=8)
+        each.set_ylabel("stage gain (V/V)", fontsize=8)
+        each.legend(fontsize=6, ncol=2)
+    save(plot, "datasheet_gain.png")
+
+
 def plot_layout():
     done = subprocess.run([sys.executable, str(ROOT / "layout" / "plot.py"), "--output", str(DOC / "atigm_core_layout.png")],
                           cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -248,7 +271,7 @@ def plot_layout():
 
 
 PLOTS = {"gm_code": plot_gm_code, "gm_temp": plot_gm_temp, "loop_gain": plot_loop_gain, "startup": plot_startup,
-         "wake": plot_wake, "sink": plot_sink, "layout": plot_layout}
+         "wake": plot_wake, "sink": plot_sink, "gain": plot_gain, "layout": plot_layout}
 
 
 def plot_step(only):

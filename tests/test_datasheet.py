@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import datasheet, tables
+from measure import datasheet, gain, tables
 from measure.datasheet import CurveError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -144,3 +144,31 @@ def test_plot_without_the_model_run_fails(generator, tmp_path):
     shutil.rmtree(tmp_path / "data" / "model" / "ff")
     assert generator.plot_step(["gm_code", "gm_temp"]) == ["gm_temp"]
     assert not (tmp_path / "doc" / "datasheet_gm_temp.png").exists()
+
+
+# the gain plot on made-up runs of the gain bench
+
+def write_gain_runs(data):
+    spread = {"tt": 1.0, "ss": 1.12, "ff": 0.88}
+    for corner, factor in spread.items():
+        folder = data / "gain" / corner
+        folder.mkdir(parents=True)
+        rows = [(rng, use, 16 if use == gain.MID else 17, temp, (factor if use == gain.TRIMMED else 1.0) * (1 - 1e-4 * (temp - 27)))
+                for rng in (0, 1) for use in gain.USES for temp in gain.TEMPS]
+        gain.write_table(folder / "gain_table.txt", rows)
+
+
+def test_gain_plot_is_drawn_small(generator, tmp_path, capsys):
+    write_gain_runs(tmp_path / "data")
+    assert generator.plot_step(["gain"]) == []
+    assert 0 < (tmp_path / "doc" / "datasheet_gain.png").stat().st_size < 80_000
+    printed = capsys.readouterr().out
+    assert "trimmed: at 27 C tt 1.0000 (+0.00 % against tt), ss 1.1200 (+12.00 % against tt), ff 0.8800 (-12.00 %" in printed
+    assert "code 16: at 27 C tt 1.0000 (+0.00 % against tt), ss 1.0000 (+0.00 % against tt)" in printed
+
+
+def test_gain_plot_without_a_corner_fails(generator, tmp_path):
+    write_gain_runs(tmp_path / "data")
+    (tmp_path / "data" / "gain" / "ss" / "gain_table.txt").unlink()
+    assert generator.plot_step(["gain"]) == ["gain"]
+    assert not (tmp_path / "doc" / "datasheet_gain.png").exists()
