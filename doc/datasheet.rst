@@ -332,9 +332,129 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
      - ``signoff sim signoff/atigm.toml model --corner CORNER`` for tt, ss and ff, run by ``make
        datasheet``
      - model, fitted at the corner it runs at, against the extracted core
+   * - G
+     - ``signoff sim signoff/atigm.toml gain --corner CORNER`` for tt, ss and ff, run by ``make
+       datasheet``
+     - extracted
 
 Runs D, S16 and M, and the curves, were made by ``make datasheet`` at commit 770a8dd, whose circuit
 is that of run CI. Run SW was made on the same circuit, at commits ae4cfa2 (ss) and 33d66e5 (tt).
+Run G was made by ``scripts/datasheet.py --bench gain`` (the run step of ``make datasheet`` for the
+gain bench) at commit f50542a, on the same circuit.
+
+Uses
+----
+
+Atigm can bias a receive stage in two ways, and the choice decides what the stage's gain follows.
+
+After the 27 C trim, M1's gm is an absolute value, within ±4 % of 100 µS or 200 µS at every
+corner (table above). This is the use for an inductively degenerated LNA, whose input resistance
+gm·Ls/Cgs must stay at 50 Ω whatever the process. A stage whose gain is gm·R_L with a res_high_po
+load then carries R_L's own process spread, which was +13.6 % at ss and -14.6 % at ff against tt
+in run G.
+
+Left at code 16, Atigm's gm is f0/R_B (see Model), so the same stage has a gain of f0·R_L/R_B.
+R_L and R_B are the same poly, so their process spread cancels, and the gain follows the ratio of
+two resistors. This is the use for a stage whose gain is set by a resistive load, such as a mixer
+or a baseband amplifier. Nothing is trimmed, so the loop's own mismatch stays in the gain. Over
+the 30 mismatch samples of run TS at tt the trim kept codes 12 to 20, so that mismatch moves gm by
+up to about four trim steps (7 %) either way from code 16.
+
+We measure both uses with the gain bench, which builds the stage as a user would. iout0 feeds a
+diode-connected PMOS (the load every bench puts on an output), and a 1:1 PMOS copy mirrors its
+current into an NMOS diode that is a copy of M1 (nfet_01v8, 15 µm by 4 µm). A second copy of M1 on
+the same gate drives R_L to vdd. R_L is the kit's res_high_po, 5.73 µm wide like R_B's units,
+with its length set from the kit's sheet resistance for 1/gm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - R_L, drawn
+     - R_L at tt, 27 C
+     - Trim code at tt, ss, ff
+   * - 100 µS
+     - 10 kΩ, 175 µm long
+     - 9.985 kΩ
+     - 16, 23, 8
+   * - 200 µS
+     - 5 kΩ, 86.86 µm long
+     - 4.993 kΩ
+     - 17, 23, 8
+
+The gain is read at 10 kHz from an ac source in series with the amplifier's gate. The bench
+checks that the output is inverted and that 1 kHz and 100 kHz agree with 10 kHz within 0.1 %
+(the worst point was within 0.0006 %). Each corner runs at its own supply, and the temperature is
+swept from -40 to 85 C in 5 C steps and at 27 C. The process columns compare the gain at 27 C with
+that at tt, and the temperature columns give the deviation of largest magnitude from the gain at
+27 C at the same corner. Every figure comes from run G, nominal sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 10 10 11 11 11
+
+   * - Use
+     - Range
+     - Gain at tt, 27 C
+     - ss against tt
+     - ff against tt
+     - Over temperature, tt
+     - Over temperature, ss
+     - Over temperature, ff
+   * - Trimmed
+     - 100 µS
+     - 1.089
+     - +12.65 %
+     - -11.94 %
+     - +0.94 %
+     - +0.45 %
+     - +1.46 %
+   * - Trimmed
+     - 200 µS
+     - 1.050
+     - +11.92 %
+     - -14.07 %
+     - +2.66 %
+     - +2.34 %
+     - +2.94 %
+   * - Code 16
+     - 100 µS
+     - 1.089
+     - +0.47 %
+     - -1.90 %
+     - +0.94 %
+     - +0.61 %
+     - +1.64 %
+   * - Code 16
+     - 200 µS
+     - 1.034
+     - +1.75 %
+     - -2.91 %
+     - +2.59 %
+     - +1.87 %
+     - +3.24 %
+
+The gain is highest at -40 C, except at ss in the 100 µS range, where the curve is flat to 0.6 %
+and highest at 85 C. At code 16 the gain stays within ±2 % over process in the 100 µS range, but
+reaches -2.91 % at ff in the 200 µS range. The ratio R_L/R_B does not cancel everything, because
+gm·R_B itself rises with R_B as the loop runs at a lower inversion level (the model's power p).
+Taken with M1's own gm, gm·R_L at code 16 is 0.992 at tt, +1.5 % at ss and -2.5 % at ff in
+the 100 µS range, and 0.985, +2.0 % and -2.8 % in the 200 µS range (run G, gm_rl_code16_low and
+gm_rl_code16_high).
+
+The stage's gain lies above gm·R_L taken with M1's gm. Its PMOS copy and its amplifier work at
+higher drain-source voltages than the diodes they copy, so each carries more current than the
+device it copies. The amplifier's gm is above M1's by 7.8 to 11.5 % in the 100 µS range and by
+4.1 to 5.8 % in the 200 µS range, over tt, ss and ff and both uses (run G, the gm_copy figures).
+This error adds to the trimmed gm's. Where the absolute gm matters, the copy that biases
+the LNA's input device should run at M1's current density and at a drain voltage near its diode's,
+for example through a cascoded mirror.
+
+.. figure:: datasheet_gain.png
+
+   Gain of the stage against temperature at tt, ss and ff, each at the corner's supply, after the
+   27 C trim (solid, at the code that the corner's trim kept) and at code 16 (dashed), run G. In
+   the 100 µS range the trim keeps code 16 at tt, so the two tt curves lie on each other.
 
 Power-down
 ----------

@@ -242,7 +242,7 @@ def plot_sink():
 
 def plot_gain():
     runs = {corner: gain.read_table(DATA / "gain" / corner / "gain_table.txt") for corner in CORNERS}
-    plot, axes = figure(1, 2, 3.2)
+    plot, axes = figure(1, 2, 4.0)
     for rng in tables.RANGES:
         each = axes[0, rng]
         for use, style in ((gain.TRIMMED, "-"), (gain.MID, "--")):
@@ -258,7 +258,7 @@ def plot_gain():
         each.set_title(f"{RANGE_NAMES[rng]}, R_L = {10 if rng == 0 else 5} kΩ res_high_po", fontsize=8)
         each.set_xlabel("temperature (C)", fontsize=8)
         each.set_ylabel("stage gain (V/V)", fontsize=8)
-        each.legend(fontsize=6, ncol=2)
+        each.legend(fontsize=6, ncol=2, loc="upper center", bbox_to_anchor=(0.5, -0.18))
     save(plot, "datasheet_gain.png")
 
 
