@@ -81,21 +81,26 @@ class Deck:
     """An ngspice deck around xdut, whose control section is written step by step.
 
     The trim search sees only the tester's readings at tst, tg and td. M1's gm is saved beside them
-    to judge the result, never to choose a code.
+    to judge the result, never to choose a code. With held set, every output sits at that voltage in
+    place of its load, its current reads as v(senseN), and vdd carries the ac input.
     """
 
-    def __init__(self, setup, instruments=tester.TESTER, procedure=PROCEDURE, full=False):
+    def __init__(self, setup, instruments=tester.TESTER, procedure=PROCEDURE, full=False, held=None):
         if procedure not in tester.PROCEDURES:
             raise BenchError(f"procedure {procedure}, not one of {', '.join(tester.PROCEDURES)}")
         self.setup = setup
         self.instruments = instruments
         self.procedure = procedure
         self.full = full
+        self.held = held
         self.points = setup.folder / f"{setup.name}_points.txt"
         self.circuit = setup.folder / f"{setup.name}_circuit.spice"
         self.circuit.write_text("\n".join(self._circuit()) + "\n")
         self.probe = locate(Netlist(self.circuit))
         saved = ["v(tg)", "i(vtd)", "i(vload)", *self.probe.columns]
+        if held is not None:
+            # a noise run with a save list keeps only the spectra named in it
+            saved += [f"v(sense{index})" for index in range(4)] + ["onoise_spectrum"]
         self.control = ["set num_threads=1", "set appendwrite", "set numdgt=15", "save " + " ".join(saved),
                         "setplot new", "set search = $curplot"]
 
@@ -104,7 +109,7 @@ class Deck:
         lines = [f"* Atigm {setup.name} bench",
                  f'.include "{setup.header}"', f'.include "{setup.netlist}"', f'.include "{setup.top}"',
                  "xdut vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 atigm",
-                 "vdd vdd 0 {vdd}", "vload vload 0 {vdd}"]
+                 "vdd vdd 0 {vdd}" if self.held is None else "vdd vdd 0 {vdd} ac 1", "vload vload 0 {vdd}"]
 
         # pins through 1 kOhm
         for pin in ["rng", *PINS, "tst"]:
@@ -115,8 +120,15 @@ class Deck:
         for pin in ("tg", "td"):
             lines += [f"v{pin} {pin}_drive 0 0", f"r{pin} {pin}_drive {pin} {PIN_OHMS:g}"]
 
-        # each output into a diode-connected PMOS on its own supply
-        lines += [f"xload{index} iout{index} iout{index} vload vload {LOAD}" for index in range(4)]
+        if self.held is None:
+            # each output into a diode-connected PMOS on its own supply
+            lines += [f"xload{index} iout{index} iout{index} vload vload {LOAD}" for index in range(4)]
+            return lines
+
+        # each output held at one voltage; sense0 to sense3 carry the sink currents as volts across 1 Ohm
+        for index in range(4):
+            lines += [f"vhold{index} hold{index} 0 {self.held:g}", f"vsense{index} hold{index} iout{index} 0",
+                      f"hsense{index} sense{index} 0 vsense{index} 1"]
         return lines
 
     def conditions(self, vdd, temp):

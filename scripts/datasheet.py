@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Makes every plot of the datasheet: doc/datasheet_gm_code.png, doc/datasheet_gm_temp.png,
-doc/datasheet_loop_gain.png, doc/datasheet_startup.png, doc/datasheet_wake.png, doc/datasheet_sink.png, and
-doc/atigm_core_layout.png through layout/plot.py.
+doc/datasheet_loop_gain.png, doc/datasheet_startup.png, doc/datasheet_wake.png, doc/datasheet_sink.png,
+doc/datasheet_noise.png, doc/datasheet_psrr.png, and doc/atigm_core_layout.png through layout/plot.py.
 
 The run step runs each bench the plots need with signoff sim, one at a time, and copies its run
-folder into build/datasheet/BENCH/CORNER/ before the next run empties it. The plot step draws from
-build/datasheet/ alone. With no step named, both run.
+folder into build/datasheet/BENCH/CORNER/ before the next run empties it. The match bench's mismatch samples are
+copied alike and pooled into one sigma by measure.matching. The plot step draws from build/datasheet/ alone.
+With no step named, both run.
 """
 
 import argparse
@@ -25,7 +26,7 @@ from matplotlib.lines import Line2D  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import datasheet, powerdown, tables, wake  # noqa: E402
+from measure import datasheet, powerdown, smallsignal, tables, wake  # noqa: E402
 
 CONFIG = "signoff/atigm.toml"
 DATA = ROOT / "build" / "datasheet"
@@ -33,7 +34,10 @@ DOC = ROOT / "doc"
 CORNERS = ("tt", "ss", "ff")
 RUNS = ([("drift", corner) for corner in CORNERS] + [("model", corner) for corner in CORNERS]
         + [("loopgain", corner) for corner in CORNERS] + [("startup", corner) for corner in CORNERS]
-        + [("wake", corner) for corner in CORNERS] + [("sink", "tt"), ("sink", "ss")])
+        + [("wake", corner) for corner in CORNERS] + [("sink", "tt"), ("sink", "ss")]
+        + [("noise", "tt")] + [("psrr", corner) for corner in CORNERS] + [("match", "tt")])
+# benches run over mismatch samples, and how many
+SAMPLES = {"match": 30}
 RANGE_NAMES = {0: "100 µS range", 1: "200 µS range"}
 COLOURS = {"tt": "#2060b0", "ss": "#c03030", "ff": "#30903a"}
 # the end of the startup bench's supply ramp
@@ -42,6 +46,9 @@ LOOP_GAIN_LIMIT = 0.9
 SINK_MIDDLE = 0.9
 MODEL_LIMIT = 2.0
 SOFTWARE = {"Software": "scripts/datasheet.py"}
+# the output's voltage in the noise and psrr benches, and the noise bench's band
+HELD = 0.9
+NOISE_BAND = (1e3, 10e6)
 
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)\b")
 
@@ -49,9 +56,12 @@ ROW = re.compile(r"^row (\w+), (met|missed|not measured)\b")
 # run step
 
 def simulate(bench, corner):
-    """One signoff sim run, its folder copied to build/datasheet/BENCH/CORNER/. A missed row keeps the
-    run and is reported; a run that judged nothing or failed otherwise is an error."""
+    """One signoff sim run, its folder copied to build/datasheet/BENCH/CORNER/ (a folder for each sample of a
+    mismatch run). A missed row keeps the run and is reported; a run that judged nothing or failed otherwise
+    is an error."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1"]
+    if bench in SAMPLES:
+        command += ["--samples", str(SAMPLES[bench])]
     print("$ " + " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     output = done.stdout + done.stderr
@@ -70,11 +80,31 @@ def simulate(bench, corner):
     if missed:
         print(f"  note: {', '.join(missed)} missed at {corner}; the run is kept for the plots")
 
-    source = ROOT / "build" / "signoff" / f"atigm.sim.{bench}" / "spec" / bench / corner
-    if not source.is_dir():
-        raise RuntimeError(f"{source}: no run folder")
-    shutil.copytree(source, target)
+    source = ROOT / "build" / "signoff" / f"atigm.sim.{bench}" / "spec" / bench
+    if bench in SAMPLES:
+        for number in range(1, SAMPLES[bench] + 1):
+            folder = source / f"{corner}_sample_{number}"
+            if not folder.is_dir():
+                raise RuntimeError(f"{folder}: no run folder")
+            shutil.copytree(folder, target / folder.name)
+    else:
+        if not (source / corner).is_dir():
+            raise RuntimeError(f"{source / corner}: no run folder")
+        shutil.copytree(source / corner, target)
     (target / "signoff.out").write_text("$ " + " ".join(command) + "\n" + output)
+    if bench == "match":
+        pool(target, corner)
+
+
+def pool(folder, corner):
+    """The match run's samples pooled into one sigma a range, printed and kept in matching.out."""
+    command = [sys.executable, "-m", "measure.matching", str(folder), "--corner", corner,
+               "--samples", str(SAMPLES["match"])]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if done.returncode != 0:
+        raise RuntimeError(f"measure.matching exited with {done.returncode}: {done.stderr.strip()[-300:]}")
+    (folder / "matching.out").write_text("$ " + " ".join(command[1:]) + "\n" + done.stdout)
+    print("\n".join("  " + line for line in done.stdout.splitlines()))
 
 
 def run_step(only):
@@ -239,6 +269,40 @@ def plot_sink():
     save(plot, "datasheet_sink.png")
 
 
+def plot_noise():
+    folder = DATA / "noise" / "tt"
+    plot, axes = figure(1, 2, 3.0)
+    for rng in tables.RANGES:
+        each = axes[0, rng]
+        current = smallsignal.read_currents(folder / f"noise_currents_{rng}.txt")[0]
+        frequency, density = smallsignal.read_spectrum(folder / f"noise_spectrum_{rng}.txt")
+        total = smallsignal.integrated(frequency, density, *NOISE_BAND)
+        each.loglog(frequency, density * 1e12, color="#2060b0", linewidth=1.2,
+                    label=f"{total * 1e9:.1f} nA rms from 1 kHz to 10 MHz")
+        each.set_title(f"{RANGE_NAMES[rng]}, tt, iout0 {current * 1e6:.2f} µA at {HELD} V", fontsize=8)
+        each.set_xlabel("frequency (Hz)", fontsize=8)
+        each.set_ylabel("iout0 noise (pA/√Hz)", fontsize=8)
+        each.legend(fontsize=7)
+    save(plot, "datasheet_noise.png")
+
+
+def plot_psrr():
+    plot, axes = figure(1, 2, 3.0)
+    for rng in tables.RANGES:
+        each = axes[0, rng]
+        for corner in CORNERS:
+            folder = DATA / "psrr" / corner
+            current = smallsignal.read_currents(folder / f"psrr_currents_{rng}.txt")[0]
+            frequency, response = smallsignal.read_response(folder / f"psrr_response_{rng}.txt")
+            each.loglog(frequency, np.abs(response) * 1e6, color=COLOURS[corner], linewidth=1,
+                        label=f"{corner}, {current * 1e6:.2f} µA")
+        each.set_title(f"{RANGE_NAMES[rng]}, trimmed, iout0 at {HELD} V", fontsize=8)
+        each.set_xlabel("frequency of the ripple on vdd (Hz)", fontsize=8)
+        each.set_ylabel("iout0 change per volt (µA/V)", fontsize=8)
+        each.legend(fontsize=7, loc="upper left")
+    save(plot, "datasheet_psrr.png")
+
+
 def plot_layout():
     done = subprocess.run([sys.executable, str(ROOT / "layout" / "plot.py"), "--output", str(DOC / "atigm_core_layout.png")],
                           cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -248,7 +312,7 @@ def plot_layout():
 
 
 PLOTS = {"gm_code": plot_gm_code, "gm_temp": plot_gm_temp, "loop_gain": plot_loop_gain, "startup": plot_startup,
-         "wake": plot_wake, "sink": plot_sink, "layout": plot_layout}
+         "wake": plot_wake, "sink": plot_sink, "noise": plot_noise, "psrr": plot_psrr, "layout": plot_layout}
 
 
 def plot_step(only):

@@ -144,3 +144,41 @@ def test_plot_without_the_model_run_fails(generator, tmp_path):
     shutil.rmtree(tmp_path / "data" / "model" / "ff")
     assert generator.plot_step(["gm_code", "gm_temp"]) == ["gm_temp"]
     assert not (tmp_path / "doc" / "datasheet_gm_temp.png").exists()
+
+
+def write_small_signal_runs(data):
+    """noise at tt and psrr at three corners, as the benches write them: 1/f plus white noise, and a
+    supply change that rises from 0.1 uA/V at 10 kHz."""
+    frequency = 10 ** np.linspace(1, 8, 141)
+    density = np.sqrt((5e-12) ** 2 + 1e-20 / frequency)
+    response = 1e-7 * (1 + 1j * frequency / 1e4)
+    for bench, corners in (("noise", ["tt"]), ("psrr", ["tt", "ss", "ff"])):
+        for corner in corners:
+            folder = data / bench / corner
+            folder.mkdir(parents=True)
+            for rng in (0, 1):
+                (folder / f"{bench}_currents_{rng}.txt").write_text(
+                    " ".join(f"0 {(1 + 2 * rng) * 7e-6:.6e}" for _ in range(4)) + "\n")
+                if bench == "noise":
+                    rows = [f"{f:.10e} {d:.10e}" for f, d in zip(frequency, density)]
+                    (folder / f"noise_spectrum_{rng}.txt").write_text("\n".join(rows) + "\n")
+                else:
+                    rows = [f"{f:.10e} {r.real:.10e} {r.imag:.10e}" for f, r in zip(frequency, response)]
+                    (folder / f"psrr_response_{rng}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_noise_and_supply_plots_are_drawn_small(generator, tmp_path):
+    write_small_signal_runs(tmp_path / "data")
+    assert generator.plot_step(["noise", "psrr"]) == []
+    for name in ("datasheet_noise.png", "datasheet_psrr.png"):
+        size = (tmp_path / "doc" / name).stat().st_size
+        assert 0 < size < 80_000
+
+
+def test_supply_plot_without_a_corner_fails(generator, tmp_path):
+    write_small_signal_runs(tmp_path / "data")
+    shutil.rmtree(tmp_path / "data" / "psrr" / "ss")
+    (tmp_path / "data" / "noise" / "tt" / "noise_spectrum_1.txt").write_text("10 1e-12\n100 garbled\n")
+    assert generator.plot_step(["noise", "psrr"]) == ["noise", "psrr"]
+    assert not (tmp_path / "doc" / "datasheet_psrr.png").exists()
+    assert not (tmp_path / "doc" / "datasheet_noise.png").exists()

@@ -89,7 +89,7 @@ def test_command_bench_error_is_quieted(monkeypatch, tmp_path, capsys):
     assert (tmp_path / "trim.failed").read_text().startswith("instance with no nodes")
 
 
-@pytest.mark.parametrize("script", ["trim", "drift", "supply"])
+@pytest.mark.parametrize("script", ["trim", "drift", "supply", "noise", "psrr", "match"])
 def test_bench_script_outside_signoff_fails_quietly(fails_quietly, script):
     environment = {key: value for key, value in os.environ.items() if key not in SIGNOFF}
     environment.update(OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
