@@ -13,13 +13,16 @@ HELD = 0.9
 RANGES = {0: "low", 1: "high"}
 SPOTS = {"1khz": 1e3, "100khz": 1e5, "1mhz": 1e6}
 BAND = (1e3, 10e6)
+# ngspice's own total over the band, which the integral of the spectrum must match
+AGREE = 0.02
 
 
 def measure(setup):
     deck = Deck(setup, held=HELD)
     currents = {rng: setup.folder / f"noise_currents_{rng}.txt" for rng in RANGES}
     spectra = {rng: setup.folder / f"noise_spectrum_{rng}.txt" for rng in RANGES}
-    for path in (*currents.values(), *spectra.values()):
+    totals = {rng: setup.folder / f"noise_total_{rng}.txt" for rng in RANGES}
+    for path in (*currents.values(), *spectra.values(), *totals.values()):
         path.unlink(missing_ok=True)
 
     for rng in RANGES:
@@ -30,7 +33,9 @@ def measure(setup):
         # sense0 is iout0's current across 1 Ohm, so its noise voltage reads as A/rtHz
         deck.control += ["op", f"wrdata {currents[rng]} v(sense0) v(sense1) v(sense2) v(sense3)",
                          "noise v(sense0) vdd dec 20 10 100e6", "setplot previous",
-                         f"wrdata {spectra[rng]} onoise_spectrum", "setplot $search"]
+                         f"wrdata {spectra[rng]} onoise_spectrum",
+                         f"noise v(sense0) vdd dec 20 {BAND[0]:g} {BAND[1]:g}", f"wrdata {totals[rng]} onoise_total",
+                         "setplot $search"]
     deck.run()
 
     rows = deck.rows()
@@ -40,6 +45,9 @@ def measure(setup):
         current = smallsignal.read_currents(currents[rng])[0]
         frequency, density = smallsignal.read_spectrum(spectra[rng])
         total = smallsignal.integrated(frequency, density, *BAND)
+        own = smallsignal.read_total(totals[rng])
+        if abs(total - own) > AGREE * own:
+            raise ValueError(f"range {rng}: {total:.4g} A rms from the spectrum, where ngspice's own total is {own:.4g} A")
         figures += [(f"code_{name}", trim.code), (f"iout_{name}_ua", current * 1e6)]
         figures += [(f"noise_{spot}_{name}_pa", smallsignal.spot(frequency, density, at) * 1e12)
                     for spot, at in SPOTS.items()]

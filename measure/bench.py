@@ -26,6 +26,8 @@ SEARCH, READ = 0, 1
 PROCEDURE = "matched"
 PIN_OHMS = 1e3
 SOURCE_OHMS = 1.0
+# a noise run with a save list runs only if both its outputs are named in it
+NOISE_OUTPUTS = ["onoise_spectrum", "onoise_total"]
 # A binary search over 33 intervals ends within six codes.
 BINARY_STEPS = 6
 
@@ -99,8 +101,7 @@ class Deck:
         self.probe = locate(Netlist(self.circuit))
         saved = ["v(tg)", "i(vtd)", "i(vload)", *self.probe.columns]
         if held is not None:
-            # a noise run with a save list keeps only the spectra named in it
-            saved += [f"v(sense{index})" for index in range(4)] + ["onoise_spectrum"]
+            saved += [f"v(sense{index})" for index in range(4)] + NOISE_OUTPUTS
         self.control = ["set num_threads=1", "set appendwrite", "set numdgt=15", "save " + " ".join(saved),
                         "setplot new", "set search = $curplot"]
 

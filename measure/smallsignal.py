@@ -37,6 +37,14 @@ def read_spectrum(path):
     return frequency, density
 
 
+def read_total(path):
+    """The one value of a file that holds onoise_total of a noise run."""
+    (_, values), = wrdata.vectors(path, count=1)
+    if len(values) != 1 or values[0] <= 0:
+        raise SmallSignalError(f"{path}: {list(values)} where one positive total was expected")
+    return float(values[0])
+
+
 def read_response(path):
     """Frequency and complex response of a file that holds one complex vector of an ac run."""
     (frequency, response), = wrdata.vectors(path, complex_values=True, count=1)

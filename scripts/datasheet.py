@@ -103,7 +103,7 @@ def pool(folder, corner):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if done.returncode != 0:
         raise RuntimeError(f"measure.matching exited with {done.returncode}: {done.stderr.strip()[-300:]}")
-    (folder / "matching.out").write_text("$ " + " ".join(command[1:]) + "\n" + done.stdout)
+    (folder / "matching.out").write_text("$ python3 " + " ".join(command[1:]) + "\n" + done.stdout)
     print("\n".join("  " + line for line in done.stdout.splitlines()))
 
 

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from measure import smallsignal
-from measure.bench import Deck
+from measure.bench import NOISE_OUTPUTS, Deck
 
 from conftest import run_deck
 
@@ -37,7 +37,7 @@ def test_held_output_reads_sink_current_noise_and_supply_change(tmp_path):
     deck.write_text("\n".join([
         "* held outputs on resistors", ".param vdd=1.8", *lines,
         "rsink iout0 0 1k", "rsource iout1 vdd 10k", "rpark2 iout2 0 1meg", "rpark3 iout3 0 1meg",
-        ".control", "set num_threads=1", "save v(sense0) v(sense1) onoise_spectrum",
+        ".control", "set num_threads=1", "save v(sense0) v(sense1) " + " ".join(NOISE_OUTPUTS),
         "op", "wrdata op.txt v(sense0) v(sense1)",
         "ac dec 1 1e3 1e4", "wrdata ac.txt v(sense1)",
         "noise v(sense0) vdd dec 1 1e3 1e4", "setplot previous", "wrdata noise.txt onoise_spectrum",

@@ -143,3 +143,13 @@ def test_deviations_from_the_mean_in_both_orders():
 def test_bad_currents_fail(currents):
     with pytest.raises(SmallSignalError):
         smallsignal.deviations_pct(currents)
+
+
+def test_total_of_one_value(wrdata_file):
+    assert smallsignal.read_total(wrdata_file("total.txt", [2.7e-7], [2.7e-7])) == pytest.approx(2.7e-7)
+
+
+@pytest.mark.parametrize("rows", [([1e-7, 2e-7], [1e-7, 2e-7]), ([0.0], [0.0])])
+def test_bad_total_fails(wrdata_file, rows):
+    with pytest.raises(SmallSignalError):
+        smallsignal.read_total(wrdata_file("total.txt", *rows))

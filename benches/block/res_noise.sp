@@ -16,9 +16,10 @@ set num_threads=1
 op
 let ohms = v(a) / 1u
 alter rplain resistance = $&ohms
+* 4kT/R at 27 C; other corners' temperatures scale it by sqrt(T / 300.15 K)
 let kt = 1.380649e-23 * (273.15 + 27)
 let expected = sqrt(4 * kt * ohms)
-echo "poly_ohms = $&ohms expected = $&expected"
+echo "poly_ohms = $&ohms expected_27c = $&expected"
 
 * 10 kHz, the third point
 noise v(a) vin dec 2 1e3 1e6
@@ -30,6 +31,7 @@ noise v(b) vin dec 2 1e3 1e6
 setplot noise3
 let plain = onoise_spectrum[2]
 let plain_ratio = plain / op1.expected
-echo "plain_noise = $&plain ratio = $&plain_ratio"
+let poly_over_plain = noise1.poly / plain
+echo "plain_noise = $&plain ratio = $&plain_ratio poly_over_plain = $&poly_over_plain"
 .endc
 .end
