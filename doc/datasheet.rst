@@ -336,6 +336,192 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
 Runs D, S16 and M, and the curves, were made by ``make datasheet`` at commit 770a8dd, whose circuit
 is that of run CI. Run SW was made on the same circuit, at commits ae4cfa2 (ss) and 33d66e5 (tt).
 
+Noise, supply rejection and matching
+------------------------------------
+
+These figures describe what the bias does to the stages it feeds. They are characteristics, not
+limits of the specification, and no CI row checks them. Each run trims the part at 27 C with the
+tester's procedure (the same search as the trim bench), then holds iout0 at 0.9 V through a 0 V
+source in place of its load and reads that source's current. The core is extracted, the other cells
+are schematics.
+
+Output noise
+~~~~~~~~~~~~
+
+A 1 Ω current-controlled voltage source on the holding source's current is the output of an
+ngspice noise run, so its noise voltage reads directly as iout0's current noise in A/√Hz. The
+density falls about as 1/√f up to some 10 kHz, which is the transistors' flicker noise, and more
+slowly above that. The integrated figure is the rms current from 1 kHz to 10 MHz, taken from the
+density as a power law between the points of the sweep (20 a decade), and given relative to the
+output current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - iout0 noise, tt, trimmed
+     - 100 µS range
+     - 200 µS range
+     - Source
+   * - Output current
+     - 6.94 µA (code 16)
+     - 23.19 µA (code 17)
+     - run N
+   * - Noise density at 1 kHz
+     - 30.9 pA/√Hz
+     - 82.5 pA/√Hz
+     - run N
+   * - Noise density at 100 kHz
+     - 6.96 pA/√Hz
+     - 15.8 pA/√Hz
+     - run N
+   * - Noise density at 1 MHz
+     - 4.40 pA/√Hz
+     - 9.41 pA/√Hz
+     - run N
+   * - Integrated, 1 kHz to 10 MHz
+     - 11.6 nA rms, 0.167 % (1668 ppm)
+     - 24.3 nA rms, 0.105 % (1049 ppm)
+     - run N
+
+The kit's res_high_po model makes thermal noise only. A .noise run on one segment of R_B gives
+exactly 4kT/R, as a plain resistor of the same value does (benches/block/res_noise.sp at tt), and
+the model has no flicker term, so any 1/f noise of the poly itself is not in these figures.
+
+.. figure:: datasheet_noise.png
+
+   Current noise density of iout0 at 0.9 V, tt, each range at its trimmed code (run N).
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+An ac source of 1 V on the IP's vdd drives the run, while the loads' supply, en, rng and the trim
+pins stay quiet. The table gives iout0's change per volt of ripple, in µA/V and relative to its
+current. The low-frequency value is checked in the same run against a 10 mV step on vdd, which must
+agree within 5 %. Up to about 10 kHz the loop holds the current, at 0.35 to 1.4 %/V. Above that
+the change rises, and at 1 MHz a ripple of 10 mV moves the current by 0.11 to 0.31 %. Where a
+stage's gain must not follow the supply, ripple above about 10 kHz should be kept off vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 20 20 22
+
+   * - Corner
+     - Range
+     - iout0
+     - 10 kHz
+     - 1 MHz
+     - 100 MHz
+   * - tt
+     - 100 µS
+     - 6.94 µA
+     - 0.061 µA/V, 0.88 %/V
+     - 1.75 µA/V, 25.2 %/V
+     - 2.92 µA/V, 42.1 %/V
+   * - tt
+     - 200 µS
+     - 23.19 µA
+     - 0.109 µA/V, 0.47 %/V
+     - 3.08 µA/V, 13.3 %/V
+     - 8.81 µA/V, 38.0 %/V
+   * - ss
+     - 100 µS
+     - 5.88 µA
+     - 0.080 µA/V, 1.37 %/V
+     - 1.84 µA/V, 31.2 %/V
+     - 3.23 µA/V, 54.9 %/V
+   * - ss
+     - 200 µS
+     - 18.29 µA
+     - 0.132 µA/V, 0.72 %/V
+     - 3.09 µA/V, 16.9 %/V
+     - 9.17 µA/V, 50.1 %/V
+   * - ff
+     - 100 µS
+     - 8.09 µA
+     - 0.051 µA/V, 0.63 %/V
+     - 1.76 µA/V, 21.7 %/V
+     - 2.66 µA/V, 32.9 %/V
+   * - ff
+     - 200 µS
+     - 26.94 µA
+     - 0.094 µA/V, 0.35 %/V
+     - 3.06 µA/V, 11.4 %/V
+     - 7.98 µA/V, 29.6 %/V
+
+Each corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -40 C, ff
+1.98 V and 85 C). The run's own trim kept codes 16 and 17 at tt, 23 at ss and 8 at ff. All figures
+are from run P.
+
+.. figure:: datasheet_psrr.png
+
+   Change of iout0 per volt of ripple on vdd at tt, ss and ff, each range at its trimmed code
+   (run P).
+
+The ripple reaches the current through the sink gates (nbo). A block deck on the schematic at tt
+(benches/block/psrr_nodes.sp, 200 µS range, code 16) gives 5 mV on nbo per volt on vdd at 1 MHz
+and 25 mV/V at 100 MHz, which the sinks' gm turns into 1.76 and 8.39 µA/V. Near 1 MHz the loop no
+longer holds pg to vdd (pg moves by 6.4 mV per volt against vdd), so the PMOS copy that feeds nbo
+passes part of the ripple on. Above a few MHz the ripple also couples onto nbo through capacitance:
+20 pF added from nbo to vss in a scratch copy of the
+deck cut the 100 MHz figure from 8.39 to 1.00 µA/V but the 1 MHz figure only from 1.76 to
+1.40 µA/V. The schematic gives less than the extracted core at 1 MHz (1.76 against 3.08 µA/V at
+tt), so the core's wiring capacitance adds to the mid-band coupling.
+
+Output matching
+~~~~~~~~~~~~~~~
+
+Each output is a separate sink, so the four currents differ by the sinks' own mismatch. All four
+outputs are held at 0.9 V, and each sample gives the four currents' deviations from their own mean.
+The pooled sigma counts three degrees of freedom in each sample, so it is one output's own sigma.
+Two outputs differ by √2 times that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Outputs against their mean, tt, trimmed, 30 samples
+     - 100 µS range
+     - 200 µS range
+     - Source
+   * - Sigma of one output
+     - 0.86 %
+     - 0.66 %
+     - run MC
+   * - Largest deviation seen
+     - 2.34 %
+     - 1.78 %
+     - run MC
+   * - Mean output current over the samples
+     - 6.62 to 7.59 µA (codes 13 to 19)
+     - 22.0 to 24.1 µA (codes 14 to 18)
+     - run MC
+
+The four sinks share nbo and vcs, so the bias generator's own mismatch moves all four together
+and only the sinks' mismatch is left in the spread. Most of it is that of the bottom devices, which
+run at a gm/ID of about 18 so that the outputs work down to 0.4 V.
+
+.. list-table:: Runs of this section
+   :header-rows: 1
+   :widths: 10 60 30
+
+   * - Run
+     - Command
+     - View
+   * - N
+     - ``signoff sim signoff/atigm.toml noise --corner tt -j 1``
+     - extracted
+   * - P
+     - ``signoff sim signoff/atigm.toml psrr --corner CORNER -j 1`` for tt, ss and ff
+     - extracted
+   * - MC
+     - ``signoff sim signoff/atigm.toml match --corner tt -j 1 --samples 30``, pooled by
+       ``python3 -m measure.matching FOLDER --samples 30``
+     - extracted, 30 mismatch samples (seeds 1 to 30)
+
+Runs N, P and MC were made by ``scripts/datasheet.py run --bench noise --bench psrr --bench match``
+at commit 84593ea, whose circuit is that of run CI.
+
 Power-down
 ----------
 
