@@ -330,16 +330,18 @@ Saturation margins at the three corners
 
 Each figure is the worst vds - vdsat in mV, with the point where it falls (range, code, supply),
 over both ranges, the supplies 1.62 and 1.98 V, and the codes of the margins deck (3, 7, 11, 12,
-16, 19, 20, 23, 26 and 31) that bracket the codes the trim picked at that corner over its 30
-mismatch samples on the extracted core: 15 to 21 at tt, 21 to 27 at ss and 6 to 12 at ff
-(``signoff sim signoff/atigm.toml trim --corner CORNER``). The column "ss at 1.45 V" adds that
-supply, the plan's headroom point. The triode halves of the self-cascodes (xmnb, xmpb, xmsb) and
-the start-up devices are below vdsat by design or off, and are left out.
+16, 19, 20, 23, 26 and 31) that bracket the codes the trim picked over its 30 mismatch samples on
+the extracted core: 12 to 20 at tt, 19 to 26 at ss and 3 to 11 at ff (``signoff sim
+signoff/atigm.toml trim --corner CORNER --samples 30 --at vdd=1.8``, run on the circuit with the
+bias branches at I_ref/2). The column "ss at 1.45 V" adds that supply, the plan's headroom point.
+The triode halves of the self-cascodes (xmnb, xmpb and xmsb, and the upper devices xmnbb, xmpbb
+and xmsbb that the deck does not list) and the start-up devices are below vdsat by design or off,
+and are left out.
 
-Commands, on the schematic with the sizes of this version:
+The table is for the bias branches at I_ref/4. Commands, on the schematic:
 ``python3 scripts/block.py benches/block/margins.sp CORNER`` for CORNER tt, ss and ff, then
-``python3 -m measure.margins --skip xcasbias.xmnb,xcasbias.xmpb,xcasbias.xmsb,xcore.xstartup.xmip,xcore.xstartup.xmic --vdd-min 1.6 build/block/margins_tt/run.log:12-23 build/block/margins_ss/run.log:20-31 build/block/margins_ff/run.log:3-16``,
-and once more on the ss run with codes 20 to 31 and no --vdd-min for the 1.45 V column.
+``python3 -m measure.margins --skip xcasbias.xmnb,xcasbias.xmpb,xcasbias.xmsb,xcore.xstartup.xmip,xcore.xstartup.xmic --vdd-min 1.6 build/block/margins_tt/run.log:12-20 build/block/margins_ss/run.log:19-26 build/block/margins_ff/run.log:3-11``,
+and once more on ``build/block/margins_ss/run.log:19-26`` without --vdd-min for the 1.45 V column.
 
 .. list-table::
    :header-rows: 1
@@ -350,120 +352,124 @@ and once more on the ss run with codes 20 to 31 and no --vdd-min for the 1.45 V 
      - ss at 1.45 V
      - ff
    * - M1
-     - 51 (r0, 12, 1.62 V)
-     - 51 (r0, 20, 1.62 V)
-     - 49 (r0, 20, 1.45 V)
-     - 50 (r0, 3, 1.62 V)
+     - 54 (r0, 12, 1.62 V)
+     - 52 (r0, 19, 1.62 V)
+     - 51 (r0, 19, 1.45 V)
+     - 55 (r0, 3, 1.62 V)
    * - M1c
-     - 317 (r1, 23, 1.98 V)
-     - 436 (r1, 31, 1.98 V)
-     - 436 (r1, 31, 1.98 V)
-     - 204 (r1, 16, 1.98 V)
+     - 327 (r1, 20, 1.98 V)
+     - 449 (r1, 26, 1.98 V)
+     - 449 (r1, 26, 1.98 V)
+     - 223 (r1, 11, 1.98 V)
    * - M2 (unit a)
-     - 88 (r0, 12, 1.62 V)
-     - 78 (r0, 20, 1.62 V)
-     - 75 (r0, 20, 1.45 V)
-     - 98 (r0, 3, 1.62 V)
+     - 91 (r0, 12, 1.62 V)
+     - 79 (r0, 19, 1.62 V)
+     - 77 (r0, 19, 1.45 V)
+     - 103 (r0, 3, 1.62 V)
    * - M2c (unit a)
-     - 428 (r1, 23, 1.62 V)
-     - 372 (r1, 31, 1.62 V)
-     - 206 (r1, 31, 1.45 V)
-     - 449 (r1, 16, 1.62 V)
+     - 463 (r1, 20, 1.62 V)
+     - 419 (r1, 26, 1.62 V)
+     - 252 (r1, 26, 1.45 V)
+     - 512 (r1, 11, 1.62 V)
    * - MP1
-     - 63 (r0, 12, 1.62 V)
-     - 59 (r0, 20, 1.62 V)
-     - 57 (r0, 20, 1.45 V)
-     - 65 (r0, 3, 1.62 V)
-   * - MP1c
-     - 409 (r1, 23, 1.62 V)
-     - 485 (r1, 31, 1.62 V)
-     - 318 (r1, 31, 1.45 V)
-     - 306 (r1, 16, 1.62 V)
-   * - MP2
      - 60 (r0, 12, 1.62 V)
-     - 58 (r0, 20, 1.62 V)
-     - 57 (r0, 20, 1.45 V)
-     - 59 (r0, 3, 1.62 V)
+     - 53 (r0, 19, 1.62 V)
+     - 51 (r0, 19, 1.45 V)
+     - 66 (r0, 3, 1.62 V)
+   * - MP1c
+     - 444 (r1, 20, 1.62 V)
+     - 537 (r1, 26, 1.62 V)
+     - 369 (r1, 26, 1.45 V)
+     - 360 (r1, 11, 1.62 V)
+   * - MP2
+     - 57 (r0, 12, 1.62 V)
+     - 52 (r0, 19, 1.62 V)
+     - 51 (r0, 19, 1.45 V)
+     - 61 (r0, 3, 1.62 V)
    * - MP2c
-     - 281 (r1, 23, 1.98 V)
-     - 532 (r1, 31, 1.98 V)
-     - 532 (r1, 31, 1.98 V)
-     - 49 (r1, 16, 1.98 V)
+     - 290 (r1, 20, 1.98 V)
+     - 547 (r1, 26, 1.98 V)
+     - 547 (r1, 26, 1.98 V)
+     - 56 (r1, 11, 1.98 V)
    * - xmnt (vcn diode)
-     - 574 (r0, 12, 1.62 V)
-     - 639 (r0, 20, 1.62 V)
-     - 638 (r0, 20, 1.45 V)
-     - 522 (r0, 3, 1.62 V)
+     - 577 (r0, 12, 1.62 V)
+     - 641 (r0, 19, 1.62 V)
+     - 641 (r0, 19, 1.45 V)
+     - 525 (r0, 3, 1.62 V)
    * - xmnp (vcp sink)
-     - 460 (r1, 23, 1.62 V)
-     - 402 (r1, 31, 1.62 V)
-     - 234 (r1, 31, 1.45 V)
-     - 481 (r1, 16, 1.62 V)
+     - 505 (r1, 20, 1.62 V)
+     - 466 (r1, 26, 1.62 V)
+     - 297 (r1, 26, 1.45 V)
+     - 546 (r1, 11, 1.62 V)
    * - xmpn (vcn source)
-     - 287 (r1, 23, 1.62 V)
-     - 392 (r1, 31, 1.62 V)
-     - 226 (r1, 31, 1.45 V)
-     - 152 (r1, 16, 1.62 V)
+     - 325 (r1, 20, 1.62 V)
+     - 446 (r1, 26, 1.62 V)
+     - 279 (r1, 26, 1.45 V)
+     - 221 (r1, 11, 1.62 V)
    * - xmpt (vcp diode)
-     - 434 (r0, 12, 1.62 V)
-     - 652 (r0, 20, 1.62 V)
-     - 651 (r0, 20, 1.45 V)
-     - 242 (r0, 3, 1.62 V)
+     - 431 (r0, 12, 1.62 V)
+     - 646 (r0, 19, 1.62 V)
+     - 645 (r0, 19, 1.45 V)
+     - 241 (r0, 3, 1.62 V)
    * - xmps (vcs source)
-     - 478 (r1, 23, 1.62 V)
-     - 531 (r1, 31, 1.62 V)
-     - 363 (r1, 31, 1.45 V)
-     - 402 (r1, 16, 1.62 V)
+     - 501 (r1, 20, 1.62 V)
+     - 566 (r1, 26, 1.62 V)
+     - 397 (r1, 26, 1.45 V)
+     - 446 (r1, 11, 1.62 V)
    * - xmst (vcs diode)
-     - 551 (r0, 12, 1.62 V)
-     - 620 (r0, 20, 1.62 V)
-     - 620 (r0, 20, 1.45 V)
-     - 494 (r0, 3, 1.62 V)
+     - 554 (r0, 12, 1.62 V)
+     - 622 (r0, 19, 1.62 V)
+     - 621 (r0, 19, 1.45 V)
+     - 497 (r0, 3, 1.62 V)
    * - xmpo (nbo source)
-     - 64 (r0, 12, 1.62 V)
-     - 60 (r0, 20, 1.62 V)
-     - 58 (r0, 20, 1.45 V)
-     - 65 (r0, 3, 1.62 V)
+     - 62 (r0, 12, 1.62 V)
+     - 55 (r0, 19, 1.62 V)
+     - 53 (r0, 19, 1.45 V)
+     - 67 (r0, 3, 1.62 V)
    * - xmpoc (nbo cascode)
-     - 517 (r1, 23, 1.62 V)
-     - 567 (r1, 31, 1.62 V)
-     - 399 (r1, 31, 1.45 V)
-     - 445 (r1, 16, 1.62 V)
+     - 546 (r1, 20, 1.62 V)
+     - 610 (r1, 26, 1.62 V)
+     - 442 (r1, 26, 1.45 V)
+     - 488 (r1, 11, 1.62 V)
    * - xmoc (nbo cascode)
-     - 367 (r1, 23, 1.98 V)
-     - 467 (r1, 31, 1.98 V)
-     - 467 (r1, 31, 1.98 V)
-     - 277 (r1, 16, 1.98 V)
+     - 371 (r1, 20, 1.98 V)
+     - 473 (r1, 26, 1.98 V)
+     - 473 (r1, 26, 1.98 V)
+     - 286 (r1, 11, 1.98 V)
    * - xmob (nbo diode)
-     - 50 (r0, 12, 1.62 V)
-     - 56 (r0, 20, 1.62 V)
-     - 55 (r0, 20, 1.45 V)
-     - 46 (r0, 3, 1.62 V)
-   * - sink bottom
      - 52 (r0, 12, 1.62 V)
-     - 57 (r0, 20, 1.62 V)
-     - 55 (r0, 20, 1.45 V)
-     - 49 (r0, 3, 1.62 V)
+     - 56 (r0, 19, 1.62 V)
+     - 55 (r0, 19, 1.45 V)
+     - 50 (r0, 3, 1.62 V)
+   * - sink bottom
+     - 55 (r0, 12, 1.62 V)
+     - 58 (r0, 19, 1.62 V)
+     - 56 (r0, 19, 1.45 V)
+     - 53 (r0, 3, 1.62 V)
    * - sink cascode
-     - 609 (r1, 23, 1.62 V)
-     - 509 (r1, 31, 1.62 V)
-     - 341 (r1, 31, 1.45 V)
-     - 677 (r1, 16, 1.62 V)
+     - 631 (r1, 20, 1.62 V)
+     - 541 (r1, 26, 1.62 V)
+     - 372 (r1, 26, 1.45 V)
+     - 720 (r1, 11, 1.62 V)
 
-Every loop and bias device keeps 46 mV or more at the codes the trim reaches, at every corner and
-supply of the specification. The smallest are the devices that run at the edge by design (M1,
-MP1, MP2, xmob and the sink bottom, all near 50 mV at their weakest code). Code 31 at ff is
-reached only by the loop-gain bench, never by a trimmed part: there, in the 200 uS range at 69 uA,
-MP1c keeps 13 mV, MP2c 6 mV and xmpn falls 136 mV below saturation (same command, ff run, codes
-31 to 31). The loop gain still meets its row at that point.
+Every loop and bias device keeps 50 mV or more at the codes the trim reaches, at every corner and
+supply of the specification and at ss, 1.45 V. The smallest are the devices that run at the edge
+by design: M1, MP1 and MP2 at 51 mV (ss, 1.45 V), xmob at 50 mV (ff, code 3) and the sink bottom
+at 53 mV. The same deck and windows on the bias branches at I_ref/2 gave figures within 9 mV of
+these, with a least of 46 mV (xmob, ff, code 3) and 49 mV for M1 at ss, 1.45 V.
 
-With the en pin the mismatch draws come in another order, and the trimmed codes over 30 samples
-span 12 to 20 at tt, 19 to 26 at ss and 3 to 11 at ff (``signoff sim signoff/atigm.toml trim
---corner CORNER --samples 30 --at vdd=1.8``). The same deck on the circuit with the power-down switches and the new
-start-up, read over those codes (``python3 -m measure.margins`` with the same --skip, less the old
-sense device, and --vdd-min 1.6 on ``margins_tt/run.log:12-20``, ``margins_ss/run.log:19-26`` and
-``margins_ff/run.log:3-11``), again keeps every device at 46 mV or more, the least being xmob at ff,
-code 3, 1.62 V.
+The branches went to I_ref/4 with every diode and copy at a quarter of the device it copies (a
+half for the sink units), so the densities stay those of the loop. The triode devices could not
+simply be halved. One device at half the width (xmnb w=1 l=4, xmpb w=1.3 l=1, xmsb w=0.75 l=1)
+moved vcn up and vcp up, so M1 gained 12 to 16 mV while MP1 and MP2 fell to 36 mV at ss, 1.45 V.
+A narrower xmpb (1.15 um) brought MP1 back only to 45 mV and took MP2c at ff down to 43 mV, and
+the same widths at twice the length left M1 at 42 mV and xmob at 27 mV. Each triode bottom is now
+two of its I_ref/2 device in series, which keeps the geometry and the drop per unit current of the
+device that set these margins.
+
+Code 31 at ff is reached only by the loop-gain bench, never by a trimmed part. There, in the 200 uS
+range at 68 uA, MP1c keeps 11 mV, MP2c 4 mV and xmpn falls 135 mV below saturation (same command,
+ff run, codes 31 to 31, --vdd-min 1.6).
 
 Start-up's settle check read the simulator's tolerance
 ------------------------------------------------------

@@ -29,7 +29,9 @@ INJECTION_MIN = 5e-6
 LEAK_FRACTION_MAX = 1e-3
 
 # chosen here
-BRANCH_SHARE = 0.5
+BRANCH_SHARE = 0.25
+# each triode bottom is two devices in series, each at the width of one device at twice the share
+TRIODE_STACK = 2
 SINK_BOTTOM_L = 2.0
 SINK_BOTTOM_GMID = 18.0
 SINK_CASCODE_L = 1.0
@@ -134,7 +136,7 @@ def report():
         print(f"  {corner}: mirror W = {PMOS_UNIT[0]:g}, L = {PMOS_UNIT[1]:g} at gm/ID {mirror:.1f} (|VGS| {vsg:.2f} V),"
               f" cascode W = {PMOS_CASCODE[0]:g}, L = {PMOS_CASCODE[1]:g} at gm/ID {cascode:.1f}")
 
-    print("\nBias branches at I_ref/2")
+    print(f"\nBias branches at I_ref/{1 / BRANCH_SHARE:g}")
     copy_width = PMOS_UNIT[0] * BRANCH_SHARE
     print(f"  PMOS copies pfet_01v8_lvt W = {copy_width:g}, L = {PMOS_UNIT[1]:g}; cascode of the nbo branch"
           f" W = {PMOS_CASCODE[0] * BRANCH_SHARE:g}, L = {PMOS_CASCODE[1]:g}")
@@ -149,10 +151,11 @@ def report():
     drop = saturation_estimate(ratio) + MARGIN + GUARD
     top = (M1_CASCODE[0] * BRANCH_SHARE, M1_CASCODE[1])
     top_density = ss_high / M1_CASCODE[0]
-    width, gate = triode_width("nfet_01v8", "ss", VCN_BOTTOM_L, top[1], top_density, drop, ss_high * BRANCH_SHARE)
-    print(f"  top W = {top[0]:g}, L = {top[1]:g} (M1c at half current)")
+    width, gate = triode_width("nfet_01v8", "ss", VCN_BOTTOM_L, top[1], top_density, drop,
+                               ss_high * BRANCH_SHARE * TRIODE_STACK)
+    print(f"  top W = {top[0]:g}, L = {top[1]:g} (M1c at its density)")
     print(f"  ss: VDS(M1) target {drop:.3f} V = 2/(gm/ID) {saturation_estimate(ratio):.3f} + {MARGIN} + {GUARD} V")
-    print(f"  bottom L = {VCN_BOTTOM_L:g}: W = {width:.2f} um, vcn about {gate:.2f} V")
+    print(f"  bottom {TRIODE_STACK} in series, L = {VCN_BOTTOM_L:g}: W = {width:.2f} um, vcn about {gate:.2f} V")
     for corner in ("tt", "ff"):
         density = current[corner][0] / M1_CASCODE[0]
         edge = saturation_estimate(GM_HIGH / current[corner][0])
@@ -164,10 +167,10 @@ def report():
     drop_p = saturation_estimate(ratio_p) + MARGIN + GUARD
     top_p = (PMOS_CASCODE[0] * BRANCH_SHARE, PMOS_CASCODE[1])
     width_p, gate_p = triode_width("pfet_01v8_lvt", "ss", VCP_BOTTOM_L, top_p[1], ss_high / PMOS_CASCODE[0],
-                                        drop_p, ss_high * BRANCH_SHARE)
-    print(f"  top W = {top_p[0]:g}, L = {top_p[1]:g} (MP1c at half current)")
+                                        drop_p, ss_high * BRANCH_SHARE * TRIODE_STACK)
+    print(f"  top W = {top_p[0]:g}, L = {top_p[1]:g} (MP1c at its density)")
     print(f"  ss: MP1 gm/ID {ratio_p:.1f}, VSD(MP1) target {drop_p:.3f} V")
-    print(f"  bottom L = {VCP_BOTTOM_L:g}: W = {width_p:.2f} um, vdd - vcp about {gate_p:.2f} V")
+    print(f"  bottom {TRIODE_STACK} in series, L = {VCP_BOTTOM_L:g}: W = {width_p:.2f} um, vdd - vcp about {gate_p:.2f} V")
     vgs_mp2 = vgs_at("pfet_01v8_lvt", "ss", PMOS_UNIT[1], lvt_density)
     print(f"  ss at {HEADROOM_VDD} V: pd = {HEADROOM_VDD - vgs_mp2:.2f} V, vcp about {HEADROOM_VDD - gate_p:.2f} V")
 
@@ -188,13 +191,14 @@ def report():
     target_s = bottom_edge + slack / 2
     print(f"  at {SINK_FLOOR} V: {slack * 1e3:.0f} mV above both edges, so VDS(bottom) target {target_s:.3f} V")
     nbo_ratio = (bottom_unit / SINK_BOTTOM_L) / (M1[0] / M1[1])
-    print(f"  nbo replica is one bottom and one cascode unit at I_ref/2, {nbo_ratio * 2:.1f} times the W/L of M1"
-          f" per unit current")
+    print(f"  nbo replica is {BRANCH_SHARE * 2:g} of a bottom and a cascode unit at I_ref/{1 / BRANCH_SHARE:g},"
+          f" {nbo_ratio * 2:.1f} times the W/L of M1 per unit current")
 
     print("\nvcs: diode copy of the sink cascode over a triode device on the same gate")
     width_s, gate_s = triode_width("nfet_01v8", "ss", VCS_BOTTOM_L, SINK_CASCODE_L, code31 / (2 * cascode_unit),
-                                        target_s, code31 * BRANCH_SHARE)
-    print(f"  top W = {cascode_unit}, L = {SINK_CASCODE_L:g}; bottom L = {VCS_BOTTOM_L:g}: W = {width_s:.2f} um,"
+                                        target_s, code31 * BRANCH_SHARE * TRIODE_STACK)
+    print(f"  top W = {cascode_unit * BRANCH_SHARE * 2:g}, L = {SINK_CASCODE_L:g}; bottom {TRIODE_STACK} in series,"
+          f" L = {VCS_BOTTOM_L:g}: W = {width_s:.2f} um,"
           f" vcs about {gate_s:.2f} V at ss, code 31")
 
     print("\nStart-up (pull-up from the L = 4 rows scaled to L = 20, gate drive capped at the table's 1.8 V)")

@@ -1,4 +1,4 @@
-* Atigm output sink, two units of the nbo replica, so I_ref for its I_ref/2
+* Atigm output sink, two units, each twice the nbo replica, so I_ref for its I_ref/4
 
 .subckt atigm_sink iout nbo vcs vss
 * bottom: gm/ID 18 at 22.6 uA (ss, code 31), edge about 0.11 V
