@@ -333,8 +333,10 @@ over both ranges, the supplies 1.62 and 1.98 V, and the codes of the margins dec
 16, 19, 20, 23, 26 and 31) that bracket the codes the trim picked over its 30 mismatch samples on
 the extracted core: 12 to 20 at tt, 19 to 26 at ss and 3 to 11 at ff (``signoff sim
 signoff/atigm.toml trim --corner CORNER --samples 30 --at vdd=1.8``, run on the circuit with the
-bias branches at I_ref/2). The column "ss at 1.45 V" adds that supply, the plan's headroom point.
-The triode halves of the self-cascodes (xmnb, xmpb and xmsb, and the upper devices xmnbb, xmpbb
+bias branches at I_ref/2). On the circuit of this table the tt run over 30 samples picked 12 to 18,
+and the nominal sample picked 23 at ss and 7 to 8 at ff (``signoff sim signoff/atigm.toml trim
+--corner CORNER``, with ``--samples 0`` at ss and ff). The column "ss at 1.45 V" adds that
+supply, the plan's headroom point. The triode halves of the self-cascodes (xmnb, xmpb and xmsb, and the upper devices xmnbb, xmpbb
 and xmsbb that the deck does not list) and the start-up devices are below vdsat by design or off,
 and are left out.
 
@@ -456,20 +458,22 @@ Every loop and bias device keeps 50 mV or more at the codes the trim reaches, at
 supply of the specification and at ss, 1.45 V. The smallest are the devices that run at the edge
 by design: M1, MP1 and MP2 at 51 mV (ss, 1.45 V), xmob at 50 mV (ff, code 3) and the sink bottom
 at 53 mV. The same deck and windows on the bias branches at I_ref/2 gave figures within 9 mV of
-these, with a least of 46 mV (xmob, ff, code 3) and 49 mV for M1 at ss, 1.45 V.
+these for every device below 120 mV (and within 17 mV for the rest), with a least of 46 mV (xmob,
+ff, code 3) and 49 mV for M1 at ss, 1.45 V.
 
 The branches went to I_ref/4 with every diode and copy at a quarter of the device it copies (a
 half for the sink units), so the densities stay those of the loop. The triode devices could not
 simply be halved. One device at half the width (xmnb w=1 l=4, xmpb w=1.3 l=1, xmsb w=0.75 l=1)
-moved vcn up and vcp up, so M1 gained 12 to 16 mV while MP1 and MP2 fell to 36 mV at ss, 1.45 V.
+moved vcn up and vcp up, so M1 gained 7 to 16 mV while MP1 and MP2 fell to 36 mV at ss, 1.45 V.
 A narrower xmpb (1.15 um) brought MP1 back only to 45 mV and took MP2c at ff down to 43 mV, and
-the same widths at twice the length left M1 at 42 mV and xmob at 27 mV. Each triode bottom is now
+the I_ref/2 widths at twice the length left M1 at 42 mV and xmob at 27 mV. Each triode bottom is now
 two of its I_ref/2 device in series, which keeps the geometry and the drop per unit current of the
 device that set these margins.
 
 Code 31 at ff is reached only by the loop-gain bench, never by a trimmed part. There, in the 200 uS
 range at 68 uA, MP1c keeps 11 mV, MP2c 4 mV and xmpn falls 135 mV below saturation (same command,
-ff run, codes 31 to 31, --vdd-min 1.6).
+ff run, codes 31 to 31, --vdd-min 1.6). The loop gain still meets its row there, with a peak of
+0.694 over both ranges at codes 0 and 31 (``signoff sim signoff/atigm.toml loopgain --corner ff``).
 
 Start-up's settle check read the simulator's tolerance
 ------------------------------------------------------

@@ -25,9 +25,9 @@ xmnnbo nbo enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 xmpn vcn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * a quarter of M1c, so it runs at the density of M1c
 xmnt vcn vcn sn vss sky130_fd_pr__nfet_01v8 w=3.75 l=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
-* Two of the I_ref/2 triode device in series, so each keeps the geometry and drop per unit
-* current that balanced M1 at code 16 against M2's cascode at code 31 (both about 75 mV at
-* 1.45 V). One device at w=1 l=4 put M1 12 to 16 mV higher, and at w=2 l=8 7 mV lower.
+* Two of the I_ref/2 triode device in series, so each keeps the geometry and the drop per unit
+* current that set M1's margin. One device at w=1 l=4 put M1 7 to 16 mV higher, and one at
+* w=2 l=8 5 to 8 mV lower.
 xmnb sm vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnbb sn vcn sm vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -37,7 +37,7 @@ xmnp vcp nb vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4 ad=1.0875 as=1.0875 pd=8.
 * a quarter of MP1c, at its density
 xmpt vcp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * Two of the I_ref/2 triode device in series, which leaves MP1 51 mV at ss, 1.45 V and MP2c
-* 56 mV at ff. One device at w=1.15 to 1.3, l=1 kept no width with both above 45 mV.
+* 56 mV at ff. One device at w=1.3 l=1 left MP1 36 mV, and at w=1.15 MP1 45 mV and MP2c 43 mV.
 xmpb sq vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xmpbb sp vcp sq vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
@@ -45,7 +45,8 @@ xmpbb sp vcp sq vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=1 ad=0.754 as=0.754 pd=5
 xmps vcs pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * half a sink cascode unit at a quarter of the sink's current
 xmst vcs vcs ss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* two of the I_ref/2 triode device in series, for 0.165 V on the sink bottom at ss, code 31
+* two of the I_ref/2 triode device in series: 0.171 V on the sink bottom at ss, code 31 with
+* the output at 0.32 V (0.165 V planned)
 xmsb sr vcs vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmsbb ss vcs sr vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
