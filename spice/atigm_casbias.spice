@@ -8,16 +8,20 @@
 * power-down: vcp to vdd, vcn, vcs and nbo to vss, so every branch and sink is off
 * Each leaks at most 5 pA into its node while running (ff, 85 C), against about 2 uA of branch
 * current in the 100 uS range.
-* vcp reaches vdd in 80 to 160 ns, vcn and nbo reach vss in 11 to 25 ns.
+* After en starts to fall, vcp comes within 18 mV of vdd in 79 to 198 ns, vcn and nbo within
+* 18 mV of vss in 15 to 35 and 29 to 62 ns (benches/block/sleep_nodes.sp, tt, ss, ff and
+* ff_rhigh_cold, schematic core).
 xmpvcp vcp enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnvcn vcn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Weak on purpose: vcs must fall after nbo, slowly, or the sinks' cascodes pull their sources to
 * -0.35 V and the outputs keep 50 to 100 nA for microseconds after en falls. At L = 8 vcs drops
-* once pg has turned the copy on it off, and the sink sources stay above -10 mV.
+* once pg has turned the copy on it off, and the sink sources fall at most to -147 mV
+* (ff_rhigh_cold, 100 uS range, same deck).
 xmnvcs vcs enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* cuts the outputs: below 1 % of their on-current 50 to 125 ns after en falls. Weak on purpose:
-* at w=1 l=0.5 nbo fell so fast during a 5 ns en pulse that the sinks' middle nodes kicked iout0
-* 40 % high at the enable's last edge (ff, -40 C, schematic view), and 5 % at this size.
+* cuts the outputs: below 1 % of their on-current 50 to 118 ns after en falls (sleep bench,
+* four corners). Weak on purpose: at w=1 l=0.5 nbo fell so fast during a 5 ns en pulse that the
+* sinks' middle nodes kicked iout0 40 % high at the enable's last edge (ff, -40 C, schematic
+* view), and 5 % at this size.
 xmnnbo nbo enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vcn, drain of M1 and M2
