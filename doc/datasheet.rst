@@ -29,8 +29,8 @@ Block diagram
          │   enable: Schmitt trigger on en makes enbuf and enb; pg to   │
          │         vdd and nb to vss when off                           │
          ├──────────────────────────────────────────────────────────────┤
-         │ atigm_casbias: vcn, vcp, vcs, nbo from copies on pg, pulled  │
-         │         to vdd (vcp) and vss (the others) when off           │
+         │ atigm_casbias: vcn, vcp, vcs, nbo from copies on pg, each    │
+         │         at I_ref/4, pulled to vdd (vcp) and vss when off     │
          │ atigm_c1: MIM capacitor, 10.8 pF, from pg to vdd             │
          └──────┬───────────────────────────────────────────────────────┘
                 nbo, vcs ──► 4 × atigm_sink ──► iout0 .. iout3
@@ -187,7 +187,7 @@ table.
      - extracted, run CI
    * - Headroom of the loop and bias devices
      - vds - vdsat at the codes the trim reaches, every corner, 1.62 and 1.98 V
-     - 46 mV or more
+     - 50 mV or more
      -
      - schematic, margins deck (Design notes, "Saturation margins at the three corners")
    * - Start-up time
@@ -337,10 +337,8 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
        datasheet``
      - extracted
 
-Runs D, S16 and M, and the curves, were made by ``make datasheet`` at commit 770a8dd, whose circuit
-is that of run CI. Run SW was made on the same circuit, at commits ae4cfa2 (ss) and 33d66e5 (tt).
-Run G was made by ``scripts/datasheet.py --bench gain`` (the run step of ``make datasheet`` for the
-gain bench) at commit f50542a, on the same circuit.
+Runs D, S16, M and G, and the curves, were made by the run and plot steps of ``make datasheet``
+(``scripts/datasheet.py``) at commit c20c440, whose circuit is that of run CI. Run SW was made on the same circuit, at commits ae4cfa2 (ss) and 33d66e5 (tt).
 
 Uses
 ----
@@ -376,7 +374,7 @@ with its length set from the kit's sheet resistance for 1/gm:
    * - 100 µS
      - 10 kΩ, 175 µm long
      - 9.985 kΩ
-     - 16, 23, 8
+     - 16, 23, 7
    * - 200 µS
      - 5 kΩ, 86.86 µm long
      - 4.993 kΩ
@@ -403,49 +401,49 @@ that at tt, and the temperature columns give the deviation of largest magnitude 
      - Over temperature, ff
    * - Trimmed
      - 100 µS
-     - 1.089
-     - +12.65 %
-     - -11.94 %
-     - +0.94 %
-     - +0.45 %
-     - +1.46 %
+     - 1.093
+     - +12.89 %
+     - -13.16 %
+     - +1.06 %
+     - +0.55 %
+     - +1.59 %
    * - Trimmed
      - 200 µS
-     - 1.050
-     - +11.92 %
-     - -14.07 %
-     - +2.66 %
-     - +2.34 %
-     - +2.94 %
+     - 1.053
+     - +12.08 %
+     - -14.21 %
+     - +2.75 %
+     - +2.46 %
+     - +2.99 %
    * - Code 16
      - 100 µS
-     - 1.089
-     - +0.47 %
-     - -1.90 %
-     - +0.94 %
-     - +0.61 %
-     - +1.64 %
+     - 1.093
+     - +0.70 %
+     - -2.13 %
+     - +1.06 %
+     - +0.49 %
+     - +1.71 %
    * - Code 16
      - 200 µS
-     - 1.034
-     - +1.75 %
-     - -2.91 %
-     - +2.59 %
-     - +1.87 %
-     - +3.24 %
+     - 1.037
+     - +1.93 %
+     - -3.07 %
+     - +2.68 %
+     - +1.99 %
+     - +3.29 %
 
 The gain is highest at -40 C, except at ss in the 100 µS range, where the curve is flat to 0.6 %
-and highest at 85 C. At code 16 the gain stays within ±2 % over process in the 100 µS range, but
-reaches -2.91 % at ff in the 200 µS range. The ratio R_L/R_B does not cancel everything, because
+and highest at 85 C. At code 16 the gain moves by +0.70 % and -2.13 % over process in the 100 µS
+range and by +1.93 % and -3.07 % in the 200 µS range, against about ±12 % after the trim. The ratio R_L/R_B does not cancel everything, because
 gm·R_B itself rises with R_B as the loop runs at a lower inversion level (the model's power p).
-Taken with M1's own gm, gm·R_L at code 16 is 0.992 at tt, +1.5 % at ss and -2.5 % at ff in
+Taken with M1's own gm, gm·R_L at code 16 is 0.993 at tt, +1.6 % at ss and -2.5 % at ff in
 the 100 µS range, and 0.985, +2.0 % and -2.8 % in the 200 µS range (run G, gm_rl_code16_low and
 gm_rl_code16_high).
 
 The stage's gain lies above gm·R_L taken with M1's gm. Its PMOS copy and its amplifier work at
 higher drain-source voltages than the diodes they copy, so each carries more current than the
-device it copies. The amplifier's gm is above M1's by 7.8 to 11.5 % in the 100 µS range and by
-4.1 to 5.8 % in the 200 µS range, over tt, ss and ff and both uses (run G, the gm_copy figures).
+device it copies. The amplifier's gm is above M1's by 8.3 to 11.5 % in the 100 µS range and by
+4.5 to 5.9 % in the 200 µS range, over tt, ss and ff and both uses (run G, the gm_copy figures).
 This error adds to the trimmed gm's. Where the absolute gm matters, the copy that biases
 the LNA's input device should run at M1's current density and at a drain voltage near its diode's,
 for example through a cascoded mirror.
@@ -484,29 +482,35 @@ output current.
      - 200 µS range
      - Source
    * - Output current
-     - 6.94 µA (code 16)
-     - 23.19 µA (code 17)
+     - 6.98 µA (code 16)
+     - 23.33 µA (code 17)
      - run N
    * - Noise density at 1 kHz
-     - 30.9 pA/√Hz
-     - 82.5 pA/√Hz
+     - 38.2 pA/√Hz
+     - 99.5 pA/√Hz
      - run N
    * - Noise density at 100 kHz
-     - 6.96 pA/√Hz
-     - 15.8 pA/√Hz
+     - 8.32 pA/√Hz
+     - 18.5 pA/√Hz
      - run N
    * - Noise density at 1 MHz
-     - 4.40 pA/√Hz
-     - 9.41 pA/√Hz
+     - 5.44 pA/√Hz
+     - 11.3 pA/√Hz
      - run N
    * - Integrated, 1 kHz to 10 MHz
-     - 11.6 nA rms, 0.167 % (1668 ppm)
-     - 24.3 nA rms, 0.105 % (1049 ppm)
+     - 12.8 nA rms, 0.183 % (1833 ppm)
+     - 28.9 nA rms, 0.124 % (1240 ppm)
      - run N
 
 The kit's res_high_po model makes thermal noise only. A .noise run on one segment of R_B gives
 exactly 4kT/R, as a plain resistor of the same value does (benches/block/res_noise.sp at tt), and
 the model has no flicker term, so any 1/f noise of the poly itself is not in these figures.
+
+The bias generator's branches run at a quarter of the unit current, and the sinks copy the nbo
+diode four times, so the diode's own noise reaches the outputs with a gain of four. With the
+branches at half the unit current and a gain of two (run N at commit 84593ea) the density at 1 kHz
+was 30.9 and 82.5 pA/√Hz and the integrated noise 1668 and 1049 ppm. The quarter current costs
+21 to 24 % in density at 1 kHz and 10 to 18 % in integrated noise, for 24 µA less supply current.
 
 .. figure:: datasheet_noise.png
 
@@ -518,8 +522,8 @@ Supply rejection
 An ac source of 1 V on the IP's vdd drives the run, while the loads' supply, en, rng and the trim
 pins stay quiet. The table gives iout0's change per volt of ripple, in µA/V and relative to its
 current. The low-frequency value is checked in the same run against a 10 mV step on vdd, which must
-agree within 5 %. Up to about 10 kHz the loop holds the current, at 0.35 to 1.4 %/V. Above that
-the change rises, and at 1 MHz a ripple of 10 mV moves the current by 0.11 to 0.31 %. Where a
+agree within 5 %. Up to about 10 kHz the loop holds the current, at 0.35 to 1.5 %/V. Above that
+the change rises, and at 1 MHz a ripple of 10 mV moves the current by 0.12 to 0.31 %. Where a
 stage's gain must not follow the supply, ripple above about 10 kHz should be kept off vdd.
 
 .. list-table::
@@ -534,43 +538,43 @@ stage's gain must not follow the supply, ripple above about 10 kHz should be kep
      - 100 MHz
    * - tt
      - 100 µS
-     - 6.94 µA
-     - 0.061 µA/V, 0.88 %/V
-     - 1.75 µA/V, 25.2 %/V
-     - 2.92 µA/V, 42.1 %/V
+     - 6.98 µA
+     - 0.064 µA/V, 0.91 %/V
+     - 1.76 µA/V, 25.2 %/V
+     - 1.57 µA/V, 22.5 %/V
    * - tt
      - 200 µS
-     - 23.19 µA
-     - 0.109 µA/V, 0.47 %/V
-     - 3.08 µA/V, 13.3 %/V
-     - 8.81 µA/V, 38.0 %/V
+     - 23.33 µA
+     - 0.116 µA/V, 0.50 %/V
+     - 3.14 µA/V, 13.5 %/V
+     - 4.66 µA/V, 20.0 %/V
    * - ss
      - 100 µS
-     - 5.88 µA
-     - 0.080 µA/V, 1.37 %/V
-     - 1.84 µA/V, 31.2 %/V
-     - 3.23 µA/V, 54.9 %/V
+     - 5.95 µA
+     - 0.089 µA/V, 1.50 %/V
+     - 1.86 µA/V, 31.2 %/V
+     - 1.74 µA/V, 29.2 %/V
    * - ss
      - 200 µS
-     - 18.29 µA
-     - 0.132 µA/V, 0.72 %/V
-     - 3.09 µA/V, 16.9 %/V
-     - 9.17 µA/V, 50.1 %/V
+     - 18.48 µA
+     - 0.152 µA/V, 0.82 %/V
+     - 3.18 µA/V, 17.2 %/V
+     - 4.85 µA/V, 26.2 %/V
    * - ff
      - 100 µS
-     - 8.09 µA
-     - 0.051 µA/V, 0.63 %/V
-     - 1.76 µA/V, 21.7 %/V
-     - 2.66 µA/V, 32.9 %/V
+     - 7.94 µA
+     - 0.051 µA/V, 0.65 %/V
+     - 1.75 µA/V, 22.0 %/V
+     - 1.40 µA/V, 17.6 %/V
    * - ff
      - 200 µS
-     - 26.94 µA
+     - 27.00 µA
      - 0.094 µA/V, 0.35 %/V
-     - 3.06 µA/V, 11.4 %/V
-     - 7.98 µA/V, 29.6 %/V
+     - 3.12 µA/V, 11.5 %/V
+     - 4.22 µA/V, 15.6 %/V
 
 Each corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -40 C, ff
-1.98 V and 85 C). The run's own trim kept codes 16 and 17 at tt, 23 at ss and 8 at ff. All figures
+1.98 V and 85 C). The run's own trim kept codes 16 and 17 at tt, 23 at ss, and 7 and 8 at ff. All figures
 are from run P.
 
 .. figure:: datasheet_psrr.png
@@ -579,14 +583,15 @@ are from run P.
    (run P).
 
 The ripple reaches the current through the sink gates (nbo). A block deck on the schematic at tt
-(benches/block/psrr_nodes.sp, 200 µS range, code 16) gives 5 mV on nbo per volt on vdd at 1 MHz
-and 25 mV/V at 100 MHz, which the sinks' gm turns into 1.76 and 8.39 µA/V. Near 1 MHz the loop no
-longer holds pg to vdd (pg moves by 6.4 mV per volt against vdd), so the PMOS copy that feeds nbo
-passes part of the ripple on. Above a few MHz the ripple also couples onto nbo through capacitance:
-20 pF added from nbo to vss in a scratch copy of the
-deck cut the 100 MHz figure from 8.39 to 1.00 µA/V but the 1 MHz figure only from 1.76 to
-1.40 µA/V. The schematic gives less than the extracted core at 1 MHz (1.76 against 3.08 µA/V at
-tt), so the core's wiring capacitance adds to the mid-band coupling.
+(``python3 scripts/block.py benches/block/psrr_nodes.sp tt``, 200 µS range, code 16) gives 5.0 mV
+on nbo per volt on vdd at 1 MHz and 13.4 mV/V at 100 MHz, which the sinks' gm turns into 1.79 and
+4.42 µA/V. Near 1 MHz the loop no longer holds pg to vdd (pg moves by 6.5 mV per volt against
+vdd), so the PMOS copy that feeds nbo passes part of the ripple on. Above a few MHz the ripple also
+couples onto nbo through capacitance. With the bias branches at half the unit current, where the
+PMOS copy on nbo was twice as wide, the same deck gave 25 mV/V at 100 MHz, and 20 pF added from
+nbo to vss in a scratch copy of it cut the 100 MHz figure from 8.39 to 1.00 µA/V but the 1 MHz
+figure only from 1.76 to 1.40 µA/V. The schematic gives less than the extracted core at 1 MHz
+(1.79 against 3.14 µA/V at tt), so the core's wiring capacitance adds to the mid-band coupling.
 
 Output matching
 ~~~~~~~~~~~~~~~
@@ -605,16 +610,16 @@ Two outputs differ by √2 times that.
      - 200 µS range
      - Source
    * - Sigma of one output
-     - 0.86 %
-     - 0.66 %
+     - 0.93 %
+     - 0.71 %
      - run MC
    * - Largest deviation seen
-     - 2.34 %
-     - 1.78 %
+     - 2.47 %
+     - 1.91 %
      - run MC
    * - Mean output current over the samples
-     - 6.62 to 7.59 µA (codes 13 to 19)
-     - 22.0 to 24.1 µA (codes 14 to 18)
+     - 6.53 to 7.69 µA (codes 12 to 18)
+     - 21.9 to 24.8 µA (codes 14 to 18)
      - run MC
 
 The four sinks share nbo and vcs, so the bias generator's own mismatch moves all four together
@@ -640,7 +645,7 @@ run at a gm/ID of about 18 so that the outputs work down to 0.4 V.
      - extracted, 30 mismatch samples (seeds 1 to 30)
 
 Runs N, P and MC were made by ``scripts/datasheet.py run --bench noise --bench psrr --bench match``
-at commit 84593ea, whose circuit is that of run CI.
+at commit c20c440, whose circuit is that of run CI.
 
 Power-down
 ----------

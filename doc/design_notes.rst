@@ -837,3 +837,71 @@ overshoots by 108 % at tt, 392 % at ff and 41 % at ff_rhigh_cold when en returns
 listed against rewake_overshoot. rewake_us still holds with it, and the design was not changed to
 make it fail that row. The same slip on pg's pull-up met both rows with the runt too (at most
 2.49 us and 4.1 %, tt and ff_rhigh_cold), so it is not listed.
+
+The gain bench's load was sized from the wrong sheet resistance
+----------------------------------------------------------------
+
+The gain bench's R_L (res_high_po, 5.73 um wide) was first sized from the 317.4 ohm/sq of the
+kit's reference model and read 10.22 kohm at tt, 2.2 % high. The header that signoff sim includes
+takes the kit's continuous models, where the body is 325 ohm/sq with a 58.8 ohm head. R_L is now
+sized from those (175 um for 10 kohm, 86.86 um for 5 kohm) and reads 9.985 and 4.993 kohm at tt
+(``signoff sim signoff/atigm.toml gain --corner tt``, figures rl_low_kohm and rl_high_kohm). The
+bench's first run also stopped because 27 C, the reference of every temperature spread, was not a
+point of the 5 C sweep. The sweep now holds 27 C as well.
+
+A noise run with a save list wrote nothing
+------------------------------------------
+
+The noise bench saves only the nodes it reads, as every bench does. With a save list that leaves
+out ngspice's own noise vectors, the noise analysis was skipped with "no data saved for Noise
+analysis", so the bench had no spectrum to read. Both onoise_spectrum and onoise_total are now in
+the save list, and the bench checks its own 1 kHz to 10 MHz integral against ngspice's
+onoise_total (within 2 %, it agrees within 0.02 %).
+
+Code 16 leaves a few percent of process in a resistively loaded stage
+---------------------------------------------------------------------
+
+At code 16 the gain of a stage loaded by res_high_po follows R_L/R_B, but gm·R_B itself rises
+with R_B, because the loop runs at a lower inversion level when R_B is higher (the model's power
+p). With M1's own gm, gm·R_L at code 16 moved +1.6 and -2.5 % (100 uS range) and +2.0 and -2.8 %
+(200 uS range) from tt to ss and ff, where the design review of the drawn core expected about
+±2 %. The stage's own gain moves by -3.07 % at ff in the 200 uS range and by +3.29 % over
+temperature there, just over the 3 % that the same review read (run G, bias branches at I_ref/4;
+-2.91 and +3.24 % at I_ref/2). Nothing was changed, since these
+are characteristics. The datasheet's Uses section gives the figures (run G).
+
+The stage built as a user would build it also carries more gm than M1: its PMOS copy and its
+amplifier sit at higher drain-source voltages than the diodes they copy, so each carries more
+current (4.5 to 11.5 % in gm over tt, ss and ff, run G, gm_copy figures). A stage that needs the
+absolute gm should copy M1's current density and drain voltage, for example through a cascoded
+mirror, and the datasheet says so.
+
+Supply rejection above 10 kHz
+-----------------------------
+
+Up to about 10 kHz the loop holds iout0 to 0.35 to 1.5 %/V of ripple on vdd, but at 1 MHz a volt
+of ripple moves it by 11.5 to 31 % and at 100 MHz by 16 to 29 % (run P of the datasheet, extracted
+core, bias branches at I_ref/4). The ripple reaches the outputs through nbo. The block deck
+``python3 scripts/block.py benches/block/psrr_nodes.sp tt`` (schematic, 200 uS range, code 16)
+reads 5.0 mV on nbo per volt on vdd at 1 MHz and 13.4 mV/V at 100 MHz. Near 1 MHz the loop no
+longer holds pg to vdd, and the PMOS copy that feeds nbo passes part of the ripple on. Above a few
+MHz the ripple also couples onto nbo through capacitance, which was not broken down by device. With
+the branches at I_ref/2 the same deck read 25 mV/V at 100 MHz and run P up to 55 %/V there, so the
+narrower copy on nbo halved the high-frequency figure. A scratch copy of the deck at I_ref/2 with
+20 pF from nbo to vss cut the 100 MHz figure from 8.39 to 1.00 uA/V and the 1 MHz figure only from
+1.76 to 1.40 uA/V. The extracted core gives more than the schematic at 1 MHz (3.14 against 1.79
+uA/V at tt, 200 uS range), so the core's wiring adds to the coupling. A filter or a capacitor on
+nbo and vcs would have to be weighed against sleep_us and wake_us, because nbo's pull-down is weak
+on purpose. No limit covers supply rejection, and the circuit was not changed for it. The datasheet
+gives the figures and advises keeping ripple above 10 kHz off vdd.
+
+The quarter-current bias raised the output noise
+------------------------------------------------
+
+The sinks copy the nbo diode four times since the branches run at I_ref/4, where they copied it
+twice before, so the diode's own noise reaches each output with twice the gain. Run N of the
+datasheet (``signoff sim signoff/atigm.toml noise --corner tt``) read 30.9 and 82.5 pA/rtHz at
+1 kHz with the branches at I_ref/2 and 38.2 and 99.5 pA/rtHz now, and 1668 and 1049 ppm against
+1833 and 1240 ppm integrated from 1 kHz to 10 MHz. We keep the quarter current, which saves 24 uA
+of supply current, and the datasheet gives both figures. A user who needs less noise can filter
+the output copy in the stage it biases.

@@ -194,9 +194,19 @@ step". "Pending" means the item stands in ``signoff/pending``.
      - After the absolute trim a stage whose gain is gm·R_L with a res_high_po load carries R_L's
        process spread, while at code 16 its gain follows R_L/R_B.
      - serious
-     - Not built yet. The gain bench and the datasheet's Uses section belong to the next step of
-       the work, the uses and characteristics.
-     - Open, in that later step.
+     - The gain bench (benches/gain.py) builds the stage as a user would: iout0 mirrored by a PMOS
+       pair into a copy of M1, a second copy of M1 on the same gate loaded by res_high_po of 1/gm.
+       It trims at 27 C with the tester's procedure and sweeps -40 to 85 C at the trimmed code and
+       at code 16, both ranges. After the trim the gain follows R_L, +12.9 % at ss and -14.2 % at ff
+       against tt. At code 16 it moves by +0.70 and -2.13 % (100 µS) and +1.93 and -3.07 % (200
+       µS), a little more than the ±2 % the finding read, because gm·R_B itself rises with R_B.
+       Over temperature it moves at most 3.29 % (ff, 200 µS, code 16). The datasheet's Uses
+       section gives both uses with these figures and advises a cascoded copy where the absolute gm
+       matters, because the user's simple mirror adds 4.5 to 11.5 % of gm (design notes, "Code 16
+       leaves a few percent of process in a resistively loaded stage").
+     - Run G of the datasheet (``signoff sim signoff/atigm.toml gain --corner CORNER`` for tt, ss
+       and ff, by ``make datasheet`` at commit c20c440). A characteristic, not a row, so CI does
+       not run it; tests/test_gain.py tests its arithmetic.
    * - P3
      - A 1 µA power-down limit would not catch the start-up's pull-up left on.
      - serious

@@ -41,8 +41,9 @@ from block runs at each corner, stands for the IP in system simulations.
        │   enable: Schmitt trigger on en makes enbuf and enb; pg's pull-up │
        │         on enbuf, nb's pull-down and the start-up's hold on enb   │
        ├───────────────────────────────────────────────────────────────────┤
-       │ atigm_casbias (schematic): vcn, vcp, vcs, nbo from copies on pg;  │
-       │         power-down switches pull vcp to vdd, vcn, vcs, nbo to vss │
+       │ atigm_casbias (schematic): vcn, vcp, vcs, nbo from copies on pg,  │
+       │         each branch at I_ref/4; power-down switches pull vcp to   │
+       │         vdd, vcn, vcs, nbo to vss                                 │
        │ atigm_c1 (schematic): cap_mim_m3_1, 10.8 pF, from pg to vdd       │
        └──────┬────────────────────────────────────────────────────────────┘
               nbo, vcs ──► 4 × atigm_sink (schematic) ──► iout0 .. iout3
@@ -224,6 +225,36 @@ The fitted p is 0.121 in the 100 µS range and 0.138 in the 200 µS range, and t
 at code 16 and 27 C) is 0.924 and 0.830. The sinks' current is within ±1.1 %. The running supply
 current is within -1.08 to +0.91 % and the power-down current within -1.01 to +0.21 % (same run).
 
+## Uses and characteristics
+
+Atigm can bias a stage in two ways. After the 27 C trim gm is absolute, which an inductively
+degenerated LNA's input match needs, but a stage whose gain is gm·R_L with a res_high_po load then
+carries R_L's process spread. Left at code 16, gm follows 1/R_B, and the same stage's gain follows
+R_L/R_B, the ratio of two resistors of the same poly. The gain bench (benches/gain.py) builds such
+a stage from iout0 through a PMOS mirror and a copy of M1, loaded by res_high_po of 1/gm, and the
+datasheet's Uses section gives both uses. The figures below are characteristics, not rows of the
+specification, so CI does not run their benches. They come from `make datasheet` at commit c20c440
+(extracted core, nominal sample unless stated, each corner at its own supply), whose circuit is
+that of the CI run.
+
+| Characteristic | 100 µS range | 200 µS range | Run |
+|---|---|---|---|
+| Stage gain after the trim, ss and ff against tt at 27 C | +12.9 %, -13.2 % | +12.1 %, -14.2 % | `signoff sim signoff/atigm.toml gain --corner CORNER` (tt, ss, ff) |
+| Stage gain at code 16, ss and ff against tt at 27 C | +0.70 %, -2.13 % | +1.93 %, -3.07 % | same |
+| Stage gain over -40 to 85 C, worst corner, either use | 1.71 % (ff, code 16) | 3.29 % (ff, code 16) | same |
+| iout0 noise at 1 kHz, 100 kHz, 1 MHz (tt, trimmed) | 38.2, 8.32, 5.44 pA/√Hz | 99.5, 18.5, 11.3 pA/√Hz | `signoff sim signoff/atigm.toml noise --corner tt` |
+| iout0 noise from 1 kHz to 10 MHz, relative to iout0 | 0.183 % | 0.124 % | same |
+| iout0 change per volt on vdd at 10 kHz, 1 MHz, 100 MHz (worst of tt, ss, ff) | 1.50, 31.2, 29.2 %/V | 0.82, 17.2, 26.2 %/V | `signoff sim signoff/atigm.toml psrr --corner CORNER` (tt, ss, ff) |
+| Sigma of one output against the four outputs' mean (tt, 30 samples) | 0.93 % | 0.71 % | `signoff sim signoff/atigm.toml match --corner tt --samples 30`, pooled by `python3 -m measure.matching` |
+
+The kit's res_high_po makes exactly 4kT/R of thermal noise in ngspice and has no flicker term
+(benches/block/res_noise.sp at tt, ss and ff through scripts/block.py), so the noise figures leave
+out any 1/f noise of the poly. Supply rejection is poor above 10 kHz, where the loop no longer
+holds pg to vdd and ripple couples onto the sinks' gates (design notes, "Supply rejection above
+10 kHz"). The bias generator's four branches run at a quarter of the unit current, which brought
+the quiescent current in the 200 µS range from 91.9 µA to 68.2 µA at tt and raised the output
+noise by 10 to 24 % (design notes, "The quarter-current bias raised the output noise").
+
 ## Results
 
 The extracted column is the worst figure over the corners that each row names, from `signoff run
@@ -341,7 +372,7 @@ make layout        # the core's GDS into build/layout/
 make layout-png    # the plan view in doc/
 make crossings     # short benches at the crossings, outside CI
 make supply-sweep  # lowest supply at which start-up, trim and the sinks hold, outside CI
-make datasheet     # the datasheet's plots in doc/ from signoff sim runs at tt, ss and ff, outside CI
+make datasheet     # the datasheet's runs (the characteristic benches among them, 30 samples for match) and its plots in doc/, outside CI
 ```
 
 `.ci/run` installs what is missing and calls `make test`. The whole CI run took 1123 s (18.7 min)
@@ -371,7 +402,7 @@ extracted one.
 | layout/ | the core's layout script, the Magic device generator call and the plan-view plot |
 | scripts/ | gm/ID tables (gmid.py), loop and C1 sizing (size_loop.py), bias sizing (size_bias.py), trim array (rtrim.py), block runs with or without mismatch seeds (block.py), crossings and supply sweep (crossings.py), tester check (trim_check.py) |
 | sizing/ | gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt, made by scripts/gmid.py |
-| benches/ | ngspice decks, the command benches trim, drift, supply, loopgain, model, wake, sleep, rewake and leak, and block decks in benches/block/ (the enable buffer's thresholds among them) |
+| benches/ | ngspice decks, the command benches trim, drift, supply, loopgain, model, wake, sleep, rewake and leak, the characteristic benches gain, noise, psrr and match (no row uses them), and block decks in benches/block/ (the enable buffer's thresholds, the poly resistor's noise and the ripple on the bias nodes among them) |
 | measure/ | the measurements that turn simulation output into figures, and the tester model |
 | tests/ | pytest tests of the measurements, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | signoff's configurations, the locked limits and the pending list |
