@@ -15,7 +15,7 @@ GM_LOW = 100e-6
 M1 = (15.0, 4.0)
 M1_CASCODE = (15.0, 1.0)
 PMOS_UNIT = (40.0, 2.0)
-PMOS_CASCODE = (40.0, 2.0)
+PMOS_CASCODE = (200.0, 2.0)
 
 # budgets
 MARGIN = 0.05
