@@ -281,8 +281,8 @@ table.
    * - Model against the transistors (model_gm)
      - tt, every code at 27 C and codes 0, 4, 10, 22, 28 and 31 from -40 to 85 C, both ranges,
        136 points
-     - -0.63 % to +0.61 % (worst in the 200 µS range, code 0 at 85 C). Fitted and compared at ss
-       and ff as well: -0.68 % to +0.67 % and -0.58 % to +0.78 %
+     - -0.64 % to +0.62 % (worst in the 200 µS range, code 0 at 85 C). Fitted and compared at ss
+       and ff as well: -0.69 % to +0.67 % and -0.59 % to +0.79 %
      - ±2 % at tt
      - model against extracted, run M
 
@@ -800,7 +800,7 @@ R_B16 and unit current are operating-point values of the instance (``@n1[gm]``, 
 ``@n1[rb16]``, ``@n1[iref]``, and ``@n1[iloop]`` and ``@n1[idd]``). It turns on above 1.3 V, the
 lowest supply of the supply sweep. It draws the IP's vdd current, outputs excluded: while running,
 each range's k times the loop current plus a part quadratic in temperature, and in power-down a
-floor plus a leakage activated with temperature. The floor (54 pA at tt, run M) is ngspice's gmin
+floor plus a leakage activated with temperature. The floor (74 pA at tt, run M) is ngspice's gmin
 across the off junctions, which the transistors show below about 0 C. The model draws nothing at
 tst, tg or td, and it does not model start-up, wake, the loop's dynamics or mismatch. It is
 continuous-time only.
@@ -820,22 +820,22 @@ operating point. The fit at tt (run M):
      - 100 µS range
      - 200 µS range
    * - f0 (gm·R_B at code 16, 27 C)
-     - 0.924
+     - 0.925
      - 0.830
    * - a1, a2 (per C, per C²)
-     - -1.48e-4, 7.20e-7
-     - -3.54e-4, 9.94e-7
+     - -1.45e-4, 7.30e-7
+     - -3.55e-4, 9.97e-7
    * - p
-     - 0.121
-     - 0.138
+     - 0.122
+     - 0.139
 
 The unit's heads are 72.8 Ω and its body 56.6 Ω/µm at 27 C, and the switches 755 Ω·µm (9.6 Ω for a
 string A switch), with first-order coefficients of 1.0e-4, 5.0e-4 and 3.1e-3 per C. The whole set,
 at each corner, is in the model bench's run folder (model_params.txt). The model's gm is within
--0.63 % to +0.61 % of the transistors at tt and its sink current within ±1.1 %. Against the
-transistors it is best at 27 C (within ±0.22 % at every code) and worst at codes 0 and 31 at the
+-0.64 % to +0.62 % of the transistors at tt and its sink current within ±1.1 %. Against the
+transistors it is best at 27 C (within -0.14 to +0.23 % at every code) and worst at codes 0 and 31 at the
 ends of the temperature range, where p changes a little with temperature. Its supply current is
-within -1.08 to +0.91 % of the transistors while running and within -1.01 to +0.21 % in power-down, at codes 8 and
+within -1.03 to +0.79 % of the transistors while running and within -0.93 to +0.48 % in power-down, at codes 8 and
 24 at 27 C and at -15 and 60 C, which the fit did not use (run M at tt; no row judges these).
 
 Curves

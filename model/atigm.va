@@ -21,68 +21,68 @@ module atigm(vdd, vss, en, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, 
     // resistor unit: heads (ohm) and body (ohm/um) at 27 C, and their temperature coefficients
     parameter real head = 72.758 from (0:inf);
     parameter real head_tc1 = 0.0001005;
-    parameter real head_tc2 = 2.7688e-7;
+    parameter real head_tc2 = 2.7688e-07;
     parameter real body = 56.642 from (0:inf);
     parameter real body_tc1 = 0.00050465;
-    parameter real body_tc2 = 1.1808e-6;
+    parameter real body_tc2 = 1.1808e-06;
 
     // switch on-resistance times width (ohm um) at 27 C
     parameter real ron = 755.25 from (0:inf);
     parameter real ron_tc1 = 0.0030805;
-    parameter real ron_tc2 = -2.7418e-6;
+    parameter real ron_tc2 = -2.7418e-06;
 
     // loop term f = gm R_B of each range
-    parameter real f0_low = 0.9239 from (0:inf);
-    parameter real a1_low = -0.00014812;
-    parameter real a2_low = 7.1977e-7;
-    parameter real p_low = 0.12098;
-    parameter real f0_high = 0.82976 from (0:inf);
-    parameter real a1_high = -0.0003537;
-    parameter real a2_high = 9.9354e-7;
-    parameter real p_high = 0.13821;
+    parameter real f0_low = 0.92509 from (0:inf);
+    parameter real a1_low = -0.00014508;
+    parameter real a2_low = 7.303e-07;
+    parameter real p_low = 0.12192;
+    parameter real f0_high = 0.83006 from (0:inf);
+    parameter real a1_high = -0.00035483;
+    parameter real a2_high = 9.9664e-07;
+    parameter real p_high = 0.13929;
 
     // sink current over gm of each range (V), whose power of R_B/R_B16 drifts with temperature and bends
-    parameter real v0_low = 0.069931 from (0:inf);
-    parameter real b1_low = 0.0030738;
-    parameter real b2_low = 1.3859e-6;
-    parameter real q_low = -0.42546;
-    parameter real qt_low = -0.00046925;
-    parameter real q2_low = 0.17721;
-    parameter real v0_high = 0.11387 from (0:inf);
-    parameter real b1_high = 0.0039311;
-    parameter real b2_high = 2.5596e-6;
-    parameter real q_high = -0.85211;
-    parameter real qt_high = -0.0021772;
-    parameter real q2_high = 0.36577;
+    parameter real v0_low = 0.070227 from (0:inf);
+    parameter real b1_low = 0.0030476;
+    parameter real b2_low = 1.3068e-06;
+    parameter real q_low = -0.42729;
+    parameter real qt_low = -0.0004872;
+    parameter real q2_low = 0.17828;
+    parameter real v0_high = 0.11453 from (0:inf);
+    parameter real b1_high = 0.0039185;
+    parameter real b2_high = 2.534e-06;
+    parameter real q_high = -0.85312;
+    parameter real qt_high = -0.0021865;
+    parameter real q2_high = 0.36358;
 
     // loop current (M1's drain current) over gm of each range (V), shaped like the sinks' current
-    parameter real w0_low = 0.069288 from (0:inf);
-    parameter real d1_low = 0.0030889;
-    parameter real d2_low = 1.3621e-06;
-    parameter real r_low = -0.42961;
-    parameter real rt_low = -0.00046938;
-    parameter real r2_low = 0.17774;
-    parameter real w0_high = 0.11322 from (0:inf);
-    parameter real d1_high = 0.0039452;
-    parameter real d2_high = 2.56e-06;
-    parameter real r_high = -0.85655;
-    parameter real rt_high = -0.0021735;
-    parameter real r2_high = 0.36548;
+    parameter real w0_low = 0.069148 from (0:inf);
+    parameter real d1_low = 0.0030774;
+    parameter real d2_low = 1.3244e-06;
+    parameter real r_low = -0.43091;
+    parameter real rt_low = -0.00048452;
+    parameter real r2_low = 0.17919;
+    parameter real w0_high = 0.11316 from (0:inf);
+    parameter real d1_high = 0.0039449;
+    parameter real d2_high = 2.5612e-06;
+    parameter real r_high = -0.85836;
+    parameter real rt_high = -0.0021811;
+    parameter real r2_high = 0.36464;
 
     // running supply current of each range, outputs excluded: k times the loop current plus a fixed part
-    parameter real k_low = 4.0843 from (0:inf);
-    parameter real i0_low = 1.0374e-06 from [0:inf);
-    parameter real e1_low = -0.0023615;
-    parameter real e2_low = 5.1164e-06;
-    parameter real k_high = 4.0173 from (0:inf);
-    parameter real i0_high = 1.8894e-06 from [0:inf);
-    parameter real e1_high = -0.0022353;
-    parameter real e2_high = 1.175e-06;
+    parameter real k_low = 3.0188 from (0:inf);
+    parameter real i0_low = 1.0536e-06 from [0:inf);
+    parameter real e1_low = -0.0010167;
+    parameter real e2_low = 4.445e-06;
+    parameter real k_high = 2.9924 from (0:inf);
+    parameter real i0_high = 1.3958e-06 from [0:inf);
+    parameter real e1_high = -0.0008911;
+    parameter real e2_high = 2.3569e-06;
 
     // power-down supply current: a floor, and a leakage at 27 C activated with temperature (K)
-    parameter real ioff_floor = 5.4165e-11 from [0:inf);
-    parameter real ioff = 9.5349e-11 from [0:inf);
-    parameter real ioff_activation = 7279.6 from [0:inf);
+    parameter real ioff_floor = 7.4196e-11 from [0:inf);
+    parameter real ioff = 8.0732e-11 from [0:inf);
+    parameter real ioff_activation = 7294.3 from [0:inf);
 
     // pin threshold width, lowest supply of the supply sweep, sink knee
     parameter real v_edge = 0.05 from (0:inf);

@@ -219,11 +219,14 @@ compares the model with the transistors at codes 8 and 24 at 27 C and at -15 and
 (idd_model_error_pct and idd_off_model_error_pct, which no row judges). The bench took about 57 (from the times of its run folder's files) s
 on the extracted core in the CI run.
 
-At tt on the extracted core the model is within -0.63 to +0.61 % of the transistors, worst at codes
-0 and 31 at the ends of the temperature range (`signoff sim signoff/atigm.toml model --corner tt`).
-The fitted p is 0.121 in the 100 µS range and 0.138 in the 200 µS range, and the fitted f0 (gm·R_B
-at code 16 and 27 C) is 0.924 and 0.830. The sinks' current is within ±1.1 %. The running supply
-current is within -1.08 to +0.91 % and the power-down current within -1.01 to +0.21 % (same run).
+At tt on the extracted core the model is within -0.64 to +0.62 % of the transistors, worst at codes
+0 and 31 at the ends of the temperature range (`signoff sim signoff/atigm.toml model --corner tt`,
+run by `make datasheet` at commit c20c440). The fitted p is 0.122 in the 100 µS range and 0.139 in
+the 200 µS range, and the fitted f0 (gm·R_B at code 16 and 27 C) is 0.925 and 0.830. The sinks'
+current is within ±1.1 %. The running supply current is within -1.03 to +0.79 % and the
+power-down current within -0.93 to +0.48 % (same run). The model's parameter defaults in
+model/atigm.va are that fit, copied from the run's model_params.txt; with the bias branches at
+I_ref/4 the supply current's k fell from 4.08 and 4.02 to 3.02 and 2.99 times the loop current.
 
 ## Uses and characteristics
 
