@@ -156,8 +156,9 @@ table.
      - extracted, runs T and TS
    * - Trim code
      - 27 C, 1.8 V, by the trim procedure below
-     - 16 (100 µS) and 17 (200 µS) at tt, 23 at ss and 8 at ff in both ranges (nominal sample).
-       Over 30 mismatch samples 12 to 20 at tt, 19 to 26 at ss and 3 to 11 at ff
+     - 16 (100 µS) and 17 (200 µS) at tt, 23 at ss in both ranges, and 7 (100 µS) and 8 (200 µS)
+       at ff (nominal sample).
+       Over 30 mismatch samples 12 to 18 at tt, 19 to 25 at ss and 3 to 10 at ff
      - 2 to 29 (nominal sample)
      - extracted, runs D and TS
    * - gm drift after the 27 C trim
@@ -338,7 +339,8 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
      - extracted
 
 Runs D, S16, M and G, and the curves, were made by the run and plot steps of ``make datasheet``
-(``scripts/datasheet.py``) at commit c20c440, whose circuit is that of run CI. Run SW was made on the same circuit, at commits ae4cfa2 (ss) and 33d66e5 (tt).
+(``scripts/datasheet.py``) at commit c20c440, whose circuit is that of run CI, and run TS at commit
+ac867af, on the same circuit. Run SW was made on the same circuit, at commits ae4cfa2 (ss) and 33d66e5 (tt).
 
 Uses
 ----
@@ -355,8 +357,8 @@ Left at code 16, Atigm's gm is f0/R_B (see Model), so the same stage has a gain 
 R_L and R_B are the same poly, so their process spread cancels, and the gain follows the ratio of
 two resistors. This is the use for a stage whose gain is set by a resistive load, such as a mixer
 or a baseband amplifier. Nothing is trimmed, so the loop's own mismatch stays in the gain. Over
-the 30 mismatch samples of run TS at tt the trim kept codes 12 to 20, so that mismatch moves gm by
-up to about four trim steps (7 %) either way from code 16.
+the 30 mismatch samples of run TS at tt the trim kept codes 12 to 18, so that mismatch moves gm by
+up to four trim steps (about 7 %) from code 16.
 
 We measure both uses with the gain bench, which builds the stage as a user would. iout0 feeds a
 diode-connected PMOS (the load every bench puts on an output), and a 1:1 PMOS copy mirrors its
