@@ -333,9 +333,8 @@ over both ranges, the supplies 1.62 and 1.98 V, and the codes of the margins dec
 16, 19, 20, 23, 26 and 31) that bracket the codes the trim picked over its 30 mismatch samples on
 the extracted core: 12 to 20 at tt, 19 to 26 at ss and 3 to 11 at ff (``signoff sim
 signoff/atigm.toml trim --corner CORNER --samples 30 --at vdd=1.8``, run on the circuit with the
-bias branches at I_ref/2). On the circuit of this table the tt run over 30 samples picked 12 to 18,
-and the nominal sample picked 23 at ss and 7 to 8 at ff (``signoff sim signoff/atigm.toml trim
---corner CORNER``, with ``--samples 0`` at ss and ff). The column "ss at 1.45 V" adds that
+bias branches at I_ref/2). On the circuit of this table the same command picked 12 to 18 at tt, 19
+to 25 at ss and 3 to 10 at ff (run TS of the datasheet, at commit ac867af), inside those windows. The column "ss at 1.45 V" adds that
 supply, the plan's headroom point. The triode halves of the self-cascodes (xmnb, xmpb and xmsb, and the upper devices xmnbb, xmpbb
 and xmsbb that the deck does not list) and the start-up devices are below vdsat by design or off,
 and are left out.
