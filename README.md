@@ -334,8 +334,9 @@ rewake_overshoot, not rewake_us. pg's pull-up on the pin instead met both rows o
 most 2.49 µs and 4.1 % at tt and ff_rhigh_cold) and is not listed. The CI run's fault runs gave the
 same figures as the scratch copies.
 
-Every loop and bias device keeps 46 mV or more of vds - vdsat at the codes the trim reaches at tt,
-ss and ff (table in doc/design_notes.rst, "Saturation margins at the three corners", schematic).
+Every loop and bias device keeps 50 mV or more of vds - vdsat at the codes the trim reaches at tt,
+ss and ff, with the bias branches at I_ref/4 (table in doc/design_notes.rst, "Saturation margins
+at the three corners", schematic).
 
 The short benches also ran outside CI at the crossings that the four corners leave out (`make
 crossings`, on the extracted core without mismatch samples, at commits e0d8401 and 3764977 with
