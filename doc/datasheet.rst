@@ -340,7 +340,7 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
 
 Runs D, S16, M and G, and the curves, were made by the run and plot steps of ``make datasheet``
 (``scripts/datasheet.py``) at commit c20c440, whose circuit is that of run CI, and run TS at commit
-ac867af, on the same circuit. Run SW was made on the same circuit, at commits ae4cfa2 (ss) and 33d66e5 (tt).
+ac867af, on the same circuit. Run SW was made on the same circuit, at commit 32c9af0.
 
 Uses
 ----

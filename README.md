@@ -339,16 +339,16 @@ ss and ff, with the bias branches at I_ref/4 (table in doc/design_notes.rst, "Sa
 at the three corners", schematic).
 
 The short benches also ran outside CI at the crossings that the four corners leave out (`make
-crossings`, on the extracted core without mismatch samples, at commits e0d8401 and 3764977 with
-this circuit, doc/crossings.rst). trim_reach, iout_swing, loop_gain, comp_criterion, startup and
-every power-down and en-edge row held at every crossing: iq_off at most 35.4 nA (ff_rhigh_1v98),
-wake at most 3.59 µs (ff_rhigh_1v62) with at most 0.012 % of overshoot, sleep at most 0.135 µs
-(ss_hot_1v62), rewake at most 3.77 µs (ff_rhigh_1v62) with at most 0.51 % of overshoot, and the
+crossings`, on the extracted core without mismatch samples, at commit 32c9af0 with this circuit,
+doc/crossings.rst). trim_reach, iout_swing, loop_gain, comp_criterion, startup and every
+power-down and en-edge row held at every crossing: iq_off at most 26.9 nA (ff_rhigh_1v98), wake at
+most 3.43 µs (ff_rhigh_1v62) with at most 0.079 % of overshoot, sleep at most 0.130 µs
+(ss_hot_1v62), rewake at most 3.65 µs (ff_rhigh_1v62) with at most 1.70 % of overshoot, and the
 start-up's leak at most 6.1e-5 % (ff_rhigh_1v98). gm_center, which the specification holds at tt
 alone, printed as missed where the crossing moves gm at code 16 by 11 to 13 %, and the trim
 reaches those crossings with codes 7 to 23. Start-up, the trim and the sinks hold down to 1.30 V at
-ss, -40 C and at tt, where the sweep stops, with the loop started within 5.05 µs of the end of the
-ramp there (`make supply-sweep`, run again on this circuit, doc/crossings.rst).
+ss, -40 C and at tt, where the sweep stops, with the loop started within 4.83 µs of the end of the
+ramp there (`make supply-sweep` at commit 32c9af0, on this circuit, doc/crossings.rst).
 
 ## Open items
 
