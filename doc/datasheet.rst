@@ -139,13 +139,13 @@ table.
      - Source
    * - Reference gm, trimmed
      - tt, nominal sample, trimmed and read at 27 C
-     - 99.35 µS (100 µS range, code 16), 200.41 µS (200 µS range, code 17)
+     - 99.48 µS (100 µS range, code 16), 200.48 µS (200 µS range, code 17)
      -
      - extracted, run T
    * - Reference gm error after the 27 C trim
      - every corner, read at 27 C and 1.62, 1.8 and 1.98 V, mean ± 3σ of 30 mismatch samples, worse
        side
-     - 2.65 % (100 µS, tt, 1.98 V), -2.09 % (200 µS, ss, 1.62 V)
+     - -2.78 % (100 µS, ss, 1.62 V), -2.23 % (200 µS, ss, 1.62 V)
      - ±4 %
      - extracted, run CI
    * - gm at code 16 before trim
@@ -163,7 +163,7 @@ table.
      - extracted, runs D and TS
    * - gm drift after the 27 C trim
      - -40 to 85 C, every corner at its own supply, against gm at 27 C
-     - 3.39 % (100 µS), 4.85 % (200 µS), both at ff_rhigh_cold
+     - 3.38 % (100 µS), 4.87 % (200 µS), both at ff_rhigh_cold
      - ±10 %
      - extracted, run CI
    * - gm change with supply
@@ -173,7 +173,7 @@ table.
      - extracted, run CI
    * - Output current, each of iout0 … iout3
      - tt, trimmed code, into a diode-connected PMOS load on 1.8 V
-     - 6.94 µA (100 µS, code 16), 23.20 µA (200 µS, code 17)
+     - 6.98 µA (100 µS, code 16), 23.34 µA (200 µS, code 17)
      -
      - extracted, run T (iout_trim_low_ua and iout_trim_high_ua)
    * - Ratio of the two ranges' output currents
@@ -183,7 +183,7 @@ table.
      - extracted, runs T and S16
    * - Output current change
      - output at 0.4 to 1.4 V, codes 16 and 31
-     - 0.36 % (ss)
+     - 0.35 % (ss)
      - < 2 % at ss
      - extracted, run CI
    * - Headroom of the loop and bias devices
@@ -193,7 +193,7 @@ table.
      - schematic, margins deck (Design notes, "Saturation margins at the three corners")
    * - Start-up time
      - to within 1 % of the final output current, after the end of a 10 µs supply ramp, code 16
-     - 1.70 µs (ss)
+     - 1.57 µs (ss)
      - ≤ 20 µs
      - extracted, run CI
    * - Loop-gain peak
@@ -203,17 +203,17 @@ table.
      - extracted, run CI
    * - Compensation criterion wp2/wz1
      - 3 pF across R_B, codes 0 and 31
-     - 0.236 (ff)
+     - 0.243 (ff)
      - ≤ 1
      - extracted, run CI
    * - Quiescent current
      - tt, code 16, output currents excluded
-     - 91.9 µA (200 µS), 29.4 µA (100 µS)
+     - 68.2 µA (200 µS), 21.8 µA (100 µS)
      - ≤ 150 µA (200 µS)
      - extracted, run CI (the iq bench prints both)
    * - Supply current in power-down
      - en = 0, every corner, both ranges, outputs excluded, settled transient
-     - 35.4 nA (ff, 85 C, 1.98 V), 0.18 nA at tt, 0.07 nA at ss and 0.09 nA at ff_rhigh_cold
+     - 26.9 nA (ff, 85 C, 1.98 V), 0.15 nA at tt, 0.07 nA at ss and 0.09 nA at ff_rhigh_cold
      - ≤ 200 nA (project limit)
      - extracted, run CI
    * - Output current in power-down
@@ -224,24 +224,24 @@ table.
    * - Wake time
      - en from 0 to 1 in 10 ns with vdd up, until iout0 stays within 1 % of its final value, codes
        16 and 31, every corner, both ranges
-     - 2.84 µs (ss, 100 µS range, code 16), 1.81 to 2.38 µs at tt
+     - 2.69 µs (ss, 100 µS range, code 16), 1.71 to 2.26 µs at tt
      - ≤ 5 µs (project limit)
      - extracted, run CI
    * - Overshoot at wake
      - peak of iout0 over its final value, same runs
-     - 0.019 % (ff_rhigh_cold)
+     - 0.024 % (ff)
      - ≤ 10 % (project limit)
      - extracted, run CI
    * - Sleep time
      - en from 1 to 0 in 10 ns, until every output is below 1 % of its on-current, codes 16 and 31
-     - 0.124 µs (ss)
+     - 0.118 µs (ss)
      - ≤ 1 µs (project limit)
      - extracted, run CI
    * - Re-wake after an en glitch, runt or slow edge
      - from running: en low for 5 ns to 2 µs, en at 0.4·vdd for 2 µs, en down and up over 100 µs
        each way; from the enable's last edge until iout0 stays within 1 %, codes 0 and 31, every
        corner, both ranges
-     - 3.24 µs (ss), overshoot at most 3.99 % (ff_rhigh_cold)
+     - 3.10 µs (ss), overshoot at most 3.04 % (ff_rhigh_cold)
      - ≤ 5 µs and ≤ 10 % (project limits)
      - extracted, run CI
    * - Start-up injectors' current into the running loop
@@ -256,7 +256,7 @@ table.
      - extracted core, run R
    * - gm·R_B at code 16
      - tt, gm of run T, R_B of run R
-     - 0.925 (100 µS), 0.828 (200 µS)
+     - 0.926 (100 µS), 0.829 (200 µS)
      -
      - extracted, runs T and R
    * - Trim span in R_B, switches counted
@@ -301,7 +301,7 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
      - Command
      - View
    * - CI
-     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit ae4cfa2
+     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit edec9d3
        (results table of the README)
      - extracted
    * - CI core
@@ -700,8 +700,8 @@ benches/block/enable.sp CORNER``, schematic):
 The driver must take en above 1.22 V to run the IP and below 0.40 V to power it down. A glitch
 too short to switch the trigger leaves the IP running, and a runt that stays above the falling
 threshold (0.4·vdd for 2 µs) is ridden out. A longer low pulse powers the IP down for its length,
-and it is running again within 3.24 µs (ss) of the trigger's last edge, with at most
-3.99 % (ff_rhigh_cold) of overshoot, after pulses of 5 ns to 2 µs and after en has fallen and risen over
+and it is running again within 3.10 µs (ss) of the trigger's last edge, with at most
+3.04 % (ff_rhigh_cold) of overshoot, after pulses of 5 ns to 2 µs and after en has fallen and risen over
 100 µs each way, in both ranges at codes 0 and 31 at every corner (run CI). Slower edges were not
 run.
 
@@ -737,8 +737,8 @@ The code is found by a binary search, since gm rises with the code:
 The target is the tester's gm, not the reference gm. It is 98.3 µS in the 100 µS range and
 198.2 µS in the 200 µS range. MR's cascode lets MR's drain fall a little as the step raises its
 current, so the tester reads gm 1.7 % and 0.9 % below M1's, and the targets take that out. For
-example, at tt the 100 µS range keeps code 16 (M1 at 99.35 µS) and the 200 µS range keeps code 17
-(200.41 µS, run T).
+example, at tt the 100 µS range keeps code 16 (M1 at 99.48 µS) and the 200 µS range keeps code 17
+(200.48 µS, run T).
 
 Store both codes. In use, set rng and the trim pins together: the 100 µS code with rng = 0 and
 the 200 µS code with rng = 1. After the trim, tie tst, tg and td to vss.

@@ -131,8 +131,8 @@ step". "Pending" means the item stands in ``signoff/pending``.
    * - N2
      - With unit devices of 60 µm², the gate capacitance on nb (about 2.5 pF) puts the pole
        gm1/C2 near the zero 1/(R_B·Cp). With C1 at a tenth the peak rises only from 0.70 to 0.80
-       at ff on the schematic, and to 0.72 on the extracted core (the fault run of ``signoff
-       run`` at commit ae4cfa2), so the C1 fault cannot fail ``loop_gain``.
+       at ff on the schematic, and to 0.74 on the extracted core (the fault run of ``signoff
+       run`` at commit edec9d3), so the C1 fault cannot fail ``loop_gain``.
      - minor
      - None against loop_gain. C1 stays at 10.8 pF, and the design is not weakened to make the
        fault visible. The specification's criterion is now a row (D1), and it catches the fault.
@@ -146,12 +146,12 @@ step". "Pending" means the item stands in ``signoff/pending``.
        at codes 0 and 31. gm and R_B (switches counted) come from the operating point and C_node
        from the Tian probe's two AC runs. It finds MP2 and M2 by their nets, so it reads the
        extracted core. A second fault entry with the same C1 patch names comp_criterion.
-     - ``comp_criterion`` at every corner (0.16 to 0.24 on the extracted core, four times inside
+     - ``comp_criterion`` at every corner (0.17 to 0.24 on the extracted core, four times inside
        the limit) and the ``c1_tenth_criterion`` fault, both in ``signoff run signoff/atigm.toml``
-       in the CI run at commit ae4cfa2. With C1 at a tenth the criterion reads 0.79 to 1.08 and
-       fails at tt, ss and ff in the 100 µS range at code 0 (3 of 16 points). The second sense copy
-       of the start-up added gate capacitance on pg, so fewer points fail than the 11 of 12 of the
-       version before it. Tests in ``tests/test_criterion.py``.
+       in the CI run at commit edec9d3. With C1 at a tenth the criterion reads 0.86 to 1.19 and
+       fails at 12 of 16 points, at every corner. With the bias branches at I_ref/2 it failed at 3
+       of 16, because their wider copies on pg added gate capacitance to the mirror node. Tests in
+       ``tests/test_criterion.py``.
    * - D2
      - A replica at a fixed drain voltage reads gm about 3 % off M1, because M1 runs close to its
        saturation edge.
@@ -256,8 +256,8 @@ step". "Pending" means the item stands in ``signoff/pending``.
        enbuf and enb drive every power-down switch and the start-up. Design notes, "An en glitch or
        a slow en edge left the IP dead", with what the first circuit read.
      - ``rewake_us`` and ``rewake_overshoot`` at tt, ss, ff and ff_rhigh_cold, both ranges, codes 0
-       and 31: at most 3.24 µs (ss) and 3.99 % (ff_rhigh_cold) in the CI run at commit ae4cfa2, and
-       at most 3.77 µs and 0.51 % at the crossings. The ``sense_cascode_on_vss`` fault (the copy's cascode gate on vss),
+       and 31: at most 3.10 µs (ss) and 3.04 % (ff_rhigh_cold) in the CI run at commit edec9d3, and
+       at most 3.65 µs and 1.70 % at the crossings. The ``sense_cascode_on_vss`` fault (the copy's cascode gate on vss),
        worked out on a scratch copy with the rewake bench on the extracted core before the runt
        case was added: rewake_us read the whole window after 50 to 300 ns pulses, 5.98 to 5.99 µs,
        at tt, ss and ff_rhigh_cold, and met at ff (2.23 µs). Listed against ``rewake_us``.

@@ -68,7 +68,7 @@ NMOS of the start-up at the left (next to the trunks, so that its sense and kick
 the test switch, nb's pull-down and the enable buffer's NMOS, then the start-up's PMOS, its two
 sense copies beside MP1 and MP2 interdigitated, the enable buffer's PMOS and pg's pull-up, and on
 top the cascode of the start-up's cascoded copy beside MP1c and MP2c interdigitated. 129.5 × 402.2
-µm, 52,086 µm² (`signoff run signoff/atigm_core.toml` in the CI run at commit ae4cfa2). The new
+µm, 52,086 µm² (`signoff run signoff/atigm_core.toml` in the CI run at commit edec9d3). The new
 devices of the start-up and the enable buffer took it from 47,266 µm².
 
 ## Ports
@@ -152,7 +152,7 @@ A driver must take en above 1.22 V to run the IP and below 0.40 V to power it do
 sits between the thresholds the trigger draws up to 33 µA, so a slow edge costs current only for
 the time it spends there. A pulse too short to switch the buffer leaves the IP running. A longer
 one powers it down for its length, and the start-up brings it back: the output returns within 1 %
-within 3.24 µs (ss) after the buffer's last edge, with at most 3.99 % (ff_rhigh_cold) of overshoot
+within 3.10 µs (ss) after the buffer's last edge, with at most 3.04 % (ff_rhigh_cold) of overshoot
 (rewake bench, CI run).
 
 ## Trim
@@ -169,7 +169,7 @@ the procedure). The procedure, the instruments' error budget and the replica's e
 doc/design_notes.rst ("The trim from the test access", "Datasheet trim procedure").
 
 On the extracted core at tt the trim picks code 16 in the 100 µS range and 17 in the 200 µS range,
-for 99.35 µS and 200.41 µS, and code 16 before trim gives -0.65 % and -1.41 %
+for 99.48 µS and 200.48 µS, and code 16 before trim gives -0.52 % and -1.37 %
 (`signoff sim signoff/atigm.toml trim --corner tt`, which `make typical` runs). Over the 30
 mismatch samples the trimmed codes span 12 to 20 at tt, 19 to 26 at ss and 3 to 11 at ff at
 1.8 V (`signoff sim signoff/atigm.toml trim --corner CORNER --samples 30 --at vdd=1.8`). The en pin changed the order of the mismatch draws, so these
@@ -265,7 +265,7 @@ signoff/atigm.toml` in the CI run on a clean clone (atigm_core extracted, the ot
 schematic with estimated wire loads), and trim_span also from `signoff run
 signoff/atigm_core.toml` on the core alone. The schematic column comes from one `signoff sim
 signoff/atigm.toml trim drift supply sink startup loopgain iq rspan off wake sleep leak rewake model
---schematic -j 4` at commit 770a8dd, whose circuit this version keeps. The corners are tt (27 C,
+--schematic -j 4` at commit edec9d3, the commit of the CI run. The corners are tt (27 C,
 1.8 V), ss (-40 C, 1.62 V, high R and C), ff (85 C, 1.98 V, low R and C) and the project's own
 ff_rhigh_cold (ff, -40 C, 1.98 V, high R and C), where the loop current is lowest and the
 start-up's injectors strongest (design review, finding Q5). A row with a corner list of its own in
@@ -276,48 +276,48 @@ mismatch samples.
 
 | Row | Limit | Schematic: worst, where | Extracted core: worst, where | Status |
 |---|---|---|---|---|
-| gm_trimmed_low (100 µS, 3σ) | ±4 % | 2.30 %, tt, 1.98 V | 2.65 %, tt, 1.98 V | met |
-| gm_trimmed_high (200 µS, 3σ) | ±4 % | -2.12 %, ss, 1.62 V | -2.09 %, ss, 1.62 V | met |
-| gm_center (code 16, before trim) | ±3 % | -1.38 %, tt | -1.41 %, tt | met |
-| trim_reach (27 C trim code) | 2 to 29 | 8 to 23, ff and ss | 8 to 23, ff and ss | met |
-| gm_drift_low (-40 to 85 C) | ±10 % (stretch ±5 %) | 3.39 %, ff_rhigh_cold | 3.39 %, ff_rhigh_cold | met, stretch met |
-| gm_drift_high (-40 to 85 C) | ±10 % (stretch ±5 %) | 4.85 %, ff_rhigh_cold | 4.85 %, ff_rhigh_cold | met, stretch met |
-| iout_swing (0.4 to 1.4 V) | < 2 % | 0.36 %, ss | 0.36 %, ss | met |
-| startup (after a 10 µs ramp) | ≤ 20 µs | 2.86 µs, ss | 1.70 µs, ss | met |
-| loop_gain (3 pF across R_B) | < 0.9 | 0.693, ff | 0.694, ff | met |
-| comp_criterion (wp2/wz1) | ≤ 1 | 0.239, ff | 0.236, ff | met |
-| gm_supply (1.62 to 1.98 V) | < 1 % | 0.37 %, tt | 0.36 %, tt | met |
-| iq_high (200 µS, outputs excluded) | ≤ 150 µA | 91.4 µA, tt | 91.9 µA, tt | met |
+| gm_trimmed_low (100 µS, 3σ) | ±4 % | -2.35 %, tt, 1.62 V | -2.78 %, ss, 1.62 V | met |
+| gm_trimmed_high (200 µS, 3σ) | ±4 % | -2.12 %, ss, 1.62 V | -2.23 %, ss, 1.62 V | met |
+| gm_center (code 16, before trim) | ±3 % | -1.34 %, tt | -1.37 %, tt | met |
+| trim_reach (27 C trim code) | 2 to 29 | 7 to 23, ff and ss | 7 to 23, ff and ss | met |
+| gm_drift_low (-40 to 85 C) | ±10 % (stretch ±5 %) | 3.38 %, ff_rhigh_cold | 3.38 %, ff_rhigh_cold | met, stretch met |
+| gm_drift_high (-40 to 85 C) | ±10 % (stretch ±5 %) | 4.87 %, ff_rhigh_cold | 4.87 %, ff_rhigh_cold | met, stretch met |
+| iout_swing (0.4 to 1.4 V) | < 2 % | 0.35 %, ss | 0.35 %, ss | met |
+| startup (after a 10 µs ramp) | ≤ 20 µs | 2.56 µs, ss | 1.57 µs, ss | met |
+| loop_gain (3 pF across R_B) | < 0.9 | 0.694, ff | 0.694, ff | met |
+| comp_criterion (wp2/wz1) | ≤ 1 | 0.246, ff | 0.243, ff | met |
+| gm_supply (1.62 to 1.98 V) | < 1 % | 0.36 %, tt | 0.36 %, tt | met |
+| iq_high (200 µS, outputs excluded) | ≤ 150 µA | 67.9 µA, tt | 68.2 µA, tt | met, goal of 70 µA met |
 | trim_span (switches counted) | ≥ 20 % | 27.2 %, ff | 27.2 %, ff (also on the core alone) | met |
-| model_gm (tt, -40 to 85 C, codes, both ranges) | ±2 % | -0.63 %, tt | -0.63 %, tt | met |
-| iq_off (en = 0, project) | ≤ 200 nA | 35.5 nA, ff | 35.4 nA, ff | met |
+| model_gm (tt, -40 to 85 C, codes, both ranges) | ±2 % | -0.63 %, tt | -0.64 %, tt | met |
+| iq_off (en = 0, project) | ≤ 200 nA | 27.0 nA, ff | 26.9 nA, ff | met |
 | iout_off (en = 0, each output, project) | ≤ 10 nA | 0.059 nA, ff | 0.059 nA, ff | met |
-| wake_us (en 0 to 1, codes 16 and 31, project) | ≤ 5 µs | 3.69 µs, ss | 2.84 µs, ss | met |
-| wake_overshoot (project) | ≤ 10 % | 0.018 %, ff_rhigh_cold | 0.019 %, ff_rhigh_cold | met |
-| sleep_us (en 1 to 0, codes 16 and 31, project) | ≤ 1 µs | 0.099 µs, ss | 0.124 µs, ss | met |
+| wake_us (en 0 to 1, codes 16 and 31, project) | ≤ 5 µs | 3.47 µs, ss | 2.69 µs, ss | met |
+| wake_overshoot (project) | ≤ 10 % | 0.013 %, ff_rhigh_cold | 0.024 %, ff | met |
+| sleep_us (en 1 to 0, codes 16 and 31, project) | ≤ 1 µs | 0.093 µs, ss | 0.118 µs, ss | met |
 | startup_leak (codes 0 and 31, project) | ≤ 0.1 % | 4.3e-5 %, ff | 4.3e-5 %, ff | met |
-| rewake_us (en pulses, runt and slow edges, codes 0 and 31, project) | ≤ 5 µs | 4.74 µs, ss | 3.24 µs, ss | met |
-| rewake_overshoot (project) | ≤ 10 % | 5.47 %, ff_rhigh_cold | 3.99 %, ff_rhigh_cold | met |
+| rewake_us (en pulses, runt and slow edges, codes 0 and 31, project) | ≤ 5 µs | 4.52 µs, ss | 3.10 µs, ss | met |
+| rewake_overshoot (project) | ≤ 10 % | 6.68 %, ff_rhigh_cold | 3.04 %, ff_rhigh_cold | met |
 
-At code 16 each output delivers 6.94 µA in the 100 µS range and 22.5 µA in the 200 µS range at
+At code 16 each output delivers 6.98 µA in the 100 µS range and 22.6 µA in the 200 µS range at
 tt on the extracted core (operating point of the startup bench in the same CI run). The layout
 passes DRC (KLayout deck and Magic), LVS and capacitance-only extraction in `signoff run
 signoff/atigm_core.toml`, and the planted missing contact on one R_B segment fails its LVS.
 The drawn core labels every net a bench probes, en, enb, enbuf, kick and kick_vcp included.
 
 The planted faults of `signoff run signoff/atigm.toml` in the same run: with C1 at a tenth,
-comp_criterion reads 0.79 to 1.08 over the corners, codes and ranges and fails in the 100 µS range
-at code 0 at tt, ss and ff; the loop-gain peak reaches only 0.72 (ff), so the same patch against
-loop_gain stays a listed miss. With the pg injector's drain on nb, in the schematic and the layout
+comp_criterion reads 0.86 to 1.19 over the corners, codes and ranges, with 12 of its 16 values
+above 1; the loop-gain peak reaches only 0.74 (ff), so the same patch against loop_gain stays a
+listed miss. With the pg injector's drain on nb, in the schematic and the layout
 alike, the output never settles and startup reads the whole 50 µs at every corner. With string A's
 segment-4 switch gated by trim3 instead of trim2 (the patch changes scripts/rtrim.py and the
 schematic it types out, and the layout script takes the switch's gate net from the same script, so
 LVS still matches), codes 0, 16 and 31, where the model is fitted, are unchanged and model_gm reads
--7.95 to +7.18 % with 66 of its 136 values outside ±2 %, so the fault is caught.
+-7.94 to +7.17 % with 66 of its 136 values outside ±2 %, so the fault is caught.
 
 The power-down faults each change the schematic and the layout alike. With the start-up's pull-up
 pair gated by vss instead of enb, it stays on in power-down and iq_off reads 271 nA at tt, 156 nA
-at ss, 455 nA at ff and 477 nA at ff_rhigh_cold, which fails at all but ss. With nb's pull-down
+at ss, 447 nA at ff and 477 nA at ff_rhigh_cold, which fails at all but ss. With nb's pull-down
 gated by enbuf instead of enb, the loop never runs and wake_us reads the whole 50 µs after the edge
 at every corner. With the start-up's hold device on sense gated by en, kick stays high in the
 running loop and startup_leak reads 10.9 to 76.8 %.
@@ -326,13 +326,13 @@ The en-edge faults were worked out on scratch copies with the rewake bench befor
 listed. With the cascode of the start-up's cascoded sense copy on vss instead of vcp (schematic and
 layout), the copy reads running whenever pg does, and rewake_us reads the whole window, 5.98 to 5.99
 µs, at tt, ss and ff_rhigh_cold. With the bias generator's enable on the pin en instead of enbuf,
-vcp's pull-up has its gate on the raw pin. rewake_us still holds (at most 3.21 µs, ss), because the
+vcp's pull-up has its gate on the raw pin. rewake_us still holds (at most 3.07 µs, ss), because the
 trigger switches where a PMOS on the pin is nearly off and the cascoded sense restarts the loop that
 vcp cuts, but the runt on en reaches the pull-up without switching the trigger, and iout0 overshoots
-by 108 % at tt, 392 % at ff and 41 % at ff_rhigh_cold. That fault is therefore listed against
+by 134 % at tt, 398 % at ff and 140 % at ff_rhigh_cold. That fault is therefore listed against
 rewake_overshoot, not rewake_us. pg's pull-up on the pin instead met both rows on a scratch copy (at
-most 2.49 µs and 4.1 % at tt and ff_rhigh_cold) and is not listed. The CI run's fault runs gave the
-same figures as the scratch copies.
+most 2.49 µs and 4.1 % at tt and ff_rhigh_cold, with the bias branches at I_ref/2) and is not
+listed. The figures of both listed faults are those of the CI run's fault runs.
 
 Every loop and bias device keeps 50 mV or more of vds - vdsat at the codes the trim reaches at tt,
 ss and ff, with the bias branches at I_ref/4 (table in doc/design_notes.rst, "Saturation margins
@@ -355,7 +355,7 @@ ramp there (`make supply-sweep` at commit 32c9af0, on this circuit, doc/crossing
 `signoff/pending`, which CI prints, lists what is not met or not built:
 
 - the c1_tenth fault against loop_gain, a listed miss: with C1 at a tenth the loop-gain peak rises
-  only to 0.72. The same patch fails comp_criterion, and that entry is caught.
+  only to 0.74. The same patch fails comp_criterion, and that entry is caught.
 
 ## Set-up and commands
 
@@ -379,16 +379,16 @@ make supply-sweep  # lowest supply at which start-up, trim and the sinks hold, o
 make datasheet     # the datasheet's runs (the characteristic benches among them, 30 samples for match) and its plots in doc/, outside CI
 ```
 
-`.ci/run` installs what is missing and calls `make test`. The whole CI run took 1123 s (18.7 min)
-on 8 cores on a clean clone with an empty HOME, at commit ae4cfa2. It ran again at commit b289b21,
-after changes to the crossings script, the Makefile's typical target and the documents, in 1135 s
-with the same figures. Both end with SIGNOFF PASS for atigm_core and SIGNOFF OPEN for atigm with
-exactly the items of `signoff/pending`, and its figures are those of the results table. The spec check of
-signoff/atigm.toml took 574 s of it, and the trim bench most of that: 274 ngspice runs of the
-extracted core (a nominal run and 90 mismatch runs at tt, ss and ff, and a nominal run at
-ff_rhigh_cold), 860 to 1260 s of bench time at each of the three corners. The rewake bench took 73
-to 85 s at each corner, the sink bench 106 s (ss), the model bench 81 s (tt) and the wake bench
-about a minute at each corner. The nine fault runs took 478 s together. Each reruns its row at
+`.ci/run` installs what is missing and calls `make test`. The whole CI run took 1208 s (20.1 min)
+on 8 cores on a clean clone with an empty HOME, at commit edec9d3. For its first ten minutes two
+helpers' runs of single cells, one ngspice or signoff run at a time each, shared the machine. It ends with SIGNOFF PASS for atigm_core and SIGNOFF
+OPEN for atigm with exactly the items of `signoff/pending`, and its figures are those of the
+results table. The spec check of signoff/atigm.toml took 721 s of it, and the trim bench most of
+that: 274 ngspice runs of the extracted core (a nominal run and 90 mismatch runs at tt, ss and ff,
+and a nominal run at ff_rhigh_cold), 1064 to 1652 s of bench time at each of the three corners
+(summed over the run folders from their files' times). The rewake bench took 69 to 75 s at each
+corner, the sink bench 92 s (ss), the model bench 84 s (tt) and the wake bench about a minute at
+each corner. The nine fault runs took 430 s together. Each reruns its row at
 every corner, and the two en-edge faults rerun the rewake bench at four corners each.
 
 The fourth corner, ff_rhigh_cold, added 265 s of bench time to the spec check (of about 4,200 s,
