@@ -1,4 +1,4 @@
-# Device cells from the kit's own generators, one GDS a device, for layout/atigm_core.py.
+# Device cells from the kit's own generators, one GDS a device, for the layout scripts (kit.py).
 # Each line of $LAYOUT_DIR/devices.txt is: NAME GENERATOR KEY VALUE ...
 
 set folder $::env(LAYOUT_DIR)
