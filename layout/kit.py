@@ -12,9 +12,11 @@ MAGICRC = "{pdk}/sky130A/libs.tech/magic/sky130A.magicrc"
 
 # kit layers
 NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
-POLY, LI, MCON = (66, 20), (67, 20), (67, 44)
+POLY, LICON, LI, MCON = (66, 20), (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+VIA3, MET4 = (70, 44), (71, 20)
+PSDM, NPC, RPM = (94, 20), (95, 20), (86, 20)
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # cut size and the metal square around it on each side of the cut; the met3 square meets met3's
 # minimum area on its own
@@ -22,8 +24,9 @@ CUTS = {
     "li": (MCON, 0.17, (LI, 0.17 + 0.16), (MET1, 0.17 + 0.12)),
     "met1": (VIA1, 0.15, (MET1, 0.33), (MET2, 0.33)),
     "met2": (VIA2, 0.2, (MET2, 0.37), (MET3, 0.5)),
+    "met3": (VIA3, 0.2, (MET3, 0.5), (MET4, 0.5)),
 }
-ORDER = ["li", "met1", "met2", "met3"]
+ORDER = ["li", "met1", "met2", "met3", "met4"]
 
 
 def generate(folder, devices):

@@ -37,7 +37,7 @@ ALPHA = 0.82
 
 SWITCH_LENGTH = 0.15
 # drawn as fingers of one width on the 0.01 um grid
-SWITCH_FINGERS = 8
+SWITCH_FINGERS = 16
 # switch on-resistance is sized at its worst case (ss, 85 C, 1.62 V), source near 0.2 V
 SWITCH_CORNER = ("ss", 85, 1.62, 0.2)
 

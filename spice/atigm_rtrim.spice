@@ -205,7 +205,7 @@ xrb16s6 b16_16 b8 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb16s7 b16_16 b8 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb16s8 b16_16 b8 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb16s9 b16_16 b8 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
-xsb16 b16 trim4 b8 vss sky130_fd_pr__nfet_01v8 w=95.44 l=0.15 ad=27.678 as=27.678 pd=191.46 ps=191.46
+xsb16 b16 trim4 b8 vss sky130_fd_pr__nfet_01v8 w=95.52 l=0.15 ad=27.701 as=27.701 pd=191.62 ps=191.62
 * segment 8, switch on trim3
 xrb8_0 b8 b8_1 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb8_1 b8_1 b8_2 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
@@ -225,7 +225,7 @@ xrb8s6 b8_8 b4 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb8s7 b8_8 b4 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb8s8 b8_8 b4 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb8s9 b8_8 b4 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
-xsb8 b8 trim3 b4 vss sky130_fd_pr__nfet_01v8 w=95.44 l=0.15 ad=27.678 as=27.678 pd=191.46 ps=191.46
+xsb8 b8 trim3 b4 vss sky130_fd_pr__nfet_01v8 w=95.52 l=0.15 ad=27.701 as=27.701 pd=191.62 ps=191.62
 * segment 4, switch on trim2
 xrb4_0 b4 b4_1 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb4_1 b4_1 b4_2 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
@@ -241,7 +241,7 @@ xrb4s6 b4_4 b2 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb4s7 b4_4 b2 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb4s8 b4_4 b2 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb4s9 b4_4 b2 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
-xsb4 b4 trim2 b2 vss sky130_fd_pr__nfet_01v8 w=95.44 l=0.15 ad=27.678 as=27.678 pd=191.46 ps=191.46
+xsb4 b4 trim2 b2 vss sky130_fd_pr__nfet_01v8 w=95.52 l=0.15 ad=27.701 as=27.701 pd=191.62 ps=191.62
 * segment 2, switch on trim1
 xrb2_0 b2 b2_1 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb2_1 b2_1 b2_2 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
@@ -255,7 +255,7 @@ xrb2s6 b2_2 b1 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb2s7 b2_2 b1 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb2s8 b2_2 b1 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb2s9 b2_2 b1 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
-xsb2 b2 trim1 b1 vss sky130_fd_pr__nfet_01v8 w=95.44 l=0.15 ad=27.678 as=27.678 pd=191.46 ps=191.46
+xsb2 b2 trim1 b1 vss sky130_fd_pr__nfet_01v8 w=95.52 l=0.15 ad=27.701 as=27.701 pd=191.62 ps=191.62
 * segment 1, switch on trim0
 xrb1_0 b1 b1_1 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb1s0 b1_1 bbot vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
@@ -268,6 +268,6 @@ xrb1s6 b1_1 bbot vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb1s7 b1_1 bbot vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb1s8 b1_1 bbot vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
 xrb1s9 b1_1 bbot vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=1.15
-xsb1 b1 trim0 bbot vss sky130_fd_pr__nfet_01v8 w=95.44 l=0.15 ad=27.678 as=27.678 pd=191.46 ps=191.46
-xsrng bbot rng vss vss sky130_fd_pr__nfet_01v8 w=95.44 l=0.15 ad=27.678 as=27.678 pd=191.46 ps=191.46
+xsb1 b1 trim0 bbot vss sky130_fd_pr__nfet_01v8 w=95.52 l=0.15 ad=27.701 as=27.701 pd=191.62 ps=191.62
+xsrng bbot rng vss vss sky130_fd_pr__nfet_01v8 w=95.52 l=0.15 ad=27.701 as=27.701 pd=191.62 ps=191.62
 .ends atigm_rtrim
