@@ -904,3 +904,28 @@ datasheet (``signoff sim signoff/atigm.toml noise --corner tt``) read 30.9 and 8
 1833 and 1240 ppm integrated from 1 kHz to 10 MHz. We keep the quarter current, which saves 24 uA
 of supply current, and the datasheet gives both figures. A user who needs less noise can filter
 the output copy in the stage it biases.
+
+The core redrawn on listed tracks
+---------------------------------
+
+The first core layout gave each row's nets channel tracks with a left-edge router and gave every
+trim resistor its own guard ring, which made it 129.5 x 402.2 um. layout/atigm_core.py now lists
+every row's tracks and the trunks' order itself, and draws the trim array as rows of one generator
+call each. Three attempts failed on the way.
+
+Rows of resistors with their own rings, abutted so that the rings overlap, broke the poly-resistor
+implant's spacing (rpm.2, 0.73 um against 0.84 um). The rows are now drawn without rings and
+abutted, so that their implants merge, with one p+ implant, nitride cut joined down each column,
+and one tap ring around the whole array.
+
+The switches' terminal bars came down to met1 at their ends, 0.12 um from the first source strip
+(m1.2). The via sits 0.4 um further out on the bar.
+
+The PMOS cascode row has no channel of its own. Its pins reach down into the mirror row's
+channel, which saves the 6.5 um of a ninth channel. Some of its stubs fell on stubs of the mirror
+row (vdd against xloop_p1, and pd against vdd), because the two rows share their device pitch. The
+script now stops on two stubs of different nets that meet, and the cascode row is moved right by
+2.9 um, the only offset between 0 and 3.3 um (tried in steps of 0.2 to 0.4 um) at which no stubs
+met, with vdd on the channel's lowest track. The core is 130.2 x 190.9 um, 24,850 um2 (``signoff
+run signoff/atigm_core.toml``), of which the trim array with its switch column and lanes takes the
+lowest 109 um.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Makes doc/atigm_core_layout.png, a plan view of build/layout/atigm_core.gds drawn by layer."""
+"""Makes doc/CELL_layout.png, a plan view of build/layout/CELL.gds drawn by layer."""
 
 import argparse
 from pathlib import Path
@@ -24,16 +24,20 @@ LAYERS = [
     ((67, 20), "li", "#8060c0"),
     ((68, 20), "met1", "#3070d0"),
     ((69, 20), "met2", "#d08020"),
+    ((70, 20), "met3", "#20a0a0"),
+    ((89, 44), "MIM top plate", "#a0a0a0"),
+    ((71, 20), "met4", "#a040a0"),
 ]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "layout" / "atigm_core.gds")
-    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "atigm_core_layout.png")
+    parser.add_argument("cell", nargs="?", default="atigm_core")
     args = parser.parse_args()
+    gds = ROOT / "build" / "layout" / f"{args.cell}.gds"
+    output = ROOT / "doc" / f"{args.cell}_layout.png"
 
-    cell = gdstk.read_gds(str(args.gds))["atigm_core"]
+    cell = gdstk.read_gds(str(gds))[args.cell]
     (x0, y0), (x1, y1) = cell.bounding_box()
     shapes = {}
     for polygon in cell.get_polygons():
@@ -50,12 +54,12 @@ def main():
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.set_title(f"atigm_core, {x1 - x0:.0f} x {y1 - y0:.0f} um", fontsize=9)
+    axes.set_title(f"{args.cell}, {x1 - x0:.0f} x {y1 - y0:.0f} um", fontsize=9)
     axes.tick_params(labelsize=7)
     axes.legend(handles=handles, fontsize=6, ncol=4, loc="upper center", bbox_to_anchor=(0.5, -0.03), frameon=False)
     figure.tight_layout()
-    figure.savefig(args.output)
-    print(f"wrote {args.output}")
+    figure.savefig(output)
+    print(f"wrote {output}")
 
 
 if __name__ == "__main__":
