@@ -13,7 +13,7 @@ module atigm(vdd, vss, en, rng, trim0, trim1, trim2, trim3, trim4, tst, tg, td, 
     parameter real length_a = 1.68 from (0:inf);
     parameter real length_b = 1.15 from (0:inf);
     parameter real width_a = 78.40 from (0:inf);
-    parameter real width_b = 95.44 from (0:inf);
+    parameter real width_b = 95.52 from (0:inf);
 
     // Fitted parameters. The defaults are the fit at tt on the extracted core (signoff sim model
     // --corner tt), which the model bench redoes at each corner.

@@ -94,7 +94,7 @@ def test_array_from_the_trim_netlist():
     array = model.array_from_netlist(Path(__file__).resolve().parent.parent / "spice" / "atigm_rtrim.spice")
     assert (array.fixed, array.shim) == (40, 10)
     assert (array.length_a, array.length_b) == (1.68, 1.15)
-    assert array.width_a == pytest.approx(78.4) and array.width_b == pytest.approx(95.44)
+    assert array.width_a == pytest.approx(78.4) and array.width_b == pytest.approx(95.52)
 
 
 def test_array_from_a_garbled_or_missing_netlist(tmp_path):
