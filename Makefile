@@ -31,6 +31,7 @@ build: setup
 # the core's GDS from the kit's device generators (Magic) and layout/atigm_core.py
 layout: setup
 	$(BIN)/python layout/atigm_core.py --output build/layout/atigm_core.gds
+	$(BIN)/python layout/atigm_c1.py --output build/layout/atigm_c1.gds
 
 # the plan view in doc/
 layout-png: layout
