@@ -66,6 +66,10 @@ NMOS = [
     ("off_nbo", ("vss", "nbo"), "enb"),                  # xmnnbo
 ]
 
+# The NMOS row is the shorter. Moved right by this much, each stack stands under or beside its copy
+# and no stub meets one of another net.
+NMOS_SHIFT = 8.0
+
 # stacked devices' inner nodes, joined on met1 from one strip to the next
 LOCAL = {"sq", "sm", "sn", "sr", "ss", "so"}
 
@@ -91,8 +95,8 @@ class Device:
         self.ring_low, self.ring_high = min(rings), max(rings)
 
 
-def place(top, devices, row, level, align):
-    """Places ROW left to right from x = 0 with its rings' top (or bottom) centre line at LEVEL and
+def place(top, devices, row, level, align, start=0.0):
+    """Places ROW left to right from x = START with its rings' top (or bottom) centre line at LEVEL and
     returns each device as (device, x, y, strip nets, gate)."""
     placed = []
     x = 0.0
@@ -101,7 +105,7 @@ def place(top, devices, row, level, align):
         if len(nets) != len(device.strips):
             raise SystemExit(f"{kind}: {len(device.strips)} strips, {len(nets)} nets")
         if index == 0:
-            x = -device.x0
+            x = start - device.x0
         elif row[index - 1][0] == kind:
             x += -2 * device.ring_x
         else:
@@ -124,7 +128,7 @@ def main():
     top = library.new_cell("atigm_casbias")
 
     # rows and channel: NMOS on the vss rail at y = 0, the tracks, then PMOS under the vdd rail
-    nmos = place(top, devices, NMOS, 0.0, "bottom")
+    nmos = place(top, devices, NMOS, 0.0, "bottom", NMOS_SHIFT)
     low = max(y + device.y1 for device, _, y, _, _ in nmos) + GAP + WIRE / 2
     track_y = {}
     for index, entry in enumerate(TRACKS):
