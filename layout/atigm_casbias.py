@@ -99,7 +99,6 @@ def place(top, devices, row, level, align, start=0.0):
     """Places ROW left to right from x = START with its rings' top (or bottom) centre line at LEVEL and
     returns each device as (device, x, y, strip nets, gate)."""
     placed = []
-    x = 0.0
     for index, (kind, nets, gate) in enumerate(row):
         device = devices[kind]
         if len(nets) != len(device.strips):
@@ -168,7 +167,7 @@ def main():
 
     # terminals: supplies to their rail, inner nodes to the next strip, the rest to their track
     stubs = []
-    locals_ = {}
+    inner = {}
     for row, channel in ((nmos, 1), (pmos, -1)):
         for device, x, y, nets, gate in row:
             strip_low, strip_high = y + device.diff_low, y + device.diff_high
@@ -176,7 +175,7 @@ def main():
             for strip, net in zip(device.strips, nets):
                 sx = snap(x + strip)
                 if net in LOCAL:
-                    locals_.setdefault(net, []).append((sx, strip_low, strip_high))
+                    inner.setdefault(net, []).append((sx, strip_low, strip_high))
                     continue
                 if net in rails:
                     end, start = rails[net][0], far + channel * WIRE / 2
@@ -195,8 +194,7 @@ def main():
             gx = snap(x + (pads[0][0][0] + pads[0][1][0]) / 2)
             gy = snap(y + (py0 + WIRE / 2 if channel == 1 else py1 - WIRE / 2))
             if gate in rails:
-                (tx0, ty0), (tx1, ty1) = device.pads["top"][0]
-                rect(top, MET1, gx - WIRE / 2, y + ty0, gx + WIRE / 2, rails[gate][0])
+                rect(top, MET1, gx - WIRE / 2, y + device.pads["top"][0][0][1], gx + WIRE / 2, rails[gate][0])
                 continue
             # A gate whose strips stand closer than a stub's width and space takes its via over the
             # left strip, which leaves the other way, to its rail.
@@ -209,7 +207,7 @@ def main():
             stubs.append((gx, min(gy, track_y[gate]), max(gy, track_y[gate]), gate))
 
     # inner nodes of the stacks: two strips side by side, joined across the rings
-    for net, strips in locals_.items():
+    for net, strips in inner.items():
         if len(strips) != 2:
             raise SystemExit(f"{net}: {len(strips)} strips")
         (ax, alow, ahigh), (bx, blow, bhigh) = sorted(strips)
