@@ -23,7 +23,7 @@ RAIL = 0.8      # vdd and vss rails over the rings
 LVT = "sky130_fd_pr__pfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8"
 DEVICES = {
-    "copy": dict(generator=LVT, w=5, l=2, nf=1),
+    "copy": dict(generator=LVT, w=10, l=2, nf=1),
     "cascode": dict(generator=LVT, w=10, l=2, nf=5),
     "triode_p": dict(generator=LVT, w=2.6, l=1, nf=1),
     "pullup": dict(generator="sky130_fd_pr__pfet_01v8", w=1, l=0.5, nf=1),
@@ -41,6 +41,9 @@ DEVICES = {
 # Each device as (kind, net of each strip from the left, gate). Neighbours of one kind share their
 # guard ring. Every finger keeps its source on the left, so that the copies all carry current the
 # same way.
+# The copies on pg are single fingers of MP1's drawn finger (w = 10) and not two of w = 5, which
+# carry 6 % more current at pg's bias (tt) and made the sinks deliver 5 % more than the schematic.
+# They stand in one row with B in the middle and a dummy at each end.
 DUMMY = ("copy", ("vdd", "vdd"), "vdd")
 VCN, VCS, PO = (("copy", ("vdd", net), "pg") for net in ("vcn", "vcs", "po"))
 PMOS = [
@@ -48,7 +51,7 @@ PMOS = [
     ("triode_p", ("vdd", "sq"), "vcp"),                  # xmpb
     ("triode_p", ("sq", "sp"), "vcp"),                   # xmpbb
     ("cascode", ("sp", "vcp") * 3, "vcp"),               # xmpt
-    DUMMY, VCN, VCS, PO, PO, VCS, VCN, DUMMY,            # xmpn, xmps, xmpo in two fingers each
+    DUMMY, VCN, VCS, PO, DUMMY,                          # xmpn, xmps, xmpo
     ("cascode", ("po", "nbo") * 3, "vcp"),               # xmpoc
 ]
 NMOS = [
@@ -65,10 +68,6 @@ NMOS = [
     ("diode_s", ("so", "nbo"), "vcs"),                   # xmoc
     ("off_nbo", ("vss", "nbo"), "enb"),                  # xmnnbo
 ]
-
-# The NMOS row is the shorter. Moved right by this much, each stack stands under or beside its copy
-# and no stub meets one of another net.
-NMOS_SHIFT = 8.0
 
 # stacked devices' inner nodes, joined on met1 from one strip to the next
 LOCAL = {"sq", "sm", "sn", "sr", "ss", "so"}
@@ -95,8 +94,8 @@ class Device:
         self.ring_low, self.ring_high = min(rings), max(rings)
 
 
-def place(top, devices, row, level, align, start=0.0):
-    """Places ROW left to right from x = START with its rings' top (or bottom) centre line at LEVEL and
+def place(top, devices, row, level, align):
+    """Places ROW left to right from x = 0 with its rings' top (or bottom) centre line at LEVEL and
     returns each device as (device, x, y, strip nets, gate)."""
     placed = []
     for index, (kind, nets, gate) in enumerate(row):
@@ -104,7 +103,7 @@ def place(top, devices, row, level, align, start=0.0):
         if len(nets) != len(device.strips):
             raise SystemExit(f"{kind}: {len(device.strips)} strips, {len(nets)} nets")
         if index == 0:
-            x = start - device.x0
+            x = -device.x0
         elif row[index - 1][0] == kind:
             x += -2 * device.ring_x
         else:
@@ -127,7 +126,7 @@ def main():
     top = library.new_cell("atigm_casbias")
 
     # rows and channel: NMOS on the vss rail at y = 0, the tracks, then PMOS under the vdd rail
-    nmos = place(top, devices, NMOS, 0.0, "bottom", NMOS_SHIFT)
+    nmos = place(top, devices, NMOS, 0.0, "bottom")
     low = max(y + device.y1 for device, _, y, _, _ in nmos) + GAP + WIRE / 2
     track_y = {}
     for index, entry in enumerate(TRACKS):
