@@ -279,6 +279,11 @@ table.
      - 129.5 × 402.2 µm, 52,086 µm²
      -
      - layout, run CI core
+   * - Area of the drawn bias generator
+     - atigm_casbias (copies on pg, diode stacks of vcn, vcp, vcs and nbo, power-down switches)
+     - 55.3 × 28.6 µm, 1,580 µm²
+     -
+     - layout, run CB
    * - Model against the transistors (model_gm)
      - tt, every code at 27 C and codes 0, 4, 10, 22, 28 and 31 from -40 to 85 C, both ranges,
        136 points
@@ -307,6 +312,9 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
    * - CI core
      - ``signoff run signoff/atigm_core.toml`` in the same CI run
      - drawn core, DRC, LVS and extraction
+   * - CB
+     - ``signoff run signoff/atigm_casbias.toml`` at commit 5da184a (branch casbias)
+     - drawn bias generator, DRC, LVS, extraction and its supply-current row
    * - T
      - the trim bench's nominal runs at 27 C inside run CI (``signoff sim signoff/atigm.toml trim
        --corner CORNER --samples 0`` gives the same)

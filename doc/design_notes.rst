@@ -904,3 +904,18 @@ datasheet (``signoff sim signoff/atigm.toml noise --corner tt``) read 30.9 and 8
 1833 and 1240 ppm integrated from 1 kHz to 10 MHz. We keep the quarter current, which saves 24 uA
 of supply current, and the datasheet gives both figures. A user who needs less noise can filter
 the output copy in the stage it biases.
+
+Copies on pg split finer than MP1
+---------------------------------
+
+The first layout of atigm_casbias split each copy on pg (w = 10 um) into two fingers of 5 um and
+placed them A B C C B A between dummies. The extracted block then drew 1.021 I_ref at tt against
+0.976 on the schematic, with vcn 15 mV higher (``signoff sim signoff/atigm_casbias.toml casbias
+--corner tt``, with and without ``--schematic``), and iout0 of the whole IP rose from 22.59 to
+23.69 uA at its operating point (``signoff sim signoff/atigm.toml iq --corner tt``, 200 uS range,
+extracted core). At pg's bias (|VGS| 0.68 V, VSD 0.75 V, tt) two pfet_01v8_lvt fingers of 5 um
+carry 6.3 % more current than one of 10 um in a scratch ngspice run, and MP1 is drawn in fingers
+of 10 um. The copies are now single fingers of 10 um in one row, dummy, A, B, C, dummy, with B in
+the middle. The same runs give 0.976 I_ref and 22.58 uA. The copies lose their common centroid
+among each other, but their ratio to MP1, which sets the sinks' current, is what the bias needs.
+A copy split into fingers must keep the finger width of the device it copies.

@@ -41,7 +41,7 @@ from block runs at each corner, stands for the IP in system simulations.
        │   enable: Schmitt trigger on en makes enbuf and enb; pg's pull-up │
        │         on enbuf, nb's pull-down and the start-up's hold on enb   │
        ├───────────────────────────────────────────────────────────────────┤
-       │ atigm_casbias (schematic): vcn, vcp, vcs, nbo from copies on pg,  │
+       │ atigm_casbias (drawn): vcn, vcp, vcs, nbo from copies on pg,      │
        │         each branch at I_ref/4; power-down switches pull vcp to   │
        │         vdd, vcn, vcs, nbo to vss                                 │
        │ atigm_c1 (schematic): cap_mim_m3_1, 10.8 pF, from pg to vdd       │
@@ -53,7 +53,7 @@ from block runs at each corner, stands for the IP in system simulations.
 | Cell | Contents | View |
 |---|---|---|
 | atigm_core | loop with the test access, trim array, start-up, enable buffer and the power-down switches of pg and nb | hand-written SPICE, one block a file in spice/ (trim array typed out by scripts/rtrim.py); layout drawn by layout/atigm_core.py into build/layout/atigm_core.gds |
-| atigm_casbias | wide-swing cascode bias generator with its power-down switches | hand-written SPICE |
+| atigm_casbias | wide-swing cascode bias generator with its power-down switches | hand-written SPICE; layout drawn by layout/atigm_casbias.py into build/layout/atigm_casbias.gds, 55.3 × 28.6 µm, 1,580 µm² (`signoff run signoff/atigm_casbias.toml` at commit 5da184a) |
 | atigm_c1 | C1, six 30 × 30 µm MIM plates | hand-written SPICE |
 | atigm_sink | one cascoded NMOS sink | hand-written SPICE |
 | atigm | the core, the bias generator, C1, four separate sink instances and the estimated wire loads between them | netlist that the benches include |
