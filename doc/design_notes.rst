@@ -929,3 +929,21 @@ script now stops on two stubs of different nets that meet, and the cascode row i
 met, with vdd on the channel's lowest track. The core is 130.2 x 190.9 um, 24,850 um2 (``signoff
 run signoff/atigm_core.toml``), of which the trim array with its switch column and lanes takes the
 lowest 109 um.
+
+Copies on pg split finer than MP1
+---------------------------------
+
+The first layout of atigm_casbias split each copy on pg (w = 10 um) into two fingers of 5 um and
+placed them A B C C B A between dummies. The extracted block then drew 1.021 I_ref at tt against
+0.976 on the schematic, with vcn 15 mV higher (``signoff sim signoff/atigm_casbias.toml casbias
+--corner tt``, with and without ``--schematic``), and iout0 of the whole IP rose from 22.59 to
+23.69 uA at its operating point (``signoff sim signoff/atigm.toml iq --corner tt``, 200 uS range,
+extracted core). At pg's bias (|VGS| 0.68 V, VSD 0.75 V, tt) two pfet_01v8_lvt fingers of 5 um
+carry 6.3 % more current than one of 10 um in a scratch ngspice run, and MP1 is drawn in fingers
+of 10 um. The copies are now single fingers of 10 um in one row, dummy, A, B, C, dummy, with B in
+the middle. The same runs give 0.976 I_ref and 22.58 uA. The copies lose their common centroid
+among each other, but their ratio to MP1, which sets the sinks' current, is what the bias needs.
+A copy split into fingers must keep the finger width of the device it copies. Two fingers of
+w = 10 um at L = 4 um in parallel, which keep both the finger width and W/L, carry 3 to 5 % less
+than one at L = 2 um at the same bias (scratch ngspice run at tt, |VGS| 0.65 to 0.75 V), so that
+split does not serve either.
