@@ -28,9 +28,10 @@ build: setup
 	$(BIN)/python scripts/rtrim.py --output build/spice/atigm_rtrim.spice
 	$(MAKE) layout
 
-# the core's GDS from the kit's device generators (Magic) and layout/atigm_core.py
+# the drawn cells' GDS from the kit's device generators (Magic) and layout/atigm_*.py
 layout: setup
 	$(BIN)/python layout/atigm_core.py --output build/layout/atigm_core.gds
+	$(BIN)/python layout/atigm_sink.py --output build/layout/atigm_sink.gds
 
 # the plan view in doc/
 layout-png: layout
