@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Draws atigm_sink: bottom units A and B side by side on one guard ring, each cascode straight above its
-bottom unit, nbo, vcs and vss as straps along the lower edge and iout at the upper edge."""
+"""Draws atigm_sink from the kit's generated devices, each net on the track listed here."""
 
 import argparse
 import sys
@@ -43,6 +42,7 @@ class Unit:
             raise SystemExit(f"{cell.name}: expected three strips and two gate pads")
         self.strips = [snap((b[0][0] + b[1][0]) / 2) for b in strips]
         self.strip_low, self.strip_high = strips[0][0][1], strips[0][1][1]
+        self.strip_width = strips[0][1][0] - strips[0][0][0]
         self.pad_x = (min(b[0][0] for b in pads), max(b[1][0] for b in pads))
         self.pad_y = snap((pads[0][0][1] + pads[0][1][1]) / 2)
         self.pad_height = pads[0][1][1] - pads[0][0][1]
@@ -60,6 +60,8 @@ def main():
 
     cells = kit.generate(args.output.parent / "atigm_sink", DEVICES)
     bottom, cascode = Unit(cells["bottom"], True), Unit(cells["cascode"], False)
+    if bottom.strips[1] != cascode.strips[1]:
+        raise SystemExit("the middle strips of the two rows are not in line")
 
     library = gdstk.Library("atigm", unit=1e-6, precision=1e-9)
     top = library.new_cell("atigm_sink")
@@ -80,9 +82,10 @@ def main():
     low = snap(bottom.strip_high - WIRE / 2)
     high = snap(cascode_y + cascode.strip_low + WIRE / 2)
     for x in columns:
-        via(top, x + bottom.strips[1], low, "met1", "met2")
-        via(top, x + cascode.strips[1], high, "met1", "met2")
-        rect(top, MET2, x - WIRE / 2, low, x + WIRE / 2, high)
+        jumper = x + bottom.strips[1]
+        via(top, jumper, low, "met1", "met2")
+        via(top, jumper, high, "met1", "met2")
+        rect(top, MET2, jumper - WIRE / 2, low, jumper + WIRE / 2, high)
     rect(top, MET2, columns[0], bottom.ring_y - WIRE / 2, columns[1], bottom.ring_y + WIRE / 2)
 
     # vss: bottom sources down to a met1 strap on the lower ring
@@ -94,7 +97,8 @@ def main():
         square(top, MCON, start + step * (end - start) / steps, vss_y, 0.17)
     for x in columns:
         for strip in (bottom.strips[0], bottom.strips[2]):
-            rect(top, MET1, x + strip - 0.115, vss_y, x + strip + 0.115, bottom.strip_low)
+            half = bottom.strip_width / 2
+            rect(top, MET1, x + strip - half, vss_y, x + strip + half, bottom.strip_low)
     kit.label(top, "vss", left + 0.3, vss_y, "met1")
 
     # nbo: bottom gate bar, down the shared ring side on met2 to its track
