@@ -904,3 +904,28 @@ datasheet (``signoff sim signoff/atigm.toml noise --corner tt``) read 30.9 and 8
 1833 and 1240 ppm integrated from 1 kHz to 10 MHz. We keep the quarter current, which saves 24 uA
 of supply current, and the datasheet gives both figures. A user who needs less noise can filter
 the output copy in the stage it biases.
+
+The sink's middle node drawn in two pieces
+------------------------------------------
+
+The first cut of the sink's layout gave each cascode one met2 jumper down to the bottom unit below
+it and nothing more, so units A and B each had a middle node of their own. LVS (``signoff extract
+signoff/atigm_sink.toml atigm_sink``) counted six nets in the layout against the schematic's five,
+where both bottom units and both cascodes share s. A met2 bar across the shared ring, between the
+nbo and vcs vias, now joins the two jumpers. The planted fault sink_middle_open leaves that bar out
+again, and LVS of atigm_sink catches it.
+
+Sink units drawn as 7 um fingers
+--------------------------------
+
+Each sink unit is drawn as two fingers around s, so the bottom fingers are 7 um wide like the nbo
+replica in the bias generator (w=7, l=2). The kit's models are binned by finger width, and a 14 um
+device carries 1.1 % more current than two 7 um fingers at the same bias (a scratch deck at tt,
+0.66 V on the gates and 0.2 V on the drains: 11.22 against 11.10 uA). The schematic now gives each
+unit nf=2 with the drawn junctions, so that it simulates what is drawn. With the extracted core at
+tt, the startup bench's operating point of iout0 fell from 22.59 to 22.34 uA in the 200 uS range
+and from 6.98 to 6.89 uA in the 100 uS range (``signoff sim signoff/atigm.toml startup --corner
+tt``, schematic sink before and after the change), and the extracted sink gives the same currents
+within 0.01 %. A scratch operating point of the whole schematic at tt, with iout0 held at 0.9 V,
+puts iout0 0.6 % below M1's current in the 200 uS range and 0.9 % below it in the 100 uS range,
+where the 14 um units were 0.5 % and 0.4 % above it.
