@@ -1,6 +1,6 @@
 Atigm sink alone: output current from 0.4 to 1.4 V with its biases held
 * nbo and vcs at the 200 uS range's operating point at tt, code 16 (0.6604 V and 0.8822 V, iout0 at
-* 22.4 uA): op of the whole IP on the schematic cells with benches/harness.spice and iout0 at 0.9 V
+* 22.1 uA): op of the whole IP on the schematic cells with benches/harness.spice and iout0 at 0.9 V
 xdut iout nbo vcs 0 atigm_sink
 vnbo nbo 0 dc 0.6604
 vvcs vcs 0 dc 0.8822

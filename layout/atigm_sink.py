@@ -22,6 +22,9 @@ DEVICES = {
 WIRE = 0.33     # via pads and jumpers
 TRACK = 0.4     # nbo, vcs and iout
 STRAP = 0.6     # vss along the lower ring
+# The straps run this far past the implant on either side, half of psdm's spacing, so that cells
+# placed box to box keep their outer rings legally apart while nbo, vcs and vss join.
+MARGIN = 0.19
 
 # tracks below the lower ring, as offsets from its centre line
 NBO_DROP = 0.9
@@ -74,7 +77,7 @@ def main():
     for x in columns:
         top.add(gdstk.Reference(bottom.cell, (x, 0.0)))
         top.add(gdstk.Reference(cascode.cell, (x, cascode_y)))
-    left, right = bottom.x0, pitch + bottom.x1
+    left, right = bottom.x0 - MARGIN, pitch + bottom.x1 + MARGIN
     centre = pitch / 2
 
     # Middle node s: each bottom drain up to its cascode's source, and A to B across the shared ring,
