@@ -1,15 +1,9 @@
 * Atigm loop gain with 3 pF across R_B: the leaves, loads, pins and Tian's probe between pd and pg
 
-* leaves of atigm with its estimated wire loads, each output loaded as the next stage would
+* leaves of atigm, each output loaded as the next stage would
 xcore vdd 0 en enb enbuf rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp atigm_core
 xcasbias vdd 0 enbuf enb pg nb vcn vcp vcs nbo atigm_casbias
 xc1 pg vdd atigm_c1
-cwpg pg 0 15f
-cwnb nb 0 10f
-cwvcn vcn 0 10f
-cwvcp vcp 0 10f
-cwnbo nbo 0 40f
-cwvcs vcs 0 40f
 xsink0 iout0 nbo vcs 0 atigm_sink
 xsink1 iout1 nbo vcs 0 atigm_sink
 xsink2 iout2 nbo vcs 0 atigm_sink

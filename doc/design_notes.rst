@@ -972,3 +972,13 @@ tt``, schematic sink before and after the change), and the extracted sink gives 
 within 0.01 %. A scratch operating point of the whole schematic at tt, with iout0 held at 0.9 V,
 puts iout0 0.6 % below M1's current in the 200 uS range and 0.9 % below it in the 100 uS range,
 where the 14 um units were 0.5 % and 0.4 % above it.
+
+Wire loads between drawn cells
+------------------------------
+
+The top netlist carried estimated loads on the six nets between the leaves (pg 15 fF, nb, vcn and
+vcp 10 fF each, nbo and vcs 40 fF each). Each leaf's extraction now carries its own wiring, so the
+estimates went with the last leaf drawn, and the wires between the leaves count only once the
+macro draws them. Against the nodes' own capacitance the estimates were small: C1 holds about
+11 pF on pg, and the four sinks' cascode gates, about 0.8 pF, make vcs the node where 40 fF
+weighed most, about 5 %.

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Draws atigm_casbias from the kit's generated devices: the PMOS copies on pg interdigitated in one
-row with the vcp stack and the nbo cascode, the NMOS diode stacks in a row below, and each signal
-net on its own met1 track in the channel between the rows."""
+"""Draws atigm_casbias from the kit's generated devices: the PMOS copies on pg side by side between
+dummies in one row with the vcp stack and the nbo cascode, the NMOS diode stacks in a row below,
+and each signal net on its own met1 track in the channel between the rows."""
 
 import argparse
 import sys

@@ -11,11 +11,6 @@ xsink1 iout1 nbo vcs vss atigm_sink
 xsink2 iout2 nbo vcs vss atigm_sink
 xsink3 iout3 nbo vcs vss atigm_sink
 
-* estimated wire loads between the leaf cells
-cwpg pg vss 15f
-cwnb nb vss 10f
-cwvcn vcn vss 10f
-cwvcp vcp vss 10f
-cwnbo nbo vss 40f
-cwvcs vcs vss 40f
+* Every leaf is drawn and extracted. The wires between them are drawn only with the macro, and until
+* then carry no load here (design notes, "Wire loads between drawn cells").
 .ends atigm
