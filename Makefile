@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 CONFIG := signoff/atigm.toml
-CORE_CONFIG := signoff/atigm_core.toml
+CELLS := atigm_core atigm_casbias atigm_c1 atigm_sink
 BENCHES := trim supply drift sink startup loopgain iq rspan model off wake sleep rewake leak gain noise psrr match
 export PATH := $(abspath $(BIN)):$(PATH)
 export PIP_NO_CACHE_DIR := 1
@@ -23,18 +23,21 @@ setup: $(BIN)/.ready
 tables: setup
 	$(BIN)/python scripts/gmid.py
 
-# the trim array, typed out again for signoff to compare with the committed one, and the core's layout
+# the trim array, typed out again for signoff to compare with the committed one, and the layouts
 build: setup
 	$(BIN)/python scripts/rtrim.py --output build/spice/atigm_rtrim.spice
 	$(MAKE) layout
 
-# the core's GDS from the kit's device generators (Magic) and layout/atigm_core.py
+# the drawn cells' GDS from the kit's device generators (Magic) and their scripts in layout/
 layout: setup
 	$(BIN)/python layout/atigm_core.py --output build/layout/atigm_core.gds
+	$(BIN)/python layout/atigm_casbias.py --output build/layout/atigm_casbias.gds
+	$(BIN)/python layout/atigm_c1.py --output build/layout/atigm_c1.gds
+	$(BIN)/python layout/atigm_sink.py --output build/layout/atigm_sink.gds
 
-# the plan view in doc/
+# the plan views in doc/
 layout-png: layout
-	$(BIN)/python layout/plot.py
+	@for cell in $(CELLS); do $(BIN)/python layout/plot.py $$cell || exit 1; done
 
 # every bench once at the typical corner
 typical: build
@@ -46,7 +49,7 @@ pytest: setup
 	$(BIN)/python -m pytest -q -rx tests
 
 signoff: build
-	signoff run $(CORE_CONFIG)
+	@for cell in $(CELLS); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run $(CONFIG)
 	@echo "Model against the extracted core at tt (model bench):"
 	@$(BIN)/python -m measure.model build/signoff/atigm/spec/model/tt/model_compare.txt

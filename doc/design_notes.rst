@@ -904,3 +904,81 @@ datasheet (``signoff sim signoff/atigm.toml noise --corner tt``) read 30.9 and 8
 1833 and 1240 ppm integrated from 1 kHz to 10 MHz. We keep the quarter current, which saves 24 uA
 of supply current, and the datasheet gives both figures. A user who needs less noise can filter
 the output copy in the stage it biases.
+
+The core redrawn on listed tracks
+---------------------------------
+
+The first core layout gave each row's nets channel tracks with a left-edge router and gave every
+trim resistor its own guard ring, which made it 129.5 x 402.2 um. layout/atigm_core.py now lists
+every row's tracks and the trunks' order itself, and draws the trim array as rows of one generator
+call each. Three attempts failed on the way.
+
+Rows of resistors with their own rings, abutted so that the rings overlap, broke the poly-resistor
+implant's spacing (rpm.2, 0.73 um against 0.84 um). The rows are now drawn without rings and
+abutted, so that their implants merge, with one p+ implant, nitride cut joined down each column,
+and one tap ring around the whole array.
+
+The switches' terminal bars came down to met1 at their ends, 0.12 um from the first source strip
+(m1.2). The via sits 0.4 um further out on the bar.
+
+The PMOS cascode row has no channel of its own. Its pins reach down into the mirror row's
+channel, which saves the 6.5 um of a ninth channel. Some of its stubs fell on stubs of the mirror
+row (vdd against xloop_p1, and pd against vdd), because the two rows share their device pitch. The
+script now stops on two stubs of different nets that meet, and the cascode row is moved right by
+2.9 um, the only offset between 0 and 3.3 um (tried in steps of 0.2 to 0.4 um) at which no stubs
+met, with vdd on the channel's lowest track. The core is 130.2 x 190.9 um, 24,850 um2 (``signoff
+run signoff/atigm_core.toml``), of which the trim array with its switch column and lanes takes the
+lowest 109 um.
+
+Copies on pg split finer than MP1
+---------------------------------
+
+The first layout of atigm_casbias split each copy on pg (w = 10 um) into two fingers of 5 um and
+placed them A B C C B A between dummies. The extracted block then drew 1.021 I_ref at tt against
+0.976 on the schematic, with vcn 15 mV higher (``signoff sim signoff/atigm_casbias.toml casbias
+--corner tt``, with and without ``--schematic``), and iout0 of the whole IP rose from 22.59 to
+23.69 uA at its operating point (``signoff sim signoff/atigm.toml iq --corner tt``, 200 uS range,
+extracted core). At pg's bias (|VGS| 0.68 V, VSD 0.75 V, tt) two pfet_01v8_lvt fingers of 5 um
+carry 6.3 % more current than one of 10 um in a scratch ngspice run, and MP1 is drawn in fingers
+of 10 um. The copies are now single fingers of 10 um in one row, dummy, A, B, C, dummy, with B in
+the middle. The same runs give 0.976 I_ref and 22.58 uA. The copies lose their common centroid
+among each other, but their ratio to MP1, which sets the sinks' current, is what the bias needs.
+A copy split into fingers must keep the finger width of the device it copies. Two fingers of
+w = 10 um at L = 4 um in parallel, which keep both the finger width and W/L, carry 3 to 5 % less
+than one at L = 2 um at the same bias (scratch ngspice run at tt, |VGS| 0.65 to 0.75 V), so that
+split does not serve either.
+
+The sink's middle node drawn in two pieces
+------------------------------------------
+
+The first cut of the sink's layout gave each cascode one met2 jumper down to the bottom unit below
+it and nothing more, so units A and B each had a middle node of their own. LVS (``signoff extract
+signoff/atigm_sink.toml atigm_sink``) counted six nets in the layout against the schematic's five,
+where both bottom units and both cascodes share s. A met2 bar across the shared ring, between the
+nbo and vcs vias, now joins the two jumpers. The planted fault sink_middle_open leaves that bar out
+again, and LVS of atigm_sink catches it.
+
+Sink units drawn as 7 um fingers
+--------------------------------
+
+Each sink unit is drawn as two fingers around s, so the bottom fingers are 7 um wide like the nbo
+replica in the bias generator (w=7, l=2). The kit's models are binned by finger width, and a 14 um
+device carries 1.1 % more current than two 7 um fingers at the same bias (a scratch deck at tt,
+0.66 V on the gates and 0.2 V on the drains: 11.22 against 11.10 uA). The schematic now gives each
+unit nf=2 with the drawn junctions, so that it simulates what is drawn. With the extracted core at
+tt, the startup bench's operating point of iout0 fell from 22.59 to 22.34 uA in the 200 uS range
+and from 6.98 to 6.89 uA in the 100 uS range (``signoff sim signoff/atigm.toml startup --corner
+tt``, schematic sink before and after the change), and the extracted sink gives the same currents
+within 0.01 %. A scratch operating point of the whole schematic at tt, with iout0 held at 0.9 V,
+puts iout0 0.6 % below M1's current in the 200 uS range and 0.9 % below it in the 100 uS range,
+where the 14 um units were 0.5 % and 0.4 % above it.
+
+Wire loads between drawn cells
+------------------------------
+
+The top netlist carried estimated loads on the six nets between the leaves (pg 15 fF, nb, vcn and
+vcp 10 fF each, nbo and vcs 40 fF each). Each leaf's extraction now carries its own wiring, so the
+estimates went with the last leaf drawn, and the wires between the leaves count only once the
+macro draws them. Against the nodes' own capacitance the estimates were small: C1 holds about
+11 pF on pg, and the four sinks' cascode gates, about 0.8 pF, make vcs the node where 40 fF
+weighed most, about 5 %.
