@@ -7,7 +7,9 @@ below are the ones those four leave out. Each was run once, outside CI, with the
 the extracted core (atigm_core's layout key in signoff/atigm.toml; the bias generator, C1 and the
 sinks schematic) and no mismatch sample: trim, sink, loopgain with the compensation criterion,
 startup, and the power-down benches off, wake, sleep, rewake and leak. The crossings were run
-again at commit 32c9af0, on the circuit with the bias generator's branches at I_ref/4.
+again at commit 32c9af0, on the circuit with the bias generator's branches at I_ref/4. They were not
+run again after the bias generator, C1 and the sinks were drawn and the sinks' units were split
+into two fingers each.
 
 Crossings
 ---------

@@ -37,8 +37,8 @@ Block diagram
 
 The loop's gain is positive and below one, so it settles at the one non-zero current where gm of
 M1 equals 1/R_B. C1 on the PMOS mirror node keeps it stable with up to 3 pF across R_B, and the
-start-up circuit pulls it out of the zero-current state and then turns off. The core is drawn. The
-cascode bias generator, C1 and the sinks are schematic cells in this version.
+start-up circuit pulls it out of the zero-current state and then turns off. Every cell is drawn:
+the core, the cascode bias generator, C1 and the sink. The wires between them are not drawn yet.
 
 Ports
 -----
@@ -119,9 +119,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Each figure names its view and the run that made it. "Extracted" means the drawn core's netlist
-extracted with its capacitance, with the bias generator, C1 and the sinks as schematics and
-estimated wire loads between them. The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and
+Each figure names its view and the run that made it. "Extracted" means the drawn cells' netlists
+extracted with their capacitance and joined by the top netlist, with no load on the wires between
+them. The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and
 C), ff (85 C, 1.98 V, low R and C) and ff_rhigh_cold (ff, -40 C, 1.98 V, high R and C), where the
 loop current is lowest. A worst figure is taken over the corners that its row names (all four,
 unless the specification names fewer), both ranges and the codes that the run covers, and gives the
@@ -139,13 +139,13 @@ table.
      - Source
    * - Reference gm, trimmed
      - tt, nominal sample, trimmed and read at 27 C
-     - 99.48 µS (100 µS range, code 16), 200.48 µS (200 µS range, code 17)
+     - 99.48 µS (100 µS range, code 16), 200.47 µS (200 µS range, code 17)
      -
      - extracted, run T
    * - Reference gm error after the 27 C trim
      - every corner, read at 27 C and 1.62, 1.8 and 1.98 V, mean ± 3σ of 30 mismatch samples, worse
        side
-     - -2.78 % (100 µS, ss, 1.62 V), -2.23 % (200 µS, ss, 1.62 V)
+     - -2.62 % (100 µS, ss, 1.62 V), -2.03 % (200 µS, ss, 1.62 V)
      - ±4 %
      - extracted, run CI
    * - gm at code 16 before trim
@@ -163,7 +163,7 @@ table.
      - extracted, runs D and TS
    * - gm drift after the 27 C trim
      - -40 to 85 C, every corner at its own supply, against gm at 27 C
-     - 3.38 % (100 µS), 4.87 % (200 µS), both at ff_rhigh_cold
+     - 3.35 % (100 µS), 4.85 % (200 µS), both at ff_rhigh_cold
      - ±10 %
      - extracted, run CI
    * - gm change with supply
@@ -173,17 +173,17 @@ table.
      - extracted, run CI
    * - Output current, each of iout0 … iout3
      - tt, trimmed code, into a diode-connected PMOS load on 1.8 V
-     - 6.98 µA (100 µS, code 16), 23.34 µA (200 µS, code 17)
+     - 6.89 µA (100 µS, code 16), 23.08 µA (200 µS, code 17)
      -
      - extracted, run T (iout_trim_low_ua and iout_trim_high_ua)
    * - Ratio of the two ranges' output currents
      - tt, each range at its trimmed code
-     - 3.34 (3.23 with both ranges at code 16)
+     - 3.35 (3.24 with both ranges at code 16)
      -
      - extracted, runs T and S16
    * - Output current change
      - output at 0.4 to 1.4 V, codes 16 and 31
-     - 0.35 % (ss)
+     - 0.38 % (ss)
      - < 2 % at ss
      - extracted, run CI
    * - Headroom of the loop and bias devices
@@ -193,7 +193,7 @@ table.
      - schematic, margins deck (Design notes, "Saturation margins at the three corners")
    * - Start-up time
      - to within 1 % of the final output current, after the end of a 10 µs supply ramp, code 16
-     - 1.57 µs (ss)
+     - 1.60 µs (ss)
      - ≤ 20 µs
      - extracted, run CI
    * - Loop-gain peak
@@ -203,7 +203,7 @@ table.
      - extracted, run CI
    * - Compensation criterion wp2/wz1
      - 3 pF across R_B, codes 0 and 31
-     - 0.243 (ff)
+     - 0.232 (ff)
      - ≤ 1
      - extracted, run CI
    * - Quiescent current
@@ -213,35 +213,35 @@ table.
      - extracted, run CI (the iq bench prints both)
    * - Supply current in power-down
      - en = 0, every corner, both ranges, outputs excluded, settled transient
-     - 26.9 nA (ff, 85 C, 1.98 V), 0.15 nA at tt, 0.07 nA at ss and 0.09 nA at ff_rhigh_cold
+     - 26.9 nA (ff, 85 C, 1.98 V), 0.16 nA at tt, 0.07 nA at ss and 0.09 nA at ff_rhigh_cold
      - ≤ 200 nA (project limit)
      - extracted, run CI
    * - Output current in power-down
      - en = 0, each output into its load, every corner, both ranges
-     - 0.059 nA (ff)
+     - 0.060 nA (ff)
      - ≤ 10 nA (project limit)
      - extracted, run CI
    * - Wake time
      - en from 0 to 1 in 10 ns with vdd up, until iout0 stays within 1 % of its final value, codes
        16 and 31, every corner, both ranges
-     - 2.69 µs (ss, 100 µS range, code 16), 1.71 to 2.26 µs at tt
+     - 3.02 µs (ss, 100 µS range, code 16), 2.14 to 2.80 µs at tt
      - ≤ 5 µs (project limit)
      - extracted, run CI
    * - Overshoot at wake
      - peak of iout0 over its final value, same runs
-     - 0.024 % (ff)
+     - 0.021 % (ff)
      - ≤ 10 % (project limit)
      - extracted, run CI
    * - Sleep time
      - en from 1 to 0 in 10 ns, until every output is below 1 % of its on-current, codes 16 and 31
-     - 0.118 µs (ss)
+     - 0.126 µs (ss)
      - ≤ 1 µs (project limit)
      - extracted, run CI
    * - Re-wake after an en glitch, runt or slow edge
      - from running: en low for 5 ns to 2 µs, en at 0.4·vdd for 2 µs, en down and up over 100 µs
        each way; from the enable's last edge until iout0 stays within 1 %, codes 0 and 31, every
        corner, both ranges
-     - 3.10 µs (ss), overshoot at most 3.04 % (ff_rhigh_cold)
+     - 4.16 µs (ss), overshoot at most 0.17 % (ff_rhigh_cold)
      - ≤ 5 µs and ≤ 10 % (project limits)
      - extracted, run CI
    * - Start-up injectors' current into the running loop
@@ -276,14 +276,24 @@ table.
      - extracted, run SW
    * - Area of the drawn core
      - atigm_core (loop, test access, trim array, start-up, enable and power-down switches)
-     - 129.5 × 402.2 µm, 52,086 µm²
+     - 130.2 × 190.9 µm, 24,850 µm²
      -
-     - layout, run CI core
+     - layout, run CI cells
    * - Area of the drawn bias generator
      - atigm_casbias (copies on pg, diode stacks of vcn, vcp, vcs and nbo, power-down switches)
      - 55.3 × 28.6 µm, 1,580 µm²
      -
-     - layout, run CB
+     - layout, run CI cells
+   * - Area of C1
+     - atigm_c1 (six 30 × 30 µm MIM plates)
+     - 98.0 × 66.3 µm, 6,500 µm²
+     -
+     - layout, run CI cells
+   * - Area of one sink
+     - atigm_sink (two bottom units and their cascodes); the IP has four
+     - 12.2 × 17.6 µm, 216 µm²
+     -
+     - layout, run CI cells
    * - Model against the transistors (model_gm)
      - tt, every code at 27 C and codes 0, 4, 10, 22, 28 and 31 from -40 to 85 C, both ranges,
        136 points
@@ -295,8 +305,8 @@ table.
 R_B sits below the nominal 10 kΩ and 5 kΩ at code 16 because gm·R_B is below one. That comes from
 M2's body effect (its source sits on rb, above vss), and gm·R_B is lower still in the 200 µS range,
 where M1 and M2 run at a higher inversion level. The trim array's string B is a scaled copy of
-string A, so that code 16 centres both ranges. The drawn core's area leaves out the bias generator,
-C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
+string A, so that code 16 centres both ranges. The cells add up to 33,790 µm² with four sinks,
+before the wires between them.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -306,15 +316,13 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
      - Command
      - View
    * - CI
-     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit edec9d3
+     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit 8a37604
        (results table of the README)
      - extracted
-   * - CI core
-     - ``signoff run signoff/atigm_core.toml`` in the same CI run
-     - drawn core, DRC, LVS and extraction
-   * - CB
-     - ``signoff run signoff/atigm_casbias.toml`` at commit 5da184a (branch casbias)
-     - drawn bias generator, DRC, LVS, extraction and its supply-current row
+   * - CI cells
+     - ``signoff run signoff/CELL.toml`` for atigm_core, atigm_casbias, atigm_c1 and atigm_sink in
+       the same CI run
+     - each drawn cell, DRC, LVS, extraction and its own row
    * - T
      - the trim bench's nominal runs at 27 C inside run CI (``signoff sim signoff/atigm.toml trim
        --corner CORNER --samples 0`` gives the same)
@@ -347,8 +355,12 @@ C1 (six 30 × 30 µm MIM plates) and the sinks, which are not drawn yet.
      - extracted
 
 Runs D, S16, M and G, and the curves, were made by the run and plot steps of ``make datasheet``
-(``scripts/datasheet.py``) at commit c20c440, whose circuit is that of run CI, and run TS at commit
-ac867af, on the same circuit. Run SW was made on the same circuit, at commit 32c9af0.
+(``scripts/datasheet.py``) at commit c20c440, and run TS at commit ac867af, both on the circuit
+before the bias generator, C1 and the sinks were drawn: the core drawn, the other cells schematics
+with estimated wire loads between them, and each sink unit one 14 µm device. Run SW was made on the
+same circuit, at commit 32c9af0. They were not run again on the drawn cells. The drawn sinks, whose
+units are two 7 µm fingers, deliver about 1 % less current at the same bias (design notes, "Sink
+units drawn as 7 um fingers"); the figures of run CI, T and R are on the drawn cells.
 
 Uses
 ----
@@ -655,7 +667,8 @@ run at a gm/ID of about 18 so that the outputs work down to 0.4 V.
      - extracted, 30 mismatch samples (seeds 1 to 30)
 
 Runs N, P and MC were made by ``scripts/datasheet.py run --bench noise --bench psrr --bench match``
-at commit c20c440, whose circuit is that of run CI.
+at commit c20c440, on the circuit before the bias generator, C1 and the sinks were drawn, and were
+not run again on the drawn cells.
 
 Power-down
 ----------
@@ -708,8 +721,8 @@ benches/block/enable.sp CORNER``, schematic):
 The driver must take en above 1.22 V to run the IP and below 0.40 V to power it down. A glitch
 too short to switch the trigger leaves the IP running, and a runt that stays above the falling
 threshold (0.4·vdd for 2 µs) is ridden out. A longer low pulse powers the IP down for its length,
-and it is running again within 3.10 µs (ss) of the trigger's last edge, with at most
-3.04 % (ff_rhigh_cold) of overshoot, after pulses of 5 ns to 2 µs and after en has fallen and risen over
+and it is running again within 4.16 µs (ss) of the trigger's last edge, with at most
+0.17 % (ff_rhigh_cold) of overshoot, after pulses of 5 ns to 2 µs and after en has fallen and risen over
 100 µs each way, in both ranges at codes 0 and 31 at every corner (run CI). Slower edges were not
 run.
 
@@ -746,7 +759,7 @@ The target is the tester's gm, not the reference gm. It is 98.3 µS in the 100 �
 198.2 µS in the 200 µS range. MR's cascode lets MR's drain fall a little as the step raises its
 current, so the tester reads gm 1.7 % and 0.9 % below M1's, and the targets take that out. For
 example, at tt the 100 µS range keeps code 16 (M1 at 99.48 µS) and the 200 µS range keeps code 17
-(200.48 µS, run T).
+(200.47 µS, run T).
 
 Store both codes. In use, set rng and the trim pins together: the 100 µS code with rng = 0 and
 the 200 µS code with rng = 1. After the trim, tie tst, tg and td to vss.

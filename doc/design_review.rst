@@ -131,8 +131,8 @@ step". "Pending" means the item stands in ``signoff/pending``.
    * - N2
      - With unit devices of 60 µm², the gate capacitance on nb (about 2.5 pF) puts the pole
        gm1/C2 near the zero 1/(R_B·Cp). With C1 at a tenth the peak rises only from 0.70 to 0.80
-       at ff on the schematic, and to 0.74 on the extracted core (the fault run of ``signoff
-       run`` at commit edec9d3), so the C1 fault cannot fail ``loop_gain``.
+       at ff on the schematic, and to 0.73 with every cell extracted (the fault run of ``signoff
+       run`` at commit 8a37604), so the C1 fault cannot fail ``loop_gain``.
      - minor
      - None against loop_gain. C1 stays at 10.8 pF, and the design is not weakened to make the
        fault visible. The specification's criterion is now a row (D1), and it catches the fault.
@@ -146,12 +146,13 @@ step". "Pending" means the item stands in ``signoff/pending``.
        at codes 0 and 31. gm and R_B (switches counted) come from the operating point and C_node
        from the Tian probe's two AC runs. It finds MP2 and M2 by their nets, so it reads the
        extracted core. A second fault entry with the same C1 patch names comp_criterion.
-     - ``comp_criterion`` at every corner (0.17 to 0.24 on the extracted core, four times inside
-       the limit) and the ``c1_tenth_criterion`` fault, both in ``signoff run signoff/atigm.toml``
-       in the CI run at commit edec9d3. With C1 at a tenth the criterion reads 0.86 to 1.19 and
-       fails at 12 of 16 points, at every corner. With the bias branches at I_ref/2 it failed at 3
-       of 16, because their wider copies on pg added gate capacitance to the mirror node. Tests in
-       ``tests/test_criterion.py``.
+     - ``comp_criterion`` at every corner (0.16 to 0.23 with every cell extracted, four times
+       inside the limit) and the ``c1_tenth_criterion`` fault, both in ``signoff run
+       signoff/atigm.toml`` in the CI run at commit 8a37604. The fault draws C1 at a tenth in its
+       layout script and schematic alike. The criterion then reads 0.84 to 1.14 and fails at 10 of
+       16 points, at every corner (12 of 16 at commit edec9d3, C1 schematic). With the bias branches
+       at I_ref/2 it failed at 3 of 16, because their wider copies on pg added gate capacitance to
+       the mirror node. Tests in ``tests/test_criterion.py``.
    * - D2
      - A replica at a fixed drain voltage reads gm about 3 % off M1, because M1 runs close to its
        saturation edge.
@@ -243,9 +244,16 @@ step". "Pending" means the item stands in ``signoff/pending``.
    * - P7
      - The core's layout script routes by a general channel router.
      - serious
-     - Not changed yet. The new devices of the start-up and power-down were added in the existing
-       style, and the core is redrawn with planned wires in the later step that draws every block.
-     - Open, in that later step.
+     - The core is redrawn by layout/atigm_core.py with every row's tracks and the trunks' order
+       listed in the script, and the trim array packed in rows of one generator call each, inside
+       one implant and one tap ring. The bias generator, C1 and the sink are drawn in the same
+       style, each by a short script of its own, sharing only layout/kit.py (rectangles, vias,
+       labels and the call of the kit's generators). Design notes, "The core redrawn on listed
+       tracks".
+     - The core's area goal of 25,000 µm² in signoff/atigm_core.toml, met at 24,850 µm² in the
+       CI run at commit 8a37604. The scripts are for the next review to read; the three leaves'
+       scripts were read here only for their structure when they were merged. The whole IP's goal
+       of 40,000 µm² belongs to the macro step.
    * - Q1
      - An en low pulse of 50 ns to 300 ns, or en rising over 100 µs, leaves the IP dead: the
        start-up senses pg, which C1 holds near its running value while the cascodes cut the loop,
@@ -256,7 +264,7 @@ step". "Pending" means the item stands in ``signoff/pending``.
        enbuf and enb drive every power-down switch and the start-up. Design notes, "An en glitch or
        a slow en edge left the IP dead", with what the first circuit read.
      - ``rewake_us`` and ``rewake_overshoot`` at tt, ss, ff and ff_rhigh_cold, both ranges, codes 0
-       and 31: at most 3.10 µs (ss) and 3.04 % (ff_rhigh_cold) in the CI run at commit edec9d3, and
+       and 31: at most 4.16 µs (ss) and 0.17 % (ff_rhigh_cold) in the CI run at commit 8a37604, and
        at most 3.65 µs and 1.70 % at the crossings. The ``sense_cascode_on_vss`` fault (the copy's cascode gate on vss),
        worked out on a scratch copy with the rewake bench on the extracted core before the runt
        case was added: rewake_us read the whole window after 50 to 300 ns pulses, 5.98 to 5.99 µs,

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Makes every plot of the datasheet: doc/datasheet_gm_code.png, doc/datasheet_gm_temp.png,
 doc/datasheet_loop_gain.png, doc/datasheet_startup.png, doc/datasheet_wake.png, doc/datasheet_sink.png,
-doc/datasheet_gain.png, doc/datasheet_noise.png, doc/datasheet_psrr.png, and doc/atigm_core_layout.png
-through layout/plot.py.
+doc/datasheet_gain.png, doc/datasheet_noise.png, doc/datasheet_psrr.png, and each drawn cell's
+doc/CELL_layout.png through layout/plot.py.
 
 The run step runs each bench the plots need with signoff sim, one at a time, and copies its run
 folder into build/datasheet/BENCH/CORNER/ before the next run empties it. The match bench's mismatch samples are
@@ -33,6 +33,7 @@ CONFIG = "signoff/atigm.toml"
 DATA = ROOT / "build" / "datasheet"
 DOC = ROOT / "doc"
 CORNERS = ("tt", "ss", "ff")
+CELLS = ("atigm_core", "atigm_casbias", "atigm_c1", "atigm_sink")
 RUNS = ([("drift", corner) for corner in CORNERS] + [("model", corner) for corner in CORNERS]
         + [("loopgain", corner) for corner in CORNERS] + [("startup", corner) for corner in CORNERS]
         + [("wake", corner) for corner in CORNERS] + [("sink", "tt"), ("sink", "ss")]
@@ -328,11 +329,12 @@ def plot_psrr():
 
 
 def plot_layout():
-    done = subprocess.run([sys.executable, str(ROOT / "layout" / "plot.py"), "--output", str(DOC / "atigm_core_layout.png")],
-                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if done.returncode != 0:
-        raise RuntimeError(f"layout/plot.py exited with {done.returncode}: {done.stderr.strip()[-300:]}")
-    print(done.stdout.strip())
+    for cell in CELLS:
+        done = subprocess.run([sys.executable, str(ROOT / "layout" / "plot.py"), cell],
+                              cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        if done.returncode != 0:
+            raise RuntimeError(f"layout/plot.py {cell} exited with {done.returncode}: {done.stderr.strip()[-300:]}")
+        print(done.stdout.strip())
 
 
 PLOTS = {"gm_code": plot_gm_code, "gm_temp": plot_gm_temp, "loop_gain": plot_loop_gain, "startup": plot_startup,

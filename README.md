@@ -15,9 +15,12 @@ trigger, and every glitch, runt and slow edge of the rewake bench ends in the ru
 The [Atigm datasheet](doc/datasheet.rst) is written for users of the IP, with its characteristics,
 trim procedure and curves.
 
-The core (loop, test access, R_B trim array and start-up) is drawn, passes DRC in KLayout and
-Magic and LVS, and every bench simulates its extracted netlist (capacitance only). The cascode bias
-generator, C1 and the sinks are still schematic leaf cells, with estimated wire loads between them.
+Every block is drawn, each by a short gdstk script of its own that places the kit's devices for
+their matching and puts each net on a track that it lists: the core (loop, test access, R_B trim
+array, start-up and enable), the cascode bias generator, C1 and the output sink. Each passes DRC in
+KLayout and Magic and LVS, and every bench simulates their extracted netlists (capacitance only).
+The wires between the cells come with the macro that assembles them, so until then the top netlist
+joins the extracted cells directly, with no load on the nets between them.
 A Verilog-A model of gm against temperature, range and trim code, fitted
 from block runs at each corner, stands for the IP in system simulations.
 
@@ -44,32 +47,63 @@ from block runs at each corner, stands for the IP in system simulations.
        │ atigm_casbias (drawn): vcn, vcp, vcs, nbo from copies on pg,      │
        │         each branch at I_ref/4; power-down switches pull vcp to   │
        │         vdd, vcn, vcs, nbo to vss                                 │
-       │ atigm_c1 (schematic): cap_mim_m3_1, 10.8 pF, from pg to vdd       │
+       │ atigm_c1 (drawn): cap_mim_m3_1, 10.8 pF, from pg to vdd           │
        └──────┬────────────────────────────────────────────────────────────┘
-              nbo, vcs ──► 4 × atigm_sink (schematic) ──► iout0 .. iout3
- atigm (top netlist): pd joined to pg, the leaves above and estimated wire loads between them
+              nbo, vcs ──► 4 × atigm_sink (drawn) ──► iout0 .. iout3
+ atigm (top netlist): pd joined to pg and the drawn leaves above, with no wire between them yet
 ```
 
-| Cell | Contents | View |
-|---|---|---|
-| atigm_core | loop with the test access, trim array, start-up, enable buffer and the power-down switches of pg and nb | hand-written SPICE, one block a file in spice/ (trim array typed out by scripts/rtrim.py); layout drawn by layout/atigm_core.py into build/layout/atigm_core.gds |
-| atigm_casbias | wide-swing cascode bias generator with its power-down switches | hand-written SPICE; layout drawn by layout/atigm_casbias.py into build/layout/atigm_casbias.gds, 55.3 × 28.6 µm, 1,580 µm² (`signoff run signoff/atigm_casbias.toml` at commit 5da184a) |
-| atigm_c1 | C1, six 30 × 30 µm MIM plates | hand-written SPICE |
-| atigm_sink | one cascoded NMOS sink | hand-written SPICE |
-| atigm | the core, the bias generator, C1, four separate sink instances and the estimated wire loads between them | netlist that the benches include |
+| Cell | Contents | Views | Size |
+|---|---|---|---|
+| atigm_core | loop with the test access, trim array, start-up, enable buffer and the power-down switches of pg and nb | hand-written SPICE, one block a file in spice/ (trim array typed out by scripts/rtrim.py); layout by layout/atigm_core.py | 130.2 × 190.9 µm, 24,850 µm² |
+| atigm_casbias | wide-swing cascode bias generator with its power-down switches | hand-written SPICE; layout by layout/atigm_casbias.py | 55.3 × 28.6 µm, 1,580 µm² |
+| atigm_c1 | C1, six 30 × 30 µm MIM plates | hand-written SPICE; layout by layout/atigm_c1.py | 98.0 × 66.3 µm, 6,500 µm² |
+| atigm_sink | one cascoded NMOS sink | hand-written SPICE; layout by layout/atigm_sink.py | 12.2 × 17.6 µm, 216 µm² |
+| atigm | the core, the bias generator, C1 and four separate sink instances | netlist that the benches include | |
+
+Each layout script writes build/layout/CELL.gds, and each cell has its own sign-off configuration,
+signoff/CELL.toml, with DRC, LVS, extraction, one row on the cell alone and a planted layout fault
+that LVS catches. The sizes are those of `signoff run signoff/CELL.toml` in the CI run at commit
+8a37604. The four sinks and the other cells add up to 33,790 µm² before the wires between them.
 
 ![atigm_core layout](doc/atigm_core_layout.png)
 
-The core's plan view, drawn by `make layout-png` (layout/plot.py) from the GDS. From the bottom: the
-R_B trim array, with strings A and B interleaved row by row, a dummy at each end of every row and
-each switch at the end of the row that holds the middle of its segment; then M1, the replica MR and
-M2's four units in one common-centroid row with dummies, their cascodes in the row above it, the
-NMOS of the start-up at the left (next to the trunks, so that its sense and kick nets stay short),
-the test switch, nb's pull-down and the enable buffer's NMOS, then the start-up's PMOS, its two
-sense copies beside MP1 and MP2 interdigitated, the enable buffer's PMOS and pg's pull-up, and on
-top the cascode of the start-up's cascoded copy beside MP1c and MP2c interdigitated. 129.5 × 402.2
-µm, 52,086 µm² (`signoff run signoff/atigm_core.toml` in the CI run at commit edec9d3). The new
-devices of the start-up and the enable buffer took it from 47,266 µm².
+The plan views are drawn by `make layout-png` (layout/plot.py) from the GDS. The core, from the
+bottom: the R_B trim array, 18 rows of 16 res_high_po units from one generator call each, strings
+A and B alternating row by row with a dummy at each end of every row, inside one implant and one
+tap ring. Each string snakes through its rows, unit to unit on met1 across the heads, and steps to
+its next row on a met3 lane at the side. The taps leave across the heads on met2 to their own lanes
+on the right, where the eleven switches stand in one column beside the segments, and the gate
+lanes beyond them carry trim0 to trim4 and rng. Above the array, M1, the replica MR and M2's four
+units stand in one common-centroid row with dummies, with their cascodes beside them in the same
+order; then the NMOS of the start-up and the enable buffer, the test switch and nb's pull-down;
+then the start-up's PMOS, its two sense copies beside MP1 and MP2 interdigitated, the enable
+buffer's PMOS and pg's pull-up; and on top the cascode of the start-up's cascoded copy beside MP1c
+and MP2c interdigitated, wired in the channel below it. Each row's channel holds the met1 tracks
+that the script lists for it, and nets that reach more than one row run on listed met2 trunks at
+the right. The core is 24,850 µm², inside the goal of 25,000 µm² in signoff/atigm_core.toml, and
+half the 52,086 µm² of the layout before it, whose channel router and separate guard rings took
+most of the area (design notes, "The core redrawn on listed tracks").
+
+![atigm_casbias layout](doc/atigm_casbias_layout.png)
+
+The bias generator: a PMOS row in one n-well under a vdd rail (vcp's pull-up, its triode pair and
+diode, the three copies on pg and nbo's cascode), the NMOS diode stacks in a row on a vss rail, and
+each signal net on a listed met1 track in the channel between them. The copies on pg are single
+10 µm fingers like MP1's, side by side between dummies rather than interdigitated, because split
+into narrower fingers they carried 6 % more current than MP1's fingers at the same bias (design
+notes, "Copies on pg split finer than MP1").
+
+![atigm_c1 layout](doc/atigm_c1_layout.png)
+
+C1: six MIM plates in one 3 × 2 array, the bottom plates on one met3 sheet down to the vdd strap
+and the top plates linked on met4 up to the pg strap.
+
+![atigm_sink layout](doc/atigm_sink_layout.png)
+
+One sink: the two bottom units on nbo side by side, each cascode above its own bottom unit, node s
+short between them, and nbo, vcs and vss along the lower edge, so that sinks placed side by side
+join them.
 
 ## Ports
 
@@ -117,7 +151,7 @@ kick then sits at logic zero, so the injectors leak only pA into the running loo
 start-up sensed nb with an always-on pull-up and stayed partly on there (design review, finding
 P1).
 
-The power-down benches run the extracted core at every corner in both ranges:
+The power-down benches run the extracted cells at every corner in both ranges:
 
 | Bench | Method | Figures |
 |---|---|---|
@@ -152,7 +186,7 @@ A driver must take en above 1.22 V to run the IP and below 0.40 V to power it do
 sits between the thresholds the trigger draws up to 33 µA, so a slow edge costs current only for
 the time it spends there. A pulse too short to switch the buffer leaves the IP running. A longer
 one powers it down for its length, and the start-up brings it back: the output returns within 1 %
-within 3.10 µs (ss) after the buffer's last edge, with at most 3.04 % (ff_rhigh_cold) of overshoot
+within 4.16 µs (ss) after the buffer's last edge, with at most 0.17 % (ff_rhigh_cold) of overshoot
 (rewake bench, CI run).
 
 ## Trim
@@ -168,8 +202,8 @@ tg of 0.1 mV resolution and at least 1 GΩ input (an offset of 1 mV against the 
 the procedure). The procedure, the instruments' error budget and the replica's error are in
 doc/design_notes.rst ("The trim from the test access", "Datasheet trim procedure").
 
-On the extracted core at tt the trim picks code 16 in the 100 µS range and 17 in the 200 µS range,
-for 99.48 µS and 200.48 µS, and code 16 before trim gives -0.52 % and -1.37 %
+On the extracted cells at tt the trim picks code 16 in the 100 µS range and 17 in the 200 µS range,
+for 99.48 µS and 200.47 µS, and code 16 before trim gives -0.52 % and -1.37 %
 (`signoff sim signoff/atigm.toml trim --corner tt`, which `make typical` runs). Over the 30
 mismatch samples the trimmed codes span 12 to 20 at tt, 19 to 26 at ss and 3 to 11 at ff at
 1.8 V (`signoff sim signoff/atigm.toml trim --corner CORNER --samples 30 --at vdd=1.8`). The en pin changed the order of the mismatch draws, so these
@@ -216,8 +250,8 @@ of the 136 comparisons is printed as gm_model_error_pct, and `make typical` and 
 them as a table. It fits the supply current from settled transients of the whole IP, running at
 codes 0, 16 and 31 and in power-down from the en = 0 operating point, at -40, 27 and 85 C, and
 compares the model with the transistors at codes 8 and 24 at 27 C and at -15 and 60 C
-(idd_model_error_pct and idd_off_model_error_pct, which no row judges). The bench took about 57 (from the times of its run folder's files) s
-on the extracted core in the CI run.
+(idd_model_error_pct and idd_off_model_error_pct, which no row judges). The bench took about 103 s
+on the extracted cells in the CI run (from the times of its run folder's files).
 
 At tt on the extracted core the model is within -0.64 to +0.62 % of the transistors, worst at codes
 0 and 31 at the ends of the temperature range (`signoff sim signoff/atigm.toml model --corner tt`,
@@ -227,6 +261,8 @@ current is within ±1.1 %. The running supply current is within -1.03 to +0.79 %
 power-down current within -0.93 to +0.48 % (same run). The model's parameter defaults in
 model/atigm.va are that fit, copied from the run's model_params.txt; with the bias branches at
 I_ref/4 the supply current's k fell from 4.08 and 4.02 to 3.02 and 2.99 times the loop current.
+That run came before the leaves were drawn; the model bench of the CI run fits the drawn cells
+again at tt, and its model_gm figure is the results table's.
 
 ## Uses and characteristics
 
@@ -237,8 +273,9 @@ R_L/R_B, the ratio of two resistors of the same poly. The gain bench (benches/ga
 a stage from iout0 through a PMOS mirror and a copy of M1, loaded by res_high_po of 1/gm, and the
 datasheet's Uses section gives both uses. The figures below are characteristics, not rows of the
 specification, so CI does not run their benches. They come from `make datasheet` at commit c20c440
-(extracted core, nominal sample unless stated, each corner at its own supply), whose circuit is
-that of the CI run.
+(extracted core, nominal sample unless stated, each corner at its own supply), on the circuit before
+the bias generator, C1 and the sinks were drawn, and were not run again on the drawn cells, whose
+sinks deliver about 1 % less current (design notes, "Sink units drawn as 7 um fingers").
 
 | Characteristic | 100 µS range | 200 µS range | Run |
 |---|---|---|---|
@@ -261,11 +298,10 @@ noise by 10 to 24 % (design notes, "The quarter-current bias raised the output n
 ## Results
 
 The extracted column is the worst figure over the corners that each row names, from `signoff run
-signoff/atigm.toml` in the CI run on a clean clone (atigm_core extracted, the other leaves
-schematic with estimated wire loads), and trim_span also from `signoff run
-signoff/atigm_core.toml` on the core alone. The schematic column comes from one `signoff sim
+signoff/atigm.toml` in the CI run on a clean clone (all four leaves extracted, with no wire between
+them yet), and trim_span also from `signoff run signoff/atigm_core.toml` on the core alone. The schematic column comes from one `signoff sim
 signoff/atigm.toml trim drift supply sink startup loopgain iq rspan off wake sleep leak rewake model
---schematic -j 4` at commit edec9d3, the commit of the CI run. The corners are tt (27 C,
+--schematic -j 8` at commit 8a37604, the commit of the CI run. The corners are tt (27 C,
 1.8 V), ss (-40 C, 1.62 V, high R and C), ff (85 C, 1.98 V, low R and C) and the project's own
 ff_rhigh_cold (ff, -40 C, 1.98 V, high R and C), where the loop current is lowest and the
 start-up's injectors strongest (design review, finding Q5). A row with a corner list of its own in
@@ -274,41 +310,46 @@ model_gm) is judged only there; every other row is judged at all four. The gm_tr
 trimmed at 27 C and 1.8 V by the tester's procedure and read at 27 C and each supply, with 30
 mismatch samples.
 
-| Row | Limit | Schematic: worst, where | Extracted core: worst, where | Status |
+| Row | Limit | Schematic: worst, where | Extracted cells: worst, where | Status |
 |---|---|---|---|---|
-| gm_trimmed_low (100 µS, 3σ) | ±4 % | -2.35 %, tt, 1.62 V | -2.78 %, ss, 1.62 V | met |
-| gm_trimmed_high (200 µS, 3σ) | ±4 % | -2.12 %, ss, 1.62 V | -2.23 %, ss, 1.62 V | met |
+| gm_trimmed_low (100 µS, 3σ) | ±4 % | -2.35 %, tt, 1.62 V | -2.62 %, ss, 1.62 V | met |
+| gm_trimmed_high (200 µS, 3σ) | ±4 % | -2.12 %, ss, 1.62 V | -2.03 %, ss, 1.62 V | met |
 | gm_center (code 16, before trim) | ±3 % | -1.34 %, tt | -1.37 %, tt | met |
 | trim_reach (27 C trim code) | 2 to 29 | 7 to 23, ff and ss | 7 to 23, ff and ss | met |
-| gm_drift_low (-40 to 85 C) | ±10 % (stretch ±5 %) | 3.38 %, ff_rhigh_cold | 3.38 %, ff_rhigh_cold | met, stretch met |
-| gm_drift_high (-40 to 85 C) | ±10 % (stretch ±5 %) | 4.87 %, ff_rhigh_cold | 4.87 %, ff_rhigh_cold | met, stretch met |
-| iout_swing (0.4 to 1.4 V) | < 2 % | 0.35 %, ss | 0.35 %, ss | met |
-| startup (after a 10 µs ramp) | ≤ 20 µs | 2.56 µs, ss | 1.57 µs, ss | met |
+| gm_drift_low (-40 to 85 C) | ±10 % (stretch ±5 %) | 3.38 %, ff_rhigh_cold | 3.35 %, ff_rhigh_cold | met, stretch met |
+| gm_drift_high (-40 to 85 C) | ±10 % (stretch ±5 %) | 4.87 %, ff_rhigh_cold | 4.85 %, ff_rhigh_cold | met, stretch met |
+| iout_swing (0.4 to 1.4 V) | < 2 % | 0.38 %, ss | 0.38 %, ss | met |
+| startup (after a 10 µs ramp) | ≤ 20 µs | 2.54 µs, ss | 1.60 µs, ss | met |
 | loop_gain (3 pF across R_B) | < 0.9 | 0.694, ff | 0.694, ff | met |
-| comp_criterion (wp2/wz1) | ≤ 1 | 0.246, ff | 0.243, ff | met |
+| comp_criterion (wp2/wz1) | ≤ 1 | 0.247, ff | 0.232, ff | met |
 | gm_supply (1.62 to 1.98 V) | < 1 % | 0.36 %, tt | 0.36 %, tt | met |
 | iq_high (200 µS, outputs excluded) | ≤ 150 µA | 67.9 µA, tt | 68.2 µA, tt | met, goal of 70 µA met |
 | trim_span (switches counted) | ≥ 20 % | 27.2 %, ff | 27.2 %, ff (also on the core alone) | met |
 | model_gm (tt, -40 to 85 C, codes, both ranges) | ±2 % | -0.63 %, tt | -0.64 %, tt | met |
 | iq_off (en = 0, project) | ≤ 200 nA | 27.0 nA, ff | 26.9 nA, ff | met |
-| iout_off (en = 0, each output, project) | ≤ 10 nA | 0.059 nA, ff | 0.059 nA, ff | met |
-| wake_us (en 0 to 1, codes 16 and 31, project) | ≤ 5 µs | 3.47 µs, ss | 2.69 µs, ss | met |
-| wake_overshoot (project) | ≤ 10 % | 0.013 %, ff_rhigh_cold | 0.024 %, ff | met |
-| sleep_us (en 1 to 0, codes 16 and 31, project) | ≤ 1 µs | 0.093 µs, ss | 0.118 µs, ss | met |
+| iout_off (en = 0, each output, project) | ≤ 10 nA | 0.056 nA, ff | 0.060 nA, ff | met |
+| wake_us (en 0 to 1, codes 16 and 31, project) | ≤ 5 µs | 3.45 µs, ss | 3.02 µs, ss | met |
+| wake_overshoot (project) | ≤ 10 % | 0.023 %, ff_rhigh_cold | 0.021 %, ff | met |
+| sleep_us (en 1 to 0, codes 16 and 31, project) | ≤ 1 µs | 0.093 µs, ss | 0.126 µs, ss | met |
 | startup_leak (codes 0 and 31, project) | ≤ 0.1 % | 4.3e-5 %, ff | 4.3e-5 %, ff | met |
-| rewake_us (en pulses, runt and slow edges, codes 0 and 31, project) | ≤ 5 µs | 4.52 µs, ss | 3.10 µs, ss | met |
-| rewake_overshoot (project) | ≤ 10 % | 6.68 %, ff_rhigh_cold | 3.04 %, ff_rhigh_cold | met |
+| rewake_us (en pulses, runt and slow edges, codes 0 and 31, project) | ≤ 5 µs | 4.47 µs, ss | 4.16 µs, ss | met |
+| rewake_overshoot (project) | ≤ 10 % | 6.67 %, ff_rhigh_cold | 0.17 %, ff_rhigh_cold | met |
 
-At code 16 each output delivers 6.98 µA in the 100 µS range and 22.6 µA in the 200 µS range at
-tt on the extracted core (operating point of the startup bench in the same CI run). The layout
-passes DRC (KLayout deck and Magic), LVS and capacitance-only extraction in `signoff run
-signoff/atigm_core.toml`, and the planted missing contact on one R_B segment fails its LVS.
-The drawn core labels every net a bench probes, en, enb, enbuf, kick and kick_vcp included.
+At code 16 each output delivers 6.89 µA in the 100 µS range and 22.3 µA in the 200 µS range at
+tt on the extracted cells (operating point of the startup bench in the same CI run). Every drawn
+cell passes DRC (KLayout deck and Magic), LVS and capacitance-only extraction in its own `signoff
+run signoff/CELL.toml`, with its own row: trim_span on the core, the bias generator's supply
+current at 0.95 to 1.00 times I_ref against a budget of 2, C1 at 10.2 to 12.7 pF against at least
+6.5 pF, and the sink's output change at 0.15 to 0.45 % against 2 %. Each cell's planted layout
+fault fails its LVS: a missing strap on one R_B segment, a missing link in the bias generator's vcn
+stack, one C1 plate's top plate left unlinked, and the sink's two middle nodes left apart. The drawn
+core labels every net a bench probes, en, enb, enbuf, kick and kick_vcp included.
 
 The planted faults of `signoff run signoff/atigm.toml` in the same run: with C1 at a tenth,
-comp_criterion reads 0.86 to 1.19 over the corners, codes and ranges, with 12 of its 16 values
-above 1; the loop-gain peak reaches only 0.74 (ff), so the same patch against loop_gain stays a
-listed miss. With the pg injector's drain on nb, in the schematic and the layout
+comp_criterion reads 0.84 to 1.14 over the corners, codes and ranges, with 10 of its 16 values
+above 1; the loop-gain peak reaches only 0.73 (ff), so the same patch against loop_gain stays a
+listed miss. The patch draws C1's plates at a tenth in the layout script and the schematic alike,
+so that the extracted C1 is a tenth. With the pg injector's drain on nb, in the schematic and the layout
 alike, the output never settles and startup reads the whole 50 µs at every corner. With string A's
 segment-4 switch gated by trim3 instead of trim2 (the patch changes scripts/rtrim.py and the
 schematic it types out, and the layout script takes the switch's gate net from the same script, so
@@ -326,10 +367,10 @@ The en-edge faults were worked out on scratch copies with the rewake bench befor
 listed. With the cascode of the start-up's cascoded sense copy on vss instead of vcp (schematic and
 layout), the copy reads running whenever pg does, and rewake_us reads the whole window, 5.98 to 5.99
 µs, at tt, ss and ff_rhigh_cold. With the bias generator's enable on the pin en instead of enbuf,
-vcp's pull-up has its gate on the raw pin. rewake_us still holds (at most 3.07 µs, ss), because the
+vcp's pull-up has its gate on the raw pin. rewake_us still holds (at most 4.19 µs, ss), because the
 trigger switches where a PMOS on the pin is nearly off and the cascoded sense restarts the loop that
 vcp cuts, but the runt on en reaches the pull-up without switching the trigger, and iout0 overshoots
-by 134 % at tt, 398 % at ff and 140 % at ff_rhigh_cold. That fault is therefore listed against
+by 126 % at tt, 214 % at ff and 226 % at ff_rhigh_cold. That fault is therefore listed against
 rewake_overshoot, not rewake_us. pg's pull-up on the pin instead met both rows on a scratch copy (at
 most 2.49 µs and 4.1 % at tt and ff_rhigh_cold, with the bias branches at I_ref/2) and is not
 listed. The figures of both listed faults are those of the CI run's fault runs.
@@ -339,7 +380,8 @@ ss and ff, with the bias branches at I_ref/4 (table in doc/design_notes.rst, "Sa
 at the three corners", schematic).
 
 The short benches also ran outside CI at the crossings that the four corners leave out (`make
-crossings`, on the extracted core without mismatch samples, at commit 32c9af0 with this circuit,
+crossings`, without mismatch samples, at commit 32c9af0, where only the core was drawn and the other
+leaves were schematics with estimated wire loads; they were not run again on the drawn leaves,
 doc/crossings.rst). trim_reach, iout_swing, loop_gain, comp_criterion, startup and every
 power-down and en-edge row held at every crossing: iq_off at most 26.9 nA (ff_rhigh_1v98), wake at
 most 3.43 µs (ff_rhigh_1v62) with at most 0.079 % of overshoot, sleep at most 0.130 µs
@@ -348,14 +390,15 @@ start-up's leak at most 6.1e-5 % (ff_rhigh_1v98). gm_center, which the specifica
 alone, printed as missed where the crossing moves gm at code 16 by 11 to 13 %, and the trim
 reaches those crossings with codes 7 to 23. Start-up, the trim and the sinks hold down to 1.30 V at
 ss, -40 C and at tt, where the sweep stops, with the loop started within 4.83 µs of the end of the
-ramp there (`make supply-sweep` at commit 32c9af0, on this circuit, doc/crossings.rst).
+ramp there (`make supply-sweep` at commit 32c9af0, on the same version as the crossings,
+doc/crossings.rst).
 
 ## Open items
 
 `signoff/pending`, which CI prints, lists what is not met or not built:
 
 - the c1_tenth fault against loop_gain, a listed miss: with C1 at a tenth the loop-gain peak rises
-  only to 0.74. The same patch fails comp_criterion, and that entry is caught.
+  only to 0.73. The same patch fails comp_criterion, and that entry is caught.
 
 ## Set-up and commands
 
@@ -371,24 +414,24 @@ The project needs these tools on the machine:
 
 ```
 make typical       # main job: every bench once at the typical corner, with trim codes and gm of both ranges
-make test          # the tests: pytest on the measurement code, then signoff run on the core and on the whole IP
-make layout        # the core's GDS into build/layout/
-make layout-png    # the plan view in doc/
+make test          # the tests: pytest on the measurement code, then signoff run on each drawn cell and on the whole IP
+make layout        # every drawn cell's GDS into build/layout/
+make layout-png    # the plan views in doc/
 make crossings     # short benches at the crossings, outside CI
 make supply-sweep  # lowest supply at which start-up, trim and the sinks hold, outside CI
 make datasheet     # the datasheet's runs (the characteristic benches among them, 30 samples for match) and its plots in doc/, outside CI
 ```
 
-`.ci/run` installs what is missing and calls `make test`. The whole CI run took 1208 s (20.1 min)
-on 8 cores on a clean clone with an empty HOME, at commit edec9d3. For its first ten minutes two
-helpers' runs of single cells, one ngspice or signoff run at a time each, shared the machine. It ends with SIGNOFF PASS for atigm_core and SIGNOFF
-OPEN for atigm with exactly the items of `signoff/pending`, and its figures are those of the
-results table. The spec check of signoff/atigm.toml took 721 s of it, and the trim bench most of
-that: 274 ngspice runs of the extracted core (a nominal run and 90 mismatch runs at tt, ss and ff,
-and a nominal run at ff_rhigh_cold), 1064 to 1652 s of bench time at each of the three corners
-(summed over the run folders from their files' times). The rewake bench took 69 to 75 s at each
-corner, the sink bench 92 s (ss), the model bench 84 s (tt) and the wake bench about a minute at
-each corner. The nine fault runs took 430 s together. Each reruns its row at
+`.ci/run` installs what is missing and calls `make test`. The whole CI run took 1429 s (23.8 min)
+on 8 cores on a clean clone with an empty HOME, at commit 8a37604, alone on the machine. It ends
+with SIGNOFF PASS for each drawn cell and SIGNOFF OPEN for atigm with exactly the items of
+`signoff/pending`, and its figures are those of the results table. The four cells' own runs took
+57 s together. The spec check of signoff/atigm.toml took 764 s, and the trim bench most of that:
+274 ngspice runs of the extracted cells (a nominal run and 90 mismatch runs at tt, ss and ff, and a
+nominal run at ff_rhigh_cold), 1361 to 1516 s of bench time at each of the three corners (summed
+over the run folders from their files' times). The rewake bench took 88 to 93 s at each corner,
+the sink bench 124 s (ss), the model bench 103 s (tt) and the wake bench about 70 s at each
+corner. The nine fault runs took 592 s together. Each reruns its row at
 every corner, and the two en-edge faults rerun the rewake bench at four corners each.
 
 The fourth corner, ff_rhigh_cold, added 265 s of bench time to the spec check (of about 4,200 s,
@@ -403,7 +446,7 @@ extracted one.
 | Path | Contents |
 |---|---|
 | spice/ | the circuit, one block a file |
-| layout/ | the core's layout script, the Magic device generator call and the plan-view plot |
+| layout/ | one layout script a drawn cell, their shared drawing helpers (kit.py), the Magic device generator call and the plan-view plot |
 | scripts/ | gm/ID tables (gmid.py), loop and C1 sizing (size_loop.py), bias sizing (size_bias.py), trim array (rtrim.py), block runs with or without mismatch seeds (block.py), crossings and supply sweep (crossings.py), tester check (trim_check.py) |
 | sizing/ | gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt, made by scripts/gmid.py |
 | benches/ | ngspice decks, the command benches trim, drift, supply, loopgain, model, wake, sleep, rewake and leak, the characteristic benches gain, noise, psrr and match (no row uses them), and block decks in benches/block/ (the enable buffer's thresholds, the poly resistor's noise and the ripple on the bias nodes among them) |
