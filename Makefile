@@ -5,6 +5,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 CONFIG := signoff/atigm.toml
 CELLS := atigm_core atigm_casbias atigm_c1 atigm_sink
+MACRO_CONFIG := signoff/atigm_macro.toml
 BENCHES := trim supply drift sink startup loopgain iq rspan model off wake sleep rewake leak gain noise psrr match
 export PATH := $(abspath $(BIN)):$(PATH)
 export PIP_NO_CACHE_DIR := 1
@@ -34,10 +35,11 @@ layout: setup
 	$(BIN)/python layout/atigm_casbias.py --output build/layout/atigm_casbias.gds
 	$(BIN)/python layout/atigm_c1.py --output build/layout/atigm_c1.gds
 	$(BIN)/python layout/atigm_sink.py --output build/layout/atigm_sink.gds
+	$(BIN)/python layout/atigm.py --output build/layout/atigm.gds
 
 # the plan views in doc/
 layout-png: layout
-	@for cell in $(CELLS); do $(BIN)/python layout/plot.py $$cell || exit 1; done
+	@for cell in $(CELLS) atigm; do $(BIN)/python layout/plot.py $$cell || exit 1; done
 
 # every bench once at the typical corner
 typical: build
@@ -45,11 +47,12 @@ typical: build
 	@echo "Model against the extracted core at tt (model bench):"
 	@$(BIN)/python -m measure.model build/signoff/atigm.sim.model/spec/model/tt/model_compare.txt
 
-pytest: setup
+pytest: build
 	$(BIN)/python -m pytest -q -rx tests
 
 signoff: build
 	@for cell in $(CELLS); do signoff run signoff/$$cell.toml || exit 1; done
+	signoff run $(MACRO_CONFIG)
 	signoff run $(CONFIG)
 	@echo "Model against the extracted core at tt (model bench):"
 	@$(BIN)/python -m measure.model build/signoff/atigm/spec/model/tt/model_compare.txt

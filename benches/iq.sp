@@ -1,5 +1,4 @@
 Atigm quiescent current of its own supply, outputs on their own supply
-.include ../spice/atigm.spice
 .param en=1 rng=1 code=16 tramp=10u
 .include harness.spice
 

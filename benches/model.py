@@ -71,7 +71,7 @@ def supply_runs(setup):
     run = replace(setup, name="model_supply")
     circuit = run.folder / "model_supply_circuit.spice"
     vdd = setup.vdd
-    lines = ["* Atigm supply current", f'.include "{setup.header}"', f'.include "{setup.netlist}"', f'.include "{setup.top}"',
+    lines = ["* Atigm supply current", *setup.includes,
              "xdut vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 atigm",
              f"vdd vdd 0 dc {vdd:g} pwl(0 0 {RAMP!r} {vdd:g})", f"vload vload 0 dc {vdd:g} pwl(0 0 {RAMP!r} {vdd:g})"]
     lines += [line for pin in ["en", "rng", *PINS] for line in (f"v{pin} {pin}_drive 0 0", f"r{pin} {pin}_drive {pin} {PIN_OHMS:g}")]
@@ -123,9 +123,9 @@ def unpowered(setup):
     run = replace(setup, name="model_rb")
     circuit = run.folder / "model_rb_circuit.spice"
     table_path = run.folder / "model_rb.txt"
-    lines = ["* Atigm core unpowered", f'.include "{setup.header}"', f'.include "{setup.netlist}"',
-             "vdd vdd 0 0", "iforce 0 rb dc 0",
-             "xcore vdd 0 en enb enbuf rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pg nb rb vdd vdd atigm_core"]
+    lines = ["* Atigm unpowered, with the loop open so that rb is on a pin", f'.include "{setup.header}"',
+             f'.include "{setup.netlist}"', "vdd vdd 0 0", "iforce 0 rb dc 0",
+             "xopen vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td 0 0 0 0 pg pg rb atigm_open"]
     lines += [f"v{pin} {pin} 0 0" for pin in ["en", "rng", *PINS, "tst", "tg", "td"]]
     circuit.write_text("\n".join(lines) + "\n")
 

@@ -1,5 +1,4 @@
 Atigm power-down currents: en held at 0 from the supply ramp on, every output into its own load
-.include ../spice/atigm.spice
 .param en=0 rng=0 code=16 tramp=10u
 
 * the IP's supply through 1 ohm, the loads on a source of their own

@@ -1,5 +1,4 @@
 Atigm sink output current from 0.4 to 1.4 V
-.include ../spice/atigm.spice
 .param en=1 rng=0 code=16 tramp=10u
 .include harness.spice
 

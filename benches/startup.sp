@@ -1,5 +1,4 @@
 Atigm start-up after a 10 us supply ramp
-.include ../spice/atigm.spice
 .param en=1 rng=0 code=16 tramp=10u
 .include harness.spice
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws atigm_c1: six MIM plates from the kit's generator in a 3 x 2 array, top plates (pg) joined
+"""Draws atigm_c1: six MIM plates from the kit's generator in a 2 x 3 array, top plates (pg) joined
 on met4 up to the pg strap above, bottom plates (vdd) joined on met3 down to the vdd strap below."""
 
 import argparse
@@ -14,7 +14,7 @@ import kit  # noqa: E402
 from kit import MET3, MET4, boxes, rect  # noqa: E402
 
 PLATE = dict(generator="sky130_fd_pr__cap_mim_m3_1", w=30, l=30)
-COLUMNS, ROWS = 3, 2
+COLUMNS, ROWS = 2, 3
 SPACE = 1.2      # between bottom plates, the generator's own spacing in its arrays
 STRAP = 2.0      # width of the pg and vdd straps
 STRAP_GAP = 0.4  # pg strap above the bottom plates' met4 contact strips

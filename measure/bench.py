@@ -1,6 +1,7 @@
 """The command benches' deck, trim search and run, shared by trim, drift and supply."""
 
 import os
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +14,8 @@ from measure.netlist import Netlist
 from measure.trim import MID_CODE, pick
 
 TOP = "spice/atigm.spice"
+# a netlist that signoff gives with the drawn macro in it already defines atigm
+DEFINES_TOP = re.compile(r"^\s*\.subckt\s+atigm\s", re.I | re.M)
 PINS = ["trim0", "trim1", "trim2", "trim3", "trim4"]
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
@@ -52,7 +55,7 @@ class Setup:
     folder: Path
     header: Path
     netlist: Path
-    top: Path
+    top: Path | None
     vdd: float
     temp: float
 
@@ -62,13 +65,22 @@ class Setup:
                    if not os.environ.get(key)]
         if missing:
             raise BenchError(f"{', '.join(missing)} not set: the bench runs under signoff")
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        if not netlist.is_file():
+            raise BenchError(f"{netlist}: no such file")
+        top = None if DEFINES_TOP.search(netlist.read_text(errors="replace")) else Path(TOP).resolve()
         setup = cls(name, Path(os.environ["SIGNOFF_DIR"]).resolve(), Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-                    Path(os.environ["SIGNOFF_NETLIST"]).resolve(), Path(TOP).resolve(),
-                    float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-        for path in (setup.header, setup.netlist, setup.top):
-            if not path.is_file():
+                    netlist, top, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+        for path in (setup.header, setup.top):
+            if path is not None and not path.is_file():
                 raise BenchError(f"{path}: no such file")
         return setup
+
+    @property
+    def includes(self):
+        """The .include lines of a deck: header, cells, and the top netlist where the cells lack it."""
+        paths = [self.header, self.netlist] + ([self.top] if self.top is not None else [])
+        return [f'.include "{path}"' for path in paths]
 
 
 @dataclass
@@ -107,8 +119,7 @@ class Deck:
 
     def _circuit(self):
         setup = self.setup
-        lines = [f"* Atigm {setup.name} bench",
-                 f'.include "{setup.header}"', f'.include "{setup.netlist}"', f'.include "{setup.top}"',
+        lines = [f"* Atigm {setup.name} bench", *setup.includes,
                  "xdut vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 atigm",
                  "vdd vdd 0 {vdd}" if self.held is None else "vdd vdd 0 {vdd} ac 1", "vload vload 0 {vdd}"]
 

@@ -57,8 +57,11 @@ def locate(netlist, core=CORE):
     kick_vcp). Each kick net must drive an injector, so that none goes unchecked."""
     if not isinstance(netlist, Netlist):
         netlist = Netlist(*netlist)
-    gate = normal(netlist.net(core, "nb"))
-    source = normal(netlist.net(core, "vss"))
+    # nb and vss are ports of the core; inside the extracted macro, where the core is no instance, they
+    # carry the macro's own names
+    outer = core if core in netlist.instances or "." not in core else core.rpartition(".")[0]
+    gate = normal(netlist.net(outer, "nb"))
+    source = normal(netlist.net(outer, "vss"))
     # The start-up's sense device also has gate nb and source vss: the drain decides.
     drain = normal(netlist.net(f"{core}.xloop", "d1"))
     kicks = {normal(netlist.net(f"{core}.xstartup", name)): [] for name in KICKS}

@@ -42,8 +42,7 @@ def write(setup, en, ramp=True):
     def source(value):
         return f"dc {value} pwl(0 0 {{tramp}} {value})" if ramp else f"dc {value}"
 
-    lines = [f"* Atigm {setup.name} bench", f'.include "{setup.header}"', f'.include "{setup.netlist}"',
-             f'.include "{setup.top}"',
+    lines = [f"* Atigm {setup.name} bench", *setup.includes,
              "xdut vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 atigm",
              f".param rng=0 code=16 tramp={RAMP:g}",
              ".param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}",

@@ -33,7 +33,7 @@ CONFIG = "signoff/atigm.toml"
 DATA = ROOT / "build" / "datasheet"
 DOC = ROOT / "doc"
 CORNERS = ("tt", "ss", "ff")
-CELLS = ("atigm_core", "atigm_casbias", "atigm_c1", "atigm_sink")
+CELLS = ("atigm_core", "atigm_casbias", "atigm_c1", "atigm_sink", "atigm")
 RUNS = ([("drift", corner) for corner in CORNERS] + [("model", corner) for corner in CORNERS]
         + [("loopgain", corner) for corner in CORNERS] + [("startup", corner) for corner in CORNERS]
         + [("wake", corner) for corner in CORNERS] + [("sink", "tt"), ("sink", "ss")]

@@ -13,7 +13,7 @@ BOLTZMANN = 1.380649e-23
 
 def circuit(held):
     made = Deck.__new__(Deck)
-    made.setup = SimpleNamespace(name="held", header="header.spice", netlist="cells.spice", top="atigm.spice")
+    made.setup = SimpleNamespace(name="held", includes=['.include "header.spice"', '.include "cells.spice"'])
     made.held = held
     return made._circuit()
 
