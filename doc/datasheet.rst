@@ -37,8 +37,8 @@ Block diagram
 
 The loop's gain is positive and below one, so it settles at the one non-zero current where gm of
 M1 equals 1/R_B. C1 on the PMOS mirror node keeps it stable with up to 3 pF across R_B, and the
-start-up circuit pulls it out of the zero-current state and then turns off. Every cell is drawn:
-the core, the cascode bias generator, C1 and the sink. The wires between them are not drawn yet.
+start-up circuit pulls it out of the zero-current state and then turns off. Every cell is drawn,
+and the IP is one drawn macro (see Macro).
 
 Ports
 -----
@@ -99,6 +99,47 @@ the trim pins must change together with rng. A code found in one range and used 
 leaves an error of about 3 % at the fast corner. With tst, tg and td at vss the test switch is off
 and the replica carries no current.
 
+Macro
+-----
+
+Atigm is delivered as one macro, atigm, 130.24 × 301.86 µm (39,311 µm²), with its GDS from
+``make layout`` (build/layout/atigm.gds) and its LEF, written by Magic (build/layout/atigm.lef).
+Its metal goes up to met4. The LEF gives each pin the whole of its wire, so the positions below are
+where each pin meets the cell's edge, from the lower-left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 14 54
+
+   * - Pins
+     - Edge
+     - Layer
+     - Position (µm)
+   * - vss, tg, tst, en
+     - left
+     - met4
+     - y = 191.79, 192.69, 193.59, 194.49
+   * - td
+     - right
+     - met4
+     - y = 195.39
+   * - trim4, trim3, trim2, trim1, trim0, rng
+     - bottom
+     - met3
+     - x = 124.97, 125.77, 126.57, 127.37, 128.17, 128.97
+   * - vdd
+     - top
+     - met3
+     - x = 67.53
+   * - iout0, iout1, iout2, iout3
+     - top
+     - met2
+     - x = 84.24, 96.48, 108.72, 120.96
+
+The core sits at the bottom, C1 at the upper left and the bias generator with the four sinks at the
+upper right (plan view in the README). Every figure below that names the extracted view comes from
+the extraction of this macro, wires between the cells included.
+
 Operating conditions
 --------------------
 
@@ -119,9 +160,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Each figure names its view and the run that made it. "Extracted" means the drawn cells' netlists
-extracted with their capacitance and joined by the top netlist, with no load on the wires between
-them. The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and
+Each figure names its view and the run that made it. "Extracted" means the drawn macro extracted
+with its capacitance, the wires between its cells included (atigm_open, the macro with the loop
+open, for the loop gain, the criterion and R_B). The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, high R and
 C), ff (85 C, 1.98 V, low R and C) and ff_rhigh_cold (ff, -40 C, 1.98 V, high R and C), where the
 loop current is lowest. A worst figure is taken over the corners that its row names (all four,
 unless the specification names fewer), both ranges and the codes that the run covers, and gives the
@@ -286,7 +327,7 @@ table.
      - layout, run CI cells
    * - Area of C1
      - atigm_c1 (six 30 × 30 µm MIM plates)
-     - 98.0 × 66.3 µm, 6,500 µm²
+     - 64.9 × 97.9 µm, 6,358 µm²
      -
      - layout, run CI cells
    * - Area of one sink
@@ -294,6 +335,11 @@ table.
      - 12.2 × 17.6 µm, 216 µm²
      -
      - layout, run CI cells
+   * - Area of the macro
+     - atigm (the four cells and the wires between them)
+     - 130.2 × 301.9 µm, 39,311 µm²
+     - goal 40,000 µm² (project)
+     - layout, run CI macro
    * - Model against the transistors (model_gm)
      - tt, every code at 27 C and codes 0, 4, 10, 22, 28 and 31 from -40 to 85 C, both ranges,
        136 points
@@ -305,8 +351,8 @@ table.
 R_B sits below the nominal 10 kΩ and 5 kΩ at code 16 because gm·R_B is below one. That comes from
 M2's body effect (its source sits on rb, above vss), and gm·R_B is lower still in the 200 µS range,
 where M1 and M2 run at a higher inversion level. The trim array's string B is a scaled copy of
-string A, so that code 16 centres both ranges. The cells add up to 33,790 µm² with four sinks,
-before the wires between them.
+string A, so that code 16 centres both ranges. The cells add up to 33,650 µm² with four sinks,
+and the macro to 39,311 µm² (run CI macro).
 
 .. list-table:: Runs
    :header-rows: 1
@@ -323,6 +369,9 @@ before the wires between them.
      - ``signoff run signoff/CELL.toml`` for atigm_core, atigm_casbias, atigm_c1 and atigm_sink in
        the same CI run
      - each drawn cell, DRC, LVS, extraction and its own row
+   * - CI macro
+     - ``signoff run signoff/atigm_macro.toml`` in the same CI run
+     - atigm and atigm_open, DRC, LVS, LEF, extraction, trim_span and the area goal
    * - T
      - the trim bench's nominal runs at 27 C inside run CI (``signoff sim signoff/atigm.toml trim
        --corner CORNER --samples 0`` gives the same)
@@ -900,6 +949,7 @@ transistor curves are on the extracted core.
    iout0 against its voltage at tt and ss, codes 16 and 31 (sink bench), and its change from the
    current at 0.9 V.
 
-.. figure:: atigm_core_layout.png
+.. figure:: atigm_layout.png
 
-   Plan view of the drawn core, 120.3 × 392.9 µm (layout/plot.py, called by the generator).
+   Plan view of the macro, 130.2 × 301.9 µm (layout/plot.py, called by the generator): the core at
+   the bottom, C1 at the upper left, the bias generator and the four sinks at the upper right.

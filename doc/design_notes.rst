@@ -982,3 +982,44 @@ estimates went with the last leaf drawn, and the wires between the leaves count 
 macro draws them. Against the nodes' own capacitance the estimates were small: C1 holds about
 11 pF on pg, and the four sinks' cascode gates, about 0.8 pF, make vcs the node where 40 fF
 weighed most, about 5 %.
+
+The macro's first cuts
+----------------------
+
+layout/atigm.py places the drawn cells and wires them on listed tracks. Its first cuts failed in
+these ways, each found by ``signoff run signoff/atigm_macro.toml``.
+
+pg went up to C1's strap on met3, which ends 1.1 um from C1's bottom plates where the kit asks for
+1.2 um (capm.2b) and 1.34 um from the MIM plate (capm.11). pg is now the channel's top track and
+goes on up to the strap on met4.
+
+The first lane beside C1 stood 0.35 um from C1's bottom-plate sheet at its via pads, where a wide
+met3 needs 0.4 um (m3.3cd). The lanes start 0.2 um further out.
+
+vdd reached C1 on met4 0.15 um from the bottom plates' own met4 contact strip at C1's right edge
+(m4.2). vdd now lands on that strip, which is vdd.
+
+The strap from pd to pg had no via onto pg's met3, so LVS found pd apart from pg. atigm_open's rb
+pin sat on rb's met1 track, 0.17 um above the via at the top of the core's rb lane and apart from
+it; a met3 piece now joins the two.
+
+vcn and pd both start their tracks 0.65 um apart, which leaves no room for two met3 risers with
+their via pads. pd leaves its track 0.9 um further right, at x = 82.43 um, where no stub of the
+row crosses it.
+
+The first planted fault drew iout1's pin on top of iout0's. Magic then found two labels under one
+box and wrote no LEF, so the fault's build failed, which signoff counts as no catch. The fault is
+now a met2 bar from the second sink's output to the first's pin, which LVS catches.
+
+The first CI run of the macro (commit 76105f3) missed three faults. With C1 drawn at a tenth, the
+macro's top edge followed C1 down through the sinks, whose output pins then ran down into them, and
+vdd's step onto the middle plate's contact strip landed where C1 had shrunk away; the loop-gain
+bench found the loop dead and gave no figure, which signoff counts as no catch. The top edge now
+stands above the sinks as well, and vdd steps onto C1's bottom-plate sheet along its top edge, which
+holds for any plate size. The fault that puts the bias generator's enable on the pin en rebuilt
+nothing, because its entry still had no build command from when it changed only the schematic; it
+now runs ``make layout``.
+
+The gm reader found M1's gate and source as the core's nb and vss. In the flat extraction of the
+macro there is no core instance, so it now takes them at the macro's level, where they carry the
+same names in the schematic and in the extraction.

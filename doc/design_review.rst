@@ -233,14 +233,27 @@ step". "Pending" means the item stands in ``signoff/pending``.
    * - P5
      - The loop-gain rows can't reach a strapped macro.
      - serious
-     - Not built yet. atigm_open belongs to the later step that assembles the macro.
-     - Open, in that later step.
+     - layout/atigm.py writes atigm_open beside atigm: the same cells and wires without the
+       pd-pg strap, with pd, pg and rb on pins, LVS-checked against spice/atigm_open.spice in
+       signoff/atigm_macro.toml. The loop-gain bench puts its probe between pd and pg and 3 pF on
+       rb of atigm_open's extraction, and the rspan bench and the model's R_B fit force their
+       current into rb there, with the macro unpowered.
+     - ``loop_gain`` and ``comp_criterion`` at every corner on atigm_open's extraction, and the
+       ``c1_tenth_criterion`` fault, in the CI run at commit 76105f3.
    * - P6
      - A layout-fault run of the macro would lose the nets that the gm reader finds by name.
      - serious
-     - Not built yet, for the macro step. The core still labels M1's drain, kick, en and enb
-       itself, and every bench reads the core as a drawn leaf.
-     - Open, in that later step.
+     - The macro's top cell labels, on metal of its own, every net that a bench or the reader
+       finds by name: nb, pg, enb, enbuf, vcn, vcp, nbo, vcs, and M1's drain and both kicks under
+       the names that extraction gives them (xcore_xloop_d1, xcore_xstartup_kick,
+       xcore_xstartup_kick_vcp). The reader takes nb and vss at the macro's level, where the flat
+       extraction has no core instance.
+     - ``tests/test_macro.py``: the reader finds both fingers of M1 and both injectors in the
+       macro's extraction by ``signoff extract``, the top cell labels every such net, and a copy
+       without one of those labels is found short of it. The ``trim_gate_neighbour`` fault on the
+       macro, caught by ``model_gm`` in the CI run at commit 76105f3. The extraction test alone
+       would not catch a missing label: where LVS matches, signoff names the extracted nets after
+       the schematic, so the reader found M1 even with the top label of its drain left out.
    * - P7
      - The core's layout script routes by a general channel router.
      - serious
@@ -253,7 +266,8 @@ step". "Pending" means the item stands in ``signoff/pending``.
      - The core's area goal of 25,000 µm² in signoff/atigm_core.toml, met at 24,850 µm² in the
        CI run at commit 8a37604. The scripts are for the next review to read; the three leaves'
        scripts were read here only for their structure when they were merged. The whole IP's goal
-       of 40,000 µm² belongs to the macro step.
+       of 40,000 µm² in signoff/atigm_macro.toml, met at 39,311 µm² in the CI run at commit
+       76105f3.
    * - Q1
      - An en low pulse of 50 ns to 300 ns, or en rising over 100 µs, leaves the IP dead: the
        start-up senses pg, which C1 holds near its running value while the cascodes cut the loop,

@@ -95,7 +95,6 @@ def build(name, open_loop):
     c1_y = snap(channel_top + GAP)
     top.add(gdstk.Reference(c1, (0, c1_y + c1_height), x_reflection=True))
     pg_strap = c1_y + 1.0
-    height = c1_y + c1_height
 
     # lanes, then the bias generator and the sinks above it
     lane_x = {net: snap(c1_width + offset) if offset is not None else exits[net][0] for net, offset in LANES.items()}
@@ -110,6 +109,7 @@ def build(name, open_loop):
     for index in range(SINKS):
         top.add(gdstk.Reference(sink, (first + index * pitch, sink_y)))
     right = max(core_right, bias_x + bx1)
+    height = max(c1_y + c1_height, sink_y + sy1 + GAP)
 
     # core nets up on met3 to their channel tracks, pg on up to C1's strap on met4, since met3 must
     # keep 1.2 um from C1's bottom plates
@@ -155,10 +155,11 @@ def build(name, open_loop):
         rect(top, layer, lane_x[net], y - 0.165, first + sx0 + 0.3, y + 0.165)
         spans[net].append(y)
 
-    # vdd across on met4 onto the middle plate's bottom-plate contact strip at C1's right edge, and
-    # up to its pin
-    sheet_x = c1_width - 0.26
-    sheet_y = snap(c1_y + c1_height / 2)
+    # vdd across on met4 and down onto C1's bottom-plate sheet along its top edge, where C1 has no top
+    # plate, and up to its pin
+    sheet_x = c1_width - 1.0
+    sheet_y = snap(c1_y + c1_height - 1.0)
+    via(top, sheet_x, sheet_y, "met3", "met4")
     via(top, lane_x["vdd"], sheet_y, "met3", "met4")
     rect(top, MET4, sheet_x, sheet_y - WIDE / 2, lane_x["vdd"], sheet_y + WIDE / 2)
     spans["vdd"].append(height)

@@ -15,12 +15,13 @@ trigger, and every glitch, runt and slow edge of the rewake bench ends in the ru
 The [Atigm datasheet](doc/datasheet.rst) is written for users of the IP, with its characteristics,
 trim procedure and curves.
 
-Every block is drawn, each by a short gdstk script of its own that places the kit's devices for
-their matching and puts each net on a track that it lists: the core (loop, test access, R_B trim
-array, start-up and enable), the cascode bias generator, C1 and the output sink. Each passes DRC in
-KLayout and Magic and LVS, and every bench simulates their extracted netlists (capacitance only).
-The wires between the cells come with the macro that assembles them, so until then the top netlist
-joins the extracted cells directly, with no load on the nets between them.
+Atigm is one drawn macro, 130.2 × 301.9 µm, with a LEF for placement. Every block is drawn by a
+short gdstk script of its own that places the kit's devices for their matching and puts each net on
+a track that it lists: the core (loop, test access, R_B trim array, start-up and enable), the
+cascode bias generator, C1 and the output sink. layout/atigm.py assembles the macro from them and
+wires them on planned tracks, and writes atigm_open beside it, the same macro with the loop open
+between pd and pg for the loop-gain bench. Every cell and both macros pass DRC in KLayout and Magic
+and LVS, and every bench simulates the macro's extraction (capacitance only).
 A Verilog-A model of gm against temperature, range and trim code, fitted
 from block runs at each corner, stands for the IP in system simulations.
 
@@ -50,25 +51,44 @@ from block runs at each corner, stands for the IP in system simulations.
        │ atigm_c1 (drawn): cap_mim_m3_1, 10.8 pF, from pg to vdd           │
        └──────┬────────────────────────────────────────────────────────────┘
               nbo, vcs ──► 4 × atigm_sink (drawn) ──► iout0 .. iout3
- atigm (top netlist): pd joined to pg and the drawn leaves above, with no wire between them yet
+ atigm (drawn macro): pd joined to pg, the cells above wired on planned tracks, pins at its edges
 ```
 
 | Cell | Contents | Views | Size |
 |---|---|---|---|
 | atigm_core | loop with the test access, trim array, start-up, enable buffer and the power-down switches of pg and nb | hand-written SPICE, one block a file in spice/ (trim array typed out by scripts/rtrim.py); layout by layout/atigm_core.py | 130.2 × 190.9 µm, 24,850 µm² |
 | atigm_casbias | wide-swing cascode bias generator with its power-down switches | hand-written SPICE; layout by layout/atigm_casbias.py | 55.3 × 28.6 µm, 1,580 µm² |
-| atigm_c1 | C1, six 30 × 30 µm MIM plates | hand-written SPICE; layout by layout/atigm_c1.py | 98.0 × 66.3 µm, 6,500 µm² |
+| atigm_c1 | C1, six 30 × 30 µm MIM plates | hand-written SPICE; layout by layout/atigm_c1.py | 64.9 × 97.9 µm, 6,358 µm² |
 | atigm_sink | one cascoded NMOS sink | hand-written SPICE; layout by layout/atigm_sink.py | 12.2 × 17.6 µm, 216 µm² |
-| atigm | the core, the bias generator, C1 and four separate sink instances | netlist that the benches include | |
+| atigm | the core, the bias generator, C1 and four separate sink instances, pd joined to pg | hand-written SPICE (spice/atigm.spice); layout and LEF by layout/atigm.py | 130.2 × 301.9 µm, 39,311 µm² |
+| atigm_open | atigm with the loop open between pd and pg, and pd, pg and rb on pins, for the loop-gain bench | hand-written SPICE (spice/atigm_open.spice); layout and LEF by layout/atigm.py | as atigm |
 
-Each layout script writes build/layout/CELL.gds, and each cell has its own sign-off configuration,
+Each layout script writes build/layout/CELL.gds, and each leaf has its own sign-off configuration,
 signoff/CELL.toml, with DRC, LVS, extraction, one row on the cell alone and a planted layout fault
-that LVS catches. The sizes are those of `signoff run signoff/CELL.toml` in the CI run at commit
-8a37604. The four sinks and the other cells add up to 33,790 µm² before the wires between them.
+that LVS catches. signoff/atigm_macro.toml does the same for atigm and atigm_open, with their LEF
+(written by Magic), trim_span on atigm_open, unpowered, and the area goal of 40,000 µm². The sizes
+are those of the CI run at commit 76105f3. The cells add up to 33,650 µm²; the macro's wiring and
+the space around C1 take the other 5,660 µm².
+
+![atigm layout](doc/atigm_layout.png)
+
+The plan views are drawn by `make layout-png` (layout/plot.py) from the GDS. The macro, from the
+bottom: the core, then a channel of thirteen met4 tracks, one a net, that the core's nets reach on
+met3 from where their tracks start; above it C1 at the left, with its pg strap along the channel,
+and at the right the bias generator with the four sinks abutted above it. Between C1 and the bias
+generator ten met3 lanes, one a net, carry the channel's nets up to the bias generator's ports, and
+nbo, vcs and vss on to the sinks' straps. vdd and vss run as straps from the channel to every cell,
+vdd on up to its pin. The pins sit at the edges: vss, tg, tst and en on met4 at the left, td on met4
+at the right, trim4 to trim0 and rng on met3 at the bottom (x = 124.97 to 128.97 µm), and vdd on met3
+and iout0 to iout3 on met2 at the top (x = 67.53 and 84.24 to 120.96 µm). The LEF gives each pin's
+shape. The macro's top cell labels again every net that a bench or the gm reader finds by name
+(nb, pg, enb, enbuf, vcn, vcp, nbo, vcs, M1's drain and both kicks), because a layout-fault run
+keeps only the top cell's labels (design review, P6). 130.2 × 301.9 µm, 39,311 µm², inside the goal
+of 40,000 µm² in signoff/atigm_macro.toml.
 
 ![atigm_core layout](doc/atigm_core_layout.png)
 
-The plan views are drawn by `make layout-png` (layout/plot.py) from the GDS. The core, from the
+The core, from the
 bottom: the R_B trim array, 18 rows of 16 res_high_po units from one generator call each, strings
 A and B alternating row by row with a dummy at each end of every row, inside one implant and one
 tap ring. Each string snakes through its rows, unit to unit on met1 across the heads, and steps to
@@ -96,8 +116,9 @@ notes, "Copies on pg split finer than MP1").
 
 ![atigm_c1 layout](doc/atigm_c1_layout.png)
 
-C1: six MIM plates in one 3 × 2 array, the bottom plates on one met3 sheet down to the vdd strap
-and the top plates linked on met4 up to the pg strap.
+C1: six MIM plates in one 2 × 3 array, the bottom plates on one met3 sheet down to the vdd strap
+and the top plates linked on met4 up to the pg strap. The macro turns it over, so that the pg strap
+runs along the channel.
 
 ![atigm_sink layout](doc/atigm_sink_layout.png)
 
@@ -151,7 +172,7 @@ kick then sits at logic zero, so the injectors leak only pA into the running loo
 start-up sensed nb with an always-on pull-up and stayed partly on there (design review, finding
 P1).
 
-The power-down benches run the extracted cells at every corner in both ranges:
+The power-down benches run the extracted macro at every corner in both ranges:
 
 | Bench | Method | Figures |
 |---|---|---|
@@ -202,7 +223,7 @@ tg of 0.1 mV resolution and at least 1 GΩ input (an offset of 1 mV against the 
 the procedure). The procedure, the instruments' error budget and the replica's error are in
 doc/design_notes.rst ("The trim from the test access", "Datasheet trim procedure").
 
-On the extracted cells at tt the trim picks code 16 in the 100 µS range and 17 in the 200 µS range,
+On the extracted macro at tt the trim picks code 16 in the 100 µS range and 17 in the 200 µS range,
 for 99.48 µS and 200.47 µS, and code 16 before trim gives -0.52 % and -1.37 %
 (`signoff sim signoff/atigm.toml trim --corner tt`, which `make typical` runs). Over the 30
 mismatch samples the trimmed codes span 12 to 20 at tt, 19 to 26 at ss and 3 to 11 at ff at
@@ -251,7 +272,7 @@ them as a table. It fits the supply current from settled transients of the whole
 codes 0, 16 and 31 and in power-down from the en = 0 operating point, at -40, 27 and 85 C, and
 compares the model with the transistors at codes 8 and 24 at 27 C and at -15 and 60 C
 (idd_model_error_pct and idd_off_model_error_pct, which no row judges). The bench took about 103 s
-on the extracted cells in the CI run (from the times of its run folder's files).
+on the extracted macro in the CI run (from the times of its run folder's files).
 
 At tt on the extracted core the model is within -0.64 to +0.62 % of the transistors, worst at codes
 0 and 31 at the ends of the temperature range (`signoff sim signoff/atigm.toml model --corner tt`,
@@ -298,10 +319,12 @@ noise by 10 to 24 % (design notes, "The quarter-current bias raised the output n
 ## Results
 
 The extracted column is the worst figure over the corners that each row names, from `signoff run
-signoff/atigm.toml` in the CI run on a clean clone (all four leaves extracted, with no wire between
-them yet), and trim_span also from `signoff run signoff/atigm_core.toml` on the core alone. The schematic column comes from one `signoff sim
-signoff/atigm.toml trim drift supply sink startup loopgain iq rspan off wake sleep leak rewake model
---schematic -j 8` at commit 8a37604, the commit of the CI run. The corners are tt (27 C,
+signoff/atigm.toml` in the CI run on a clean clone: the macro atigm extracted, and atigm_open
+extracted for loop_gain, comp_criterion, trim_span and the model's R_B fit. trim_span also comes from
+`signoff run signoff/atigm_core.toml` on the core alone. The schematic column comes from one
+`signoff sim signoff/atigm.toml trim drift supply sink startup loopgain iq rspan off wake sleep leak
+rewake model --schematic -j 8` at commit 8a37604, whose schematics this version keeps (atigm_open's
+schematic is new here, and is atigm's with the loop open where the loop-gain bench opened it). The corners are tt (27 C,
 1.8 V), ss (-40 C, 1.62 V, high R and C), ff (85 C, 1.98 V, low R and C) and the project's own
 ff_rhigh_cold (ff, -40 C, 1.98 V, high R and C), where the loop current is lowest and the
 start-up's injectors strongest (design review, finding Q5). A row with a corner list of its own in
@@ -310,7 +333,7 @@ model_gm) is judged only there; every other row is judged at all four. The gm_tr
 trimmed at 27 C and 1.8 V by the tester's procedure and read at 27 C and each supply, with 30
 mismatch samples.
 
-| Row | Limit | Schematic: worst, where | Extracted cells: worst, where | Status |
+| Row | Limit | Schematic: worst, where | Extracted macro: worst, where | Status |
 |---|---|---|---|---|
 | gm_trimmed_low (100 µS, 3σ) | ±4 % | -2.35 %, tt, 1.62 V | -2.62 %, ss, 1.62 V | met |
 | gm_trimmed_high (200 µS, 3σ) | ±4 % | -2.12 %, ss, 1.62 V | -2.03 %, ss, 1.62 V | met |
@@ -336,7 +359,7 @@ mismatch samples.
 | rewake_overshoot (project) | ≤ 10 % | 6.67 %, ff_rhigh_cold | 0.17 %, ff_rhigh_cold | met |
 
 At code 16 each output delivers 6.89 µA in the 100 µS range and 22.3 µA in the 200 µS range at
-tt on the extracted cells (operating point of the startup bench in the same CI run). Every drawn
+tt on the extracted macro (operating point of the startup bench in the same CI run). Every drawn
 cell passes DRC (KLayout deck and Magic), LVS and capacitance-only extraction in its own `signoff
 run signoff/CELL.toml`, with its own row: trim_span on the core, the bias generator's supply
 current at 0.95 to 1.00 times I_ref against a budget of 2, C1 at 10.2 to 12.7 pF against at least
@@ -414,8 +437,8 @@ The project needs these tools on the machine:
 
 ```
 make typical       # main job: every bench once at the typical corner, with trim codes and gm of both ranges
-make test          # the tests: pytest on the measurement code, then signoff run on each drawn cell and on the whole IP
-make layout        # every drawn cell's GDS into build/layout/
+make test          # the layouts, pytest on the measurement code and the macro, then signoff run on each drawn cell, the macro and the whole IP
+make layout        # every drawn cell's GDS and the macros' GDS and LEF into build/layout/
 make layout-png    # the plan views in doc/
 make crossings     # short benches at the crossings, outside CI
 make supply-sweep  # lowest supply at which start-up, trim and the sinks hold, outside CI
@@ -427,7 +450,7 @@ on 8 cores on a clean clone with an empty HOME, at commit 8a37604, alone on the 
 with SIGNOFF PASS for each drawn cell and SIGNOFF OPEN for atigm with exactly the items of
 `signoff/pending`, and its figures are those of the results table. The four cells' own runs took
 57 s together. The spec check of signoff/atigm.toml took 764 s, and the trim bench most of that:
-274 ngspice runs of the extracted cells (a nominal run and 90 mismatch runs at tt, ss and ff, and a
+274 ngspice runs of the extracted macro (a nominal run and 90 mismatch runs at tt, ss and ff, and a
 nominal run at ff_rhigh_cold), 1361 to 1516 s of bench time at each of the three corners (summed
 over the run folders from their files' times). The rewake bench took 88 to 93 s at each corner,
 the sink bench 124 s (ss), the model bench 103 s (tt) and the wake bench about 70 s at each
