@@ -186,7 +186,7 @@ table.
    * - Reference gm error after the 27 C trim
      - every corner, read at 27 C and 1.62, 1.8 and 1.98 V, mean ± 3σ of 30 mismatch samples, worse
        side
-     - -2.62 % (100 µS, ss, 1.62 V), -2.03 % (200 µS, ss, 1.62 V)
+     - -2.52 % (100 µS, tt, 1.62 V), 1.78 % (200 µS, tt, 1.98 V)
      - ±4 %
      - extracted, run CI
    * - gm at code 16 before trim
@@ -244,7 +244,7 @@ table.
      - extracted, run CI
    * - Compensation criterion wp2/wz1
      - 3 pF across R_B, codes 0 and 31
-     - 0.232 (ff)
+     - 0.231 (ff)
      - ≤ 1
      - extracted, run CI
    * - Quiescent current
@@ -265,24 +265,24 @@ table.
    * - Wake time
      - en from 0 to 1 in 10 ns with vdd up, until iout0 stays within 1 % of its final value, codes
        16 and 31, every corner, both ranges
-     - 3.02 µs (ss, 100 µS range, code 16), 2.14 to 2.80 µs at tt
+     - 3.06 µs (ss, 100 µS range, code 16), 2.16 to 2.83 µs at tt
      - ≤ 5 µs (project limit)
      - extracted, run CI
    * - Overshoot at wake
      - peak of iout0 over its final value, same runs
-     - 0.021 % (ff)
+     - 0.016 % (ff)
      - ≤ 10 % (project limit)
      - extracted, run CI
    * - Sleep time
      - en from 1 to 0 in 10 ns, until every output is below 1 % of its on-current, codes 16 and 31
-     - 0.126 µs (ss)
+     - 0.132 µs (ss)
      - ≤ 1 µs (project limit)
      - extracted, run CI
    * - Re-wake after an en glitch, runt or slow edge
      - from running: en low for 5 ns to 2 µs, en at 0.4·vdd for 2 µs, en down and up over 100 µs
        each way; from the enable's last edge until iout0 stays within 1 %, codes 0 and 31, every
        corner, both ranges
-     - 4.16 µs (ss), overshoot at most 0.17 % (ff_rhigh_cold)
+     - 4.25 µs (ss), overshoot at most 0.50 % (ff_rhigh_cold)
      - ≤ 5 µs and ≤ 10 % (project limits)
      - extracted, run CI
    * - Start-up injectors' current into the running loop
@@ -362,7 +362,7 @@ and the macro to 39,311 µm² (run CI macro).
      - Command
      - View
    * - CI
-     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit 8a37604
+     - ``signoff run signoff/atigm.toml`` in the last CI run, on a clean clone at commit b1fc17c
        (results table of the README)
      - extracted
    * - CI cells
@@ -770,8 +770,8 @@ benches/block/enable.sp CORNER``, schematic):
 The driver must take en above 1.22 V to run the IP and below 0.40 V to power it down. A glitch
 too short to switch the trigger leaves the IP running, and a runt that stays above the falling
 threshold (0.4·vdd for 2 µs) is ridden out. A longer low pulse powers the IP down for its length,
-and it is running again within 4.16 µs (ss) of the trigger's last edge, with at most
-0.17 % (ff_rhigh_cold) of overshoot, after pulses of 5 ns to 2 µs and after en has fallen and risen over
+and it is running again within 4.25 µs (ss) of the trigger's last edge, with at most
+0.50 % (ff_rhigh_cold) of overshoot, after pulses of 5 ns to 2 µs and after en has fallen and risen over
 100 µs each way, in both ranges at codes 0 and 31 at every corner (run CI). Slower edges were not
 run.
 

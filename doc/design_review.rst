@@ -131,8 +131,8 @@ step". "Pending" means the item stands in ``signoff/pending``.
    * - N2
      - With unit devices of 60 µm², the gate capacitance on nb (about 2.5 pF) puts the pole
        gm1/C2 near the zero 1/(R_B·Cp). With C1 at a tenth the peak rises only from 0.70 to 0.80
-       at ff on the schematic, and to 0.73 with every cell extracted (the fault run of ``signoff
-       run`` at commit 8a37604), so the C1 fault cannot fail ``loop_gain``.
+       at ff on the schematic, and to 0.73 on the extracted macro (the fault run of ``signoff
+       run`` at commit b1fc17c), so the C1 fault cannot fail ``loop_gain``.
      - minor
      - None against loop_gain. C1 stays at 10.8 pF, and the design is not weakened to make the
        fault visible. The specification's criterion is now a row (D1), and it catches the fault.
@@ -146,11 +146,11 @@ step". "Pending" means the item stands in ``signoff/pending``.
        at codes 0 and 31. gm and R_B (switches counted) come from the operating point and C_node
        from the Tian probe's two AC runs. It finds MP2 and M2 by their nets, so it reads the
        extracted core. A second fault entry with the same C1 patch names comp_criterion.
-     - ``comp_criterion`` at every corner (0.16 to 0.23 with every cell extracted, four times
-       inside the limit) and the ``c1_tenth_criterion`` fault, both in ``signoff run
-       signoff/atigm.toml`` in the CI run at commit 8a37604. The fault draws C1 at a tenth in its
-       layout script and schematic alike. The criterion then reads 0.84 to 1.14 and fails at 10 of
-       16 points, at every corner (12 of 16 at commit edec9d3, C1 schematic). With the bias branches
+     - ``comp_criterion`` at every corner (0.16 to 0.23 on the extracted macro, four times inside
+       the limit) and the ``c1_tenth_criterion`` fault, both in ``signoff run signoff/atigm.toml``
+       in the CI run at commit b1fc17c. The fault draws C1 at a tenth in its layout script and
+       schematic alike. The criterion then reads 0.83 to 1.12 and fails at 9 of 16 points, at every
+       corner (12 of 16 at commit edec9d3, C1 schematic). With the bias branches
        at I_ref/2 it failed at 3 of 16, because their wider copies on pg added gate capacitance to
        the mirror node. Tests in ``tests/test_criterion.py``.
    * - D2
@@ -239,7 +239,7 @@ step". "Pending" means the item stands in ``signoff/pending``.
        rb of atigm_open's extraction, and the rspan bench and the model's R_B fit force their
        current into rb there, with the macro unpowered.
      - ``loop_gain`` and ``comp_criterion`` at every corner on atigm_open's extraction, and the
-       ``c1_tenth_criterion`` fault, in the CI run at commit 76105f3.
+       ``c1_tenth_criterion`` fault, in the CI run at commit b1fc17c.
    * - P6
      - A layout-fault run of the macro would lose the nets that the gm reader finds by name.
      - serious
@@ -251,7 +251,7 @@ step". "Pending" means the item stands in ``signoff/pending``.
      - ``tests/test_macro.py``: the reader finds both fingers of M1 and both injectors in the
        macro's extraction by ``signoff extract``, the top cell labels every such net, and a copy
        without one of those labels is found short of it. The ``trim_gate_neighbour`` fault on the
-       macro, caught by ``model_gm`` in the CI run at commit 76105f3. The extraction test alone
+       macro, caught by ``model_gm`` in the CI run at commit b1fc17c. The extraction test alone
        would not catch a missing label: where LVS matches, signoff names the extracted nets after
        the schematic, so the reader found M1 even with the top label of its drain left out.
    * - P7
@@ -267,7 +267,7 @@ step". "Pending" means the item stands in ``signoff/pending``.
        CI run at commit 8a37604. The scripts are for the next review to read; the three leaves'
        scripts were read here only for their structure when they were merged. The whole IP's goal
        of 40,000 µm² in signoff/atigm_macro.toml, met at 39,311 µm² in the CI run at commit
-       76105f3.
+       b1fc17c.
    * - Q1
      - An en low pulse of 50 ns to 300 ns, or en rising over 100 µs, leaves the IP dead: the
        start-up senses pg, which C1 holds near its running value while the cascodes cut the loop,
@@ -278,7 +278,7 @@ step". "Pending" means the item stands in ``signoff/pending``.
        enbuf and enb drive every power-down switch and the start-up. Design notes, "An en glitch or
        a slow en edge left the IP dead", with what the first circuit read.
      - ``rewake_us`` and ``rewake_overshoot`` at tt, ss, ff and ff_rhigh_cold, both ranges, codes 0
-       and 31: at most 4.16 µs (ss) and 0.17 % (ff_rhigh_cold) in the CI run at commit 8a37604, and
+       and 31: at most 4.25 µs (ss) and 0.50 % (ff_rhigh_cold) in the CI run at commit b1fc17c, and
        at most 3.65 µs and 1.70 % at the crossings. The ``sense_cascode_on_vss`` fault (the copy's cascode gate on vss),
        worked out on a scratch copy with the rewake bench on the extracted core before the runt
        case was added: rewake_us read the whole window after 50 to 300 ns pulses, 5.98 to 5.99 µs,

@@ -67,7 +67,7 @@ Each layout script writes build/layout/CELL.gds, and each leaf has its own sign-
 signoff/CELL.toml, with DRC, LVS, extraction, one row on the cell alone and a planted layout fault
 that LVS catches. signoff/atigm_macro.toml does the same for atigm and atigm_open, with their LEF
 (written by Magic), trim_span on atigm_open, unpowered, and the area goal of 40,000 µm². The sizes
-are those of the CI run at commit 76105f3. The cells add up to 33,650 µm²; the macro's wiring and
+are those of the CI run at commit b1fc17c. The cells add up to 33,650 µm²; the macro's wiring and
 the space around C1 take the other 5,660 µm².
 
 ![atigm layout](doc/atigm_layout.png)
@@ -207,7 +207,7 @@ A driver must take en above 1.22 V to run the IP and below 0.40 V to power it do
 sits between the thresholds the trigger draws up to 33 µA, so a slow edge costs current only for
 the time it spends there. A pulse too short to switch the buffer leaves the IP running. A longer
 one powers it down for its length, and the start-up brings it back: the output returns within 1 %
-within 4.16 µs (ss) after the buffer's last edge, with at most 0.17 % (ff_rhigh_cold) of overshoot
+within 4.25 µs (ss) after the buffer's last edge, with at most 0.50 % (ff_rhigh_cold) of overshoot
 (rewake bench, CI run).
 
 ## Trim
@@ -335,8 +335,8 @@ mismatch samples.
 
 | Row | Limit | Schematic: worst, where | Extracted macro: worst, where | Status |
 |---|---|---|---|---|
-| gm_trimmed_low (100 µS, 3σ) | ±4 % | -2.35 %, tt, 1.62 V | -2.62 %, ss, 1.62 V | met |
-| gm_trimmed_high (200 µS, 3σ) | ±4 % | -2.12 %, ss, 1.62 V | -2.03 %, ss, 1.62 V | met |
+| gm_trimmed_low (100 µS, 3σ) | ±4 % | -2.35 %, tt, 1.62 V | -2.52 %, tt, 1.62 V | met |
+| gm_trimmed_high (200 µS, 3σ) | ±4 % | -2.12 %, ss, 1.62 V | 1.78 %, tt, 1.98 V | met |
 | gm_center (code 16, before trim) | ±3 % | -1.34 %, tt | -1.37 %, tt | met |
 | trim_reach (27 C trim code) | 2 to 29 | 7 to 23, ff and ss | 7 to 23, ff and ss | met |
 | gm_drift_low (-40 to 85 C) | ±10 % (stretch ±5 %) | 3.38 %, ff_rhigh_cold | 3.35 %, ff_rhigh_cold | met, stretch met |
@@ -344,19 +344,19 @@ mismatch samples.
 | iout_swing (0.4 to 1.4 V) | < 2 % | 0.38 %, ss | 0.38 %, ss | met |
 | startup (after a 10 µs ramp) | ≤ 20 µs | 2.54 µs, ss | 1.60 µs, ss | met |
 | loop_gain (3 pF across R_B) | < 0.9 | 0.694, ff | 0.694, ff | met |
-| comp_criterion (wp2/wz1) | ≤ 1 | 0.247, ff | 0.232, ff | met |
+| comp_criterion (wp2/wz1) | ≤ 1 | 0.247, ff | 0.231, ff | met |
 | gm_supply (1.62 to 1.98 V) | < 1 % | 0.36 %, tt | 0.36 %, tt | met |
 | iq_high (200 µS, outputs excluded) | ≤ 150 µA | 67.9 µA, tt | 68.2 µA, tt | met, goal of 70 µA met |
 | trim_span (switches counted) | ≥ 20 % | 27.2 %, ff | 27.2 %, ff (also on the core alone) | met |
 | model_gm (tt, -40 to 85 C, codes, both ranges) | ±2 % | -0.63 %, tt | -0.64 %, tt | met |
 | iq_off (en = 0, project) | ≤ 200 nA | 27.0 nA, ff | 26.9 nA, ff | met |
 | iout_off (en = 0, each output, project) | ≤ 10 nA | 0.056 nA, ff | 0.060 nA, ff | met |
-| wake_us (en 0 to 1, codes 16 and 31, project) | ≤ 5 µs | 3.45 µs, ss | 3.02 µs, ss | met |
-| wake_overshoot (project) | ≤ 10 % | 0.023 %, ff_rhigh_cold | 0.021 %, ff | met |
-| sleep_us (en 1 to 0, codes 16 and 31, project) | ≤ 1 µs | 0.093 µs, ss | 0.126 µs, ss | met |
+| wake_us (en 0 to 1, codes 16 and 31, project) | ≤ 5 µs | 3.45 µs, ss | 3.06 µs, ss | met |
+| wake_overshoot (project) | ≤ 10 % | 0.023 %, ff_rhigh_cold | 0.016 %, ff | met |
+| sleep_us (en 1 to 0, codes 16 and 31, project) | ≤ 1 µs | 0.093 µs, ss | 0.132 µs, ss | met |
 | startup_leak (codes 0 and 31, project) | ≤ 0.1 % | 4.3e-5 %, ff | 4.3e-5 %, ff | met |
-| rewake_us (en pulses, runt and slow edges, codes 0 and 31, project) | ≤ 5 µs | 4.47 µs, ss | 4.16 µs, ss | met |
-| rewake_overshoot (project) | ≤ 10 % | 6.67 %, ff_rhigh_cold | 0.17 %, ff_rhigh_cold | met |
+| rewake_us (en pulses, runt and slow edges, codes 0 and 31, project) | ≤ 5 µs | 4.47 µs, ss | 4.25 µs, ss | met |
+| rewake_overshoot (project) | ≤ 10 % | 6.67 %, ff_rhigh_cold | 0.50 %, ff_rhigh_cold | met |
 
 At code 16 each output delivers 6.89 µA in the 100 µS range and 22.3 µA in the 200 µS range at
 tt on the extracted macro (operating point of the startup bench in the same CI run). Every drawn
@@ -365,11 +365,14 @@ run signoff/CELL.toml`, with its own row: trim_span on the core, the bias genera
 current at 0.95 to 1.00 times I_ref against a budget of 2, C1 at 10.2 to 12.7 pF against at least
 6.5 pF, and the sink's output change at 0.15 to 0.45 % against 2 %. Each cell's planted layout
 fault fails its LVS: a missing strap on one R_B segment, a missing link in the bias generator's vcn
-stack, one C1 plate's top plate left unlinked, and the sink's two middle nodes left apart. The drawn
-core labels every net a bench probes, en, enb, enbuf, kick and kick_vcp included.
+stack, one C1 plate's top plate left unlinked, and the sink's two middle nodes left apart. The
+macro passes the same in `signoff run signoff/atigm_macro.toml`, with its LEF, trim_span at 27.2 to
+28.9 % on atigm_open alone, and its planted fault, a met2 bar joining two sinks' outputs, failing
+its LVS. The drawn core labels every net a bench probes, en, enb, enbuf, kick and kick_vcp
+included, and the macro's top cell labels them again.
 
 The planted faults of `signoff run signoff/atigm.toml` in the same run: with C1 at a tenth,
-comp_criterion reads 0.84 to 1.14 over the corners, codes and ranges, with 10 of its 16 values
+comp_criterion reads 0.83 to 1.12 over the corners, codes and ranges, with 9 of its 16 values
 above 1; the loop-gain peak reaches only 0.73 (ff), so the same patch against loop_gain stays a
 listed miss. The patch draws C1's plates at a tenth in the layout script and the schematic alike,
 so that the extracted C1 is a tenth. With the pg injector's drain on nb, in the schematic and the layout
@@ -390,10 +393,11 @@ The en-edge faults were worked out on scratch copies with the rewake bench befor
 listed. With the cascode of the start-up's cascoded sense copy on vss instead of vcp (schematic and
 layout), the copy reads running whenever pg does, and rewake_us reads the whole window, 5.98 to 5.99
 µs, at tt, ss and ff_rhigh_cold. With the bias generator's enable on the pin en instead of enbuf,
-vcp's pull-up has its gate on the raw pin. rewake_us still holds (at most 4.19 µs, ss), because the
+vcp's pull-up has its gate on the raw pin. rewake_us still holds (at most 4.28 µs, ss), because the
 trigger switches where a PMOS on the pin is nearly off and the cascoded sense restarts the loop that
 vcp cuts, but the runt on en reaches the pull-up without switching the trigger, and iout0 overshoots
-by 126 % at tt, 214 % at ff and 226 % at ff_rhigh_cold. That fault is therefore listed against
+by 124 % at tt, 217 % at ff and 187 % at ff_rhigh_cold. The patch draws that in the macro's wiring
+and in the schematic alike. That fault is therefore listed against
 rewake_overshoot, not rewake_us. pg's pull-up on the pin instead met both rows on a scratch copy (at
 most 2.49 µs and 4.1 % at tt and ff_rhigh_cold, with the bias branches at I_ref/2) and is not
 listed. The figures of both listed faults are those of the CI run's fault runs.
@@ -445,16 +449,16 @@ make supply-sweep  # lowest supply at which start-up, trim and the sinks hold, o
 make datasheet     # the datasheet's runs (the characteristic benches among them, 30 samples for match) and its plots in doc/, outside CI
 ```
 
-`.ci/run` installs what is missing and calls `make test`. The whole CI run took 1429 s (23.8 min)
-on 8 cores on a clean clone with an empty HOME, at commit 8a37604, alone on the machine. It ends
-with SIGNOFF PASS for each drawn cell and SIGNOFF OPEN for atigm with exactly the items of
-`signoff/pending`, and its figures are those of the results table. The four cells' own runs took
-57 s together. The spec check of signoff/atigm.toml took 764 s, and the trim bench most of that:
-274 ngspice runs of the extracted macro (a nominal run and 90 mismatch runs at tt, ss and ff, and a
-nominal run at ff_rhigh_cold), 1361 to 1516 s of bench time at each of the three corners (summed
-over the run folders from their files' times). The rewake bench took 88 to 93 s at each corner,
-the sink bench 124 s (ss), the model bench 103 s (tt) and the wake bench about 70 s at each
-corner. The nine fault runs took 592 s together. Each reruns its row at
+`.ci/run` installs what is missing and calls `make test`. The whole CI run took 1527 s (25.5 min)
+on 8 cores on a clean clone with an empty HOME, at commit b1fc17c, alone on the machine. It ends
+with SIGNOFF PASS for each drawn cell and for atigm_macro, and SIGNOFF OPEN for atigm with exactly
+the items of `signoff/pending`, and its figures are those of the results table. The four cells' own
+runs took 83 s together and the macro's 63 s. The spec check of signoff/atigm.toml took 822 s,
+and the trim bench most of that: 274 ngspice runs of the extracted macro (a nominal run and 90
+mismatch runs at tt, ss and ff, and a nominal run at ff_rhigh_cold), 1501 to 1577 s of bench time
+at each of the three corners (summed over the run folders from their files' times). The rewake
+bench took 90 to 100 s at each corner, the sink bench 113 s (ss), the model bench 115 s (tt) and
+the wake bench about 80 s at each corner. The nine fault runs took 571 s together. Each reruns its row at
 every corner, and the two en-edge faults rerun the rewake bench at four corners each.
 
 The fourth corner, ff_rhigh_cold, added 265 s of bench time to the spec check (of about 4,200 s,
