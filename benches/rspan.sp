@@ -1,32 +1,4 @@
 Atigm R_B trim span with the core unpowered
-.param en=1 rng=0 code=16 tramp=10u iref_force=7u
-.include pins.spice
-
-* core unpowered, the range's unit current forced into rb
-vdd vdd 0 0
-iforce 0 rb dc {iref_force}
+.include rspan.spice
 xcore vdd 0 en enb enbuf rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pg nb rb vdd vdd atigm_core
-
-.control
-set num_threads=1
-
-* code 16, each bit alone toggled from it, and both ends
-foreach code 16 17 18 20 24 0 31
-  alterparam code=$code
-  reset
-  op
-  let rohm = v(rb)/@iforce[dc]
-  echo "rspan low $code $&rohm"
-end
-
-alterparam rng=1
-alterparam iref_force=22u
-foreach code 16 17 18 20 24 0 31
-  alterparam code=$code
-  reset
-  op
-  let rohm = v(rb)/@iforce[dc]
-  echo "rspan high $code $&rohm"
-end
-.endc
 .end

@@ -4,15 +4,12 @@ the core at the bottom, a channel of met4 tracks above it, then C1 at the left a
 generator with the four sinks at the right, with met3 lanes between them."""
 
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
 
-HERE = Path(__file__).resolve().parent
-ROOT = HERE.parent
+ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 import kit  # noqa: E402
 from kit import MET1, MET2, MET3, MET4, VIA2, rect, snap, square, via  # noqa: E402
@@ -76,11 +73,8 @@ def lift(top, x, y, layer):
     square(top, MET3, x, y, 0.5)
 
 
-def build(name, open_loop):
-    core, core_pins = read("atigm_core")
-    bias, bias_pins = read("atigm_casbias")
-    c1, _ = read("atigm_c1")
-    sink, sink_pins = read("atigm_sink")
+def build(name, open_loop, cells):
+    (core, core_pins), (bias, bias_pins), (c1, _), (sink, sink_pins) = cells
     top = gdstk.Cell(name)
 
     # core at the origin, channel above it
@@ -206,10 +200,7 @@ def write_lef(gds, name):
     """Magic's LEF of the macro, with the subcircuit's ports as pins in their order."""
     ports = (ROOT / "spice" / f"{name}.spice").read_text().split(f".subckt {name} ")[1].splitlines()[0].split()
     lef = gds.with_suffix(".lef")
-    rc = kit.MAGICRC.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(HERE / "lef.tcl")],
-                            env={**os.environ, "LEF_GDS": str(gds), "LEF_CELL": name, "LEF_OUT": str(lef),
-                                 "LEF_PORTS": " ".join(ports)}, capture_output=True, text=True)
+    result = kit.magic("lef.tcl", LEF_GDS=str(gds), LEF_CELL=name, LEF_OUT=str(lef), LEF_PORTS=" ".join(ports))
     if result.returncode != 0 or not lef.is_file() or lef.read_text().count("\n  PIN ") != len(ports):
         raise SystemExit(f"magic did not write {lef} with {len(ports)} pins:\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
     print(f"wrote {lef}")
@@ -219,8 +210,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", type=Path, default=ROOT / "build" / "layout" / "atigm.gds")
     args = parser.parse_args()
+    cells = [read(name) for name in ("atigm_core", "atigm_casbias", "atigm_c1", "atigm_sink")]
     for name, open_loop in (("atigm", False), ("atigm_open", True)):
-        top = build(name, open_loop)
+        top = build(name, open_loop, cells)
         library = gdstk.Library("atigm", unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))
         output = args.output.with_name(f"{name}.gds")

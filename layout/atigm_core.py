@@ -291,7 +291,7 @@ class TrimArray:
                     raise SystemExit(f"no tap for {net}")
             gx, gy, _ = device.terminals["g"]
             gate_x.setdefault(gate, []).append((sx + gx, sy + gy))
-        self.right_edge = switch_x + Mos(cells["xsrng"]).width + 0.6
+        self.right_edge = switch_x + device.width + 0.6
         for index, name in enumerate(gates):
             lane = snap(self.right_edge + 0.45 + index * LANE)
             for gx, gy in gate_x.get(name, []):
@@ -387,7 +387,7 @@ class TrimArray:
     def tap_switches(self, nets):
         for net in nets:
             position, column, side = self.tap[net]
-            self.hook(net, position, column, side, TAP_TRACK.get(net, 1), ("right", net))
+            self.hook(net, position, column, side, 1, ("right", net))
 
     def draw_lanes(self):
         for (edge, name), points in self.lanes.items():
@@ -430,8 +430,6 @@ class TrimArray:
                 square(self.top, kit.MCON, edge, y0 + step * 2.0, 0.17)
 
 
-# taps that leave a head on the other outer track, where the first is taken
-TAP_TRACK = {}
 # The PMOS cascodes share the mirror row's channel. Moved right by this much, none of their stubs
 # falls on a stub of another net from the mirror row.
 CASCODE_SHIFT = 2.9

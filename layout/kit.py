@@ -1,5 +1,5 @@
 """Small drawing helpers shared by the layout scripts: the kit's layers, rectangles, vias, labels
-and the call of the kit's device generators in Magic."""
+and the calls of Magic, for the kit's device generators and for a macro's LEF."""
 
 import os
 import subprocess
@@ -39,9 +39,7 @@ def generate(folder, devices):
         params = " ".join(f"{key} {value}" for key, value in spec.items() if key != "generator")
         lines.append(f"{name} {spec['generator']} {params}")
     (folder / "devices.txt").write_text("\n".join(lines) + "\n")
-    rc = MAGICRC.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(HERE / "devices.tcl")],
-                            env={**os.environ, "LAYOUT_DIR": str(folder)}, capture_output=True, text=True)
+    result = magic("devices.tcl", LAYOUT_DIR=str(folder))
     cells = {}
     for name in devices:
         path = folder / "devices" / f"{name}.gds"
@@ -50,6 +48,13 @@ def generate(folder, devices):
         top = gdstk.read_gds(str(path)).top_level()[0]
         cells[name] = top.references[0].cell
     return cells
+
+
+def magic(script, **env):
+    """Runs SCRIPT of this folder in Magic in batch with the kit's setup, ENV added to the environment."""
+    rc = MAGICRC.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(HERE / script)],
+                          env={**os.environ, **env}, capture_output=True, text=True)
 
 
 def boxes(cell, layer):
