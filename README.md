@@ -452,7 +452,9 @@ make datasheet     # the datasheet's runs (the characteristic benches among them
 `.ci/run` installs what is missing and calls `make test`. The whole CI run took 1527 s (25.5 min)
 on 8 cores on a clean clone with an empty HOME, at commit b1fc17c, alone on the machine. It ends
 with SIGNOFF PASS for each drawn cell and for atigm_macro, and SIGNOFF OPEN for atigm with exactly
-the items of `signoff/pending`, and its figures are those of the results table. The four cells' own
+the items of `signoff/pending`, and its figures are those of the results table. It ran again at
+commit f447e49, after a clean-up of the layout scripts and the trim-span decks that left the
+geometry unchanged, in 1579 s with the same verdicts and figures. The four cells' own
 runs took 83 s together and the macro's 63 s. The spec check of signoff/atigm.toml took 822 s,
 and the trim bench most of that: 274 ngspice runs of the extracted macro (a nominal run and 90
 mismatch runs at tt, ss and ff, and a nominal run at ff_rhigh_cold), 1501 to 1577 s of bench time
