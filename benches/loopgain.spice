@@ -1,7 +1,7 @@
 * Atigm loop gain with 3 pF across R_B: atigm_open, loads, pins and Tian's probe between pd and pg
 
 * atigm_open: the macro with the loop open between pd and pg, each output loaded as the next stage would
-xcore vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 pd pg rb atigm_open
+xcore vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 pd pg rb nb_open enbuf_open kick_vcp_open atigm_open
 xload0 iout0 iout0 vload vload sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xload1 iout1 iout1 vload vload sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xload2 iout2 iout2 vload vload sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58

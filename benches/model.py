@@ -125,7 +125,7 @@ def unpowered(setup):
     table_path = run.folder / "model_rb.txt"
     lines = ["* Atigm unpowered, with the loop open so that rb is on a pin", f'.include "{setup.header}"',
              f'.include "{setup.netlist}"', "vdd vdd 0 0", "iforce 0 rb dc 0",
-             "xopen vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td 0 0 0 0 pg pg rb atigm_open"]
+             "xopen vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td 0 0 0 0 pg pg rb nb_open enbuf_open kick_vcp_open atigm_open"]
     lines += [f"v{pin} {pin} 0 0" for pin in ["en", "rng", *PINS, "tst", "tg", "td"]]
     circuit.write_text("\n".join(lines) + "\n")
 

@@ -34,8 +34,10 @@ EXITS = {"pd": 82.43}
 # from rb's track down to the via at the top of the core's rb lane
 RB_DROP = 0.57
 # nets that a bench or the gm reader finds by name, labelled again at the top level
-PROBES = {"xloop_d1": "xcore_xloop_d1", "xstartup_kick": "xcore_xstartup_kick",
-          "xstartup_kick_vcp": "xcore_xstartup_kick_vcp", "rb": "rb"}
+PROBES = {"xloop_d1": "xcore_xloop_d1", "xstartup_kick": "xcore_xstartup_kick", "kick_vcp": "kick_vcp", "rb": "rb"}
+# atigm_open's pins for the self-trim, at the left edge on their tracks; kick_vcp gets a track of its own
+# below pg's, which the closed macro does not have
+SEARCH_PINS = ["nb", "enbuf", "kick_vcp"]
 
 
 def labels(cell):
@@ -80,8 +82,9 @@ def build(name, open_loop, cells):
     # core at the origin, channel above it
     top.add(gdstk.Reference(core, (0, 0)))
     (_, bottom), (core_right, core_top) = core.bounding_box()
-    track_y = {net: snap(core_top + 1.0 + index * LANE) for index, net in enumerate(TRACKS)}
-    channel_top = track_y[TRACKS[-1]] + GAP
+    tracks = TRACKS[:-1] + ["kick_vcp"] + TRACKS[-1:] if open_loop else TRACKS
+    track_y = {net: snap(core_top + 1.0 + index * LANE) for index, net in enumerate(tracks)}
+    channel_top = track_y[tracks[-1]] + GAP
     exits = {net: (EXITS.get(net, x), y, layer) for net, (x, y, layer) in core_pins.items()}
 
     # C1 turned over, so that its pg strap runs along the channel
@@ -107,7 +110,7 @@ def build(name, open_loop, cells):
 
     # core nets up on met3 to their channel tracks, pg on up to C1's strap on met4, since met3 must
     # keep 1.2 um from C1's bottom plates
-    for net in TRACKS:
+    for net in tracks:
         x, y, layer = exits[net]
         lift(top, x, y, layer)
         rect(top, MET3, x - WIDE / 2, min(y, track_y[net]) - 0.25, x + WIDE / 2, max(y, track_y[net]) + 0.25)
@@ -116,7 +119,7 @@ def build(name, open_loop, cells):
     rect(top, MET4, x - WIDE / 2, track_y["pg"], x + WIDE / 2, pg_strap)
 
     # channel tracks to their lanes, to pg, or out to pins
-    for net in TRACKS:
+    for net in tracks:
         x, y = exits[net][0], track_y[net]
         if net in TO_BIAS and lane_x[net] != x:
             rect(top, MET4, min(x, lane_x[net]) - 0.25, y - WIDE / 2, max(x, lane_x[net]) + 0.25, y + WIDE / 2)
@@ -124,7 +127,7 @@ def build(name, open_loop, cells):
         if net == "pd" and not open_loop:
             rect(top, MET4, exits["pg"][0] - 0.25, y - WIDE / 2, x + 0.25, y + WIDE / 2)
             via(top, exits["pg"][0], y, "met3", "met4")
-        if net in LEFT_PINS or (open_loop and net == "pg"):
+        if net in LEFT_PINS or (open_loop and net in ["pg"] + SEARCH_PINS):
             pin(top, net, x, y, "met4", (0.0, None))
         if net in RIGHT_PINS or (open_loop and net == "pd"):
             pin(top, net, x, y, "met4", (right, None))
@@ -182,14 +185,14 @@ def build(name, open_loop, cells):
 
     # nets found by name, labelled in this cell on a square of their own metal
     for net, text in PROBES.items():
-        if net == "rb" and open_loop:
+        if open_loop and net in ("rb", "kick_vcp"):
             continue
         x, y, layer = core_pins[net]
         kit.square(top, MET1, x, y, 0.33)
         kit.label(top, text, x, y, "met1")
-    for net in ("nb", "enb", "vcn", "vcp"):
+    for net in ("enb", "vcn", "vcp") + (() if open_loop else ("nb",)):
         kit.label(top, net, exits[net][0], track_y[net], "met4")
-    for net in ("enbuf", "nbo", "vcs"):
+    for net in ("nbo", "vcs") + (() if open_loop else ("enbuf",)):
         kit.label(top, net, lane_x[net], max(spans[net]), "met3")
     if not open_loop:
         kit.label(top, "pg", exits["pg"][0], track_y["pg"], "met4")

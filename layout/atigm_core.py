@@ -32,9 +32,9 @@ BAND = 0.6       # met2 tracks across a resistor head
 RING = 0.17      # tap ring, as the kit's generators draw it
 TOP, BOTTOM = 1, -1
 
-PORTS = "vdd vss en enb enbuf rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp".split()
+PORTS = "vdd vss en enb enbuf rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp kick_vcp".split()
 # nets that a bench probes, labelled as extraction names them
-PROBES = ["xloop_d1", "xstartup_kick", "xstartup_kick_vcp"]
+PROBES = ["xloop_d1", "xstartup_kick"]
 
 MIRROR = dict(generator="sky130_fd_pr__pfet_01v8_lvt", w=10, l=2, nf=1)
 DEVICES = {
@@ -657,9 +657,9 @@ def main():
               mos("injector", "pg", "xstartup_kick", "vss"),
               mos("long", "xstartup_sense_loop", "xstartup_ref", "vss"),
               mos("hold", "xstartup_sense_loop", "enb", "vss"),
-              mos("gate_n", "xstartup_kick_vcp", "xstartup_sense_loop", "vss"),
-              mos("gate_n", "xstartup_kick_vcp", "enb", "vss"),
-              mos("long", "vcp", "xstartup_kick_vcp", "vss"),
+              mos("gate_n", "kick_vcp", "xstartup_sense_loop", "vss"),
+              mos("gate_n", "kick_vcp", "enb", "vss"),
+              mos("long", "vcp", "kick_vcp", "vss"),
               mos("switch_test", "nb", "tst", "tg"),
               mos("switch_n", "nb", "enb", "vss"),
               mos("gate_n", "xenable_st", "en", "xenable_sn"),
@@ -668,7 +668,7 @@ def main():
               mos("gate_n", "enbuf", "xenable_st", "vss"),
               mos("gate_n", "enb", "enbuf", "vss")],
              ["vss", "xstartup_ref", "xstartup_sense", "xstartup_kick", "enb", "pg", "xstartup_sense_loop",
-              "xstartup_kick_vcp", "vcp", "nb", "tst", "tg", "en", "xenable_sn", "xenable_st", "vdd", "enbuf"])
+              "kick_vcp", "vcp", "nb", "tst", "tg", "en", "xenable_sn", "xenable_st", "vdd", "enbuf"])
 
     # the start-up's PMOS, then its two sense copies beside MP1 and MP2, which are interdigitated in
     # four fingers each, then the enable buffer's PMOS and the pg pull-up
@@ -682,7 +682,7 @@ def main():
               pmos("gate_p", "xstartup_kp", "xstartup_sense", "vdd"),
               pmos("gate_p", "xstartup_kick", "enb", "xstartup_kp"),
               pmos("gate_p", "xstartup_lp", "xstartup_sense_loop", "vdd"),
-              pmos("gate_p", "xstartup_kick_vcp", "enb", "xstartup_lp")]
+              pmos("gate_p", "kick_vcp", "enb", "xstartup_lp")]
              + [pmos(*item) for item in [dummy, flow, flow, copy, copy, p1, p2, p2, p1, p1, p2, p2, p1, dummy]]
              + [pmos("switch_p", "xenable_st", "en", "xenable_sp"),
                 pmos("switch_p", "xenable_sp", "en", "vdd"),
@@ -691,7 +691,7 @@ def main():
                 pmos("switch_p", "enb", "enbuf", "vdd"),
                 pmos("switch_p", "pg", "enbuf", "vdd")],
              ["vdd", "xstartup_ref", "enb", ("xstartup_mu", "xstartup_kp", "xstartup_lp", "xenable_sp"), "xstartup_sense",
-              "xstartup_kick", "xstartup_kick_vcp", "pg", "en", "xenable_st", "vss", "enbuf",
+              "xstartup_kick", "kick_vcp", "pg", "en", "xenable_st", "vss", "enbuf",
               "xloop_p1", "xloop_p2", "xstartup_flow", "xstartup_sense_loop", "pd", "nb", "vcp"], shared=True)
 
     # the cascode of the start-up's cascoded copy, then MP1c and MP2c in ten fingers each, wired in
@@ -705,7 +705,7 @@ def main():
 
     # trunks from the rows outward; nets on rows far apart share a column
     labelled = rows.draw(["vss", "nb", "vdd", "pd", ("rb", "xstartup_sense_loop"), "tg", "pg", "en", "enb",
-                          "enbuf", "xenable_st", "vcp", "xstartup_kick", "xstartup_kick_vcp", "xstartup_ref",
+                          "enbuf", "xenable_st", "vcp", "xstartup_kick", "kick_vcp", "xstartup_ref",
                           "xstartup_sense"], PORTS + PROBES)
     missing = set(PORTS + PROBES) - labelled - {"trim0", "trim1", "trim2", "trim3", "trim4", "rng"}
     if missing:

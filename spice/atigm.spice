@@ -1,7 +1,7 @@
 * atigm: core, cascode bias generator, C1 and four sinks; include the leaf cells before this file
 .subckt atigm vdd vss en rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3
 * the PMOS diode of the loop closes here (pd joined to pg)
-xcore vdd vss en enb enbuf rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pg nb rb vcn vcp atigm_core
+xcore vdd vss en enb enbuf rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pg nb rb vcn vcp kick_vcp atigm_core
 xcasbias vdd vss enbuf enb pg nb vcn vcp vcs nbo atigm_casbias
 xc1 pg vdd atigm_c1
 

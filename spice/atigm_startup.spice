@@ -1,6 +1,6 @@
 * Atigm start-up
 
-.subckt atigm_startup vdd vss enb pg vcp
+.subckt atigm_startup vdd vss enb pg vcp kick_vcp
 
 * pull-down reference
 * two L = 20 in series: 0.16 uA (ss) to 0.48 uA (ff, -40 C, 1.98 V), off in power-down

@@ -141,7 +141,7 @@ def test_locate_finds_the_fingers_of_the_diode_and_m2():
 def test_locate_in_the_schematic_core(tmp_path):
     top = tmp_path / "top.spice"
     top.write_text("\n".join([f'.include "{ROOT / "spice" / name}"' for name in ("atigm_core.spice", "atigm_casbias.spice")]
-                             + ["xcore vdd 0 en enb enbuf rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp atigm_core",
+                             + ["xcore vdd 0 en enb enbuf rng trim0 trim1 trim2 trim3 trim4 tst tg td pg pd nb rb vcn vcp kick_vcp atigm_core",
                                 "xcasbias vdd 0 enbuf enb pg nb vcn vcp vcs nbo atigm_casbias"]) + "\n")
     diode, m2 = locate(Netlist(top))
     assert [device.instance for device in diode] == ["xcore.xloop.xmp2"]

@@ -25,7 +25,7 @@ INSTANCE = "xdut vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout
 
 
 # the nets that the gm reader and the benches find by name, labelled in the macro's top cell
-NAMED = ("xcore_xloop_d1", "xcore_xstartup_kick", "xcore_xstartup_kick_vcp", "nb", "enb", "enbuf", "pg")
+NAMED = ("xcore_xloop_d1", "xcore_xstartup_kick", "kick_vcp", "nb", "enb", "enbuf", "pg")
 
 
 def top_labels(path):
@@ -74,7 +74,7 @@ def test_top_cell_labels_every_net_found_by_name():
     assert missing(GDS) == []
 
 
-@pytest.mark.parametrize("name", ["xcore_xloop_d1", "xcore_xstartup_kick_vcp"])
+@pytest.mark.parametrize("name", ["xcore_xloop_d1", "kick_vcp"])
 def test_a_label_left_out_is_missed(tmp_path, name):
     library = gdstk.read_gds(str(GDS))
     top = library["atigm"]
