@@ -10,8 +10,6 @@ M1_CELL = "sky130_fd_pr__nfet_01v8"
 CORE = "xdut.xcore"
 # An injector that is off leaks at most this share of M1's drain current.
 LEAK = 1e-3
-# the start-up's gates of its injectors: kick for pg's, kick_vcp for vcp's
-KICKS = ("kick", "kick_vcp")
 
 FALLBACK = re.compile(r"transient op", re.I)
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -64,7 +62,8 @@ def locate(netlist, core=CORE):
     source = normal(netlist.net(outer, "vss"))
     # The start-up's sense device also has gate nb and source vss: the drain decides.
     drain = normal(netlist.net(f"{core}.xloop", "d1"))
-    kicks = {normal(netlist.net(f"{core}.xstartup", name)): [] for name in KICKS}
+    # kick_vcp is a port of the core, for the self-trim's reset; kick stays inside the start-up
+    kicks = {normal(netlist.net(f"{core}.xstartup", "kick")): [], normal(netlist.net(outer, "kick_vcp")): []}
 
     fingers = []
     for mos in mos_devices(netlist):

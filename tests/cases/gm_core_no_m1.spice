@@ -1,6 +1,6 @@
 * Flat core whose M1 drains sit on the wrong net, so no M1 can be found
 
-.subckt atigm_core vdd vss rng trim0 trim1 trim2 trim3 trim4 pg pd nb rb vcs nbo
+.subckt atigm_core vdd vss rng trim0 trim1 trim2 trim3 trim4 pg pd nb rb vcs nbo kick_vcp
 X0 xstartup_sense nb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 X1 xloop_d0 nb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 X2 vss nb xloop_d0 vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58

@@ -1,6 +1,6 @@
 * Flat core whose vcp injector is missing: nothing is gated by the start-up net kick_vcp
 
-.subckt atigm_core vdd vss rng trim0 trim1 trim2 trim3 trim4 pg pd nb rb vcs nbo
+.subckt atigm_core vdd vss rng trim0 trim1 trim2 trim3 trim4 pg pd nb rb vcs nbo kick_vcp
 X0 xstartup_sense nb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 X1 xloop_d1 nb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 X2 vss nb xloop_d1 vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58

@@ -45,7 +45,7 @@ xrb5 b5 vss vss sky130_fd_pr__res_high_po w=5 l=1.08
 xsb0 b5 trim0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 .ends atigm_rtrim
 
-.subckt atigm_startup vdd vss nb pg vcp
+.subckt atigm_startup vdd vss nb pg vcp kick_vcp
 * the sense device also has gate nb and source vss, on its own drain kick
 xms kick nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmu kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -71,10 +71,10 @@ xc1c pg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1d pg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends atigm_c1
 
-.subckt atigm_core vdd vss rng trim0 trim1 trim2 trim3 trim4 pg pd nb rb vcs nbo
+.subckt atigm_core vdd vss rng trim0 trim1 trim2 trim3 trim4 pg pd nb rb vcs nbo kick_vcp
 xloop vdd vss pg pd nb rb vcn vcp atigm_loop
 xrtrim rb vss rng trim0 trim1 trim2 trim3 trim4 atigm_rtrim
-xstartup vdd vss nb pg vcp atigm_startup
+xstartup vdd vss nb pg vcp kick_vcp atigm_startup
 xcasbias vdd vss pg nb vcn vcp vcs nbo atigm_casbias
 xc1 pg vdd atigm_c1
 .ends atigm_core
