@@ -29,7 +29,7 @@ module tb_atigm_seq;
     string miss_reasons[$];
 
     task automatic read_misses();
-        string path, line, name;
+        string path, line, name, reason;
         int file;
         if (!$value$plusargs("misses=%s", path)) $fatal(1, "no +misses=FILE");
         file = $fopen(path, "r");
@@ -37,8 +37,10 @@ module tb_atigm_seq;
         while ($fgets(line, file)) begin
             if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
             if ($sscanf(line, "%s", name) != 1) continue;
+            reason = line.substr(name.len(), line.len() - 1);
+            if (reason.len() > 0 && reason[reason.len() - 1] == "\n") reason = reason.substr(0, reason.len() - 2);
             miss_names.push_back(name);
-            miss_reasons.push_back(line.substr(name.len(), line.len() - 1));
+            miss_reasons.push_back(reason);
         end
         $fclose(file);
     endtask
