@@ -1,8 +1,9 @@
-// Self-trim sequencer of Atigm. After reset it searches the 5-bit trim code of both ranges, low range
-// first, on the complement of the code from code 31 down: each bit's trial code is settled, measured
-// by one two-state decision of the search block and kept when gm is at or above the threshold. A
-// search that ends at a rail code adds the open and shorted checks of rext, then the code of the
-// selected range is applied and settled, done is raised and the clock is stopped until rng changes.
+// Self-trim sequencer of Atigm. Once the always-on side releases reset with cal = 1, it searches the
+// trim code of both ranges from code 31 down, each trial clearing one more bit and keeping it cleared
+// when the search block finds gm at or above the threshold. A search that ends at code 0 or 31 adds
+// the open and shorted checks of rext, and a range that fails them uses the trim pins. The code of the
+// pin's range is then applied and settled, done is raised and run stops the clock until rng changes,
+// while with cal = 0 only the settling and done remain.
 
 `timescale 1ns/1ps
 
