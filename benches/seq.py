@@ -17,7 +17,8 @@ BENCHES = {
 }
 
 DECLARED = re.compile(r"declared (\w+) (\d+)")
-CASE = re.compile(r"(PASS|FAIL|MISS) (\w+): (.+)")
+CASE = re.compile(r"(PASS|FAIL) (\w+): (.+)")
+LISTED = "(listed miss:"
 TOTAL = re.compile(r"total (\w+) cases (\d+) failures (\d+) (misses|unknowns) (\d+)")
 BAD = re.compile(r"(\d+) bad of 16 outputs")
 # what Icarus prints on a run-time fault, and a line that signoff would read as a figure
@@ -46,8 +47,9 @@ def parse(text, bench):
         elif match := CASE.fullmatch(line.strip()):
             if match[2] in cases:
                 raise BenchError(f"{bench}: case {match[2]} twice")
-            cases[match[2]] = (match[1], match[3])
-        elif line.startswith(("PASS", "FAIL", "MISS", "declared", "total")):
+            listed = match[1] == "FAIL" and LISTED in match[3]
+            cases[match[2]] = ("MISS" if listed else match[1], match[3])
+        elif line.startswith(("PASS", "FAIL", "declared", "total")):
             raise BenchError(f"{bench}: unparsed line {line.strip()!r}")
 
     if len(declared) != 1 or declared[0][0] != bench:
@@ -71,7 +73,7 @@ def parse(text, bench):
         return failures
 
     if "MISS" in verdicts:
-        raise BenchError("reset: the reset test lists no misses")
+        raise BenchError("reset: a listed miss in the reset test, which has none")
     bad = 0
     for name, (verdict, detail) in cases.items():
         match = BAD.match(detail)

@@ -59,7 +59,7 @@ module tb_atigm_seq;
             $display("PASS %s: %s", name, detail);
         end else if (listed >= 0) begin
             misses++;
-            $display("MISS %s: %s (listed:%s)", name, detail, miss_reasons[listed]);
+            $display("FAIL %s: %s (listed miss:%s)", name, detail, miss_reasons[listed]);
         end else begin
             failures++;
             $display("FAIL %s: %s", name, detail);
