@@ -89,6 +89,29 @@ module tb_atigm_seq;
         end
     endtask
 
+    // in steps of 1 ns, to catch the moment
+    task automatic wait_decisions(input int count, output bit reached);
+        reached = 1'b0;
+        repeat (STEPS * 1000) begin
+            #1;
+            if (model.decisions >= count && rst_n) begin
+                reached = 1'b1;
+                return;
+            end
+        end
+    endtask
+
+    task automatic wait_done_edge(output bit reached);
+        reached = 1'b0;
+        repeat (STEPS * 1000) begin
+            #1;
+            if (done_pin === 1'b1) begin
+                reached = 1'b1;
+                return;
+            end
+        end
+    endtask
+
     // done stays up and the clock stays stopped
     task automatic hold_done(output bit ok);
         int edges;
@@ -104,9 +127,11 @@ module tb_atigm_seq;
         bit err;
     } result_t;
 
+    // an unknown code or err counts as no done
     task automatic settle_result(output result_t result);
         wait_done(result.finished);
         if (result.finished) hold_done(result.quiet);
+        if ((^{code_pin, err_pin}) === 1'bx) result.finished = 1'b0;
         result.code = code_pin;
         result.err = err_pin;
     endtask
@@ -222,14 +247,7 @@ module tb_atigm_seq;
         part(9.6e3, 1.0, 1.0);
         rng = 1'b0;
         wake();
-        reached = 1'b0;
-        repeat (400000) begin
-            #1;
-            if (model.decisions >= after_decisions && rst_n) begin
-                reached = 1'b1;
-                break;
-            end
-        end
+        wait_decisions(after_decisions, reached);
         #(delay);
         en = 1'b0;
         #(low_ns);
@@ -272,6 +290,7 @@ module tb_atigm_seq;
     initial begin
         result_t [1:0] results;
         int decisions;
+        bit reached;
 
         read_misses();
         $display("declared seq %0d", CASES);
@@ -313,7 +332,7 @@ module tb_atigm_seq;
         model.rext_short = 1;
         rng = 1'b0;
         wake();
-        wait (model.decisions == 6);
+        wait_decisions(6, reached);
         #2000;
         en = 1'b0;
         #1000;
@@ -321,6 +340,7 @@ module tb_atigm_seq;
         settle_result(results[0]);
         decisions = model.decisions;
         both_results(results);
+        if (!reached) results[0].finished = 1'b0;
         judge_fault("en_low_rail_check", results, decisions);
 
         // rng edges during a search
@@ -339,7 +359,7 @@ module tb_atigm_seq;
         part(8.8e3, 1.0, 1.0);
         rng = 1'b0;
         wake();
-        wait (done_pin === 1'b1);
+        wait_done_edge(reached);
         decisions = model.decisions;
         rng = 1'b1;
         settle_result(results[1]);
@@ -349,6 +369,7 @@ module tb_atigm_seq;
         #30;
         rng = 1'b0;
         settle_result(results[0]);
+        if (!reached) results[1].finished = 1'b0;
         judge_search("rng_at_done", results, decisions);
 
         // a restart after done finds a new part's codes
@@ -373,8 +394,9 @@ module tb_atigm_seq;
         decisions = model.decisions;
         rng = 1'b1;
         #1;
-        results[1].quiet = done_pin === 1'b0;
+        reached = done_pin === 1'b0;
         settle_result(results[1]);
+        if (!reached) results[1].quiet = 1'b0;
         for (int range = 0; range < 2; range++) begin
             bit ok;
             ok = results[range].finished && results[range].quiet && !results[range].err && results[range].code == PIN_CODE
