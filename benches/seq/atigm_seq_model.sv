@@ -42,7 +42,7 @@ module atigm_seq_model #(
     // search block
     localparam real CHORD = 0.0035;            // chord below the point gm
     localparam real THRESHOLD_SHARE = 0.0116;  // threshold resistor over R_ext
-    localparam real CHORD_LOW = 1.75e-6;
+    localparam real CHORD_LOW = 1.75e-6;       // about I_ref/4 in each range
     localparam real CHORD_HIGH = 5.5e-6;
     localparam real OPEN_VOLTS = 1.7;          // an open rext in state A, near vdd
     localparam real OPEN_LIMIT = 0.9;          // chkopen: rxi above this in state A
