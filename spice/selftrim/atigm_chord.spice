@@ -7,21 +7,22 @@ xrunn runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xrunp runb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * cascode bias vcasp
-* A copy of the bias generator's vcp branch at half its current, sunk by a copy of the sink below on
-* nk, so vcasp freezes with pg. The series switch cuts it with run at 0, and vcasp is then held at
-* vss so that the cascodes conduct at once when run rises and the bias can't stay at zero current.
+* The bias generator's vcp branch at half its current, with a diode copy of the cascodes below, sunk
+* by a copy of the sink on nk, so vcasp freezes with pg. The series switch cuts it with run at 0, and
+* vcasp is then held at vss so that the cascodes conduct at once when run rises and the bias can't
+* stay at zero current.
 xmvs vtop runb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmvb vq vcasp vtop vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xmvbb vp vcasp vq vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmvd vcasp vcasp vp vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmvd vcasp vcasp vp vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xmvn vcasp nk vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmvoff vcasp runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sink bias nk
-* an eighth of MP1 under an eighth of MP1c, the same cell as each half of the chord source
-xmkc ks pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* the same cell as each half of the chord source, so the sink takes half of it
+xmkc ks pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmks kd runb ks vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmkk nk vcasp kd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmkk nk vcasp kd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * L = 8 gives the sink about 30 MOhm at I_ref/8, which reads as 0.03 % of gm in the 100 uS range
 xmkd nk nk vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkoff nk runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -29,16 +30,17 @@ xmkoff nk runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 * sink of I_d/2 from nb, on in every state while run is high
 xmsink nb nk vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* chord source, two halves of I_ref/8
-* Each half is an eighth of MP1 under an eighth of MP1c on vcasp: about 1 GOhm, so the half
-* delivers the same current at rxi's 20 mV and at nb's 0.6 V. The run switch sits between copy
-* and cascode, where its few mV leave the copy in saturation.
-xmh1c s1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* chord source, two halves of about I_ref/8
+* Each half is an eighth of MP1's W/L at L = 4 under a cascode of MP1c's density at L = 4. At L = 2
+* for both, as MP1 and MP1c are drawn, a half gave 0.28 % less at nb's 0.65 V than at rxi's 20 mV;
+* at L = 4 it gives 0.10 % less (100 uS range, tt). The run switch sits between copy and cascode,
+* where its few mV leave the copy in saturation.
+xmh1c s1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmh1s t1 runb s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmh1k h1 vcasp t1 vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xmh2c s2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmh1k h1 vcasp t1 vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xmh2c s2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmh2s t2 runb s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmh2k h2 vcasp t2 vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmh2k h2 vcasp t2 vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * steering
 * loop closed: h1 to nb and h2 to vss, so nb nets zero against the sink and the loop settles
