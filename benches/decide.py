@@ -2,6 +2,7 @@
 """Decision bench: the loop closed through the pd-pg switch at code 16 in each range, M1's gm from its
 operating point, then one two-state decision with R_ext 3 % under and 3 % over that gm's threshold."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -18,8 +19,9 @@ CODE = 16
 RANGES = {0: "low", 1: "high"}
 SIDES = {-1: "under", 1: "over"}
 OFFSET = 0.03
-# the threshold resistor as drawn; the bench reads the real one back from state A
-R_THR = 116.0
+# the threshold resistor's line in the chord block, copied beside the loop to read its value at the run's corner
+THRESHOLD_LINE = re.compile(r"^xrthr\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__res_\S+\s.*)$", re.M)
+PROBE_AMPS = 1e-6
 
 
 def pwl(*points):
@@ -39,6 +41,15 @@ def steps(vdd, *edges, start=0.0):
     return pwl(*points)
 
 
+def threshold_resistor():
+    """Cell and parameters of the chord block's threshold resistor."""
+    path = ROOT / "spice" / "selftrim" / "atigm_chord.spice"
+    found = THRESHOLD_LINE.findall(path.read_text())
+    if len(found) != 1:
+        raise decide.DecisionError(f"{path}: {len(found)} threshold resistors xrthr, where one was expected")
+    return found[0].strip()
+
+
 def circuit(setup):
     vdd = setup.vdd
     lines = ["* Atigm decide bench", f'.include "{setup.header}"', f'.include "{setup.netlist}"']
@@ -49,6 +60,9 @@ def circuit(setup):
               "xchord vdd 0 pg nb rext run open steer srng chkopen chkshort rxi atigm_chord",
               "xcmp vdd 0 nb rxi run zero strobe chkopen chkshort cmp atigm_cmp",
               "rext rext 0 10k", "ccmp cmp 0 10f"]
+    # a copy of the threshold resistor on its own, so that its value comes from this run even if the
+    # chord's current never reaches it
+    lines += [f"xrthr thr 0 0 {threshold_resistor()}", f"ithr 0 thr {PROBE_AMPS:g}"]
 
     # supplies, pins and loads as in the harness
     lines += [f"vdd vdd 0 {vdd:g}", f"vload vload 0 {vdd:g}", f"ven en 0 {vdd:g}", "vrng rng 0 0", "vsrng srng 0 0",
@@ -72,13 +86,14 @@ def stem(rng, side):
 
 def control(setup, probe):
     vdd = setup.vdd
-    lines = ["set num_threads=1", "save " + " ".join(probe.columns + decide.VECTORS)]
+    lines = ["set num_threads=1", "save " + " ".join(probe.columns + decide.VECTORS + ["v(thr)"])]
     gm = " + ".join(probe.gm_columns)
     for rng in RANGES:
         lines += [f"alter vrng dc={vdd * rng:g}", f"alter vsrng dc={vdd * rng:g}"]
         lines += [f"alter v{pin} dc={vdd * (CODE >> bit & 1):g}" for bit, pin in enumerate(PINS)]
         lines += ["op", "set closed = $curplot", f"wrdata {RANGES[rng]}_op.txt {' '.join(probe.columns)}",
-                  f"let threshold = {1 + rng} / ({gm}) - {R_THR:g}"]
+                  f"let r_thr = v(thr) / {PROBE_AMPS:g}", f"wrdata {RANGES[rng]}_thr.txt r_thr",
+                  f"let threshold = {1 + rng} / ({gm}) - r_thr"]
         for side in SIDES:
             name = stem(rng, side)
             lines += ["setplot $closed", f"let ohms = threshold * {1 + side * OFFSET:g}", f"wrdata {name}_ohms.txt ohms",
@@ -92,7 +107,8 @@ def measure(setup):
     path.write_text("\n".join(circuit(setup)) + "\n")
     probe = locate(Netlist(path))
     for rng in RANGES:
-        (setup.folder / f"{RANGES[rng]}_op.txt").unlink(missing_ok=True)
+        for suffix in ("op", "thr"):
+            (setup.folder / f"{RANGES[rng]}_{suffix}.txt").unlink(missing_ok=True)
         for side in SIDES:
             for suffix in ("", "_ohms"):
                 (setup.folder / f"{stem(rng, side)}{suffix}.txt").unlink(missing_ok=True)
@@ -102,16 +118,17 @@ def measure(setup):
     for rng, label in RANGES.items():
         row, = wrdata.values(setup.folder / f"{label}_op.txt", len(probe.columns))
         gm = probe.read(row, f"{label} range, code {CODE}")
-        figures.append((f"gm_{label}_us", gm * 1e6))
+        r_thr = wrdata.single(setup.folder / f"{label}_thr.txt")
+        figures += [(f"gm_{label}_us", gm * 1e6), (f"r_thr_{label}_ohm", r_thr)]
         for side, where in SIDES.items():
             name = stem(rng, side)
             ohms = wrdata.single(setup.folder / f"{name}_ohms.txt")
-            found = decide.read(setup.folder / f"{name}.txt", setup.vdd, ohms)
-            wrong = found.wrong(gm, ohms, rng)
-            errors += wrong
+            found = decide.read(setup.folder / f"{name}.txt", setup.vdd)
+            wanted = decide.wanted(gm, ohms, r_thr, rng)
+            # an undecided cmp counts as a wrong decision and prints as 0.5
+            errors += found.bit != wanted
             figures += [(f"rext_{label}_{where}_ohm", ohms), (f"dv_nb_{label}_{where}_mv", found.dv_nb * 1e3),
-                        (f"dv_r_{label}_{where}_mv", found.dv_r * 1e3), (f"r_thr_{label}_{where}_ohm", found.r_thr),
-                        (f"wanted_{label}_{where}", found.wanted(gm, ohms, rng)),
+                        (f"dv_r_{label}_{where}_mv", found.dv_r * 1e3), (f"wanted_{label}_{where}", wanted),
                         (f"cmp_{label}_{where}", 0.5 if found.bit is None else found.bit)]
     return [("decision_errors", errors)] + figures
 

@@ -23,7 +23,7 @@ B_READ = STROBE_START - 10e-9
 HELD_READ = STROBE_END + 400e-9
 
 # the vectors of a decision's file, in order
-VECTORS = ["v(nb)", "v(rxi)", "v(rext)", "v(cmp)"]
+VECTORS = ["v(nb)", "v(rxi)", "v(cmp)"]
 # cmp reads as a bit within this share of vdd from a rail; between the two it is undecided
 LOGIC = 0.2
 # R_ext must lie at least this far from the threshold for the right answer to be known
@@ -38,20 +38,17 @@ class DecisionError(ValueError):
 class Decision:
     dv_nb: float      # nb's rise from state A to state B, V
     dv_r: float       # rxi's fall from state A to state B, V
-    r_thr: float      # the threshold resistor, from state A's drop across it, Ohm
     bit: int | None   # the latched cmp, None if undecided
 
-    def wanted(self, gm, ohms, rng):
-        """The bit that M1's gm calls for: 1 when gm is at or above (1 + rng) / (R_ext + R_thr)."""
-        if gm <= 0 or ohms <= 0:
-            raise DecisionError(f"gm {gm:g} S and R_ext {ohms:g} Ohm must both be positive")
-        ratio = gm * (ohms + self.r_thr) / (1 + rng)
-        if abs(ratio - 1) < MARGIN:
-            raise DecisionError(f"R_ext {ohms:g} Ohm is within {MARGIN:.0%} of the threshold: no known answer")
-        return int(ratio >= 1)
 
-    def wrong(self, gm, ohms, rng):
-        return self.bit != self.wanted(gm, ohms, rng)
+def wanted(gm, ohms, r_thr, rng):
+    """The bit that M1's gm calls for: 1 when gm is at or above (1 + rng) / (R_ext + R_thr)."""
+    if gm <= 0 or ohms <= 0 or r_thr < 0:
+        raise DecisionError(f"gm {gm:g} S, R_ext {ohms:g} Ohm and R_thr {r_thr:g} Ohm: none may be negative")
+    ratio = gm * (ohms + r_thr) / (1 + rng)
+    if abs(ratio - 1) < MARGIN:
+        raise DecisionError(f"R_ext {ohms:g} Ohm is within {MARGIN:.0%} of the threshold: no known answer")
+    return int(ratio >= 1)
 
 
 def level(time, values, at, where):
@@ -68,8 +65,8 @@ def bit(volts, vdd):
     return None
 
 
-def read(path, vdd, ohms):
-    """A Decision from a wrdata file of v(nb), v(rxi), v(rext) and v(cmp) over one decision's transient."""
+def read(path, vdd):
+    """A Decision from a wrdata file of v(nb), v(rxi) and v(cmp) over one decision's transient."""
     columns = wrdata.vectors(path, count=len(VECTORS))
     time = columns[0][0]
     if len(time) < 2 or np.any(np.diff(time) <= 0):
@@ -77,16 +74,11 @@ def read(path, vdd, ohms):
     for scale, _ in columns[1:]:
         if not np.array_equal(scale, time):
             raise DecisionError(f"{path}: the vectors have different time points")
-    nb, rxi, rext, cmp = (values for _, values in columns)
+    nb, rxi, cmp = (values for _, values in columns)
     where = str(path)
-
-    nb_a, nb_b = level(time, nb, A_READ, where), level(time, nb, B_READ, where)
-    r_a, r_b = level(time, rxi, A_READ, where), level(time, rxi, B_READ, where)
-    pin_a = level(time, rext, A_READ, where)
-    if pin_a <= 0 or r_a <= pin_a:
-        raise DecisionError(f"{where}: rxi {r_a:g} V over the pin's {pin_a:g} V in state A: no current into rext")
-    r_thr = ohms * (r_a - pin_a) / pin_a
-    return Decision(nb_b - nb_a, r_a - r_b, r_thr, bit(level(time, cmp, HELD_READ, where), vdd))
+    dv_nb = level(time, nb, B_READ, where) - level(time, nb, A_READ, where)
+    dv_r = level(time, rxi, A_READ, where) - level(time, rxi, B_READ, where)
+    return Decision(dv_nb, dv_r, bit(level(time, cmp, HELD_READ, where), vdd))
 
 
 # MP1, the mirror's copy on pg that feeds nb
