@@ -115,12 +115,15 @@ xkp2 gl nb2 gk vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 xkp3 gnd2 rx2 gl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * switches
-* NMOS into nb (at most 0.8 V) and vss. Into rxi a full gate, so an open rext can pull rxi near
-* vdd for the open check. L = 0.5 keeps an off switch's leakage into nb to pA.
+* Full gates into nb and rxi: at ss, -40 C and 1.62 V nb sits at 0.75 V in the 200 uS range, where
+* an NMOS alone passed half the chord, and an open rext must pull rxi near vdd for the open check.
+* L = 0.5 keeps an off switch's leakage into nb to pA.
 xsw1n h1 nb1 nb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1q h1 nb1b nb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw1r h1 rx1 rxi vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw1p h1 rx1b rxi vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw2n h2 nb2 nb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2q h2 nb2b nb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw2r h2 rx2 rxi vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw2p h2 rx2b rxi vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw2g h2 gnd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -33,9 +33,12 @@ xz2p zero2 z2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * 10 pF a side: sqrt(kT/C) is 20 uV at 27 C, and the reset of x on both sides together puts
 * 29 uV rms on the decision (86 uV at 3 sigma). nb's side is split 1 : 3 so that the open
 * check's partner, the short check, can weigh a quarter of the nb step against rxi.
-* The nb side is tied to nb only while run is high, so the running loop never sees it.
+* The nb side is tied to nb only while run is high, so the running loop never sees it, and through
+* full gates, because nb reaches 0.75 V at ss and -40 C.
 xsn1 nb run pn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1p nb runb pn1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsn2 nb nfull pn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn2p nb nfb pn2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsn2g pn2 ngnd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsr rxi run pr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcn1 x pn1 sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3
