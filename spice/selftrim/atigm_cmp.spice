@@ -45,7 +45,7 @@ xsn1p nb runb pn1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 xsn2 nb nfull pn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsn2p nb nfb pn2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsn2g pn2 ngnd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsr rxi run pr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsr rxi rfull pr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcn1 x pn1 sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3
 xcn2a x pn2 sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3
 xcn2b x pn2 sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3
@@ -56,6 +56,14 @@ xcrc x pr sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3
 xcrd x pr sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3
 * nfull = run & ~chkshort; ngnd = run & chkshort, so that with run at 0 no plate is tied to vss
 * and no off switch between nb and vss draws on nb
+* rfull = run & ~chkopen: the open check lets rxi go without its 10 pF, so an open rext rises
+* within the two states
+xrn1 rfb run rx vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrn2 rx chkopenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp1 rfb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp2 rfb chkopenb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrin rfull rfb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrip rfull rfb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfn1 nfb run fx vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfn2 fx chkshortb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfp1 nfb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -107,10 +115,12 @@ xbp2 bufb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 xdcn dec bufb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdcp dec bufb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* open check: rxi above about 0.9 V with chkopen
-xon1 openb rxi ox vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xon2 ox chkopen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xop1 openb rxi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* open check: rxi above about 0.6 V with chkopen
+* A good part leaves rxi below 0.12 V (the whole chord of the 200 uS range at ff into 10 kOhm), an
+* open rext takes it near vdd. The weak pull-up puts the threshold just over the NMOS threshold.
+xon1 openb rxi ox vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xon2 ox chkopen vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xop1 openb rxi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xop2 openb chkopen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * d = open | ~chkopen & dec, as NAND(openb, NAND(chkopenb, dec))
