@@ -3,7 +3,8 @@ Atigm one self-trim decision at one code, R_ext each side of the threshold (scri
 * and runs this deck with plain ngspice in build/block/decision_CORNER. Set rng and code below.
 * M1's gm at the code, with the loop closed through the pd-pg switch, sets the threshold
 * R_ext = 1/gm - 116 Ohm (2/gm in the 200 uS range). The deck runs the two states with R_ext
-* 3 % under and 3 % over it, and prints cmp, which must read 1 and then 0.
+* 3 % under and 3 % over it and prints cmp, which must read 0 under (the threshold is then above
+* gm) and 1 over.
 .include corner.spice
 .include ../../../spice/atigm_core.spice
 .include ../../../spice/atigm_casbias.spice
