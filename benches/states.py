@@ -27,7 +27,7 @@ R_EXT = 10e3
 C_X = 20e-12
 # time from the zero's release to the strobe, over which the decision takes nb's and rxi's difference
 GAP = decide.STROBE_START - decide.ZERO_END
-# Stage 1 of the comparator as one pole, an estimate: gain near 50 and about 180 uS into 0.6 pF.
+# Stage 1 of the comparator as one pole, an estimate: gain near 70 and about 350 uS into 0.6 pF at tt.
 STAGE_POLE = 1e6
 # noise outputs: nb itself, and x, the sum that the comparator sees, with x let go as in state B
 NOISE_NODES = {"nb": "v(nb)", "x": "v(xcmp.x)"}

@@ -23,7 +23,7 @@ xmvoff vcasp runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218
 xmkc ks pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmks kd runb ks vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmkk nk vcasp kd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* L = 8 gives the sink about 30 MOhm at I_ref/8, which reads as 0.03 % of gm in the 100 uS range
+* L = 8 gives the sink about 30 MOhm at I_ref/8, which reads as 0.04 % of gm in the 100 uS range
 xmkd nk nk vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkoff nk runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

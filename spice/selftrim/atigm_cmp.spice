@@ -7,7 +7,7 @@ xrunn runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 xrunp runb run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * x's zero switch and its dummies take zeroi and zerob from a matched pair of inverters, so that
 * each channel's charge and its dummy's cancel on the same edge. With zero itself on the NMOS and
-* zerob from one slow inverter, the edges parted and x kept 20 uV of it.
+* zerob from one slow inverter, the two edges parted by that inverter's delay.
 xzen zerob zero vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xzep zerob zero vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xzin zeroi zerob vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,8 +36,8 @@ xz2p zero2 z2b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 
 * sampling capacitors
 * 10 pF a side: sqrt(kT/C) is 20 uV at 27 C, and the reset of x on both sides together puts
-* 29 uV rms on the decision (86 uV at 3 sigma). nb's side is split 1 : 3 so that the open
-* check's partner, the short check, can weigh a quarter of the nb step against rxi.
+* 29 uV rms on the decision (86 uV at 3 sigma). nb's side is split 1 : 3, so that the short
+* check can weigh a quarter of the nb step against rxi's.
 * The nb side is tied to nb only while run is high, so the running loop never sees it, and through
 * full gates, because nb reaches 0.75 V at ss and -40 C.
 xsn1 nb run pn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
