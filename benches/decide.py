@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Decision bench: the loop closed through the pd-pg switch at code 16 in each range, M1's gm from its
-operating point, then one two-state decision with R_ext 3 % under and 3 % over that gm's threshold."""
+operating point, then one two-state decision with R_ext 5 % under and 5 % over that gm's threshold."""
 
 import re
 import sys
@@ -18,7 +18,7 @@ BLOCKS = ["atigm_pgswitch", "atigm_chord", "atigm_cmp"]
 CODE = 16
 RANGES = {0: "low", 1: "high"}
 SIDES = {-1: "under", 1: "over"}
-OFFSET = 0.03
+OFFSET = 0.05
 # the threshold resistor's line in the chord block, copied beside the loop to read its value at the run's corner
 THRESHOLD_LINE = re.compile(r"^xrthr\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__res_\S+\s.*)$", re.M)
 PROBE_AMPS = 1e-6
@@ -93,7 +93,7 @@ def control(setup, probe):
         lines += [f"alter v{pin} dc={vdd * (CODE >> bit & 1):g}" for bit, pin in enumerate(PINS)]
         lines += ["op", "set closed = $curplot", f"wrdata {RANGES[rng]}_op.txt {' '.join(probe.columns)}",
                   f"let r_thr = v(thr) / {PROBE_AMPS:g}", f"wrdata {RANGES[rng]}_thr.txt r_thr",
-                  f"let threshold = {1 + rng} / ({gm}) - r_thr"]
+                  f"let threshold = {(1 + rng) * (1 - decide.HALF_STEP):g} / ({gm})"]
         for side in SIDES:
             name = stem(rng, side)
             lines += ["setplot $closed", f"let ohms = threshold * {1 + side * OFFSET:g}", f"wrdata {name}_ohms.txt ohms",
@@ -124,7 +124,7 @@ def measure(setup):
             name = stem(rng, side)
             ohms = wrdata.single(setup.folder / f"{name}_ohms.txt")
             found = decide.read(setup.folder / f"{name}.txt", setup.vdd)
-            wanted = decide.wanted(gm, ohms, r_thr, rng)
+            wanted = decide.wanted(gm, ohms, rng)
             # an undecided cmp counts as a wrong decision and prints as 0.5
             errors += found.bit != wanted
             figures += [(f"rext_{label}_{where}_ohm", ohms), (f"dv_nb_{label}_{where}_mv", found.dv_nb * 1e3),

@@ -28,6 +28,8 @@ VECTORS = ["v(nb)", "v(rxi)", "v(cmp)"]
 LOGIC = 0.2
 # R_ext must lie at least this far from the threshold for the right answer to be known
 MARGIN = 0.01
+# the search's threshold sits half a code step under the target, so that it ends at the nearest code
+HALF_STEP = 0.008
 
 
 class DecisionError(ValueError):
@@ -41,11 +43,12 @@ class Decision:
     bit: int | None   # the latched cmp, None if undecided
 
 
-def wanted(gm, ohms, r_thr, rng):
-    """The bit that M1's gm calls for: 1 when gm is at or above (1 + rng) / (R_ext + R_thr)."""
-    if gm <= 0 or ohms <= 0 or r_thr < 0:
-        raise DecisionError(f"gm {gm:g} S, R_ext {ohms:g} Ohm and R_thr {r_thr:g} Ohm: none may be negative")
-    ratio = gm * (ohms + r_thr) / (1 + rng)
+def wanted(gm, ohms, rng):
+    """The bit that M1's gm calls for: 1 when gm is at or above the search's threshold, half a code step
+    under the target (1 + rng) / R_ext."""
+    if gm <= 0 or ohms <= 0:
+        raise DecisionError(f"gm {gm:g} S and R_ext {ohms:g} Ohm must both be positive")
+    ratio = gm * ohms / ((1 + rng) * (1 - HALF_STEP))
     if abs(ratio - 1) < MARGIN:
         raise DecisionError(f"R_ext {ohms:g} Ohm is within {MARGIN:.0%} of the threshold: no known answer")
     return int(ratio >= 1)

@@ -64,23 +64,30 @@ def test_decision_file_of_two_vectors_fails(wrdata_file):
 # the right answer from gm
 
 def test_wanted_bit_either_side_of_the_threshold():
-    # 100 uS against 1 / (R_ext + R_thr): 3 % more resistance puts gm above the threshold
-    assert decide.wanted(100e-6, 10.3e3 - 116, 116, 0) == 1
-    assert decide.wanted(100e-6, 9.7e3 - 116, 116, 0) == 0
+    # 100 uS against 0.992 / R_ext: 3 % more resistance puts gm above the threshold
+    assert decide.wanted(100e-6, 10.3e3, 0) == 1
+    assert decide.wanted(100e-6, 9.7e3, 0) == 0
 
 
 def test_wanted_bit_in_the_200_us_range_takes_twice_the_conductance():
-    assert decide.wanted(200e-6, 10.3e3 - 116, 116, 1) == 1
-    assert decide.wanted(200e-6, 9.7e3 - 116, 116, 1) == 0
-    # the 100 uS range's threshold would call the same gm far above
-    assert decide.wanted(100e-6, 10.3e3 - 116, 116, 1) == 0
+    assert decide.wanted(200e-6, 10.3e3, 1) == 1
+    assert decide.wanted(200e-6, 9.7e3, 1) == 0
+    # the 200 uS range's threshold calls a gm of 100 uS far below
+    assert decide.wanted(100e-6, 10.3e3, 1) == 0
 
 
-@pytest.mark.parametrize("gm, ohms, r_thr", [(100e-6, 9.95e3 - 116, 116), (0.0, 10e3, 116), (100e-6, -1.0, 116),
-                                             (100e-6, 10e3, -116)])
-def test_unknown_answer_fails(gm, ohms, r_thr):
+def test_threshold_sits_half_a_step_under_the_target():
+    # 0.99 / R_ext lies 0.2 % under the threshold, too near for a known answer; a threshold at the
+    # target itself would put it 1 % away and call it 0
+    with pytest.raises(decide.DecisionError, match="within"):
+        decide.wanted(100e-6, 9.9e3, 0)
+    assert decide.wanted(100e-6, 10.1e3, 0) == 1
+
+
+@pytest.mark.parametrize("gm, ohms", [(100e-6, 9.92e3), (0.0, 10e3), (100e-6, -1.0), (-100e-6, 10e3)])
+def test_unknown_answer_fails(gm, ohms):
     with pytest.raises(decide.DecisionError):
-        decide.wanted(gm, ohms, r_thr, 0)
+        decide.wanted(gm, ohms, 0)
 
 
 # noise of a two-sample difference

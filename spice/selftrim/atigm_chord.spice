@@ -128,9 +128,10 @@ xsw2r h2 rx2 rxi vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 xsw2p h2 rx2b rxi vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw2g h2 gnd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* threshold resistor, 116 Ohm at tt (1.16 % of R_ext): half a code step below the target together
-* with the 0.35 % that a symmetric chord of I_ref/4 reads low. Its head resistance is most of it,
-* so it is short on purpose.
-xrthr rxi rext vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=0.76
+* threshold resistor, about 1.02 kOhm at tt: it puts the decision half a code step under the target.
+* Besides the chord's own 0.35 %, it takes up the 7 to 9 % that the drawn bias generator's vcp branch
+* (its NMOS gate on nb) makes the decision read low, so it must return to about 116 Ohm once that gate
+* moves to a node that freezes with pg.
+xrthr rxi rext vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=16.7
 
 .ends atigm_chord
