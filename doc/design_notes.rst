@@ -1023,3 +1023,140 @@ now runs ``make layout``.
 The gm reader found M1's gate and source as the core's nb and vss. In the flat extraction of the
 macro there is no core instance, so it now takes them at the macro's level, where they carry the
 same names in the schematic and in the extraction.
+
+The self-trim's search block
+----------------------------
+
+The notes below come from the first cut of the search block (the pd-pg switch, the chord sources
+and the comparator), built on the extracted atigm_open with block decks and the decide and states
+benches at tt unless a corner is named.
+
+The chord's halves and their cascodes at L = 2 put 0.28 % less into nb than into rxi. At L = 4 the
+two states differ by 0.10 %.
+
+The chord's switches into nb were NMOS only. At ss and -40 C the 200 µS range puts nb at 0.75 V,
+where they passed half the chord. They are full transmission gates now, and so is the comparator's
+switch on nb.
+
+The comparator's first stage used a regular PMOS. At ss, -40 C and 1.62 V it drew 0.2 µA and had
+no gain. It is an lvt PMOS now, with lvt switches for the zeroing at mid-rail. At about 100 µS the
+stage left its input 290 µV off after a 50 mV step within state A, so it runs at about 350 µS.
+
+The block's logic at L = 0.15 leaked 472 nA at ff and 85 C with run at 0, nearly the whole of
+selftrim_idle's 0.5 µA. The logic and the cut switches are at L = 1 now (0.36 nA at ff, 85 C), and
+no capacitor plate is tied to vss while run is 0.
+
+The first pd-pg switch, regular devices 4 µm wide, measured 204 kΩ at ss and -40 C with pg at
+0.86 V, where both halves are nearly off. It is on lvt devices 8 µm wide now, 2.5 kΩ there.
+
+zero drove the sampling switches' NMOS directly while their PMOS took zero's complement from a
+slow inverter, so the two edges parted and the switches' charge did not cancel. Both phases come
+from a matched pair of inverters now, and open's as well.
+
+An open rext was to be seen by rxi rising to near vdd within state A, but with its 10 pF rxi rises
+only 0.2 V/µs. The open check now leaves rxi's capacitor off and uses a lower detector threshold.
+
+The decide bench first took R_thr from rxi's drop in state A, so under the planted chord fault, where
+no current reaches rxi, it had no figure. It now reads R_thr from a copy of the threshold resistor.
+
+The vcp branch makes the decision read 7 to 9 % low
+----------------------------------------------------
+
+The bias generator's vcp branch sinks its current through an NMOS whose gate is nb. With the
+switch open, stepping nb between the states steps that branch's current, so vcp, MP1's drain and
+MP1's current move with nb. The loop-open .dc of the two states (states bench, one run per corner,
+``signoff sim signoff/atigm.toml states --corner CORNER``) reads the residuals below, each as a
+share of the chord, for the 100 µS and 200 µS ranges at code 16. "Reading" is how far the decision
+reads gm below M1's point gm, all terms together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MP1 from nb (vcp branch)
+     - Chord source, B against A
+     - Chord against point gm
+     - Reading
+     - Budget's term
+   * - tt
+     - 8.04 / 7.27 %
+     - -0.12 / -0.07 %
+     - -2.21 / -1.26 %
+     - -9.36 / -7.86 %
+     - 0.1 % (vcp), 0.1 % (source)
+   * - ss
+     - 9.16 / 8.83 %
+     - -0.19 / -0.29 %
+     - -2.65 / -1.66 %
+     - -10.63 / -9.36 %
+     -
+   * - ff
+     - 7.25 / 6.12 %
+     - -0.09 / -0.05 %
+     - -1.91 / -1.00 %
+     - -8.43 / -6.63 %
+     -
+   * - ff_rhigh_cold
+     - 9.37 / 9.09 %
+     - -0.20 / -0.11 %
+     - -2.66 / -1.70 %
+     - -10.80 / -9.76 %
+     -
+
+The plan expected the vcp branch to cost 0.5 to 2 % of the chord, and the budget kept 0.1 % for it
+once its gate moves. It costs 6 to 9.4 %. The chord source's own term, cascoded at L = 4, stays
+within 0.3 %, inside its 0.1 % only at tt and ff. The chord also reads 1 to 2.7 % below the point gm
+rather than the planned 0.35 %: about 1 % of it is M1's drain moving with its cascode's V_GS (M1's
+gm/gds is about 57), and the chord is about 0.35·I_ref rather than I_ref/4. With the vcp gate moved
+to nbo in a scratch copy of the schematic, the MP1 term fell to 0.17 to 0.23 % and the reading to
+-1.0 to -1.7 % (100 µS) and -0.4 to -0.9 % (200 µS) at the four corners, and the decide bench made
+no wrong decision at any of them.
+
+Moving that gate changes atigm, which stays as drawn for this first cut. The threshold resistor
+therefore takes up the tt reading instead. At 116 Ω (1.16 % of R_ext, sized for the chord's 0.35 %
+alone) the decide bench made both "above" decisions wrong at tt. At about 1.02 kΩ (w = 5.73 µm,
+l = 16.7 µm) the decision sits about half a code step under the target at tt (0.25 % above it in
+the 100 µS range and 1.5 % below in the 200 µS range, from the decide bench's ΔV figures), and the
+spread of the reading over corners (up to 1.9 %) moves the trimmed gm by as much. The resistor must
+go back to about 116 Ω when the vcp branch takes its gate from a node that freezes with pg.
+
+The comparator's noise, an estimate
+-----------------------------------
+
+ngspice's devices make no noise in a transient, so the decision's noise is an estimate, not a
+simulated figure. The sampling capacitors are 10 pF a side (nb's side split 2.5 and 7.5 pF), a
+size that still settles through 10 kΩ within state A's 1 µs. Their reset noise in a two-state
+difference is 2·√(kT/20 pF), 28.8 µV rms at 27 C. The states bench adds nb's own noise from a
+.noise run of nb with the loop open (M1, MP1 and the chord source), weighted by 4 sin²(πf·1.25 µs)
+for the two samples and by an assumed 1 MHz pole of the comparator's first stage, whose own input
+noise is left out. The sum is 60 and 55 µV rms at tt in the 100 µS and 200 µS ranges (0.91 % and
+0.55 % of ΔV_nb at 3σ), and at most 65 µV (ff) over the four corners, inside the budget's 1.0 % and
+0.6 % terms. The self-trim benches put a seeded trrandom source in series with R_ext at the rext
+pin, which adds straight to the comparator's input, with the estimate divided by √2 (42.5 µV rms at
+tt), a new value every clock period of 250 ns, so that the two states' samples are independent.
+
+The sequencer
+-------------
+
+The threshold sits a fixed 0.8 % under the target, while the trim's gm step runs from 1.2 % at
+code 0 to 2.3 % at code 31 in the sequencer testbench's model of the loop. Where the step is not
+1.6 %, the lowest code at or above the threshold is, in narrow bands of R_ext, the neighbour of the
+nearest code. Four cases of the testbench fall in such bands (up to 0.06 % apart) and stand as
+listed misses in ``benches/seq/misses.txt``: the sequencer keeps the code it must, and the search's
+own error spans -0.8 % to about +1.5 % near code 31 rather than half a step either side.
+
+The first testbench of the sequencer never reset it in its first case: rst_n started at 0 with no
+event, so Icarus left the registers unknown. The always-on side of the model now comes up unknown
+and then settles, which gives the reset its edge. In the same model kick_vcp rose after enbuf in
+the same time step, so rst_n glitched high and done seemed to rise in reset; kick_vcp now rises
+before enbuf and falls after it, as the start-up's does.
+
+With SETTLE at 10 cycles the testbench's checker failed the 6 MHz cases, whose switch opened
+1.67 µs after a code change, inside the 1.8 µs that a code step takes to settle on the extracted
+macro. 11 cycles pass (1.83 µs at 6 MHz), and the sequencer keeps 12.
+
+Under d_cosim, an ``=`` in sim_args is read by ngspice as a parameter, which is fatal, so the
+testbench-only top takes ``+start_zeros`` and ``+start_ones``. A ``$fatal`` in vvp under d_cosim
+does not stop ngspice, which exits 0 with the outputs at 0, so the benches look for the word in
+their logs. Icarus 13 gave ``$isunknown`` of a concatenation as 1 for known values, and the reset
+test uses a reduction XOR against x instead.
