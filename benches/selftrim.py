@@ -31,6 +31,10 @@ NOISE_STEP = 100e-9
 NOISE_DELAY = 37e-9
 SEED = 1
 
+# XSPICE cuts trtol to 1 once A devices are present. The clocked runs take the standard 7: it cut the run's CPU
+# time by four on the schematic, with the same decisions, codes and done time within 15 ns.
+TRAN_OPTIONS = ".option klu xtrtol=7"
+
 # en rises at EN_AT; the search has until FLIP_AT, where rng goes to the 200 uS range and done follows
 EN_AT = 1e-6
 EDGE = 10e-9
@@ -89,7 +93,7 @@ def cal_circuit(setup, vvp, cal, rng, code):
     """atigm_cal on its pins as a board would drive them. rng is 'flip' for the search run."""
     lines = [f"* Atigm selftrim bench, cal = {cal}", f'.include "{setup.header}"', f'.include "{setup.netlist}"',
              *[f'.include "{path}"' for path in block_files()],
-             f'.model atigm_seq d_cosim(simulation="ivlng" sim_args=["{vvp}"])', ".option klu",
+             f'.model atigm_seq d_cosim(simulation="ivlng" sim_args=["{vvp}"])', TRAN_OPTIONS,
              "xdut vdd 0 en rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 cal rext done err "
              + " ".join(CODES) + " atigm_cal",
              "vdd vdd 0 {vdd}", "vload vload 0 {vdd}",
@@ -138,7 +142,7 @@ def transient(setup, stem, circuit_lines, vdd, temp, end):
     path = setup.folder / f"{stem}_tran.txt"
     path.unlink(missing_ok=True)
     control = [*conditions(vdd, temp), f"setseed {SEED}", "save " + " ".join(WAVES),
-               f"tran 20n {end:g}", f"wrdata {path} {' '.join(WAVES)}"]
+               f"tran 10n {end:g}", f"wrdata {path} {' '.join(WAVES)}"]
     simulate(setup_named(setup, stem), circuit, control)
     columns = wrdata.vectors(path, count=len(WAVES))
     time = columns[0][0]
