@@ -141,7 +141,7 @@ def transient(setup, stem, circuit_lines, vdd, temp, end):
     circuit.write_text("\n".join(circuit_lines) + "\n")
     path = setup.folder / f"{stem}_tran.txt"
     path.unlink(missing_ok=True)
-    control = [*conditions(vdd, temp), f"setseed {SEED}", "save " + " ".join(WAVES),
+    control = [*conditions(vdd, temp), "set numdgt=15", f"setseed {SEED}", "save " + " ".join(WAVES),
                f"tran 10n {end:g}", f"wrdata {path} {' '.join(WAVES)}"]
     simulate(setup_named(setup, stem), circuit, control)
     columns = wrdata.vectors(path, count=len(WAVES))
@@ -160,6 +160,7 @@ def code_at(time, waves, moment, vdd, what):
 
 
 def idle_current(time, waves, vdd, end, what):
+    end -= EDGE
     start = end - IDLE
     done = waves["v(done)"][(time >= start) & (time <= end)]
     if not len(done) or min(done) < 0.9 * vdd:
@@ -174,8 +175,8 @@ def case(setup, vvp, name, vdd, temp):
     end = FLIP_AT + AFTER_FLIP
     time, waves = transient(setup, f"{stem}_cal", cal_circuit(setup, vvp, 1, "flip", 0), vdd, temp, end)
     codes = (code_at(time, waves, FLIP_AT - EDGE, vdd, "before rng changes"),
-             code_at(time, waves, end, vdd, "at the end of the run"))
-    errs = [selftrim.level(selftrim.at(time, waves["v(err)"], moment), vdd, "err") for moment in (FLIP_AT - EDGE, end)]
+             code_at(time, waves, end - EDGE, vdd, "at the end of the run"))
+    errs = [selftrim.level(selftrim.at(time, waves["v(err)"], moment), vdd, "err") for moment in (FLIP_AT - EDGE, end - EDGE)]
     idle_cal = idle_current(time, waves, vdd, end, "with cal = 1")
 
     # M1's gm and iout0 at each range's code
@@ -200,7 +201,7 @@ def case(setup, vvp, name, vdd, temp):
     # the same code from the pins with cal = 0
     time_pins, waves_pins = transient(setup, f"{stem}_pins", cal_circuit(setup, vvp, 0, 1, codes[1]), vdd, temp,
                                       EN_AT + PINS_RUN)
-    if code_at(time_pins, waves_pins, EN_AT + PINS_RUN, vdd, "with cal = 0") != codes[1]:
+    if code_at(time_pins, waves_pins, EN_AT + PINS_RUN - EDGE, vdd, "with cal = 0") != codes[1]:
         raise BenchError("with cal = 0 the code pins do not show the trim pins' code")
     idle_pins = idle_current(time_pins, waves_pins, vdd, EN_AT + PINS_RUN, "with cal = 0")
 

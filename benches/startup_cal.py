@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import selftrim, wrdata  # noqa: E402
 from measure.bench import BenchError, main, simulate  # noqa: E402
 from measure.settle import settle_time  # noqa: E402
-from selftrim import (CODES, LOAD, PINS, R_EXT, TRAN_OPTIONS, block_files, conditions, find, op_circuit,  # noqa: E402
+from selftrim import (CODES, EDGE, LOAD, PINS, R_EXT, TRAN_OPTIONS, block_files, conditions, find, op_circuit,  # noqa: E402
                       sequencer_sources, setup_named)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -68,17 +68,17 @@ def case(setup, vvp, start, rng):
     path.unlink(missing_ok=True)
     deck = setup.folder / f"{stem}_circuit.spice"
     deck.write_text("\n".join(circuit(setup, vvp, start, rng)) + "\n")
-    simulate(setup_named(setup, stem), deck, [*conditions(setup.vdd, setup.temp), "save " + " ".join(WAVES),
+    simulate(setup_named(setup, stem), deck, [*conditions(setup.vdd, setup.temp), "set numdgt=15", "save " + " ".join(WAVES),
                                               f"tran 20n {END:g}", f"wrdata {path} {' '.join(WAVES)}"])
     columns = wrdata.vectors(path, count=len(WAVES))
     time = columns[0][0]
     waves = {name: values for name, (_, values) in zip(WAVES, columns)}
 
     # the code in use at the end, and iout0's final value there
-    if not selftrim.level(selftrim.at(time, waves["v(done)"], END), setup.vdd, "done"):
+    if not selftrim.level(selftrim.at(time, waves["v(done)"], END - EDGE), setup.vdd, "done"):
         print(f"startup_cal {start} range {rng}: done is low at the end; settle_us is the whole run", file=sys.stderr)
         return END - RAMP
-    code = selftrim.code([selftrim.at(time, waves[f"v({pin})"], END) for pin in CODES], setup.vdd)
+    code = selftrim.code([selftrim.at(time, waves[f"v({pin})"], END - EDGE) for pin in CODES], setup.vdd)
     op_deck = setup.folder / f"{stem}_op_circuit.spice"
     op_deck.write_text("\n".join(op_circuit(setup)) + "\n")
     op_file = setup.folder / f"{stem}_op.txt"
