@@ -176,7 +176,8 @@ def case(setup, vvp, name, vdd, temp):
     time, waves = transient(setup, f"{stem}_cal", cal_circuit(setup, vvp, 1, "flip", 0), vdd, temp, end)
     codes = (code_at(time, waves, FLIP_AT - EDGE, vdd, "before rng changes"),
              code_at(time, waves, end - EDGE, vdd, "at the end of the run"))
-    errs = [selftrim.level(selftrim.at(time, waves["v(err)"], moment), vdd, "err") for moment in (FLIP_AT - EDGE, end - EDGE)]
+    errs = [selftrim.level(selftrim.at(time, waves["v(err)"], moment), vdd, "err")
+            for moment in (FLIP_AT - EDGE, end - EDGE)]
     idle_cal = idle_current(time, waves, vdd, end, "with cal = 1")
 
     # M1's gm and iout0 at each range's code

@@ -13,8 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import selftrim, wrdata  # noqa: E402
 from measure.bench import BenchError, main, simulate  # noqa: E402
 from measure.settle import settle_time  # noqa: E402
-from selftrim import (CODES, EDGE, LOAD, PINS, R_EXT, TRAN_OPTIONS, block_files, conditions, find, op_circuit,  # noqa: E402
-                      sequencer_sources, setup_named)
+from selftrim import (CODES, EDGE, LOAD, PINS, R_EXT, TRAN_OPTIONS, block_files, conditions,  # noqa: E402
+                      find, op_circuit, sequencer_sources, setup_named)
 
 ROOT = Path(__file__).resolve().parent.parent
 START = "atigm_seq_start.sv"
@@ -68,8 +68,9 @@ def case(setup, vvp, start, rng):
     path.unlink(missing_ok=True)
     deck = setup.folder / f"{stem}_circuit.spice"
     deck.write_text("\n".join(circuit(setup, vvp, start, rng)) + "\n")
-    simulate(setup_named(setup, stem), deck, [*conditions(setup.vdd, setup.temp), "set numdgt=15", "save " + " ".join(WAVES),
-                                              f"tran 20n {END:g}", f"wrdata {path} {' '.join(WAVES)}"])
+    control = [*conditions(setup.vdd, setup.temp), "set numdgt=15", "save " + " ".join(WAVES),
+               f"tran 10n {END:g}", f"wrdata {path} {' '.join(WAVES)}"]
+    simulate(setup_named(setup, stem), deck, control)
     columns = wrdata.vectors(path, count=len(WAVES))
     time = columns[0][0]
     waves = {name: values for name, (_, values) in zip(WAVES, columns)}

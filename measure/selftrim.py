@@ -85,7 +85,7 @@ def mean(time, values, start, end):
     """Time average of a waveform between two moments inside the run."""
     time, (values,) = _waveform(time, values)
     if not time[0] <= start < end <= time[-1]:
-        raise SelftrimError(f"window {start:g} to {end:g} s does not lie inside the run ({time[0]:g} to {time[-1]:g} s)")
+        raise SelftrimError(f"window {start:g} to {end:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
     grid = np.union1d(time[(time > start) & (time < end)], [start, end])
     return float(np.trapezoid(np.interp(grid, time, values), grid) / (end - start))
 
