@@ -41,8 +41,8 @@ EDGE = 10e-9
 LIMIT = 100e-6
 FLIP_AT = EN_AT + LIMIT
 AFTER_FLIP = 10e-6
-# cal = 0 reaches done within 12 clock cycles of en
-PINS_RUN = 10e-6
+# cal = 0 reaches done within 12 clock cycles of the wake, which took up to 9 us (tt, 85 C, 200 uS range)
+PINS_RUN = 20e-6
 # idle current over the last 2 us of each run, with done high throughout
 IDLE = 2e-6
 
