@@ -330,9 +330,9 @@ class Deck:
         return [(temp, self.probe.read(row, f"range {rng} at {temp:g} C")) for temp, row in zip(temps, values)]
 
 
-def simulate(setup, circuit, control):
+def simulate(setup, circuit, control, ignore=None):
     """ngspice once, in batch mode, on the circuit file and control lines. Its log is checked before
-    any figure is read."""
+    any figure is read, leaving out lines that match ignore, which the caller checks."""
     deck = setup.folder / f"{setup.name}.spice"
     log = setup.folder / f"{setup.name}.log"
     deck.write_text("\n".join([f"* Atigm {setup.name} bench", f'.include "{circuit}"', ".control",
@@ -342,7 +342,7 @@ def simulate(setup, circuit, control):
                               stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
-    check_log_file(log)
+    check_log_file(log, ignore=ignore)
 
 
 def main(name, measure):

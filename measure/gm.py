@@ -80,20 +80,23 @@ def locate(netlist, core=CORE):
     return Probe(fingers, [device for devices in kicks.values() for device in devices])
 
 
-def check_log(text, where="ngspice"):
-    """Fail on an operating point that fell back to a transient one, or on an ngspice error."""
+def check_log(text, where="ngspice", ignore=None):
+    """Fail on an operating point that fell back to a transient one, or on an ngspice error. Lines that
+    match ignore are left out, for a caller that checks them itself."""
+    if ignore is not None:
+        text = ignore.sub("", text)
     if match := FALLBACK.search(text):
         raise GmError(f"{where}: an operating point fell back to a transient one ({line_of(text, match)})")
     if match := FAILURE.search(text):
         raise GmError(f"{where}: {line_of(text, match)}")
 
 
-def check_log_file(path, where=None):
+def check_log_file(path, where=None, ignore=None):
     """check_log on a log file, which must exist."""
     path = Path(path)
     if not path.is_file():
         raise GmError(f"{where or path}: no log at {path}")
-    check_log(path.read_text(errors="replace"), where or str(path))
+    check_log(path.read_text(errors="replace"), where or str(path), ignore)
 
 
 def line_of(text, match):

@@ -1,8 +1,11 @@
 * Atigm with self-trim: atigm_open, the search block and the sequencer through d_cosim
 * The bench defines the d_cosim model atigm_seq, whose sim_args hold the compiled sequencer's absolute path.
 
-* Bridges switch at half the supply and drive the always-on gates from rail to rail.
-.model atigm_cal_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
+* Bridges switch at half the supply and drive the always-on gates from rail to rail. The sequencer sees an
+* input 1 ps after its crossing, so that the time step which ends on the event is 1 ps long and ngspice does
+* not reject it after d_cosim has clocked Icarus over it (design notes, "The sequencer ran ahead of ngspice
+* under d_cosim").
+.model atigm_cal_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model atigm_cal_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
 
 .subckt atigm_cal vdd vss en rng trim0 trim1 trim2 trim3 trim4 tst tg td iout0 iout1 iout2 iout3 cal rext
