@@ -2,13 +2,17 @@
 // trim code of both ranges from code 31 down, each trial clearing one more bit and keeping it cleared
 // when the search block finds gm at or above the threshold. A search that ends at code 0 or 31 adds
 // the open and shorted checks of rext, and a range that fails them uses the trim pins. The code of the
-// pin's range is then applied and settled, done is raised and run stops the clock until rng changes,
+// pin's range is then applied and settled over APPLY cycles, longer than a trial's settling since it may
+// change the range, done is raised and run stops the clock until rng changes,
 // while with cal = 0 only the settling and done remain.
 
 `timescale 1ns/1ps
 
 module atigm_seq #(
     parameter int SETTLE = 12,
+    // the final code's settling before done: a change of range steps the loop current by up to 3.4 times,
+    // which took 3.2 us to come within 1 % at tt, 85 C, where 12 cycles were 3 us
+    parameter int APPLY = 24,
     parameter int STATE_A = 4,
     parameter int STATE_B = 4
 ) (
@@ -31,8 +35,9 @@ module atigm_seq #(
     output logic       err
 );
 
-    localparam int LONGEST = (SETTLE > STATE_A) ? ((SETTLE > STATE_B) ? SETTLE : STATE_B)
-                                                : ((STATE_A > STATE_B) ? STATE_A : STATE_B);
+    localparam int LONG_SETTLE = (APPLY > SETTLE) ? APPLY : SETTLE;
+    localparam int LONG_STATE = (STATE_A > STATE_B) ? STATE_A : STATE_B;
+    localparam int LONGEST = (LONG_SETTLE > LONG_STATE) ? LONG_SETTLE : LONG_STATE;
     localparam int COUNT_BITS = $clog2(LONGEST + 1);
 
     // phases of one step
@@ -94,7 +99,7 @@ module atigm_seq #(
         result = state;
         result.step = STEP_APPLY;
         result.phase = PHASE_SETTLE;
-        result.count = cycles(SETTLE);
+        result.count = cycles(APPLY);
         result.srng = state.rng_sync;
         result.scode = state.rng_sync ? state.code_high : state.code_low;
         result.usepins = !mode || (state.rng_sync ? state.err_high : state.err_low);

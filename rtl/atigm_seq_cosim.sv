@@ -4,6 +4,7 @@
 
 module atigm_seq_cosim #(
     parameter int SETTLE = 12,
+    parameter int APPLY = 24,
     parameter int STATE_A = 4,
     parameter int STATE_B = 4
 ) (
@@ -11,7 +12,7 @@ module atigm_seq_cosim #(
     output logic [15:0] out
 );
 
-    atigm_seq #(.SETTLE(SETTLE), .STATE_A(STATE_A), .STATE_B(STATE_B)) sequencer (
+    atigm_seq #(.SETTLE(SETTLE), .APPLY(APPLY), .STATE_A(STATE_A), .STATE_B(STATE_B)) sequencer (
         .clk(in[4]),
         .rst_n(in[3]),
         .cal(in[2]),
