@@ -62,7 +62,8 @@ def at(time, values, moment):
 
 def search_time(time, enbuf, done, iout, final, vdd, window):
     """Seconds from enbuf's last rising edge to done's first rising edge after it. A done that never comes
-    within the window, or an iout that is not within 1 % of final when it does, gives the whole window."""
+    within the window, or an iout that is not within 1 % of final when it does, gives the whole run after
+    the edge, which must outlast the window, so that such a search reads beyond it."""
     time, (enbuf, done, iout) = _waveform(time, enbuf, done, iout)
     if not np.isfinite(final) or final <= 0:
         raise SelftrimError(f"final value {final} A is not a current into the output")
@@ -70,14 +71,17 @@ def search_time(time, enbuf, done, iout, final, vdd, window):
     if not len(starts):
         raise SelftrimError("enbuf never rises")
     start = starts[-1]
+    whole = float(time[-1] - start)
+    if not whole > window:
+        raise SelftrimError(f"the run ends {whole:g} s after enbuf's edge, inside the {window:g} s window")
     if level(done[time <= start][-1], vdd, "done at enbuf's edge"):
         raise SelftrimError("done is high at enbuf's rising edge")
     ends = rising_edges(time, done, 0.5 * vdd)
     ends = ends[ends > start]
     if not len(ends) or ends[0] - start > window:
-        return window
+        return whole
     if abs(at(time, iout, ends[0]) - final) > BAND * final:
-        return window
+        return whole
     return float(ends[0] - start)
 
 

@@ -9,7 +9,9 @@ TIME = np.linspace(0, 100e-6, 10001)
 EN_EDGE = 5e-6
 DONE_AT = 65e-6
 FINAL = 7e-6
-WINDOW = 100e-6
+WINDOW = 80e-6
+# a failed search reads as the whole run after enbuf's edge, beyond the window
+WHOLE = TIME[-1] - EN_EDGE
 
 
 def step(at, high=VDD):
@@ -40,17 +42,25 @@ def test_swapped_edges_fail():
         selftrim.search_time(TIME, step(DONE_AT), step(EN_EDGE), settled(), FINAL, VDD, WINDOW)
 
 
-def test_no_done_gives_the_window():
-    assert selftrim.search_time(TIME, step(EN_EDGE), np.zeros_like(TIME), settled(), FINAL, VDD, WINDOW) == WINDOW
+def test_no_done_gives_the_whole_run():
+    found = selftrim.search_time(TIME, step(EN_EDGE), np.zeros_like(TIME), settled(), FINAL, VDD, WINDOW)
+    assert found == pytest.approx(WHOLE, abs=20e-9) and found > WINDOW
 
 
-def test_unsettled_output_at_done_gives_the_window():
+def test_unsettled_output_at_done_gives_the_whole_run():
     # iout0 2 % low at done
-    assert selftrim.search_time(TIME, step(EN_EDGE), step(DONE_AT), 0.98 * settled(), FINAL, VDD, WINDOW) == WINDOW
+    found = selftrim.search_time(TIME, step(EN_EDGE), step(DONE_AT), 0.98 * settled(), FINAL, VDD, WINDOW)
+    assert found == pytest.approx(WHOLE, abs=20e-9)
 
 
-def test_late_done_gives_the_window():
-    assert selftrim.search_time(TIME, step(EN_EDGE), step(DONE_AT), settled(), FINAL, VDD, 50e-6) == 50e-6
+def test_late_done_gives_the_whole_run():
+    assert selftrim.search_time(TIME, step(EN_EDGE), step(DONE_AT), settled(), FINAL, VDD, 50e-6) == pytest.approx(WHOLE, abs=20e-9)
+
+
+def test_a_run_inside_the_window_fails():
+    # a failed search could then read inside the limit
+    with pytest.raises(SelftrimError, match="window"):
+        selftrim.search_time(TIME, step(EN_EDGE), step(DONE_AT), settled(), FINAL, VDD, 100e-6)
 
 
 def test_enbuf_never_rising_fails():
