@@ -5,11 +5,12 @@ in one clocked transient per case, then gm of M1 at each range's code comes from
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import selftrim, wrdata  # noqa: E402
+from measure import cosim, selftrim, wrdata  # noqa: E402
 from measure.bench import BenchError, main, simulate  # noqa: E402
 from measure.gm import locate  # noqa: E402
 from measure.netlist import Netlist  # noqa: E402
@@ -23,24 +24,30 @@ LOAD = "sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58"
 
 R_EXT = 10.0e3
 TARGETS = (1 / R_EXT, 2 / R_EXT)
-# The comparator's input noise stands in series with R_ext at the pin: 0.1 mV rms, a new value every 100 ns,
-# until the search block's own estimate replaces it. Its steps start 37 ns off the grid of en's and rng's
-# edges, because a step that lands on another source's breakpoint stalled the time step at the edge.
-NOISE_RMS = 1e-4
-NOISE_STEP = 100e-9
+# The comparator's input noise stands in series with R_ext at the pin: 42.5 uV rms, a new value every 250 ns
+# (one clock period), which is the design notes' estimate at tt ("The comparator's noise, an estimate") over
+# the square root of two, since a decision differences two samples. Its steps start 37 ns off the grid of en's
+# and rng's edges, because a step that lands on another source's breakpoint stalled the time step at the edge.
+NOISE_RMS = 42.5e-6
+NOISE_STEP = 250e-9
 NOISE_DELAY = 37e-9
 SEED = 1
 
-# XSPICE cuts trtol to 1 once A devices are present. The clocked runs take the standard 7: it cut the run's CPU
-# time by four on the schematic, with the same decisions, codes and done time within 15 ns.
-TRAN_OPTIONS = ".option klu xtrtol=7"
+# XSPICE cuts trtol to 1 once A devices are present, and the clocked runs keep it: d_cosim advances Icarus
+# before ngspice's truncation-error check and cannot take it back, and with xtrtol at 7 or 3 ngspice rejected
+# points that Icarus had passed ("time reversal"; design notes, "The sequencer ran ahead of ngspice under d_cosim").
+TRAN_OPTIONS = ".option klu"
 
 # en rises at EN_AT; the search has until FLIP_AT, where rng goes to the 200 uS range and done follows
 EN_AT = 1e-6
 EDGE = 10e-9
 LIMIT = 100e-6
 FLIP_AT = EN_AT + LIMIT
-AFTER_FLIP = 10e-6
+# rng's edge after done is slow, as a board's would be: with a 10 ns edge, ngspice rejected a time step at
+# rng's crossing after the sequencer had been advanced over it (d_cosim cannot go back), at 1.62 V
+FLIP_EDGE = 1e-6
+# after rng changes, the other code settles over APPLY cycles, 10 us at ss
+AFTER_FLIP = 20e-6
 # cal = 0 reaches done within 12 clock cycles of the wake, which took up to 9 us (tt, 85 C, 200 uS range)
 PINS_RUN = 20e-6
 # idle current over the last 2 us of each run, with done high throughout
@@ -48,22 +55,16 @@ IDLE = 2e-6
 
 TT_CASES = (("1v8_27c", 1.8, 27.0), ("1v62_27c", 1.62, 27.0), ("1v98_27c", 1.98, 27.0),
             ("1v8_m40c", 1.8, -40.0), ("1v8_85c", 1.8, 85.0))
+# the sequencer's inputs, as d_cosim sees them
+SEQ_INPUTS = ["xdut.d_clk", "xdut.d_rst_n", "xdut.d_cal", "xdut.d_rng", "xdut.d_cmp"]
 WAVES = ["v(xdut.enbuf)", "v(done)", "i(vout0)", "i(vdd)", "v(err)", *[f"v({pin})" for pin in CODES]]
 
 
-def folders(project):
-    """SELFTRIM_BLOCKS names a folder whose files go ahead of the project's own, for blocks not merged yet."""
-    extra = os.environ.get("SELFTRIM_BLOCKS")
-    return ([Path(extra).resolve()] if extra else []) + [project]
-
-
-def find(names, project):
-    files = []
-    for name in names:
-        found = [folder / name for folder in folders(project) if (folder / name).is_file()]
-        if not found:
-            raise BenchError(f"{name}: in none of {', '.join(map(str, folders(project)))}")
-        files.append(found[0])
+def find(names, folder):
+    files = [folder / name for name in names]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise BenchError(f"missing: {', '.join(missing)}")
     return files
 
 
@@ -100,7 +101,7 @@ def cal_circuit(setup, vvp, cal, rng, code):
              f"ven en_drive 0 {pwl((0, 0), (EN_AT, 0), (EN_AT + EDGE, '{vdd}'))}", "ren en_drive en 1k",
              f"vcal cal_drive 0 {'{vdd}' if cal else 0}", "rcal cal_drive cal 1k"]
     if rng == "flip":
-        lines.append(f"vrng rng_drive 0 {pwl((0, 0), (FLIP_AT, 0), (FLIP_AT + EDGE, '{vdd}'))}")
+        lines.append(f"vrng rng_drive 0 {pwl((0, 0), (FLIP_AT, 0), (FLIP_AT + FLIP_EDGE, '{vdd}'))}")
     else:
         lines.append(f"vrng rng_drive 0 {'{vdd}' if rng else 0}")
     lines.append("rrng rng_drive rng 1k")
@@ -136,6 +137,17 @@ def conditions(vdd, temp):
     return ["set num_threads=1", f"alterparam vdd={vdd:g}", "reset", f"option temp={temp:g}"]
 
 
+def clocked(setup, stem, circuit, control):
+    """A transient with the sequencer in the loop. d_cosim's time reversals pass only where no input of the
+    sequencer changed inside them (measure.cosim); their number goes to stderr."""
+    listing = setup.folder / f"{stem}_events.txt"
+    listing.unlink(missing_ok=True)
+    run = setup_named(setup, stem)
+    simulate(run, circuit, [*control, f"eprint {' '.join(SEQ_INPUTS)} > {listing}"], ignore=cosim.REVERSAL)
+    count = cosim.check((setup.folder / f"{stem}.log").read_text(errors="replace"), listing, SEQ_INPUTS, stem)
+    print(f"{stem}: {count} time reversals of the sequencer, none with an input event inside", file=sys.stderr)
+
+
 def transient(setup, stem, circuit_lines, vdd, temp, end):
     circuit = setup.folder / f"{stem}_circuit.spice"
     circuit.write_text("\n".join(circuit_lines) + "\n")
@@ -143,7 +155,7 @@ def transient(setup, stem, circuit_lines, vdd, temp, end):
     path.unlink(missing_ok=True)
     control = [*conditions(vdd, temp), "set numdgt=15", f"setseed {SEED}", "save " + " ".join(WAVES),
                f"tran 10n {end:g}", f"wrdata {path} {' '.join(WAVES)}"]
-    simulate(setup_named(setup, stem), circuit, control)
+    clocked(setup, stem, circuit, control)
     columns = wrdata.vectors(path, count=len(WAVES))
     time = columns[0][0]
     return time, {name: values for name, (_, values) in zip(WAVES, columns)}
@@ -218,7 +230,10 @@ def measure(setup):
     cases = TT_CASES if os.environ.get("SIGNOFF_CORNER") == "tt" else ((os.environ.get("SIGNOFF_CORNER", "corner"),
                                                                          setup.vdd, setup.temp),)
     vvp = compile_sequencer(setup.folder)
-    found = {name: case(setup, vvp, name, vdd, temp) for name, vdd, temp in cases}
+    # the cases are independent runs, each ngspice on one thread, so they run side by side
+    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        runs = {name: pool.submit(case, setup, vvp, name, vdd, temp) for name, vdd, temp in cases}
+    found = {name: run.result() for name, run in runs.items()}
 
     figures = [("gm_selftrim_run", selftrim.signed_worst([values["gm_selftrim_run"] for values in found.values()])),
                ("selftrim_us", max(values["selftrim_us"] for values in found.values())),

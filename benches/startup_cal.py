@@ -5,6 +5,7 @@ at the code the search ends at."""
 
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -13,8 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import selftrim, wrdata  # noqa: E402
 from measure.bench import BenchError, main, simulate  # noqa: E402
 from measure.settle import settle_time  # noqa: E402
-from selftrim import (CODES, EDGE, LOAD, PINS, R_EXT, TRAN_OPTIONS, block_files, conditions,  # noqa: E402
-                      find, op_circuit, sequencer_sources, setup_named)
+from selftrim import (CODES, EDGE, LOAD, PINS, R_EXT, TRAN_OPTIONS, block_files, clocked,  # noqa: E402
+                      conditions, find, op_circuit, sequencer_sources, setup_named)
 
 ROOT = Path(__file__).resolve().parent.parent
 START = "atigm_seq_start.sv"
@@ -22,7 +23,8 @@ RAMP = 10e-6
 # the ramp, a search of both ranges within its 100 us, and the code's settling
 END = RAMP + 110e-6
 CODE = 16
-CASES = [(start, rng) for start in ("zeros", "ones") for rng in (0, 1)]
+# Each run searches both ranges, so the two starting states take one range each.
+CASES = [("zeros", 0), ("ones", 1)]
 WAVES = ["i(vout0)", "v(done)", *[f"v({pin})" for pin in CODES]]
 
 
@@ -70,7 +72,7 @@ def case(setup, vvp, start, rng):
     deck.write_text("\n".join(circuit(setup, vvp, start, rng)) + "\n")
     control = [*conditions(setup.vdd, setup.temp), "set numdgt=15", "save " + " ".join(WAVES),
                f"tran 10n {END:g}", f"wrdata {path} {' '.join(WAVES)}"]
-    simulate(setup_named(setup, stem), deck, control)
+    clocked(setup, stem, deck, control)
     columns = wrdata.vectors(path, count=len(WAVES))
     time = columns[0][0]
     waves = {name: values for name, (_, values) in zip(WAVES, columns)}
@@ -96,7 +98,12 @@ def case(setup, vvp, start, rng):
 
 def measure(setup):
     vvp = compile_start(setup.folder)
-    return [("settle_us", case(setup, vvp, start, rng) * 1e6) for start, rng in CASES]
+    # the cases are independent runs, each ngspice on one thread, so they run side by side
+    with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
+        runs = {(start, rng): pool.submit(case, setup, vvp, start, rng) for start, rng in CASES}
+    settles = {key: run.result() * 1e6 for key, run in runs.items()}
+    return [("settle_us", max(settles.values())),
+            *[(f"settle_us_{start}_r{rng}", value) for (start, rng), value in settles.items()]]
 
 
 if __name__ == "__main__":
