@@ -50,25 +50,31 @@ def threshold_resistor():
     return found[0].strip()
 
 
-def circuit(setup):
+def harness(setup, title, rext):
+    """atigm_open with the switch, the chord and the comparator on its nets, R_ext, and the supplies, pins
+    and loads, as the decide and states benches both use them."""
     vdd = setup.vdd
-    lines = ["* Atigm decide bench", f'.include "{setup.header}"', f'.include "{setup.netlist}"']
+    lines = [f"* Atigm {title} bench", f'.include "{setup.header}"', f'.include "{setup.netlist}"']
     lines += [f'.include "{ROOT / "spice" / "selftrim" / block}.spice"' for block in BLOCKS]
     lines += ["xdut vdd 0 en rng trim0 trim1 trim2 trim3 trim4 0 tg td iout0 iout1 iout2 iout3 pd pg rb nb enbuf "
               "kick_vcp atigm_open",
               "xswitch vdd 0 pd pg open atigm_pgswitch",
               "xchord vdd 0 pg nb rext run open steer srng chkopen chkshort rxi atigm_chord",
               "xcmp vdd 0 nb rxi run zero strobe chkopen chkshort cmp atigm_cmp",
-              "rext rext 0 10k", "ccmp cmp 0 10f"]
-    # a copy of the threshold resistor on its own, so that its value comes from this run even if the
-    # chord's current never reaches it
-    lines += [f"xrthr thr 0 0 {threshold_resistor()}", f"ithr 0 thr {PROBE_AMPS:g}"]
-
-    # supplies, pins and loads as in the harness
+              f"rext rext 0 {rext:g}"]
     lines += [f"vdd vdd 0 {vdd:g}", f"vload vload 0 {vdd:g}", f"ven en 0 {vdd:g}", "vrng rng 0 0", "vsrng srng 0 0",
               *[f"v{pin} {pin} 0 0" for pin in PINS], "vtg tg 0 0", "vtd td 0 0"]
     lines += [f"xload{index} iout{index} iout{index} vload vload sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 "
               "pd=80.58 ps=80.58" for index in range(4)]
+    return lines
+
+
+def circuit(setup):
+    vdd = setup.vdd
+    lines = harness(setup, "decide", 10e3) + ["ccmp cmp 0 10f"]
+    # a copy of the threshold resistor on its own, so that its value comes from this run even if the
+    # chord's current never reaches it
+    lines += [f"xrthr thr 0 0 {threshold_resistor()}", f"ithr 0 thr {PROBE_AMPS:g}"]
 
     # one decision as the sequencer clocks it; zero and strobe start high, so that the operating point
     # has the comparator's stages and latch defined

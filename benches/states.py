@@ -8,14 +8,15 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import decide, wrdata  # noqa: E402
 from measure.bench import NOISE_OUTPUTS, PINS, Setup, main, simulate  # noqa: E402
 from measure.gm import locate  # noqa: E402
 from measure.netlist import Netlist  # noqa: E402
+from decide import BLOCKS, harness  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["atigm_pgswitch", "atigm_chord", "atigm_cmp"]
 CODE = 16
 RANGES = {0: "low", 1: "high"}
 STATES = ["closed", "a", "b"]
@@ -36,20 +37,9 @@ BOLTZMANN = 1.380649e-23
 
 def circuit(setup):
     vdd = setup.vdd
-    lines = ["* Atigm states bench", f'.include "{setup.header}"', f'.include "{setup.netlist}"']
-    lines += [f'.include "{ROOT / "spice" / "selftrim" / block}.spice"' for block in BLOCKS]
-    lines += ["xdut vdd 0 en rng trim0 trim1 trim2 trim3 trim4 0 tg td iout0 iout1 iout2 iout3 pd pg rb nb enbuf "
-              "kick_vcp atigm_open",
-              "xswitch vdd 0 pd pg open atigm_pgswitch",
-              "xchord vdd 0 pg nb rext run open steer srng chkopen chkshort rxi atigm_chord",
-              "xcmp vdd 0 nb rxi run zero strobe chkopen chkshort cmp atigm_cmp",
-              f"rext rext 0 {R_EXT:g}"]
+    lines = harness(setup, "states", R_EXT)
     # pg held at its closed-loop value once the switch opens, as C1 holds it
     lines += ["rhold pg hold 1e15", "vhold hold 0 0"]
-    lines += [f"vdd vdd 0 {vdd:g}", f"vload vload 0 {vdd:g}", f"ven en 0 {vdd:g}", "vrng rng 0 0", "vsrng srng 0 0",
-              *[f"v{pin} {pin} 0 0" for pin in PINS], "vtg tg 0 0", "vtd td 0 0"]
-    lines += [f"xload{index} iout{index} iout{index} vload vload sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 "
-              "pd=80.58 ps=80.58" for index in range(4)]
     # the comparator zeroed and its latch open, so that every node has a defined operating point
     lines += [f"vrun run 0 {vdd:g}", "vopen open 0 0", "vsteer steer 0 0", f"vzero zero 0 {vdd:g}",
               f"vstrobe strobe 0 {vdd:g}", "vchkopen chkopen 0 0", "vchkshort chkshort 0 0"]
