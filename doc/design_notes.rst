@@ -1160,3 +1160,71 @@ testbench-only top takes ``+start_zeros`` and ``+start_ones``. A ``$fatal`` in v
 does not stop ngspice, which exits 0 with the outputs at 0, so the benches look for the word in
 their logs. Icarus 13 gave ``$isunknown`` of a concatenation as 1 for known values, and the reset
 test uses a reduction XOR against x instead.
+
+The sequencer ran ahead of ngspice under d_cosim
+------------------------------------------------
+
+d_cosim advances Icarus to each time point once ngspice has solved it, before the point's
+truncation-error check, and it cannot take Icarus back when ngspice then rejects the point. Icarus
+then logs "time reversal" and keeps its own, later time. Where a sequencer input changed at the end
+of the rejected step, Icarus has already clocked on it and answered, ngspice drops the answer with
+the step, and Icarus does not give it again, so an output of the sequencer can stay stale. An eprint
+of a cal = 0 run at 1.62 V showed exactly that: the rejected step ended on the first clock edge.
+
+The first clocked runs took the standard xtrtol of 7, which cut a run's CPU time by four on the
+schematic, and on the extracted macro they logged 33 reversals in one run at tt (31 with xtrtol at
+3). With ngspice's own setting under XSPICE (trtol 1) the five tt searches logged none, but the
+1.62 V case logged one at rng's 10 ns edge after done, and the cal = 0 runs at 1.62 V (tt) and at
+ss logged three and two at the first clock edge. Passing the sequencer its inputs 5 ns after their
+crossings, with 5 ns output edges, made it worse: every run at tt, ss and ff then logged some.
+
+The bridge now passes an input 1 ps after its crossing, so the time step that ends on the event is
+1 ps long, and the cal = 0 decks that had failed ran without a reversal (ngspice on the bench's own
+decks, outside signoff). The clocked runs keep trtol at 1 (about 8 minutes of CPU a run), and rng
+changes over 1 µs after done, as a board's pin would. Any reversal that is left is checked rather
+than trusted: each clocked run lists the events on the sequencer's inputs (eprint), and
+measure.cosim fails the run if one lies between the two times of any reversal. The others only
+moved Icarus' idle time, since the sequencer has no delays of its own and ngspice ends a time step
+on every event, and the benches print how many there were.
+
+The first decision of a search read gm high
+-------------------------------------------
+
+The clocked run at tt, 85 C ended the 100 µS range at code 15, -4.52 % (selftrim bench, five tt
+cases), and the 1.98 V case and a startup_cal run at 1.8 V ended that range at code 15 as well,
+one or two codes under the nearest, while the decide bench at 85 C decided right. An eprint of the
+sequencer's lines in the 85 C run showed one wrong decision, the search's first: code 15 passed,
+and every later trial decided right. At that first state A nb jumped by 0.22 V and rxi to 0.29 V
+as zero rose, and rxi was still 24 mV at the sample against 18 mV in the next decision. The
+comparator's summing node x floats from run's rise to the first zero, and the sampling capacitors,
+tied to nb whenever run is high, carried the loop's wake onto it, so zeroing x kicked both inputs.
+The decide bench starts with zero high and never saw it. The search block now holds the comparator
+zeroed whenever run is high and the pd-pg switch is closed (zeroa = zero | run & ~open), so x stays
+at its trip point while the capacitors follow nb and rxi.
+
+done came before the outputs had settled
+----------------------------------------
+
+With the final code settling over the same 12 cycles as a trial, iout0 stood 1.05 % over its final
+value when done rose at tt, 85 C: the last range
+searched is the 200 µS one, so applying the 100 µS range's code steps the loop current by more
+than three times, which took 3.2 µs to come within 1 %, where 12 cycles were 3 µs. ff was the same
+with its faster clock. The sequencer now settles the final code over APPLY = 24 cycles. The same
+runs read selftrim_us as exactly 100 µs and met the row, because a search that failed read as the
+window itself; it now reads as the whole run after enbuf's edge, which must outlast the window.
+With the longer settle, done after an rng change came after the 10 µs that the bench waited at ss
+and ff_rhigh_cold, so the bench waits 20 µs.
+
+The self-trim's start-up misses 20 µs
+-------------------------------------
+
+With cal = 1 the outputs settle to their final value only once the search of both ranges is over.
+A trial takes 22 cycles of the 4 MHz clock (12 of settling, state A for 4 with the hold, state B
+for 4 and the strobe), 5.5 µs, and ten of them with the final code's 24 cycles come to 244
+cycles, about 61 µs.
+startup_cal read 59.1 µs from the registers at all ones (200 µS range) and 54.7 µs from all zeros
+(100 µS range) at tt (``signoff sim signoff/atigm.toml startup_cal --corner tt`` at commit
+482ba10), against the specification's 20 µs for the startup row. In both runs the loop started, the
+search ran to done, and the outputs ended at the searched code. A search of the selected range
+alone would still take about 34 µs, so the row stays pending: the next step searches only the
+selected range at the wake, with fewer cycles a trial, and the other range when rng changes.

@@ -8,8 +8,9 @@ that covers it. Findings N1 and N2 were met later, when the first circuit was si
 come from a second reading of the plan, and D1 to D4 from a review of the first circuit, both in
 "Design review of the Atigm plan" (sections "Second review of the plan: cases on trimming" and
 "Review of the first circuit"). P1 to P7 come from its section "Review of the drawn core and of
-the steps beyond the specification", and Q1 to Q5 from its section "Review of the power-down
-step". "Pending" means the item stands in ``signoff/pending``.
+the steps beyond the specification", Q1 to Q5 from its section "Review of the power-down
+step", and S1 to S6 from its section "Review of the drawn macro and of the self-trim plan". "Pending"
+means the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -320,3 +321,62 @@ step". "Pending" means the item stands in ``signoff/pending``.
        ff_rhigh_cold of signoff/atigm.toml, so every row of that file without a corner list is
        judged there. The pulse list holds 5 ns and 100 ns.
      - Every such row at ff_rhigh_cold in the CI run.
+   * - S1
+     - A search from code 0 ends at the highest code at or below its threshold, while a resistor in
+       series with rext lowers the threshold, so every part would end one code low on average.
+     - serious
+     - The sequencer searches the complement of the code from code 31 down and keeps the lowest code
+       whose gm reads at or above a threshold half a code step (0.8 %) under the target. The series
+       resistor (about 1.02 kΩ, not 116 Ω, since it also takes up the vcp branch's term, S2) sets
+       that threshold, and the Icarus model of the loop and comparator holds the resistor and the
+       chord.
+     - ``logic_failures`` (0, with four listed misses where the step is not 1.6 % and the lowest
+       passing code is the nearest's neighbour, design notes, "The sequencer"), ``decision_errors``
+       and ``gm_selftrim_run`` (at most +2.62 %, tt, -40 C, against ±4 %).
+   * - S2
+     - The chord source sees 20 mV in one state and 0.6 V in the other, and the bias generator's vcp
+       branch has its NMOS on nb, so two currents that must cancel change between the states.
+     - serious
+     - The chord sources are cascoded on a bias that freezes with pg (0.07 to 0.29 % between the
+       states over the corners). The vcp branch's NMOS keeps its gate on nb in this version, since
+       atigm stays as drawn: it makes the decision read 7 to 9 % low, which the threshold resistor
+       takes up at tt, 27 C, and the rest moves with corner and temperature. Moving that gate to a
+       node that freezes with pg is left to the next step (README, Open items); until then the
+       goal of ±2 % on ``gm_selftrim_run`` stays pending.
+     - The states bench's loop-open .dc of the two states at each corner, in the design notes ("The
+       vcp branch makes the decision read 7 to 9 % low"), and ``gm_selftrim_run``.
+   * - S3
+     - 1 pF sampling capacitors leave kT/C noise of 1.6 to 2.2 % on a decision, which no transient
+       shows.
+     - serious
+     - 10 pF a side. The estimate from kT/C and a .noise run of nb with the loop open is 60 and
+       55 µV rms at tt (0.91 % and 0.55 % at 3σ), at most 65 µV over the corners, and the selftrim
+       bench adds a seeded trrandom source of 42.5 µV rms, a new value every 250 ns, at the rext pin.
+       It is an estimate and says so.
+     - The states bench's figures in the design notes ("The comparator's noise, an estimate") and
+       ``gm_selftrim_run`` with the source.
+   * - S4
+     - The sequencer had no power-on reset and floated while unpowered, so a start-up with en tied
+       high could leave the pd-pg switch open, and the pins would read through an unpowered mux.
+     - serious
+     - The always-on side (atigm_aon) holds the sequencer in reset until enbuf is high and kick_vcp
+       low, gates every line out of it with that reset, and feeds the array from the pins through a
+       static mux selected by cal, and during reset. The sequencer's cells and their header are not
+       built yet (README, Open items), so iq_off with them is not run.
+     - ``reset_unknowns`` (0), the ``startup`` row with cal = 0, and ``startup_cal`` with the
+       registers started at all zeros and at all ones: the loop starts and the search ends with done
+       in both, but settles only after the search, 59.1 µs at tt, against the specification's 20 µs
+       (pending, and run at tt only).
+   * - S5
+     - The self-trim benches would push CI far past 30 minutes.
+     - serious
+     - One clocked transient per case at the nominal sample; the five tt cases, and startup_cal's
+       two, run side by side; the trim bench's transient options (KLU without the operating point's
+       iteration) halved its CPU time with the same figures; the 30-sample rows are not built yet.
+     - The CI time and the benches that take it, in the README.
+   * - S6
+     - A part whose nearest code is 0 or 31 would get err and fall back to the pins.
+     - minor
+     - A search that ends at a rail code makes two more decisions on rext alone (open and shorted)
+       before err is raised.
+     - ``logic_failures``: good parts at codes 0 and 31, rext open and shorted, both ranges.

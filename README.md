@@ -25,6 +25,12 @@ and LVS, and every bench simulates the macro's extraction (capacitance only).
 A Verilog-A model of gm against temperature, range and trim code, fitted
 from block runs at each corner, stands for the IP in system simulations.
 
+Beyond the specification, a first cut of a self-trim searches the trim code on chip at every wake
+against one external resistor, by measuring M1 itself: the top cell atigm_cal, with a search
+block in hand-written SPICE and a sequencer in SystemVerilog that the benches run inside ngspice
+(section "Self-trim (first cut)"). It is not drawn yet, and atigm, the product for cal = 0, is
+unchanged.
+
 ## Block diagram
 
 ```
@@ -52,6 +58,18 @@ from block runs at each corner, stands for the IP in system simulations.
        └──────┬────────────────────────────────────────────────────────────┘
               nbo, vcs ──► 4 × atigm_sink (drawn) ──► iout0 .. iout3
  atigm (drawn macro): pd joined to pg, the cells above wired on planned tracks, pins at its edges
+
+ atigm_cal (self-trim, first cut, not drawn)
+   atigm_open (drawn): atigm with pd, pg, rb, nb, enbuf and kick_vcp on pins
+   atigm_search (hand-written SPICE):
+     pd-pg switch ── opens to freeze pg on C1 for a decision
+     chord sources on pg (I_ref/4, cascoded) ──► nb (state B) or rxi (state A)
+     rxi ── threshold resistor ── rext pin ── R_ext 10.0 kOhm to vss (board)
+     comparator: nb and rxi on 10 pF a side, correlated double sampling, latch ──► cmp
+     ring oscillator on a copy of pg, gated by run ──► clk
+     always-on: reset from enbuf and kick_vcp, gates on the sequencer's lines, code mux by cal
+   atigm_seq (SystemVerilog, through d_cosim in the benches): clk, cmp ──► trial code, states,
+     stored codes of both ranges ──► code mux ──► atigm_open's trim and rng; done, err, code0..4
 ```
 
 | Cell | Contents | Views | Size |
@@ -61,7 +79,8 @@ from block runs at each corner, stands for the IP in system simulations.
 | atigm_c1 | C1, six 30 × 30 µm MIM plates | hand-written SPICE; layout by layout/atigm_c1.py | 64.9 × 97.9 µm, 6,358 µm² |
 | atigm_sink | one cascoded NMOS sink | hand-written SPICE; layout by layout/atigm_sink.py | 12.2 × 17.6 µm, 216 µm² |
 | atigm | the core, the bias generator, C1 and four separate sink instances, pd joined to pg | hand-written SPICE (spice/atigm.spice); layout and LEF by layout/atigm.py | 130.2 × 301.9 µm, 39,311 µm² |
-| atigm_open | atigm with the loop open between pd and pg, and pd, pg and rb on pins, for the loop-gain bench | hand-written SPICE (spice/atigm_open.spice); layout and LEF by layout/atigm.py | as atigm |
+| atigm_open | atigm with the loop open between pd and pg, and pd, pg and rb on pins, for the loop-gain bench, and nb, enbuf and kick_vcp on pins for the self-trim | hand-written SPICE (spice/atigm_open.spice); layout and LEF by layout/atigm.py | as atigm |
+| atigm_cal | the self-trim's first cut: atigm_open, the search block and the sequencer | hand-written SPICE in spice/selftrim/, one block a file; the sequencer in rtl/ | not drawn |
 
 Each layout script writes build/layout/CELL.gds, and each leaf has its own sign-off configuration,
 signoff/CELL.toml, with DRC, LVS, extraction, one row on the cell alone and a planted layout fault
@@ -236,6 +255,99 @@ schematic); 200-sample runs on the schematic and the extracted core agree, and t
 fingers a unit match like the schematic's one device (design notes, "The replica's mismatch is a
 30-sample figure, not a finger effect").
 
+## Self-trim (first cut)
+
+With cal = 1, Atigm searches its own trim code at every wake against one external resistor of
+10.0 kΩ on the rext pin, measuring M1 itself rather than a replica, at whatever temperature the
+wake happens at. This first cut is the top cell atigm_cal: the extracted atigm_open, the search
+block atigm_search as hand-written SPICE (spice/selftrim/, one block a file, not drawn yet) and the
+sequencer in synthesisable SystemVerilog (rtl/atigm_seq.sv), which the benches run inside ngspice
+through d_cosim with Icarus Verilog. atigm, the product for cal = 0, is unchanged.
+
+A decision at one trial code: with the loop settled, the switch between pd and pg opens, so pg
+holds its running value on C1 and M1 with its cascode is a diode fed by MP1's frozen current. A
+chord current of about I_ref/4, copied on pg and cascoded on a bias that freezes with pg, is
+steered into rext (state A) and then into nb (state B). A comparator with 10 pF sampling
+capacitors a side and correlated double sampling takes the two steps, nb's and rext's through a
+threshold resistor of about 1.02 kΩ in series, and decides whether gm is above or below the
+threshold. The sequencer searches each range on the complement of the code from code 31 down, five
+decisions a range, and keeps the lowest code that passes a threshold half a step under the target.
+A search that ends at code 0 or 31 checks rext for open and short before it raises err. Both
+ranges' codes are stored, the selected range's code is applied through a code mux on the always-on
+side, and done rises once the loop has settled; the clock, a current-starved ring on a copy of the
+loop current, then stops. An rng change after done applies the other stored code without a new
+search. With cal = 0 the pins' code is used and done rises once the loop has settled.
+
+| Block | File | Contents |
+|---|---|---|
+| atigm_pgswitch | spice/selftrim/atigm_pgswitch.spice | the pd-pg switch, lvt, closed in reset and unpowered |
+| atigm_chord | spice/selftrim/atigm_chord.spice | the chord sources and sink, their cascode bias, the steering into nb and rxi, the threshold resistor |
+| atigm_cmp | spice/selftrim/atigm_cmp.spice | the comparator: sampling capacitors, three auto-zeroed inverter stages, latch, the open and short checks |
+| atigm_osc | spice/selftrim/atigm_osc.spice | the clock, about 4 MHz, gated by run |
+| atigm_aon | spice/selftrim/atigm_aon.spice | on the always-on supply: the sequencer's reset from enbuf and kick_vcp, the gates on its outputs, the code mux selected by cal |
+| atigm_search | spice/selftrim/atigm_search.spice | the blocks above, and the comparator held zeroed while the switch is closed |
+| atigm_cal | spice/selftrim/atigm_cal.spice | atigm_open, atigm_search and the sequencer (d_cosim, with the bridges) |
+| atigm_seq | rtl/atigm_seq.sv | the sequencer; rtl/atigm_seq_cosim.sv gives it d_cosim's vector ports |
+
+atigm_cal has the ports of atigm and these:
+
+| Port | Direction | Description |
+|---|---|---|
+| cal | input, static | 1: search at every wake. 0: the trim pins' code, as after the tester's trim |
+| rext | analog | external resistor to vss, 10.0 kΩ. Tied to vss when cal = 0 |
+| done | output | 1 once the code in use is final and the outputs have settled; 0 in power-down, in reset and during a search |
+| err | output | 1 when rext is open or shorted (checked at a rail code); that range then uses the trim pins' code |
+| code0 … code4 | output | the code in use in the selected range, so that a system can store it and wake later with cal = 0 and that code on the trim pins |
+
+The benches of the self-trim, each named as `signoff sim signoff/atigm.toml BENCH --corner CORNER`:
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| seq | the sequencer's self-checking Icarus testbench around a model of the loop and comparator, with the threshold resistor and the chord (89 cases: R_ext 8 to 12 kΩ in both ranges, rext open and shorted, good parts at codes 0 and 31, en and rng edges during a search, restart, cal = 0), and a reset test from x, all zeros and all ones | logic_failures, reset_unknowns |
+| decide | one two-state decision at code 16 on the extracted atigm_open with the switch, chord and comparator, R_ext 5 % either side of the threshold, both ranges | decision_errors |
+| states | the two states' loop-open .dc and nb's .noise, characteristic only | the residuals and noise estimate in the design notes |
+| selftrim | atigm_cal on a board's pins with R_ext = 10.0 kΩ and a seeded trrandom source for the comparator's noise: one clocked transient per case (at tt: 27 C at 1.62, 1.8 and 1.98 V, and -40 and 85 C at 1.8 V, side by side; at the other corners their own supply and temperature), then M1's gm at each range's code from an operating point, and a cal = 0 run at the same code for the idle current | gm_selftrim_run, selftrim_us, selftrim_idle |
+| startup_cal | a 10 µs supply ramp with en and cal tied high, the sequencer's registers started at all zeros (100 µS range) and all ones (200 µS range) | startup_cal.settle_us |
+
+The self-trim's rows, the project's own in signoff/atigm.toml, on the extracted atigm_open with the
+search block's schematic, each from `signoff sim signoff/atigm.toml BENCH --corner CORNER` at commit
+482ba10 (seq with no corner), which the CI run repeats:
+
+| Row | Limit | Figure, worst and where | Status |
+|---|---|---|---|
+| logic_failures | 0 | 0 (89 cases, 4 of them listed misses, benches/seq/misses.txt) | met |
+| reset_unknowns | 0 | 0 (9 cases) | met |
+| decision_errors | 0 | 0 at every corner (4 decisions each) | met |
+| gm_selftrim_run | ±4 % (goal ±2 %) | +2.62 %, tt, -40 C, 100 µS range | met; goal missed at tt and ff_rhigh_cold (pending) |
+| selftrim_us | ≤ 100 µs | 93.5 µs, ss | met |
+| selftrim_idle | ≤ 0.5 µA | at most -7 pA: no current found (-7 to -50 pA over the cases) | met |
+| startup_cal (cal = 1, tt only) | ≤ 20 µs | 59.1 µs, registers at all ones | missed by design of the first cut (pending) |
+
+gm_selftrim_run in each case, 100 µS and 200 µS range, with the codes found:
+
+| Case | 100 µS | 200 µS | selftrim_us |
+|---|---|---|---|
+| tt, 27 C, 1.8 V | +1.15 % (17) | -1.37 % (16) | 60.8 µs |
+| tt, 27 C, 1.62 V | +0.96 % (17) | +0.12 % (17) | 62.0 µs |
+| tt, 27 C, 1.98 V | -0.35 % (16) | -1.28 % (16) | 60.7 µs |
+| tt, -40 C, 1.8 V | +2.62 % (16) | +1.93 % (15) | 73.8 µs |
+| tt, 85 C, 1.8 V | +0.02 % (18) | -2.05 % (18) | 53.0 µs |
+| ss, -40 C, 1.62 V | +1.53 % (22) | +0.57 % (21) | 93.5 µs |
+| ff, 85 C, 1.98 V | +1.12 % (10) | -1.07 % (10) | 44.3 µs |
+| ff_rhigh_cold, -40 C, 1.98 V | +2.14 % (22) | +0.96 % (21) | 83.8 µs |
+
+The errors follow temperature more than process: the bias generator's vcp branch, whose NMOS still
+has its gate on nb, makes the decision read 8.6 to 10.7 % low from 85 to -40 C at tt (states
+bench), and the threshold resistor takes up its 27 C value only (design review, S2). None of the
+clocked runs logged a time reversal of the sequencer.
+
+The comparator's noise is an estimate, since ngspice's devices make no noise in a transient: 60
+and 55 µV rms at tt in the two ranges (0.91 % and 0.55 % of nb's step at 3σ), from kT/C and a
+.noise run of nb with the loop open (states bench; design notes, "The comparator's noise, an
+estimate"). The clocked runs keep ngspice's trtol at 1, since d_cosim cannot take Icarus back over
+a rejected time point, and each run lists the sequencer's input events and fails if one lies inside
+a time reversal (design notes, "The sequencer ran ahead of ngspice under d_cosim").
+
 ## Model
 
 model/atigm.va is a Verilog-A module for OpenVAF with the IP's ports. It computes R_B from the
@@ -318,7 +430,7 @@ noise by 10 to 24 % (design notes, "The quarter-current bias raised the output n
 
 ## Results
 
-The extracted column is the worst figure over the corners that each row names, from `signoff run
+The self-trim's rows stand in the section "Self-trim (first cut)". The extracted column is the worst figure over the corners that each row names, from `signoff run
 signoff/atigm.toml` in the CI run on a clean clone: the macro atigm extracted, and atigm_open
 extracted for loop_gain, comp_criterion, trim_span and the model's R_B fit. trim_span also comes from
 `signoff run signoff/atigm_core.toml` on the core alone. The schematic column comes from one
@@ -426,6 +538,18 @@ doc/crossings.rst).
 
 - the c1_tenth fault against loop_gain, a listed miss: with C1 at a tenth the loop-gain peak rises
   only to 0.73. The same patch fails comp_criterion, and that entry is caught.
+- startup_cal, the startup row with cal = 1: 59.1 µs at tt against 20 µs, since the outputs settle
+  only after the search of both ranges (about 55 µs of decisions). It runs at tt only, to keep CI
+  within its 30 minutes (the row's reason in signoff/atigm.toml).
+- the goal of ±2 % on gm_selftrim_run, missed at tt (-40 and 85 C) and at ff_rhigh_cold while the
+  row's ±4 % is met: the vcp branch's NMOS still has its gate on nb.
+
+Not built yet in the self-trim, and so not run: the layout of atigm_search and its planted layout
+fault (a missing link on a sampling capacitor); the sequencer hardened by the kit's OpenROAD flow,
+its header and its flow rows; iq_off with the sequencer's cells; the 30-sample rows gm_selftrim_low
+and gm_selftrim_high; and the vcp branch's gate on a node that freezes with pg. The sequencer
+testbench keeps four listed misses, where the threshold half a step under the target makes the
+lowest passing code the nearest one's neighbour (design notes, "The sequencer").
 
 ## Set-up and commands
 
@@ -438,6 +562,9 @@ The project needs these tools on the machine:
 - KLayout, for the kit's DRC deck (`.ci/run` installs it from Debian if it is missing).
 - Python 3 with venv. The Python packages (numpy, pytest, matplotlib, gdstk) go into `.venv` from
   `requirements.txt`.
+- Icarus Verilog (iverilog), and ngspice's d_cosim shim for it (ivlng.so beside ngspice's code
+  models), for the sequencer's benches and the self-trim benches. `.ci/run` installs iverilog from
+  Debian if it is missing and stops if the shim is missing.
 
 ```
 make typical       # main job: every bench once at the typical corner, with trim codes and gm of both ranges
@@ -474,11 +601,12 @@ extracted one.
 
 | Path | Contents |
 |---|---|
-| spice/ | the circuit, one block a file |
+| spice/ | the circuit, one block a file; the self-trim's blocks and atigm_cal in spice/selftrim/ |
+| rtl/ | the sequencer in SystemVerilog, and its wrapper with d_cosim's vector ports |
 | layout/ | one layout script a drawn cell, their shared drawing helpers (kit.py), the Magic device generator call and the plan-view plot |
 | scripts/ | gm/ID tables (gmid.py), loop and C1 sizing (size_loop.py), bias sizing (size_bias.py), trim array (rtrim.py), block runs with or without mismatch seeds (block.py), crossings and supply sweep (crossings.py), tester check (trim_check.py) |
 | sizing/ | gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt, made by scripts/gmid.py |
-| benches/ | ngspice decks, the command benches trim, drift, supply, loopgain, model, wake, sleep, rewake and leak, the characteristic benches gain, noise, psrr and match (no row uses them), and block decks in benches/block/ (the enable buffer's thresholds, the poly resistor's noise and the ripple on the bias nodes among them) |
+| benches/ | ngspice decks, the command benches trim, drift, supply, loopgain, model, wake, sleep, rewake and leak, the self-trim's seq, decide, selftrim and startup_cal, the characteristic benches gain, noise, psrr, match and states (no row uses them), the sequencer's Icarus testbenches in benches/seq/, and block decks in benches/block/ (the enable buffer's thresholds, the poly resistor's noise, the ripple on the bias nodes, one self-trim decision and the oscillator among them) |
 | measure/ | the measurements that turn simulation output into figures, and the tester model |
 | tests/ | pytest tests of the measurements, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | signoff's configurations, the locked limits and the pending list |
