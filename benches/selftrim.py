@@ -33,10 +33,12 @@ NOISE_STEP = 250e-9
 NOISE_DELAY = 37e-9
 SEED = 1
 
-# XSPICE cuts trtol to 1 once A devices are present, and the clocked runs keep it: d_cosim advances Icarus
-# before ngspice's truncation-error check and cannot take it back, and with xtrtol at 7 or 3 ngspice rejected
-# points that Icarus had passed ("time reversal"; design notes, "The sequencer ran ahead of ngspice under d_cosim").
-TRAN_OPTIONS = ".option klu"
+# XSPICE cuts trtol to 1 once A devices are present; the clocked runs take the standard 7, which cut their CPU
+# time by about 2.3. Over the eight cases 15 of the 16 codes came out the same; the other one's decision lay
+# 0.2 % from the threshold, inside the comparator's noise. d_cosim cannot take Icarus back over a point that
+# ngspice rejects, which the 1 ps bridge keeps off the sequencer's input events and measure.cosim checks in
+# every run (design notes, "The sequencer ran ahead of ngspice under d_cosim").
+TRAN_OPTIONS = ".option klu xtrtol=7"
 
 # en rises at EN_AT; the search has until FLIP_AT, where rng goes to the 200 uS range and done follows
 EN_AT = 1e-6
