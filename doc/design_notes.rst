@@ -1180,9 +1180,12 @@ crossings, with 5 ns output edges, made it worse: every run at tt, ss and ff the
 
 The bridge now passes an input 1 ps after its crossing, so the time step that ends on the event is
 1 ps long, and the cal = 0 decks that had failed ran without a reversal (ngspice on the bench's own
-decks, outside signoff). The clocked runs keep trtol at 1 (about 8 minutes of CPU a run), and rng
-changes over 1 µs after done, as a board's pin would. Any reversal that is left is checked rather
-than trusted: each clocked run lists the events on the sequencer's inputs (eprint), and
+decks, outside signoff). rng changes over 1 µs after done, as a board's pin would. With that bridge
+the clocked runs went back to the standard xtrtol of 7: the eight selftrim cases (tt with its five,
+ss, ff, ff_rhigh_cold) logged no reversal at commit 21542a4, 15 of their 16 codes came out as with
+trtol at 1 (the other was a decision 0.2 % from the threshold), and they took about 2.3 times less
+CPU, which the first CI run with trtol at 1 (34.3 minutes) needed. Any reversal that is left is
+checked rather than trusted: each clocked run lists the events on the sequencer's inputs (eprint), and
 measure.cosim fails the run if one lies between the two times of any reversal. The others only
 moved Icarus' idle time, since the sequencer has no delays of its own and ngspice ends a time step
 on every event, and the benches print how many there were.
@@ -1222,9 +1225,9 @@ With cal = 1 the outputs settle to their final value only once the search of bot
 A trial takes 22 cycles of the 4 MHz clock (12 of settling, state A for 4 with the hold, state B
 for 4 and the strobe), 5.5 µs, and ten of them with the final code's 24 cycles come to 244
 cycles, about 61 µs.
-startup_cal read 59.1 µs from the registers at all ones (200 µS range) and 54.7 µs from all zeros
+startup_cal read 58.8 µs from the registers at all ones (200 µS range) and 54.5 µs from all zeros
 (100 µS range) at tt (``signoff sim signoff/atigm.toml startup_cal --corner tt`` at commit
-482ba10), against the specification's 20 µs for the startup row. In both runs the loop started, the
+21542a4), against the specification's 20 µs for the startup row. In both runs the loop started, the
 search ran to done, and the outputs ended at the searched code. A search of the selected range
 alone would still take about 34 µs, so the row stays pending: the next step searches only the
 selected range at the wake, with fewer cycles a trial, and the other range when rng changes.

@@ -365,14 +365,17 @@ means the item stands in ``signoff/pending``.
        built yet (README, Open items), so iq_off with them is not run.
      - ``reset_unknowns`` (0), the ``startup`` row with cal = 0, and ``startup_cal`` with the
        registers started at all zeros and at all ones: the loop starts and the search ends with done
-       in both, but settles only after the search, 59.1 µs at tt, against the specification's 20 µs
+       in both, but settles only after the search, 58.8 µs at tt, against the specification's 20 µs
        (pending, and run at tt only).
    * - S5
      - The self-trim benches would push CI far past 30 minutes.
      - serious
-     - One clocked transient per case at the nominal sample; the five tt cases, and startup_cal's
-       two, run side by side; the trim bench's transient options (KLU without the operating point's
-       iteration) halved its CPU time with the same figures; the 30-sample rows are not built yet.
+     - One clocked transient per case at the nominal sample, at the standard xtrtol of 7 once the
+       bridges kept d_cosim's time reversals off the sequencer's inputs (2.3 times less CPU); the
+       five tt cases, and startup_cal's two, run side by side, and the self-trim's benches start
+       first; startup_cal runs at tt only; the trim bench's transient options (KLU without the
+       operating point's iteration) halved its CPU time with the same figures; the 30-sample rows
+       are not built yet.
      - The CI time and the benches that take it, in the README.
    * - S6
      - A part whose nearest code is 0 or 31 would get err and fall back to the pins.

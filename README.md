@@ -311,7 +311,7 @@ The benches of the self-trim, each named as `signoff sim signoff/atigm.toml BENC
 
 The self-trim's rows, the project's own in signoff/atigm.toml, on the extracted atigm_open with the
 search block's schematic, each from `signoff sim signoff/atigm.toml BENCH --corner CORNER` at commit
-482ba10 (seq with no corner), which the CI run repeats:
+21542a4 (seq with no corner), which the CI run repeats:
 
 | Row | Limit | Figure, worst and where | Status |
 |---|---|---|---|
@@ -319,22 +319,22 @@ search block's schematic, each from `signoff sim signoff/atigm.toml BENCH --corn
 | reset_unknowns | 0 | 0 (9 cases) | met |
 | decision_errors | 0 | 0 at every corner (4 decisions each) | met |
 | gm_selftrim_run | ±4 % (goal ±2 %) | +2.62 %, tt, -40 C, 100 µS range | met; goal missed at tt and ff_rhigh_cold (pending) |
-| selftrim_us | ≤ 100 µs | 93.5 µs, ss | met |
-| selftrim_idle | ≤ 0.5 µA | at most -7 pA: no current found (-7 to -50 pA over the cases) | met |
-| startup_cal (cal = 1, tt only) | ≤ 20 µs | 59.1 µs, registers at all ones | missed by design of the first cut (pending) |
+| selftrim_us | ≤ 100 µs | 93.0 µs, ss | met |
+| selftrim_idle | ≤ 0.5 µA | -14 to -345 pA over the cases: no added current found | met |
+| startup_cal (cal = 1, tt only) | ≤ 20 µs | 58.8 µs, registers at all ones | missed by design of the first cut (pending) |
 
 gm_selftrim_run in each case, 100 µS and 200 µS range, with the codes found:
 
 | Case | 100 µS | 200 µS | selftrim_us |
 |---|---|---|---|
-| tt, 27 C, 1.8 V | +1.15 % (17) | -1.37 % (16) | 60.8 µs |
-| tt, 27 C, 1.62 V | +0.96 % (17) | +0.12 % (17) | 62.0 µs |
-| tt, 27 C, 1.98 V | -0.35 % (16) | -1.28 % (16) | 60.7 µs |
-| tt, -40 C, 1.8 V | +2.62 % (16) | +1.93 % (15) | 73.8 µs |
-| tt, 85 C, 1.8 V | +0.02 % (18) | -2.05 % (18) | 53.0 µs |
-| ss, -40 C, 1.62 V | +1.53 % (22) | +0.57 % (21) | 93.5 µs |
+| tt, 27 C, 1.8 V | +1.15 % (17) | +0.24 % (17) | 60.5 µs |
+| tt, 27 C, 1.62 V | +0.96 % (17) | +0.12 % (17) | 61.6 µs |
+| tt, 27 C, 1.98 V | -0.35 % (16) | -1.28 % (16) | 60.5 µs |
+| tt, -40 C, 1.8 V | +2.62 % (16) | +1.93 % (15) | 73.4 µs |
+| tt, 85 C, 1.8 V | +0.02 % (18) | -2.05 % (18) | 53.1 µs |
+| ss, -40 C, 1.62 V | +1.53 % (22) | +0.57 % (21) | 93.0 µs |
 | ff, 85 C, 1.98 V | +1.12 % (10) | -1.07 % (10) | 44.3 µs |
-| ff_rhigh_cold, -40 C, 1.98 V | +2.14 % (22) | +0.96 % (21) | 83.8 µs |
+| ff_rhigh_cold, -40 C, 1.98 V | +2.14 % (22) | +0.96 % (21) | 83.5 µs |
 
 The errors follow temperature more than process: the bias generator's vcp branch, whose NMOS still
 has its gate on nb, makes the decision read 8.6 to 10.7 % low from 85 to -40 C at tt (states
@@ -344,9 +344,10 @@ clocked runs logged a time reversal of the sequencer.
 The comparator's noise is an estimate, since ngspice's devices make no noise in a transient: 60
 and 55 µV rms at tt in the two ranges (0.91 % and 0.55 % of nb's step at 3σ), from kT/C and a
 .noise run of nb with the loop open (states bench; design notes, "The comparator's noise, an
-estimate"). The clocked runs keep ngspice's trtol at 1, since d_cosim cannot take Icarus back over
-a rejected time point, and each run lists the sequencer's input events and fails if one lies inside
-a time reversal (design notes, "The sequencer ran ahead of ngspice under d_cosim").
+estimate"). d_cosim cannot take Icarus back over a time point that ngspice rejects, so the bridges
+pass the sequencer its inputs 1 ps after their crossings, and each clocked run lists the
+sequencer's input events and fails if one lies inside a time reversal (design notes, "The sequencer
+ran ahead of ngspice under d_cosim").
 
 ## Model
 
@@ -538,7 +539,7 @@ doc/crossings.rst).
 
 - the c1_tenth fault against loop_gain, a listed miss: with C1 at a tenth the loop-gain peak rises
   only to 0.73. The same patch fails comp_criterion, and that entry is caught.
-- startup_cal, the startup row with cal = 1: 59.1 µs at tt against 20 µs, since the outputs settle
+- startup_cal, the startup row with cal = 1: 58.8 µs at tt against 20 µs, since the outputs settle
   only after the search of both ranges (about 55 µs of decisions). It runs at tt only, to keep CI
   within its 30 minutes (the row's reason in signoff/atigm.toml).
 - the goal of ±2 % on gm_selftrim_run, missed at tt (-40 and 85 C) and at ff_rhigh_cold while the
