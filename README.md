@@ -311,7 +311,7 @@ The benches of the self-trim, each named as `signoff sim signoff/atigm.toml BENC
 
 The self-trim's rows, the project's own in signoff/atigm.toml, on the extracted atigm_open with the
 search block's schematic, each from `signoff sim signoff/atigm.toml BENCH --corner CORNER` at commit
-21542a4 (seq with no corner), which the CI run repeats:
+21542a4 (seq with no corner); the CI run at commit 1e87fce gave the same figures:
 
 | Row | Limit | Figure, worst and where | Status |
 |---|---|---|---|
@@ -431,8 +431,10 @@ noise by 10 to 24 % (design notes, "The quarter-current bias raised the output n
 
 ## Results
 
-The self-trim's rows stand in the section "Self-trim (first cut)". The extracted column is the worst figure over the corners that each row names, from `signoff run
-signoff/atigm.toml` in the CI run on a clean clone: the macro atigm extracted, and atigm_open
+The self-trim's rows stand in the section "Self-trim (first cut)". The extracted column is the
+worst figure over the corners that each row names, from `signoff run signoff/atigm.toml` in the CI
+run on a clean clone at commit b1fc17c, and the CI run at commit 1e87fce gave the same figures to
+the digits shown: the macro atigm extracted, and atigm_open
 extracted for loop_gain, comp_criterion, trim_span and the model's R_B fit. trim_span also comes from
 `signoff run signoff/atigm_core.toml` on the core alone. The schematic column comes from one
 `signoff sim signoff/atigm.toml trim drift supply sink startup loopgain iq rspan off wake sleep leak
@@ -577,7 +579,20 @@ make supply-sweep  # lowest supply at which start-up, trim and the sinks hold, o
 make datasheet     # the datasheet's runs (the characteristic benches among them, 30 samples for match) and its plots in doc/, outside CI
 ```
 
-`.ci/run` installs what is missing and calls `make test`. The whole CI run took 1527 s (25.5 min)
+`.ci/run` installs what is missing and calls `make test`. With the self-trim, the whole CI run took
+1599 s (26.7 min) on 8 cores on a clean clone with an empty HOME, at commit 1e87fce, alone on the
+machine (146 minutes of CPU). It ended with SIGNOFF PASS for each drawn cell and for atigm_macro,
+and SIGNOFF OPEN for atigm with exactly the items of `signoff/pending`, and its self-trim figures
+are those of the section "Self-trim (first cut)". The spec check of signoff/atigm.toml took 870 s
+and the fault runs 595 s. Summed over the run folders from their files' times, the trim bench took
+2,439 s of bench time (270 mismatch runs of about 9 s), the selftrim bench 1,339 s (372 s at tt,
+where its five cases run side by side, and 297 to 355 s at each other corner), rewake 449 s, wake
+304 s, startup_cal 298 s (tt only, two runs side by side) and decide 192 s. The first CI run of the
+self-trim, with its clocked runs at trtol 1 and the self-trim's benches last in the list, took
+2,060 s (34.3 min), over the 30 minutes; the standard xtrtol of 7 and the benches' order brought it
+back (design notes, "The sequencer ran ahead of ngspice under d_cosim").
+
+Before the self-trim, the whole CI run took 1527 s (25.5 min)
 on 8 cores on a clean clone with an empty HOME, at commit b1fc17c, alone on the machine. It ends
 with SIGNOFF PASS for each drawn cell and for atigm_macro, and SIGNOFF OPEN for atigm with exactly
 the items of `signoff/pending`, and its figures are those of the results table. It ran again at
