@@ -50,7 +50,7 @@ FLIP_AT = EN_AT + LIMIT
 FLIP_EDGE = 1e-6
 # after rng changes, the other code settles over APPLY cycles, 10 us at ss
 AFTER_FLIP = 20e-6
-# cal = 0 reaches done within 12 clock cycles of the wake, which took up to 9 us (tt, 85 C, 200 uS range)
+# cal = 0 raises done APPLY cycles after the wake: at most 12.3 us after en (ss) in the CI run at 3bf1459
 PINS_RUN = 20e-6
 # idle current over the last 2 us of each run, with done high throughout
 IDLE = 2e-6
