@@ -531,8 +531,9 @@ Noise, supply rejection and matching
 These figures describe what the bias does to the stages it feeds. They are characteristics, not
 limits of the specification, and no CI row checks them. Each run trims the part at 27 C with the
 tester's procedure (the same search as the trim bench), then holds iout0 at 0.9 V through a 0 V
-source in place of its load and reads that source's current. The core is extracted, the other cells
-are schematics.
+source in place of its load and reads that source's current. The supply rejection runs on the
+extracted macro, with every cell drawn. The noise and matching runs have the core extracted and the
+bias generator, C1 and the sinks as schematics.
 
 Output noise
 ~~~~~~~~~~~~
@@ -593,8 +594,8 @@ Supply rejection
 An ac source of 1 V on the IP's vdd drives the run, while the loads' supply, en, rng and the trim
 pins stay quiet. The table gives iout0's change per volt of ripple, in µA/V and relative to its
 current. The low-frequency value is checked in the same run against a 10 mV step on vdd, which must
-agree within 5 %. Up to about 10 kHz the loop holds the current, at 0.35 to 1.5 %/V. Above that
-the change rises, and at 1 MHz a ripple of 10 mV moves the current by 0.12 to 0.31 %. Where a
+agree within 5 %. Up to about 10 kHz the loop holds the current, at 0.36 to 1.6 %/V. Above that
+the change rises, and at 1 MHz a ripple of 10 mV moves the current by 0.13 to 0.34 %. Where a
 stage's gain must not follow the supply, ripple above about 10 kHz should be kept off vdd.
 
 .. list-table::
@@ -609,40 +610,40 @@ stage's gain must not follow the supply, ripple above about 10 kHz should be kep
      - 100 MHz
    * - tt
      - 100 µS
-     - 6.98 µA
-     - 0.064 µA/V, 0.91 %/V
-     - 1.76 µA/V, 25.2 %/V
-     - 1.57 µA/V, 22.5 %/V
+     - 6.88 µA
+     - 0.066 µA/V, 0.96 %/V
+     - 1.89 µA/V, 27.5 %/V
+     - 2.29 µA/V, 33.3 %/V
    * - tt
      - 200 µS
-     - 23.33 µA
-     - 0.116 µA/V, 0.50 %/V
-     - 3.14 µA/V, 13.5 %/V
-     - 4.66 µA/V, 20.0 %/V
+     - 23.07 µA
+     - 0.118 µA/V, 0.51 %/V
+     - 3.42 µA/V, 14.8 %/V
+     - 6.06 µA/V, 26.3 %/V
    * - ss
      - 100 µS
-     - 5.95 µA
-     - 0.089 µA/V, 1.50 %/V
-     - 1.86 µA/V, 31.2 %/V
-     - 1.74 µA/V, 29.2 %/V
+     - 5.79 µA
+     - 0.090 µA/V, 1.56 %/V
+     - 1.97 µA/V, 34.1 %/V
+     - 2.35 µA/V, 40.6 %/V
    * - ss
      - 200 µS
-     - 18.48 µA
-     - 0.152 µA/V, 0.82 %/V
-     - 3.18 µA/V, 17.2 %/V
-     - 4.85 µA/V, 26.2 %/V
+     - 18.06 µA
+     - 0.153 µA/V, 0.85 %/V
+     - 3.42 µA/V, 18.9 %/V
+     - 5.98 µA/V, 33.1 %/V
    * - ff
      - 100 µS
-     - 7.94 µA
-     - 0.051 µA/V, 0.65 %/V
-     - 1.75 µA/V, 22.0 %/V
-     - 1.40 µA/V, 17.6 %/V
+     - 7.91 µA
+     - 0.054 µA/V, 0.68 %/V
+     - 1.91 µA/V, 24.1 %/V
+     - 2.20 µA/V, 27.8 %/V
    * - ff
      - 200 µS
-     - 27.00 µA
-     - 0.094 µA/V, 0.35 %/V
-     - 3.12 µA/V, 11.5 %/V
-     - 4.22 µA/V, 15.6 %/V
+     - 26.93 µA
+     - 0.097 µA/V, 0.36 %/V
+     - 3.42 µA/V, 12.7 %/V
+     - 5.84 µA/V, 21.7 %/V
 
 Each corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -40 C, ff
 1.98 V and 85 C). The run's own trim kept codes 16 and 17 at tt, 23 at ss, and 7 and 8 at ff. All figures
@@ -654,15 +655,16 @@ are from run P.
    (run P).
 
 The ripple reaches the current through the sink gates (nbo). A block deck on the schematic at tt
-(``python3 scripts/block.py benches/block/psrr_nodes.sp tt``, 200 µS range, code 16) gives 5.0 mV
-on nbo per volt on vdd at 1 MHz and 13.4 mV/V at 100 MHz, which the sinks' gm turns into 1.79 and
-4.42 µA/V. Near 1 MHz the loop no longer holds pg to vdd (pg moves by 6.5 mV per volt against
-vdd), so the PMOS copy that feeds nbo passes part of the ripple on. Above a few MHz the ripple also
-couples onto nbo through capacitance. With the bias branches at half the unit current, where the
-PMOS copy on nbo was twice as wide, the same deck gave 25 mV/V at 100 MHz, and 20 pF added from
-nbo to vss in a scratch copy of it cut the 100 MHz figure from 8.39 to 1.00 µA/V but the 1 MHz
-figure only from 1.76 to 1.40 µA/V. The schematic gives less than the extracted core at 1 MHz
-(1.79 against 3.14 µA/V at tt), so the core's wiring capacitance adds to the mid-band coupling.
+(``python3 scripts/block.py benches/block/psrr_nodes.sp tt`` at commit 1ba401a, 200 µS range, code
+16) gives 4.6 mV on nbo per volt on vdd at 1 MHz and 13.6 mV/V at 100 MHz, which the sinks' gm turns
+into 1.60 and 4.47 µA/V. Near 1 MHz the loop no longer holds pg to vdd (pg moves by 5.7 mV per volt
+against vdd), so the PMOS copy that feeds nbo passes part of the ripple on. Above a few MHz the
+ripple also couples onto nbo through capacitance. With the bias branches at half the unit current,
+where the PMOS copy on nbo was twice as wide, the same deck gave 25 mV/V at 100 MHz, and 20 pF added
+from nbo to vss in a scratch copy of it cut the 100 MHz figure from 8.39 to 1.00 µA/V but the 1 MHz
+figure only from 1.76 to 1.40 µA/V. The extracted macro gives more than the schematic deck, 3.42
+against 1.60 µA/V at 1 MHz and 6.06 against 4.47 µA/V at 100 MHz (tt, 200 µS range, codes 17 and
+16), so the capacitance that extraction adds raises the coupling.
 
 Output matching
 ~~~~~~~~~~~~~~~
@@ -706,18 +708,19 @@ run at a gm/ID of about 18 so that the outputs work down to 0.4 V.
      - View
    * - N
      - ``signoff sim signoff/atigm.toml noise --corner tt -j 1``
-     - extracted
+     - extracted core
    * - P
      - ``signoff sim signoff/atigm.toml psrr --corner CORNER -j 1`` for tt, ss and ff
-     - extracted
+     - extracted macro, every cell drawn
    * - MC
      - ``signoff sim signoff/atigm.toml match --corner tt -j 1 --samples 30``, pooled by
        ``python3 -m measure.matching FOLDER --samples 30``
-     - extracted, 30 mismatch samples (seeds 1 to 30)
+     - extracted core, 30 mismatch samples (seeds 1 to 30)
 
-Runs N, P and MC were made by ``scripts/datasheet.py run --bench noise --bench psrr --bench match``
-at commit c20c440, on the circuit before the bias generator, C1 and the sinks were drawn, and were
-not run again on the drawn cells.
+Runs N and MC were made by ``scripts/datasheet.py run --bench noise --bench match`` at commit
+c20c440, on the circuit before the bias generator, C1 and the sinks were drawn, and were not run
+again on the drawn cells. Run P was made by ``scripts/datasheet.py run --bench psrr`` at commit
+1ba401a, and its plot by ``scripts/datasheet.py plot --plot psrr``.
 
 Power-down
 ----------

@@ -878,21 +878,23 @@ mirror, and the datasheet says so.
 Supply rejection above 10 kHz
 -----------------------------
 
-Up to about 10 kHz the loop holds iout0 to 0.35 to 1.5 %/V of ripple on vdd, but at 1 MHz a volt
-of ripple moves it by 11.5 to 31 % and at 100 MHz by 16 to 29 % (run P of the datasheet, extracted
-core, bias branches at I_ref/4). The ripple reaches the outputs through nbo. The block deck
-``python3 scripts/block.py benches/block/psrr_nodes.sp tt`` (schematic, 200 uS range, code 16)
-reads 5.0 mV on nbo per volt on vdd at 1 MHz and 13.4 mV/V at 100 MHz. Near 1 MHz the loop no
-longer holds pg to vdd, and the PMOS copy that feeds nbo passes part of the ripple on. Above a few
-MHz the ripple also couples onto nbo through capacitance, which was not broken down by device. With
-the branches at I_ref/2 the same deck read 25 mV/V at 100 MHz and run P up to 55 %/V there, so the
-narrower copy on nbo halved the high-frequency figure. A scratch copy of the deck at I_ref/2 with
-20 pF from nbo to vss cut the 100 MHz figure from 8.39 to 1.00 uA/V and the 1 MHz figure only from
-1.76 to 1.40 uA/V. The extracted core gives more than the schematic at 1 MHz (3.14 against 1.79
-uA/V at tt, 200 uS range), so the core's wiring adds to the coupling. A filter or a capacitor on
-nbo and vcs would have to be weighed against sleep_us and wake_us, because nbo's pull-down is weak
-on purpose. No limit covers supply rejection, and the circuit was not changed for it. The datasheet
-gives the figures and advises keeping ripple above 10 kHz off vdd.
+Up to about 10 kHz the loop holds iout0 to 0.36 to 1.6 %/V of ripple on vdd, but at 1 MHz a volt of
+ripple moves it by 12.7 to 34 % and at 100 MHz by 21.7 to 40.6 % (run P of the datasheet at commit
+1ba401a, extracted macro with every cell drawn, bias branches at I_ref/4). The ripple reaches the
+outputs through nbo. The block deck ``python3 scripts/block.py benches/block/psrr_nodes.sp tt``
+(schematic, 200 uS range, code 16, at commit 1ba401a) reads 4.6 mV on nbo per volt on vdd at 1 MHz
+and 13.6 mV/V at 100 MHz. Near 1 MHz the loop no longer holds pg to vdd, and the PMOS copy that
+feeds nbo passes part of the ripple on. Above a few MHz the ripple also couples onto nbo through
+capacitance, which was not broken down by device. With the branches at I_ref/2 the same deck read 25
+mV/V at 100 MHz and the psrr bench on the extracted core up to 55 %/V there, so the narrower copy on
+nbo halved the high-frequency figure. A scratch copy of the deck at I_ref/2 with 20 pF from nbo to
+vss cut the 100 MHz figure from 8.39 to 1.00 uA/V and the 1 MHz figure only from 1.76 to 1.40 uA/V.
+The extracted macro gives more than the schematic deck, 3.42 against 1.60 uA/V at 1 MHz and 6.06
+against 4.47 uA/V at 100 MHz (tt, 200 uS range, codes 17 and 16), so the capacitance that extraction
+adds raises the coupling. A filter or a capacitor on nbo and vcs would have to be weighed against
+sleep_us and wake_us, because nbo's pull-down is weak on purpose. No limit covers supply rejection,
+and the circuit was not changed for it. The datasheet gives the figures and advises keeping ripple
+above 10 kHz off vdd.
 
 The quarter-current bias raised the output noise
 ------------------------------------------------

@@ -406,10 +406,12 @@ carries R_L's process spread. Left at code 16, gm follows 1/R_B, and the same st
 R_L/R_B, the ratio of two resistors of the same poly. The gain bench (benches/gain.py) builds such
 a stage from iout0 through a PMOS mirror and a copy of M1, loaded by res_high_po of 1/gm, and the
 datasheet's Uses section gives both uses. The figures below are characteristics, not rows of the
-specification, so CI does not run their benches. They come from `make datasheet` at commit c20c440
-(extracted core, nominal sample unless stated, each corner at its own supply), on the circuit before
-the bias generator, C1 and the sinks were drawn, and were not run again on the drawn cells, whose
-sinks deliver about 1 % less current (design notes, "Sink units drawn as 7 um fingers").
+specification, so CI does not run their benches. The supply rejection row comes from run P of the
+datasheet, `scripts/datasheet.py run --bench psrr` at commit 1ba401a on the extracted macro with
+every cell drawn. The other rows come from `make datasheet` at commit c20c440 (extracted core,
+nominal sample unless stated, each corner at its own supply), on the circuit before the bias
+generator, C1 and the sinks were drawn, and were not run again on the drawn cells, whose sinks
+deliver about 1 % less current (design notes, "Sink units drawn as 7 um fingers").
 
 | Characteristic | 100 µS range | 200 µS range | Run |
 |---|---|---|---|
@@ -418,7 +420,7 @@ sinks deliver about 1 % less current (design notes, "Sink units drawn as 7 um fi
 | Stage gain over -40 to 85 C, worst corner, either use | 1.71 % (ff, code 16) | 3.29 % (ff, code 16) | same |
 | iout0 noise at 1 kHz, 100 kHz, 1 MHz (tt, trimmed) | 38.2, 8.32, 5.44 pA/√Hz | 99.5, 18.5, 11.3 pA/√Hz | `signoff sim signoff/atigm.toml noise --corner tt` |
 | iout0 noise from 1 kHz to 10 MHz, relative to iout0 | 0.183 % | 0.124 % | same |
-| iout0 change per volt on vdd at 10 kHz, 1 MHz, 100 MHz (worst of tt, ss, ff) | 1.50, 31.2, 29.2 %/V | 0.82, 17.2, 26.2 %/V | `signoff sim signoff/atigm.toml psrr --corner CORNER` (tt, ss, ff) |
+| iout0 change per volt on vdd at 10 kHz, 1 MHz, 100 MHz (worst of tt, ss, ff) | 1.56, 34.1, 40.6 %/V | 0.85, 18.9, 33.1 %/V | `signoff sim signoff/atigm.toml psrr --corner CORNER` (tt, ss, ff) |
 | Sigma of one output against the four outputs' mean (tt, 30 samples) | 0.93 % | 0.71 % | `signoff sim signoff/atigm.toml match --corner tt --samples 30`, pooled by `python3 -m measure.matching` |
 
 The kit's res_high_po makes exactly 4kT/R of thermal noise in ngspice and has no flicker term
