@@ -664,7 +664,9 @@ where the PMOS copy on nbo was twice as wide, the same deck gave 25 mV/V at 100 
 from nbo to vss in a scratch copy of it cut the 100 MHz figure from 8.39 to 1.00 µA/V but the 1 MHz
 figure only from 1.76 to 1.40 µA/V. The extracted macro gives more than the schematic deck, 3.42
 against 1.60 µA/V at 1 MHz and 6.06 against 4.47 µA/V at 100 MHz (tt, 200 µS range, codes 17 and
-16), so the capacitance that extraction adds raises the coupling.
+16), so what the extraction adds (the wiring's capacitance and the drawn devices' own geometry)
+raises the coupling, by about 2.1 times at 1 MHz and 1.4 times at 100 MHz. That rise was not broken
+down further.
 
 Output matching
 ~~~~~~~~~~~~~~~

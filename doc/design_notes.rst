@@ -890,11 +890,12 @@ mV/V at 100 MHz and the psrr bench on the extracted core up to 55 %/V there, so 
 nbo halved the high-frequency figure. A scratch copy of the deck at I_ref/2 with 20 pF from nbo to
 vss cut the 100 MHz figure from 8.39 to 1.00 uA/V and the 1 MHz figure only from 1.76 to 1.40 uA/V.
 The extracted macro gives more than the schematic deck, 3.42 against 1.60 uA/V at 1 MHz and 6.06
-against 4.47 uA/V at 100 MHz (tt, 200 uS range, codes 17 and 16), so the capacitance that extraction
-adds raises the coupling. A filter or a capacitor on nbo and vcs would have to be weighed against
-sleep_us and wake_us, because nbo's pull-down is weak on purpose. No limit covers supply rejection,
-and the circuit was not changed for it. The datasheet gives the figures and advises keeping ripple
-above 10 kHz off vdd.
+against 4.47 uA/V at 100 MHz (tt, 200 uS range, codes 17 and 16), so what the extraction adds (the
+wiring's capacitance and the drawn devices' own geometry) raises the coupling, by about 2.1 times at
+1 MHz and 1.4 times at 100 MHz. That rise was not broken down further. A filter or a capacitor on
+nbo and vcs would have to be weighed against sleep_us and wake_us, because nbo's pull-down is weak
+on purpose. No limit covers supply rejection, and the circuit was not changed for it. The datasheet
+gives the figures and advises keeping ripple above 10 kHz off vdd.
 
 The quarter-current bias raised the output noise
 ------------------------------------------------
