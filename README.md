@@ -593,6 +593,11 @@ where its five cases run side by side, and 297 to 355 s at each other corner), r
 self-trim, with its clocked runs at trtol 1 and the self-trim's benches last in the list, took
 2,060 s (34.3 min), over the 30 minutes; the standard xtrtol of 7 and the benches' order brought it
 back (design notes, "The sequencer ran ahead of ngspice under d_cosim").
+The CI run at commit a931777, which changed documents only, passed with the same verdicts and
+figures on a clean clone with an empty HOME but took 3739 s (62 min), over the 30 minutes. That
+machine was about half as fast on one thread: the model bench at tt, which took about 103 s in the
+CI run that the section "Model" gives, took 206 s there when run alone (`signoff sim
+signoff/atigm.toml model --corner tt`).
 
 Before the self-trim, the whole CI run took 1527 s (25.5 min)
 on 8 cores on a clean clone with an empty HOME, at commit b1fc17c, alone on the machine. It ends
